@@ -1,0 +1,43 @@
+# mudqvco
+
+CONFIG := signoff/mudqvco.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: all sim test pytest signoff cv rotation rest clean
+
+all: sim
+
+# Function bench at one corner
+sim:
+	signoff sim $(CONFIG) function --corner $(CORNER) --samples 0
+
+# Unit tests, then every sign-off configuration
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# C-V of one tuning capacitor at tt, ss and ff
+cv:
+	@for corner in tt ss_cold ff_cold; do \
+	  signoff sim $(CONFIG) cv --corner $$corner || exit 1; \
+	done
+
+# Small-signal growth of each rotation
+rotation:
+	signoff sim $(CONFIG) rotation --corner $(CORNER)
+
+# Tank swing with no kick and with each kick
+rest:
+	signoff sim $(CONFIG) rest --corner $(CORNER) --at kick=0,1,2,3
+
+clean:
+	rm -rf build

@@ -1,0 +1,31 @@
+* mudqvco tail mirror
+
+.subckt tail_mirror vdd vss iref nbias nbuf vbb
+
+* set the core tail bias
+xref iref iref vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; reference unit, the core tails scale from this device
+xtie iref nbias vss rppd w=0.5u l=1u ; 0.65 kohm, carries no DC current
+
+* copy the reference into the pMOS rail
+* The cascode holds the copy's drain near 0.35 V instead of letting it follow vdd.
+* The copy then runs 13 to 19 % below the reference at every corner, and the
+* 12:13:14 pMOS fingers make up for it.
+xcopy copy_drain iref vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; same unit as xref
+xcopy_cascode pmos_gate vbb copy_drain vss sg13_lv_nmos w=16u l=0.13u ng=16 ; wide for a low Vgs, keeps 0.15 V across itself at ss 1.08 V
+xpmos_diode pmos_gate pmos_gate vdd vdd sg13_lv_pmos w=48u l=1u ng=12 ; 12 fingers of 4u, low Vsg leaves room for the cascode
+xpmos_buffer nbuf pmos_gate vdd vdd sg13_lv_pmos w=52u l=1u ng=13 ; 13 fingers, 93 uA puts the driven tails at 1.5 mA
+xpmos_common vbb pmos_gate vdd vdd sg13_lv_pmos w=56u l=1u ng=14 ; 14 fingers, 100 uA for the pair replica
+
+* bias the buffer tails
+* The cascode copies the buffer pair's Vgs, so xsink sits at the tails' own drain
+* voltage and the 15:1 ratio holds without a Vds error.
+xsink_cascode nbuf vbb sink_drain vss sg13_lv_nmos w=2.4u l=0.13u ng=2 ; buffer pair over 7.5, same finger width
+xsink sink_drain nbuf vss vss sg13_lv_nmos w=8u l=0.5u ng=8 ; one buffer tail unit
+
+* set the input common mode
+* vbb is the pair Vgs plus 0.24 V of tail headroom. At ss and 1.08 V xpmos_common
+* runs out of headroom and vbb sits 20 to 30 mV low, which still leaves 0.2 V.
+xreplica vbb vbb replica_source vss sg13_lv_nmos w=2.4u l=0.13u ng=2 ; pair replica at the pair's current density
+xheadroom replica_source vss vss rppd w=1u l=9.5u ; 2.5 kohm, 0.24 V tail headroom
+
+.ends tail_mirror
