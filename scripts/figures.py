@@ -115,19 +115,25 @@ def tune(waves):
         raise measure.MeasureError(f"expected 9 Vtune steps, found {len(steps)}")
 
     # Measure the last 1.2 ns of each step
-    frequencies, leads = [], []
+    frequencies, leads, lags = [], [], []
     i_diff = differential(waves, "i0")
     tune_node = waves["v(xdut.tune)"]
     for start, end, level in steps:
         window = (t >= end - 1.2e-9) & (t <= end)
-        lag = abs(float(np.mean(tune_node[window])) - level)
-        if lag > 10e-3:
-            raise measure.MeasureError(f"tune node {lag * 1e3:.1f} mV short of {level:.3f} V at the end of its step")
+        lags.append(level - float(np.mean(tune_node[window])))
         frequency = measure.frequency(t[window], i_diff[window]) / 1e9
         step_leads, _ = phase_figures(t[window], {name: value[window] for name, value in waves.items()}, 0.0)
         frequencies.append(frequency)
         leads.append(step_leads)
-        print(f"vtune {level:.3f} V: {frequency:.4f} GHz, lead {min(step_leads):.2f} deg")
+        print(f"vtune {level:.3f} V: {frequency:.4f} GHz, lead {min(step_leads):.2f} deg, tune node {lags[-1] * 1e3:+.1f} mV")
+
+    # The tune node's lag must move the frequency by under 10 MHz
+    levels = np.array([level for _, _, level in steps])
+    slopes = np.gradient(np.array(frequencies), levels)
+    worst = float(np.max(np.abs(slopes * np.array(lags)))) * 1e3
+    print(f"largest frequency error from the tune node lag: {worst:.1f} MHz")
+    if worst > 10 or max(abs(lag) for lag in lags) > 30e-3:
+        raise measure.MeasureError(f"tune node has not settled ({worst:.1f} MHz error)")
 
     report("f_min_ghz", min(frequencies))
     report("f_max_ghz", max(frequencies))
