@@ -7,19 +7,19 @@ mudqvco tuning staircase
 .param kick = 1
 
 * nine Vtune steps from 0.1 V to vdd - 0.1 V
-* The 1 kohm feed and up to 2.2 pF on the tune node settle in 2.6 ns, so each step is held 8 ns and the last,
-* fully inverted one 12 ns.
+* The 1 kohm feed and the tune node's 1 to 2.5 pF settle in 1.5 to 3 ns, so the
+* upper, more inverted steps are held longer.
 .param vstep = {(vdd - 0.2) / 8}
 vtune_src vtune_drive 0 pwl(
 + 0 0.1 5n 0.1
-+ 5.1n {0.1 + vstep} 13n {0.1 + vstep}
-+ 13.1n {0.1 + 2 * vstep} 21n {0.1 + 2 * vstep}
-+ 21.1n {0.1 + 3 * vstep} 29n {0.1 + 3 * vstep}
-+ 29.1n {0.1 + 4 * vstep} 37n {0.1 + 4 * vstep}
-+ 37.1n {0.1 + 5 * vstep} 45n {0.1 + 5 * vstep}
-+ 45.1n {0.1 + 6 * vstep} 53n {0.1 + 6 * vstep}
-+ 53.1n {0.1 + 7 * vstep} 61n {0.1 + 7 * vstep}
-+ 61.1n {0.1 + 8 * vstep} 73n {0.1 + 8 * vstep})
++ 5.1n {0.1 + vstep} 12n {0.1 + vstep}
++ 12.1n {0.1 + 2 * vstep} 19n {0.1 + 2 * vstep}
++ 19.1n {0.1 + 3 * vstep} 26n {0.1 + 3 * vstep}
++ 26.1n {0.1 + 4 * vstep} 33n {0.1 + 4 * vstep}
++ 33.1n {0.1 + 5 * vstep} 43n {0.1 + 5 * vstep}
++ 43.1n {0.1 + 6 * vstep} 53n {0.1 + 6 * vstep}
++ 53.1n {0.1 + 7 * vstep} 63n {0.1 + 7 * vstep}
++ 63.1n {0.1 + 8 * vstep} 73n {0.1 + 8 * vstep})
 
 .control
 save v(out_i0_p) v(out_i0_n) v(out_q0_p) v(out_q0_n) v(out_i1_p) v(out_i1_n) v(out_q1_p) v(out_q1_n) v(vtune_drive) v(xdut.tune)

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed twice before the first circuit, by reading and hand
+arithmetic. The table below keeps each failing case that the reviews found, the
+fix that the design carries now and the run that covers it. A status of *met*
+means the named run shows the fix working on the schematic. The first fourteen
+rows are from the first review (DR-1 to DR-11), the last three from the second
+review of the plan (R2-1 to R2-3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 16 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-1
+     - A MOS capacitor with source, drain and well joined has its flat band
+       near +0.89 V, so its C-V is U-shaped and Kvco and the direction set by
+       the capacitors change sign inside the tuning range.
+     - blocks tuning
+     - Every MOS capacitor has its n-well on vdd. No gate reaches 0.9 V above
+       vdd, so the accumulation branch is never entered.
+     - Row ``cv_monotonic`` (``make cv``): C-V of one tuning capacitor at every
+       corner. Tune bench slope reversals.
+     - met, 2.9 % at ff_cold against 5 %, 0 reversals at every corner
+   * - DR-2
+     - The capacitively driven tails raise the core current 1.9 to 4 times
+       once the core oscillates.
+     - risks power
+     - Tail size set from the oscillating transient. The tails are 14 reference
+       units, about 1.4 mA per cell at rest.
+     - Function bench prints ``core_current_ma`` and ``tank_dc_v`` at every
+       corner.
+     - met, 16.6 mW at tt against 28 mW
+   * - DR-3
+     - The plan named the coupling without the dot, so the in-phase mode could
+       see L + M.
+     - risks function
+     - Dots on g_ip and d_in. The reversed dot is the planted fault
+       ``transformer_dot``.
+     - Function bench at every corner. With the fault the core does not start
+       at all, so the fault is aimed at the swing row, which the function bench
+       prints with or without oscillation.
+     - met, fault caught
+   * - DR-4
+     - No port reaches a tank node, so a bench could not kick the oscillator.
+     - risks schedule
+     - Kicks are bench current sources tied to the top-level tank nets
+       (``xdut.g_ip``). No port was added.
+     - ``make rest``: with no kick the tank stays at exactly 0 V differential
+       for 6 ns, each kick starts it.
+     - met
+   * - DR-5
+     - A ±7.5 % range covers the band only if the centre is within 7.63 to
+       8.43 GHz, and the pMOS gm pulls the centre.
+     - blocks tuning_high
+     - Centre set from the settled transient. Range at tt 7.02 to 8.46 GHz.
+       The band edges are set by the capacitors' depletion and inversion
+       limits, which barely move with the corner.
+     - Tune bench at every corner. Crossing runs are still open.
+     - met at the four corners, crossings pending
+   * - DR-6
+     - With the capacitor asymmetry alone, both rotations grow and the start-up
+       decides the sequence.
+     - risks sequence
+     - A series rppd in every link makes the reverse rotation lossy. See R2-2.
+     - Rows ``rotation_forward_grows`` and ``rotation_reverse_decays`` at every
+       corner and both Vtune ends. Kick 3 in the sequence bench.
+     - met, reverse at most -1.7 /ns
+   * - DR-7
+     - At L = 0.5 nH the loop gain at ss_hot is only 1.8.
+     - risks start-up
+     - L(1 + k) = 1.6 nH. The nMOS cross-coupling provides most of the
+       start-up gain.
+     - Startup bench at ss_hot and ss_cold.
+     - met, 5.6 ns at ss_hot against 20 ns
+   * - DR-8
+     - A random quadrature sigma of 2.5 deg fails the 20-sample row 40 to 64 %
+       of the time.
+     - risks quadrature_mismatch
+     - The link resistors, the largest source, are wide rppd bodies (6 um by
+       2.3 um).
+     - 20-sample row in CI. The 200-sample run is still open.
+     - met in CI, 200 samples pending
+   * - DR-9
+     - ``.ac`` and ``.noise`` of the closed ring read its growth, not its Q.
+     - risks phase noise
+     - The phase noise command opens the ring.
+     - Not built yet.
+     - pending
+   * - DR-10
+     - About 110 simulations must fit in 30 minutes.
+     - risks schedule
+     - Fixed stop times. Every bench but tune stays under 25 s of CPU.
+     - CPU times in the design notes.
+     - met, 3 min on 8 cores
+   * - DR-11
+     - The bench's 1 kohm vtune feed alone gives about -108 dBc/Hz.
+     - minor, stretch
+     - Reported apart in the phase noise estimate.
+     - Not built yet.
+     - pending
+   * - R2-1
+     - Kick 3 by ``.ic`` stores winding currents 12 times too large and seeds
+       both rotations equally.
+     - risks sequence
+     - Kick 3 drives the four drains with quadrature currents, Q ahead of I, for
+       2.5 ns. The sequence bench fails a run in which the reverse rotation is
+       not at least three times the forward one at release.
+     - Sequence bench, kick 3, every corner and Vtune step.
+     - met
+   * - R2-2
+     - At a loop gain of 2 both rotations grow, and the rotation sign only
+       moves the frequency.
+     - risks sequence
+     - Confirmed in a small-signal ring model and on transistors. A 110 ohm
+       rppd in series with each link damps the reverse rotation.
+     - Rows ``rotation_forward_grows`` and ``rotation_reverse_decays``.
+     - met
+   * - R2-3
+     - With the gates of the tuning capacitors on the tank, the C-V step sits at
+       the top of the Vtune range.
+     - blocks tuning
+     - Confirmed by a C-V sweep (the step sat near 1.0 V). The gates are AC
+       coupled through cap_cmim and biased at vgb, 0.17 V at 1.2 V, from an
+       rhigh divider. The link pairs keep their gates on the tank and their
+       middles on vdd, so they stay inverted.
+     - Tune bench. Oxide stress is printed by the function bench
+       (``oxide_peak_v``, 0.93 V at tt).
+     - met
