@@ -4,7 +4,7 @@ CONFIG := signoff/mudqvco.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all sim test pytest signoff cv rotation rest clean
+.PHONY: all sim test pytest signoff cv rotation rest plots clean
 
 all: sim
 
@@ -38,6 +38,10 @@ rotation:
 # Tank swing with no kick and with each kick
 rest:
 	signoff sim $(CONFIG) rest --corner $(CORNER) --at kick=0,1,2,3
+
+# Datasheet plot from the last signoff run
+plots:
+	$(PYTHON) scripts/plot_tuning.py build/signoff/mudqvco/spec/tune doc/tuning.png
 
 clean:
 	rm -rf build

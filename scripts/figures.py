@@ -108,14 +108,15 @@ def plateaus(t, level, least_span=2e-9, tolerance=1e-3):
     return found
 
 
-def tune(waves):
+def tune_steps(waves):
+    """Vtune level, frequency in GHz and both pairs' leads of each settled step."""
     t = waves["time"]
     steps = plateaus(t, waves["v(vtune_drive)"])
     if len(steps) != 9:
         raise measure.MeasureError(f"expected 9 Vtune steps, found {len(steps)}")
 
     # Measure the last 1.2 ns of each step
-    frequencies, leads, lags = [], [], []
+    levels, frequencies, leads, lags = [], [], [], []
     i_diff = differential(waves, "i0")
     tune_node = waves["v(xdut.tune)"]
     for start, end, level in steps:
@@ -123,22 +124,26 @@ def tune(waves):
         lags.append(level - float(np.mean(tune_node[window])))
         frequency = measure.frequency(t[window], i_diff[window]) / 1e9
         step_leads, _ = phase_figures(t[window], {name: value[window] for name, value in waves.items()}, 0.0)
+        levels.append(level)
         frequencies.append(frequency)
         leads.append(step_leads)
         print(f"vtune {level:.3f} V: {frequency:.4f} GHz, lead {min(step_leads):.2f} deg, tune node {lags[-1] * 1e3:+.1f} mV")
 
     # The tune node's lag must move the frequency by under 10 MHz
-    levels = np.array([level for _, _, level in steps])
-    slopes = np.gradient(np.array(frequencies), levels)
+    slopes = np.gradient(np.array(frequencies), np.array(levels))
     worst = float(np.max(np.abs(slopes * np.array(lags)))) * 1e3
     print(f"largest frequency error from the tune node lag: {worst:.1f} MHz")
     if worst > 10 or max(abs(lag) for lag in lags) > 30e-3:
         raise measure.MeasureError(f"tune node has not settled ({worst:.1f} MHz error)")
+    return levels, frequencies, leads
 
+
+def tune(waves):
+    levels, frequencies, leads = tune_steps(waves)
     report("f_min_ghz", min(frequencies))
     report("f_max_ghz", max(frequencies))
     report("slope_reversals", measure.slope_reversals(frequencies))
-    report("kvco_ghz_per_v", (frequencies[-1] - frequencies[0]) / (steps[-1][2] - steps[0][2]))
+    report("kvco_ghz_per_v", (frequencies[-1] - frequencies[0]) / (levels[-1] - levels[0]))
     for lead in leads[0] + leads[-1]:
         report("lead_deg", lead)
 
