@@ -4,7 +4,7 @@ CONFIG := signoff/mudqvco.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all sim test pytest signoff cv rotation rest plots clean
+.PHONY: all sim test pytest signoff cv rotation rest crossings plots clean
 
 all: sim
 
@@ -38,6 +38,12 @@ rotation:
 # Tank swing with no kick and with each kick
 rest:
 	signoff sim $(CONFIG) rest --corner $(CORNER) --at kick=0,1,2,3
+
+# Shortest benches at the crossing corners, outside CI
+crossings:
+	signoff sim benches/crossings.toml function
+	signoff sim benches/crossings.toml tune
+	signoff sim benches/crossings.toml rotation --at rotation=1,-1 --at vtune_step=0,4
 
 # Datasheet plot from the last signoff run
 plots:

@@ -88,9 +88,9 @@ signoff/mudqvco.toml``, at the corner named.
    * - Core current while oscillating
      - 7.2 mA (tt)
      - function bench
-   * - Phase noise
-     - not estimated yet
-     -
+   * - Phase noise at 1 MHz
+     - -88.8 dBc/Hz, an estimate from .noise and Leeson
+     - pnoise bench, tt, without the 1 kohm vtune feed
 
 What changed and why
 --------------------

@@ -100,3 +100,61 @@ CPU time
 One ss_cold kick-3 sequence run takes 18 s of one core and one tune run 67 s,
 against the 60 s budget of each run. These were measured after every bench was
 written, not before. The whole CI run took 3 min on 8 cores, 22.5 min of CPU.
+
+Phase noise
+-----------
+
+The pnoise bench estimates -88.8 dBc/Hz at 1 MHz at tt, against the stretch
+limit of -100 dBc/Hz. The link resistors take about three quarters of the RF
+power that the devices deliver, so the loaded Q of the ring is only 1.7, and
+Leeson alone gives -100 dBc/Hz. Kvco at mid-tune is -3.4 GHz/V, so the thermal
+noise of the vgb divider and the eight gate resistors adds -92.6 dBc/Hz, and the
+flicker noise of the bias reference reaching the capacitor gates adds
+-92.0 dBc/Hz. The bench's own 1 kohm vtune feed gives -100.1 dBc/Hz and is
+reported apart. Lower link loss, a lower Kvco from the later coarse band and a
+decoupled vgb are the levers.
+
+Crossing runs
+-------------
+
+``make crossings`` runs the function, tune and rotation benches at five
+crossings that the four sign-off corners do not cover. The schematic results
+are below. Three crossings pass every figure that the specification bounds. Two
+fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Mid-tune swing
+     - Tuning range
+     - Rotation growth, forward and reverse
+   * - ss, 1.32 V, 85 C, wcs passives
+     - 617 mVpp
+     - 7.06 to 8.54 GHz
+     - at least 1.2 /ns, at most -2.1 /ns
+   * - ss, 1.32 V, -20 C, wcs passives
+     - 683 mVpp
+     - 7.07 to 8.57 GHz
+     - at least 2.2 /ns, at most -0.1 /ns
+   * - ff, 1.08 V, 85 C, bcs passives
+     - 49 mVpp after 8 ns
+     - 6.96 to 8.32 GHz
+     - at least 0.11 /ns, at most -3.5 /ns
+   * - ss, 1.08 V, 85 C, bcs passives
+     - no oscillation
+     - no oscillation
+     - at least -0.65 /ns, at most -3.9 /ns
+   * - ff, 1.32 V, -20 C, wcs passives
+     - 685 mVpp
+     - 6.95 to 8.47 GHz
+     - at least 1.6 /ns, at most +0.43 /ns
+
+The loop gain is too sensitive to the cap_cmim corner. On one candidate design,
+moving the capacitors alone from bcs to wcs at tt changed the forward growth
+from 1.28 to 2.09 /ns, against 1.50 to 1.86 /ns for the resistors and 1.76 to
+1.69 /ns from ss to ff devices. The slow-device, fast-passive crossing does not
+start, and the fast-device, slow-passive crossing lets the reverse rotation
+grow in small signal. These two crossings need a corner of their own in the
+locked limits, since the four sign-off corners pair slow devices with slow
+passives only.

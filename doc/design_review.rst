@@ -62,8 +62,8 @@ review of the plan (R2-1 to R2-3).
      - Centre set from the settled transient. Range at tt 7.02 to 8.46 GHz.
        The band edges are set by the capacitors' depletion and inversion
        limits, which barely move with the corner.
-     - Tune bench at every corner. Crossing runs are still open.
-     - met at the four corners, crossings pending
+     - Tune bench at every corner and at five crossings (design notes).
+     - met at the four corners, two crossings fail to start
    * - DR-6
      - With the capacitor asymmetry alone, both rotations grow and the start-up
        decides the sequence.
@@ -90,9 +90,13 @@ review of the plan (R2-1 to R2-3).
    * - DR-9
      - ``.ac`` and ``.noise`` of the closed ring read its growth, not its Q.
      - risks phase noise
-     - The phase noise command opens the ring.
-     - Not built yet.
-     - pending
+     - The pnoise command cuts all four cells at their device drains and
+       drives them in the forward rotation with Tian's double injection. A cut
+       in one link leaves each pair's own tail loop closed, so its return ratio
+       never reaches 0 deg.
+     - pnoise bench: the forward loop gain crosses 0 deg at 7.86 GHz with
+       magnitude 1.14, against 7.88 GHz in the transient.
+     - met, loaded Q 1.7
    * - DR-10
      - About 110 simulations must fit in 30 minutes.
      - risks schedule
@@ -103,8 +107,9 @@ review of the plan (R2-1 to R2-3).
      - The bench's 1 kohm vtune feed alone gives about -108 dBc/Hz.
      - minor, stretch
      - Reported apart in the phase noise estimate.
-     - Not built yet.
-     - pending
+     - pnoise bench prints ``pn_vtune_feed_dbc`` (-100.1 dBc/Hz) apart from the
+       IP's own terms.
+     - met
    * - R2-1
      - Kick 3 by ``.ic`` stores winding currents 12 times too large and seeds
        both rotations equally.

@@ -427,3 +427,73 @@ def growth_per_second(amplitude_early, amplitude_late, interval):
     amplitude_early = _positive("early amplitude", amplitude_early)
     amplitude_late = _positive("late amplitude", amplitude_late)
     return math.log(amplitude_late / amplitude_early) / _positive("interval", interval)
+
+
+# Loop gain
+
+def double_injection_gain(tv, ti):
+    """Loop gain at one break from Tian's double injection.
+
+    tv is v(return side) / v(drive side) with the series voltage source on.
+    ti is -i(return side) / i(drive side) with the shunt current source on,
+    both currents flowing from the break into the circuit. The gain is 1 at
+    a pole of the closed loop and 0 across a passive, reciprocal path.
+    """
+    tv = np.asarray(tv, dtype=complex)
+    ti = np.asarray(ti, dtype=complex)
+    if tv.shape != ti.shape or tv.size == 0:
+        raise MeasureError("tv and ti must have the same, non-zero length")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gain = 1 - 1 / (1 / (1 - tv) + 1 / (1 - ti))
+    if not np.all(np.isfinite(gain)):
+        raise MeasureError("NaN or infinite loop gain (tv or ti equal to 1, or not finite)")
+    return gain
+
+
+def loop_q(f, gain, near):
+    """Crossing frequency, Q and |gain| where the loop phase falls through 0 (mod 360).
+
+    Q is (f / 2) |d phase / d f| at the crossing nearest to near. The sweep
+    must be fine enough that the phase moves by less than 45 deg a step.
+    """
+    f = np.asarray(f, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if f.ndim != 1 or gain.shape != f.shape or len(f) < 5:
+        raise MeasureError("f and gain must be 1-D of equal length, five points or more")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(gain))) or np.any(gain == 0):
+        raise MeasureError("NaN, infinite or zero point in the loop gain")
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError("frequency does not increase")
+    near = _positive("near", near)
+
+    # Unwrap, rejecting a sweep too coarse to follow the phase
+    phase = np.unwrap(np.angle(gain))
+    if np.any(np.abs(np.diff(phase)) > np.pi / 4):
+        raise MeasureError("loop phase jumps by more than 45 deg between points")
+
+    # Find every falling pass through a multiple of 360 deg
+    turns = np.floor(phase / (2 * np.pi))
+    falls = np.nonzero(turns[1:] < turns[:-1])[0]
+    if len(falls) == 0:
+        raise MeasureError("loop phase does not fall through 0 deg in the sweep")
+    found = []
+    for k in falls:
+        level = 2 * np.pi * turns[k]
+        share = (phase[k] - level) / (phase[k] - phase[k + 1])
+        found.append(f[k] + share * (f[k + 1] - f[k]))
+    crossing = min(found, key=lambda value: abs(value - near))
+
+    # Read the slope and gain there
+    slope = np.interp(crossing, f, np.gradient(phase, f))
+    magnitude = np.interp(crossing, f, np.abs(gain))
+    return float(crossing), float(crossing / 2 * abs(slope)), float(magnitude)
+
+
+def fm_density_dbc(k_hz_per_v, density, offset):
+    """Phase noise in dBc/Hz from a voltage density in V^2/Hz on a node of sensitivity k."""
+    k = float(k_hz_per_v)
+    if not math.isfinite(k) or k == 0:
+        raise MeasureError(f"sensitivity must be finite and non-zero, got {k}")
+    density = _positive("density", density)
+    offset = _positive("offset", offset)
+    return 10 * math.log10(k ** 2 * density / (2 * offset ** 2))

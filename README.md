@@ -56,7 +56,7 @@ no layout yet) in the CI run of `signoff run signoff/mudqvco.toml`.
 | power | function | at most 28 mW | 16.6 mW | tt |
 | amplitude_mismatch (stretch) | function | at most 0.5 dB | 0.17 dB | tt, worst of 20 samples |
 | model_agreement | model | at most 2 % | not built | |
-| phase_noise (stretch) | pnoise | at most -100 dBc/Hz | not built | |
+| phase_noise (stretch) | pnoise | at most -100 dBc/Hz | -88.8 dBc/Hz, an estimate | tt, missed |
 
 The project adds three rows of its own: the C-V of one tuning capacitor moves
 against its main direction by at most 2.9 % (`cv_monotonic`, limit 5 %), and a
