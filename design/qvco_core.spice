@@ -29,35 +29,59 @@ cwire_dqn d_qn vss 10f
 
 .subckt qvco_cell vdd vss gate drain partner tune nbias vgb
 
-* colpitts device, about 15 mS at 1.6 mA
-xmp drain gate vdd vdd sg13_lv_pmos w=100u l=0.13u ng=50
+* colpitts device, eight slices of 15.2 um, wide for gm/Id at the 1.3 mA rest current
+* Its gain is the only one that favours the I-leading rotation, so it is kept large
+* against the tail cross-coupling. The kit draws one length error for each instance
+* whatever its area, so the slices stand for the fingers' own averaging.
+xmp1 drain gate vdd vdd sg13_lv_pmos w=15.2u l=0.13u ng=8
+xmp2 drain gate vdd vdd sg13_lv_pmos w=15.2u l=0.13u ng=8
+xmp3 drain gate vdd vdd sg13_lv_pmos w=15.2u l=0.13u ng=8
+xmp4 drain gate vdd vdd sg13_lv_pmos w=15.2u l=0.13u ng=8
+xmp5 drain gate vdd vdd sg13_lv_pmos w=15.2u l=0.13u ng=8
+xmp6 drain gate vdd vdd sg13_lv_pmos w=15.2u l=0.13u ng=8
+xmp7 drain gate vdd vdd sg13_lv_pmos w=15.2u l=0.13u ng=8
+xmp8 drain gate vdd vdd sg13_lv_pmos w=15.2u l=0.13u ng=8
 
-* class-C tail, fourteen reference units
-xmn drain tail_gate vss vss sg13_lv_nmos w=28u l=0.13u ng=14
-* cross-coupling, the main start-up gain
-xcross partner tail_gate cap_cmim w=7.5u l=7.5u
+* class-C tail, thirteen reference units
+xmn1 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn2 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn3 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn4 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn5 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn6 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn7 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn8 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn9 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn10 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn11 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn12 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn13 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 xrtail nbias tail_gate vss rhigh w=0.5u l=6.5u
 
-* tuning capacitors, gate side AC coupled
+* cross-coupling divider, 43 fF over 167 fF
+* The divider is cap_cmim on both sides, so the cap corner leaves its ratio alone.
+xcross partner tail_gate cap_cmim w=5.3u l=5.3u
+xdivider tail_gate vss cap_cmim w=10.5u l=10.5u
+
+* tuning capacitors, 0.78 pF coupling, 55 to 220 fF MOS
 * The MOS gate sits at vgb, not at the tank level, so the C-V step falls mid-Vtune.
-xcg gate gate_var cap_cmim w=27u l=27u
+xcg gate gate_var cap_cmim w=22.7u l=22.7u
 xrg vgb gate_var vss rhigh w=0.5u l=6.5u
-xvg tune gate_var tune vdd sg13_lv_pmos w=52u l=0.5u ng=26
-xcd drain drain_var cap_cmim w=27u l=27u
+xvg tune gate_var tune vdd sg13_lv_pmos w=36u l=0.5u ng=18
+xcd drain drain_var cap_cmim w=22.7u l=22.7u
 xrd vgb drain_var vss rhigh w=0.5u l=6.5u
-xvd tune drain_var tune vdd sg13_lv_pmos w=52u l=0.5u ng=26
+xvd tune drain_var tune vdd sg13_lv_pmos w=36u l=0.5u ng=18
 
 .ends qvco_cell
 
 .subckt qvco_link vdd vss drain gate middle
 
-* loss that damps the reverse rotation
-* Both a larger and a smaller value let the reverse rotation grow at ff_cold.
+* 206 ohm of loss that damps the reverse rotation
 * Wide body for matching, since link R mismatch is the largest phase error source.
-xrloss drain drain_side vss rppd w=6u l=2.3u
+xrloss drain drain_side vss rppd w=6u l=4.5u
 
-* back-to-back pair, 0.8 pF in series, well on vdd
-xca middle drain_side middle vdd sg13_lv_pmos w=130u l=1u ng=65
-xcb middle gate middle vdd sg13_lv_pmos w=130u l=1u ng=65
+* back-to-back pair, about 0.35 pF in series, well on vdd
+xca middle drain_side middle vdd sg13_lv_pmos w=56u l=1u ng=28
+xcb middle gate middle vdd sg13_lv_pmos w=56u l=1u ng=28
 
 .ends qvco_link

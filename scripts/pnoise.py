@@ -70,10 +70,12 @@ def open_core(netlist):
     # Every cell is cut at its device drains and driven in the forward rotation.
     # One cut in link 4 leaves each pair's own tail cross-coupling closed, so its return ratio never reaches 0 deg.
     cell = subcircuit(netlist, "qvco_cell").replace(".subckt qvco_cell", ".subckt qvco_open_cell", 1)
-    cell, count = re.subn(r"^(xm[pn]) drain ", r"\1 drain_dev ", cell, flags=re.M)
+    cell = re.sub(r"^(xm[pn]\w*) drain ", r"\1 drain_dev ", cell, flags=re.M)
+    cut = {kind: len(re.findall(rf"^xm{kind}\w* drain_dev ", cell, flags=re.M)) for kind in "pn"}
+    uncut = re.findall(r"^xm\w* (?!drain_dev )", cell, flags=re.M)
     core = subcircuit(netlist, "qvco_core").replace(".subckt qvco_core", ".subckt qvco_open_core", 1)
     core, cells = re.subn(r" qvco_cell$", " qvco_open_cell", core, flags=re.M)
-    if count != 2 or cells != 4:
+    if 0 in cut.values() or uncut or cells != 4:
         raise measure.MeasureError("qvco_cell or qvco_core has changed shape, the loop cut no longer fits")
     return f"{cell}\n{core}\n"
 
@@ -87,10 +89,15 @@ def deck(title, environment, body, control, core="qvco_core", extra=""):
 
 def transient(environment, name, vtune, push):
     nodes = " ".join(f"v(xdut.g_{cell}) v(xdut.d_{cell})" for cell in PHASES) + " v(xdut.vgb) v(xdut.tune)"
-    devices = {cell: [f"@n.xdut.xcore.xcell_{cell}.{device}[ids]"
-                      for device in ("xmp.nsg13_lv_pmos", "xmn.nsg13_lv_nmos")] for cell in PHASES}
-    saved = " ".join(" ".join(pair) for pair in devices.values())
-    lets = "\n".join(f"let device_{cell} = {pmos} - {nmos}" for cell, (pmos, nmos) in devices.items())
+    cell_text = subcircuit(environment["netlist"].read_text(), "qvco_cell")
+    names = {kind: re.findall(rf"^(xm{kind}\w*) drain ", cell_text, flags=re.M) for kind in "pn"}
+    if not all(names.values()):
+        raise measure.MeasureError("qvco_cell has no pMOS or no nMOS on its drain")
+    devices = {cell: {kind: [f"@n.xdut.xcore.xcell_{cell}.{name}.nsg13_lv_{'pmos' if kind == 'p' else 'nmos'}[ids]"
+                             for name in names[kind]] for kind in "pn"} for cell in PHASES}
+    saved = " ".join(" ".join(group["p"] + group["n"]) for group in devices.values())
+    lets = "\n".join(f"let device_{cell} = ({' + '.join(group['p'])}) - ({' + '.join(group['n'])})"
+                     for cell, group in devices.items())
     body = f"vtune_src vtune_drive 0 {vtune:.6f}\nipush 0 xdut.vgb {push:g}"
     control = (f"save {nodes} {saved}\ntran 2p 8n 0 2p\n{lets}\nset wr_singlescale\nset wr_vecnames\n"
                f"wrdata {name}.txt {nodes} {' '.join('device_' + cell for cell in PHASES)}")
