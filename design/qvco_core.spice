@@ -16,14 +16,14 @@ xlink3 vdd vss d_in g_qp m3 qvco_link
 xlink4 vdd vss d_qp g_ip m4 qvco_link
 
 * wire loads to the winding ports, estimated
-cwire_gip g_ip vss 10f
-cwire_gin g_in vss 10f
-cwire_gqp g_qp vss 10f
-cwire_gqn g_qn vss 10f
-cwire_dip d_ip vss 10f
-cwire_din d_in vss 10f
-cwire_dqp d_qp vss 10f
-cwire_dqn d_qn vss 10f
+cwire_gip g_ip vss 10f ; 60 um of track to the winding port
+cwire_gin g_in vss 10f ; 60 um of track to the winding port
+cwire_gqp g_qp vss 10f ; 60 um of track to the winding port
+cwire_gqn g_qn vss 10f ; 60 um of track to the winding port
+cwire_dip d_ip vss 10f ; 60 um of track to the winding port
+cwire_din d_in vss 10f ; 60 um of track to the winding port
+cwire_dqp d_qp vss 10f ; 60 um of track to the winding port
+cwire_dqn d_qn vss 10f ; 60 um of track to the winding port
 
 .ends qvco_core
 
@@ -56,7 +56,7 @@ xmn10 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 xmn11 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 xmn12 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 xmn13 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xrtail nbias tail_gate vss rhigh w=0.5u l=6.5u
+xrtail nbias tail_gate vss rhigh w=0.5u l=6.5u ; 22 kohm, keeps nbias off the tail gate swing
 
 * cross-coupling divider, 43 fF over 167 fF
 * The divider is cap_cmim on both sides, so the cap corner leaves its ratio alone.
@@ -66,10 +66,10 @@ xdivider tail_gate vss cap_cmim w=10.5u l=10.5u
 * tuning capacitors, 0.78 pF coupling, 55 to 220 fF MOS
 * The MOS gate sits at vgb, not at the tank level, so the C-V step falls mid-Vtune.
 xcg gate gate_var cap_cmim w=22.7u l=22.7u
-xrg vgb gate_var vss rhigh w=0.5u l=6.5u
+xrg vgb gate_var vss rhigh w=0.5u l=6.5u ; 22 kohm, Q above 100 against the capacitor
 xvg tune gate_var tune vdd sg13_lv_pmos w=36u l=0.5u ng=18
 xcd drain drain_var cap_cmim w=22.7u l=22.7u
-xrd vgb drain_var vss rhigh w=0.5u l=6.5u
+xrd vgb drain_var vss rhigh w=0.5u l=6.5u ; matches xrg
 xvd tune drain_var tune vdd sg13_lv_pmos w=36u l=0.5u ng=18
 
 .ends qvco_cell

@@ -4,17 +4,17 @@
 
 * tune node feed
 * The four phases cancel on tune, so a small resistor keeps the FM noise down.
-xrtune vtune tune vss rhigh w=4u l=0.5u
+xrtune vtune tune vss rhigh w=4u l=0.5u ; 0.2 kohm, settles the 2 pF tune node in 0.5 ns
 
 * link middles held at vdd, pairs inverted
-xrm1 vdd m1 vss rhigh w=0.5u l=6.5u
-xrm2 vdd m2 vss rhigh w=0.5u l=6.5u
-xrm3 vdd m3 vss rhigh w=0.5u l=6.5u
-xrm4 vdd m4 vss rhigh w=0.5u l=6.5u
+xrm1 vdd m1 vss rhigh w=0.5u l=6.5u ; 22 kohm, far above the pair's reactance
+xrm2 vdd m2 vss rhigh w=0.5u l=6.5u ; 22 kohm, far above the pair's reactance
+xrm3 vdd m3 vss rhigh w=0.5u l=6.5u ; 22 kohm, far above the pair's reactance
+xrm4 vdd m4 vss rhigh w=0.5u l=6.5u ; 22 kohm, far above the pair's reactance
 
-* tuning gate bias, a fifth of vdd
-xrtop vdd vgb vss rhigh w=0.5u l=45u
-xrbottom vgb vss vss rhigh w=0.5u l=7.5u
-xcgb vgb vss cap_cmim w=25u l=25u
+* tuning gate bias, 0.144 vdd
+xrtop vdd vgb vss rhigh w=0.5u l=45u ; 133 kohm, 7.7 uA in the divider
+xrbottom vgb vss vss rhigh w=0.5u l=7.5u ; 22 kohm, puts the C-V step at mid-Vtune
+xcgb vgb vss cap_cmim w=25u l=25u ; 0.94 pF, filters the divider noise above 8 MHz
 
 .ends varactor_bias

@@ -104,15 +104,15 @@ def test_fm_density():
 # Noise summaries
 
 def test_noise_densities_case():
-    total, devices = pnoise.noise_densities(CASES / "noise_small.raw", 1e6)
+    total, devices = pnoise.noise_densities(CASES / "noise_small.txt", 1e6)
     assert total == pytest.approx(25e-18)
     assert devices == pytest.approx({"r1": 16e-18, "n.x1.nr1": 9e-18})
-    between, _ = pnoise.noise_densities(CASES / "noise_small.raw", 1.005e6)
+    between, _ = pnoise.noise_densities(CASES / "noise_small.txt", 1.005e6)
     assert between == pytest.approx(25e-18 * (1 + 0.98 ** 2) / 2)
 
 
 def test_noise_densities_reject_bad_files(tmp_path):
-    lines = (CASES / "noise_small.raw").read_text().splitlines()
+    lines = (CASES / "noise_small.txt").read_text().splitlines()
     middle = lines.index(" 1\t1.000000000000000e+06")
     louder = lines.copy()
     louder[middle + 2] = "\t4.4e-09"
@@ -124,7 +124,7 @@ def test_noise_densities_reject_bad_files(tmp_path):
         with pytest.raises(MeasureError):
             pnoise.noise_densities(path, 1e6)
     with pytest.raises(MeasureError, match="outside"):
-        pnoise.noise_densities(CASES / "noise_small.raw", 2e6)
+        pnoise.noise_densities(CASES / "noise_small.txt", 2e6)
 
 
 # Deck parts
