@@ -44,6 +44,7 @@ crossings:
 	signoff sim benches/crossings.toml function
 	signoff sim benches/crossings.toml tune
 	signoff sim benches/crossings.toml rotation --at rotation=1,-1 --at vtune_step=0,4
+	signoff sim benches/crossings.toml sequence --at kick=3 --at vtune_step=0,1,2,3,4
 
 # Datasheet plot from the last signoff run
 plots:

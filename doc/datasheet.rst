@@ -18,12 +18,12 @@ back-to-back pair of MOS capacitors. The ring closes with one crossover, so the
 cells settle 90 deg apart.
 
 The bias mirror takes 100 uA at iref and sets the tails and the buffers. The
-two windings of each transformer are 1 nH with k = 0.6, so the differential mode
-sees 1.6 nH, with Q = 12 at 8 GHz.
+two windings of each transformer are 1.22 nH with k = 0.6, so the differential
+mode sees 1.95 nH, with Q = 12 at 8 GHz.
 
 You tune the frequency with vtune. The frequency falls as vtune rises, steeply
 between 0.4 and 0.8 V and flat near the ends (figure below). Mid-tune
-(vtune = vdd/2) is 7.88 GHz at tt.
+(vtune = vdd/2) is 8.06 GHz at tt.
 
 .. figure:: tuning.png
 
@@ -62,34 +62,37 @@ signoff/mudqvco.toml``, at the corner named.
      - Value
      - Condition
    * - Tuning range
-     - 7.02 to 8.47 GHz
+     - 7.26 to 8.42 GHz
      - tt, tune bench
    * - Worst band edges
-     - 7.09 GHz (ss_cold), 8.45 GHz (ff_cold)
+     - 7.31 GHz (ss_cold), 8.41 GHz (ff_cold)
      - tune bench
    * - Mid-tune frequency
-     - 7.65 to 8.30 GHz
+     - 7.85 to 8.33 GHz
      - function bench, four corners
    * - Quadrature error
-     - 0.03 deg at most, 3.2 deg worst of 20 mismatch samples
+     - 0.02 deg at most, 2.3 deg worst of 20 mismatch samples
      - function and sequence benches
    * - I/Q amplitude mismatch
-     - 0.17 dB worst of 20 mismatch samples
+     - 0.19 dB worst of 20 mismatch samples
      - function bench, tt
    * - Output swing
-     - 450 to 600 mVpp differential
+     - 530 to 620 mVpp differential
      - function bench, four corners
    * - Start-up to 90 % amplitude
-     - 1.9 ns (ss_cold), 5.6 ns (ss_hot)
+     - 2.0 ns (ss_cold), 3.8 ns (ss_hot)
      - startup bench
    * - Supply power
-     - 16.6 mW (tt), 12.9 to 20.2 mW at the corners
+     - 14.1 mW (tt), 11.8 to 16.4 mW at the corners
      - function bench
    * - Core current while oscillating
-     - 7.2 mA (tt)
+     - 5.3 mA (tt)
      - function bench
+   * - Kvco at mid-tune
+     - -3.2 GHz/V
+     - pnoise bench, tt
    * - Phase noise at 1 MHz
-     - -88.8 dBc/Hz, an estimate from .noise and Leeson
+     - -89.3 dBc/Hz, an estimate from .noise and Leeson
      - pnoise bench, tt, without the 1 kohm vtune feed
 
 What changed and why
@@ -117,3 +120,8 @@ Together they damp the Q-leading rotation and feed the I-leading one (rows
 capacitors' own asymmetry is still present in the links, because their drain
 side swings far more than their gate side, but the design does not rely on it,
 and its share of the direction has not been measured separately.
+
+The price of the dissipative links is a loaded Q of about 2.3 and the phase
+noise estimate above. The tails are cross-coupled through a divider made of
+cap_cmim alone, so the capacitor corner does not move the gain that both
+rotations share.

@@ -4,7 +4,7 @@ Design notes
 These notes keep each failure met while the first cut was built, with its cause
 and the fix now in the design. Figures are from schematic runs of the named
 bench (``signoff sim signoff/mudqvco.toml BENCH --corner CORNER``) unless a note
-says otherwise.
+says otherwise. Figures of the final design are from the CI run.
 
 Weak ring coupling
 ------------------
@@ -12,9 +12,9 @@ Weak ring coupling
 The first core used links of about 50 fF against 300 fF on each tank node. It
 ran at 10.5 GHz with I and Q 157 deg apart instead of 90 deg, because each
 Colpitts pair is an oscillator of its own and weak capacitive coupling pulls two
-oscillators toward in-phase or antiphase locking. The links are now back-to-back
-pairs of 1.6 pF each (0.8 pF in series), comparable to the node capacitance, so
-the ring resonance sets the phase.
+oscillators toward in-phase or antiphase locking. The links are now
+back-to-back pairs of 0.7 pF each, comparable to the node capacitance, so the
+ring resonance sets the phase.
 
 Both rotations growing
 ----------------------
@@ -23,25 +23,37 @@ A small-signal model of the ring (four cells, each a gate node, a drain node and
 a winding, the pMOS as a unilateral transconductance) showed both rotations
 growing at every gm once the links are lossless, with the rotation sign only
 moving the frequency. A series resistance in each link makes the coupling
-partly dissipative, which damps one rotation and feeds the other. On
-transistors the reverse rotation grew at ff_cold both with 250 ohm and with
-more current, and it decayed at every corner with 110 ohm. The link resistor is
-an rppd of 6 um by 2.3 um.
+partly dissipative, which damps one rotation and feeds the other. The link
+resistor is an rppd of 206 ohm.
 
-The nMOS cross-coupling turned out to carry most of the start-up gain. With a
-5 um coupling capacitor the core did not start at any corner, and with 8 um the
-reverse rotation grew at ff_cold. The final 7.5 um capacitor and 14-unit tails
-leave 0.53 /ns of forward growth at ss_hot and -1.7 /ns of reverse decay at
-ff_cold (rotation bench, CI run).
+Loop gain spread at the crossings
+---------------------------------
+
+The first cut had 100 um pMOS devices, 14-unit tails cross-coupled through a
+7.5 um cap_cmim straight onto the tail gate, 110 ohm links and 1 nH windings.
+It met every row at the four sign-off corners, but at the crossings it did not
+start with slow devices and fast passives (1.08 V, 85 C), and its reverse
+rotation grew with fast devices and slow passives (1.32 V, -20 C). On a
+candidate with a wider pMOS, a sweep of one corner parameter at a time showed
+the capacitor corner moving the forward growth by -0.4 and +0.4 /ns, more than
+the supply, the temperature or the device corner. The cross-coupling ratio was a cap_cmim against the tail's gate
+capacitance, so the cap corner moved the gain that both rotations share.
+
+The tails are now cross-coupled through a divider of two cap_cmim (43 fF over
+167 fF), whose ratio the cap corner leaves alone. The pMOS, the only gain that
+favours the I-leading rotation, is wider (122 um), and the whole tank was
+rescaled to 1.22 nH windings so that the core still draws 5.3 mA at tt. The
+rotation rows now hold at every corner and crossing, with at least 0.39 /ns of
+forward growth and at most -1.0 /ns of reverse growth.
 
 Tuning step at the top of Vtune
 -------------------------------
 
 With the capacitor gates on the tank (DC at vdd - Vsg, 0.6 V at tt), the C-V
 step sat near Vtune = 1.0 V, so the lower half of the range did not tune. The
-gates are now AC coupled through 1.1 pF cap_cmim and biased at vgb through
-22 kohm rhigh. With vgb at 0.17 V the settled mid-tune frequency is 7.88 GHz at
-tt, and the range is 7.0 to 8.5 GHz at every corner.
+gates are now AC coupled through 0.78 pF cap_cmim and biased at vgb through
+22 kohm rhigh. With vgb at 0.17 V the settled mid-tune frequency is 8.06 GHz at
+tt, and the range covers 7.8 to 8.2 GHz at every corner and crossing.
 
 Tune node settling
 ------------------
@@ -57,11 +69,15 @@ Quadrature error under mismatch
 -------------------------------
 
 The first 20-sample run gave up to 9.5 deg. Both buffer pairs showed nearly the
-same error, so the core dominated. Perturbing one device at a time showed 0.63
-deg for 2 % on one link resistor, against 0.45 deg for 1 % on one pMOS and
-0.29 deg for 1.8 % on one tail. The link resistors were 2 um by 0.6 um, where
-the kit's width and length mismatch alone is about 2 %. Widening them to 6 um
-by 2.3 um brought the worst of 20 samples to 3.2 deg (CI run).
+same error, so the core dominated. In the first cut the link resistors were the
+largest source, and widening them to 6 um helped. In the rescaled core,
+switching mismatch off device group by device group showed the pMOS alone
+bringing the sigma of the lead from 2.3 to 0.7 deg. The kit draws the length
+error of a MOS device once for each instance, 2 nm whatever its area, which is
+1.5 % of a 0.13 um length for a 122 um device. Each core pMOS is now eight
+slices and each tail thirteen unit devices, as their fingers would average in
+a layout. The sigma of the lead is now 0.92 and 1.10 deg for the two buffer
+pairs, and the worst of 20 samples is 2.3 deg.
 
 Kick 3 at ff_cold
 -----------------
@@ -94,33 +110,25 @@ and keeps 0.2 V across the tails at ss_cold. The nbuf node carries about 3 pF
 and settles in about 10 ns, so the 8 ns function bench reads the buffer swing
 about 3 % high.
 
-CPU time
---------
-
-One ss_cold kick-3 sequence run takes 18 s of one core and one tune run 67 s,
-against the 60 s budget of each run. These were measured after every bench was
-written, not before. The whole CI run took 3 min on 8 cores, 22.5 min of CPU.
-
 Phase noise
 -----------
 
-The pnoise bench estimates -88.8 dBc/Hz at 1 MHz at tt, against the stretch
-limit of -100 dBc/Hz. The link resistors take about three quarters of the RF
-power that the devices deliver, so the loaded Q of the ring is only 1.7, and
-Leeson alone gives -100 dBc/Hz. Kvco at mid-tune is -3.4 GHz/V, so the thermal
-noise of the vgb divider and the eight gate resistors adds -92.6 dBc/Hz, and the
+The pnoise bench estimates -89.3 dBc/Hz at 1 MHz at tt, against the stretch
+limit of -100 dBc/Hz. The windings receive only 37 % of the RF power that the
+devices deliver, the link resistors taking most of the rest, so the loaded Q of
+the ring is only 2.3, and Leeson alone gives -97.8 dBc/Hz. Kvco at mid-tune is -3.2 GHz/V, so the thermal noise
+of the vgb divider and the eight gate resistors adds -91.7 dBc/Hz, and the
 flicker noise of the bias reference reaching the capacitor gates adds
--92.0 dBc/Hz. The bench's own 1 kohm vtune feed gives -100.1 dBc/Hz and is
-reported apart. Lower link loss, a lower Kvco from the later coarse band and a
-decoupled vgb are the levers.
+-94.9 dBc/Hz. The on-chip tune resistor adds -107.5 dBc/Hz. The bench's own
+1 kohm vtune feed gives -100.8 dBc/Hz and is reported apart. Lower link loss, a
+lower Kvco from the later coarse band and a quieter vgb are the levers.
 
 Crossing runs
 -------------
 
-``make crossings`` runs the function, tune and rotation benches at five
-crossings that the four sign-off corners do not cover. The schematic results
-are below. Three crossings pass every figure that the specification bounds. Two
-fail.
+``make crossings`` runs the function, tune, rotation and kick-3 sequence
+benches at five crossings that the four sign-off corners do not cover. Every
+run oscillated with I leading Q, and kick 3 was undone at every Vtune step.
 
 .. list-table::
    :header-rows: 1
@@ -130,31 +138,35 @@ fail.
      - Tuning range
      - Rotation growth, forward and reverse
    * - ss, 1.32 V, 85 C, wcs passives
-     - 617 mVpp
-     - 7.06 to 8.54 GHz
-     - at least 1.2 /ns, at most -2.1 /ns
+     - 600 mVpp
+     - 7.28 to 8.45 GHz
+     - at least 1.18 /ns, at most -1.55 /ns
    * - ss, 1.32 V, -20 C, wcs passives
      - 683 mVpp
-     - 7.07 to 8.57 GHz
-     - at least 2.2 /ns, at most -0.1 /ns
+     - 7.27 to 8.46 GHz
+     - at least 1.97 /ns, at most -1.13 /ns
    * - ff, 1.08 V, 85 C, bcs passives
-     - 49 mVpp after 8 ns
-     - 6.96 to 8.32 GHz
-     - at least 0.11 /ns, at most -3.5 /ns
+     - 397 mVpp
+     - 7.25 to 8.41 GHz
+     - at least 0.67 /ns, at most -2.37 /ns
    * - ss, 1.08 V, 85 C, bcs passives
-     - no oscillation
-     - no oscillation
-     - at least -0.65 /ns, at most -3.9 /ns
+     - 358 mVpp
+     - 7.39 to 8.55 GHz
+     - at least 0.39 /ns, at most -2.59 /ns
    * - ff, 1.32 V, -20 C, wcs passives
-     - 685 mVpp
-     - 6.95 to 8.47 GHz
-     - at least 1.6 /ns, at most +0.43 /ns
+     - 662 mVpp
+     - 7.14 to 8.35 GHz
+     - at least 2.12 /ns, at most -1.01 /ns
 
-The loop gain is too sensitive to the cap_cmim corner. On one candidate design,
-moving the capacitors alone from bcs to wcs at tt changed the forward growth
-from 1.28 to 2.09 /ns, against 1.50 to 1.86 /ns for the resistors and 1.76 to
-1.69 /ns from ss to ff devices. The slow-device, fast-passive crossing does not
-start, and the fast-device, slow-passive crossing lets the reverse rotation
-grow in small signal. These two crossings need a corner of their own in the
-locked limits, since the four sign-off corners pair slow devices with slow
-passives only.
+The two passive-against-device crossings are the tightest: the slow one has the
+least swing and forward growth, and the fast one the lowest top of band. The
+four sign-off corners pair slow devices with slow passives only, so these two
+crossings are checked by ``make crossings`` alone.
+
+CPU time
+--------
+
+One ss_cold kick-3 sequence run takes 27 s of one core and one tune run 90 s,
+against the 60 s budget of each run. These were measured after every bench was
+written, not before. The sliced devices made both runs about 40 % slower. The
+whole CI run took 4.7 min on 8 cores, 35 min of CPU.

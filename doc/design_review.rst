@@ -32,11 +32,11 @@ review of the plan (R2-1 to R2-3).
      - The capacitively driven tails raise the core current 1.9 to 4 times
        once the core oscillates.
      - risks power
-     - Tail size set from the oscillating transient. The tails are 14 reference
-       units, about 1.4 mA per cell at rest.
+     - Tail size set from the oscillating transient. The tails are 13 reference
+       units, and each cell draws 1.3 mA mean while oscillating at tt.
      - Function bench prints ``core_current_ma`` and ``tank_dc_v`` at every
        corner.
-     - met, 16.6 mW at tt against 28 mW
+     - met, 14.1 mW at tt against 28 mW
    * - DR-3
      - The plan named the coupling without the dot, so the in-phase mode could
        see L + M.
@@ -59,11 +59,11 @@ review of the plan (R2-1 to R2-3).
      - A ±7.5 % range covers the band only if the centre is within 7.63 to
        8.43 GHz, and the pMOS gm pulls the centre.
      - blocks tuning_high
-     - Centre set from the settled transient. Range at tt 7.02 to 8.46 GHz.
+     - Centre set from the settled transient. Range at tt 7.26 to 8.42 GHz.
        The band edges are set by the capacitors' depletion and inversion
        limits, which barely move with the corner.
      - Tune bench at every corner and at five crossings (design notes).
-     - met at the four corners, two crossings fail to start
+     - met, 8.35 GHz at the worst crossing
    * - DR-6
      - With the capacitor asymmetry alone, both rotations grow and the start-up
        decides the sequence.
@@ -71,21 +71,22 @@ review of the plan (R2-1 to R2-3).
      - A series rppd in every link makes the reverse rotation lossy. See R2-2.
      - Rows ``rotation_forward_grows`` and ``rotation_reverse_decays`` at every
        corner and both Vtune ends. Kick 3 in the sequence bench.
-     - met, reverse at most -1.7 /ns
+     - met, reverse at most -1.45 /ns
    * - DR-7
      - At L = 0.5 nH the loop gain at ss_hot is only 1.8.
      - risks start-up
-     - L(1 + k) = 1.6 nH. The nMOS cross-coupling provides most of the
-       start-up gain.
-     - Startup bench at ss_hot and ss_cold.
-     - met, 5.6 ns at ss_hot against 20 ns
+     - L(1 + k) = 1.95 nH.
+     - Startup bench at ss_hot and ss_cold, rotation rows.
+     - met, 3.8 ns at ss_hot against 20 ns
    * - DR-8
      - A random quadrature sigma of 2.5 deg fails the 20-sample row 40 to 64 %
        of the time.
      - risks quadrature_mismatch
-     - The link resistors, the largest source, are wide rppd bodies (6 um by
-       2.3 um).
-     - 20-sample row in CI. The 200-sample run is still open.
+     - The kit draws one length error for each instance, so each core pMOS is
+       eight slices and each tail thirteen unit devices. The link resistors
+       are wide rppd bodies.
+     - 20-sample row in CI, sigma of the lead 0.92 and 1.10 deg for the two
+       buffer pairs. The 200-sample run is still open.
      - met in CI, 200 samples pending
    * - DR-9
      - ``.ac`` and ``.noise`` of the closed ring read its growth, not its Q.
@@ -94,20 +95,20 @@ review of the plan (R2-1 to R2-3).
        drives them in the forward rotation with Tian's double injection. A cut
        in one link leaves each pair's own tail loop closed, so its return ratio
        never reaches 0 deg.
-     - pnoise bench: the forward loop gain crosses 0 deg at 7.86 GHz with
-       magnitude 1.14, against 7.88 GHz in the transient.
-     - met, loaded Q 1.7
+     - pnoise bench: the forward loop gain crosses 0 deg at 8.04 GHz with
+       magnitude 1.19, against 8.05 GHz in the transient.
+     - met, loaded Q 2.3
    * - DR-10
      - About 110 simulations must fit in 30 minutes.
      - risks schedule
-     - Fixed stop times. Every bench but tune stays under 25 s of CPU.
+     - Fixed stop times. Every bench but tune stays under 30 s of CPU.
      - CPU times in the design notes.
-     - met, 3 min on 8 cores
+     - open, the tune run takes 90 s, the whole run 4.7 min on 8 cores
    * - DR-11
      - The bench's 1 kohm vtune feed alone gives about -108 dBc/Hz.
      - minor, stretch
      - Reported apart in the phase noise estimate.
-     - pnoise bench prints ``pn_vtune_feed_dbc`` (-100.1 dBc/Hz) apart from the
+     - pnoise bench prints ``pn_vtune_feed_dbc`` (-100.8 dBc/Hz) apart from the
        IP's own terms.
      - met
    * - R2-1
@@ -123,7 +124,7 @@ review of the plan (R2-1 to R2-3).
      - At a loop gain of 2 both rotations grow, and the rotation sign only
        moves the frequency.
      - risks sequence
-     - Confirmed in a small-signal ring model and on transistors. A 110 ohm
+     - Confirmed in a small-signal ring model and on transistors. A 206 ohm
        rppd in series with each link damps the reverse rotation.
      - Rows ``rotation_forward_grows`` and ``rotation_reverse_decays``.
      - met
@@ -136,5 +137,6 @@ review of the plan (R2-1 to R2-3).
        rhigh divider. The link pairs keep their gates on the tank and their
        middles on vdd, so they stay inverted.
      - Tune bench. Oxide stress is printed by the function bench
-       (``oxide_peak_v``, 0.93 V at tt).
-     - met
+       (``oxide_peak_v``, 0.90 V at most at mid-tune). The Vtune ends are not
+       checked yet.
+     - met, oxide stress at the Vtune ends pending

@@ -22,7 +22,7 @@ AC-coupled MOS capacitors on the tank nodes.
              |               | 8 tuning capacitors, cap_cmim coupled, gates biased at vgb        |
              |               +---+--------+------------------+--------+----------------------------+
              |              g_ip,d_ip  g_in,d_in         g_qp,d_qp  g_qn,d_qn
-             |              [ transformer I ]            [ transformer Q ]    L = 1 nH, k = 0.6, Q = 12
+             |              [ transformer I ]            [ transformer Q ]    L = 1.22 nH, k = 0.6, Q = 12
              |                   d_ip, d_in                   d_qp, d_qn
              +------------> 2 x cml_buffer (I0, I1)      2 x cml_buffer (Q0, Q1) --> 50 fF per side
 ```
@@ -44,25 +44,30 @@ no layout yet) in the CI run of `signoff run signoff/mudqvco.toml`.
 
 | Row | Bench | Limit | Result | Where |
 |---|---|---|---|---|
-| tuning_low | tune | at most 7.8 GHz | 7.02 GHz | tt, worst 7.09 GHz at ss_cold |
-| tuning_high | tune | at least 8.2 GHz | 8.47 GHz | tt, worst 8.45 GHz at ff_cold |
-| function_typical | function | 7.8 to 8.2 GHz | 7.88 GHz | tt, Vtune = vdd/2 |
-| function_corners | function | lead 0 to 180 deg | 89.97 to 89.99 deg | four corners |
-| sequence | sequence | lead 0 to 180 deg | 89.95 to 90.01 deg | four corners, 5 Vtune steps, 3 kicks |
-| quadrature_typical | sequence | at most 3 deg | 0.012 deg | tt |
-| quadrature_mismatch | function | at most 6 deg | 3.15 deg | tt, worst of 20 samples |
-| startup | startup | at most 20 ns | 5.6 ns | ss_hot |
-| swing | function | at least 300 mVpp | 450 mVpp | ss_hot |
-| power | function | at most 28 mW | 16.6 mW | tt |
-| amplitude_mismatch (stretch) | function | at most 0.5 dB | 0.17 dB | tt, worst of 20 samples |
+| tuning_low | tune | at most 7.8 GHz | 7.26 GHz | tt, worst 7.31 GHz at ss_cold |
+| tuning_high | tune | at least 8.2 GHz | 8.42 GHz | tt, worst 8.41 GHz at ff_cold |
+| function_typical | function | 7.8 to 8.2 GHz | 8.06 GHz | tt, Vtune = vdd/2 |
+| function_corners | function | lead 0 to 180 deg | 89.98 to 89.99 deg | four corners |
+| sequence | sequence | lead 0 to 180 deg | 89.98 to 90.02 deg | four corners, 5 Vtune steps, 3 kicks |
+| quadrature_typical | sequence | at most 3 deg | 0.013 deg | tt |
+| quadrature_mismatch | function | at most 6 deg | 2.29 deg | tt, worst of 20 samples |
+| startup | startup | at most 20 ns | 3.8 ns | ss_hot |
+| swing | function | at least 300 mVpp | 530 mVpp | ss_hot |
+| power | function | at most 28 mW | 14.1 mW | tt |
+| amplitude_mismatch (stretch) | function | at most 0.5 dB | 0.19 dB | tt, worst of 20 samples |
 | model_agreement | model | at most 2 % | not built | |
-| phase_noise (stretch) | pnoise | at most -100 dBc/Hz | -88.8 dBc/Hz, an estimate | tt, missed |
+| phase_noise (stretch) | pnoise | at most -100 dBc/Hz | -89.3 dBc/Hz, an estimate | tt, missed |
 
 The project adds three rows of its own: the C-V of one tuning capacitor moves
 against its main direction by at most 2.9 % (`cv_monotonic`, limit 5 %), and a
-10 mV seed of the wanted rotation grows by at least 0.53 /ns while one of the
-reverse rotation decays by at least 1.7 /ns (`rotation_forward_grows`,
+10 mV seed of the wanted rotation grows by at least 0.75 /ns while one of the
+reverse rotation decays by at least 1.45 /ns (`rotation_forward_grows`,
 `rotation_reverse_decays`, every corner, both Vtune ends).
+
+The function, tune, rotation and kick-3 sequence benches were also run outside
+CI at five crossings that the four sign-off corners do not cover
+(`make crossings`), and every row they bear on held there. The design notes
+list them.
 
 What is not built or not met yet stands in `signoff/pending`, which CI prints
 on every run.
@@ -82,7 +87,9 @@ and the unit tests followed by every sign-off configuration with
     make test
 
 `make sim CORNER=ss_hot` picks another corner. `make cv`, `make rotation` and
-`make rest` run the C-V sweep, the rotation growth check and the kick check.
+`make rest` run the C-V sweep, the rotation growth check and the kick check,
+`make crossings` the benches at the crossing corners, and `make plots` the
+datasheet's tuning plot from the last sign-off run.
 
 ## Files
 
