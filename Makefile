@@ -4,7 +4,7 @@ CONFIG := signoff/mudqvco.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all sim test pytest signoff cv rotation rest crossings plots clean
+.PHONY: all sim test pytest signoff cv rotation rest oxide mismatch crossings plots clean
 
 all: sim
 
@@ -38,6 +38,14 @@ rotation:
 # Tank swing with no kick and with each kick
 rest:
 	signoff sim $(CONFIG) rest --corner $(CORNER) --at kick=0,1,2,3
+
+# Oxide stress at both Vtune ends, fast corner
+oxide:
+	signoff sim $(CONFIG) function --corner ff_cold --samples 0 --at vtune_v=0.1,1.22
+
+# Long mismatch run of the function bench, outside CI
+mismatch:
+	signoff sim $(CONFIG) function --corner tt --samples 300
 
 # Shortest benches at the crossing corners, outside CI
 crossings:

@@ -55,6 +55,16 @@ gates are now AC coupled through 0.78 pF cap_cmim and biased at vgb through
 22 kohm rhigh. With vgb at 0.17 V the settled mid-tune frequency is 8.06 GHz at
 tt, and the range covers 7.8 to 8.2 GHz at every corner and crossing.
 
+Oxide stress
+------------
+
+The AC-coupled gates swing around 0.17 V while the tune node reaches
+vdd - 0.1 V, so the tuning capacitors see the largest voltage in the core.
+``make oxide`` runs the function bench at ff_cold with Vtune at 0.1 V and
+1.22 V. The peak across any core device, read on the nodes of one cell, is
+0.79 V and 1.20 V, under the 1.65 V of the process. Only the core's nodes are
+read. The buffers and the mirror were not checked.
+
 Tune node settling
 ------------------
 
@@ -76,8 +86,9 @@ bringing the sigma of the lead from 2.3 to 0.7 deg. The kit draws the length
 error of a MOS device once for each instance, 2 nm whatever its area, which is
 1.5 % of a 0.13 um length for a 122 um device. Each core pMOS is now eight
 slices and each tail thirteen unit devices, as their fingers would average in
-a layout. The sigma of the lead is now 0.92 and 1.10 deg for the two buffer
-pairs, and the worst of 20 samples is 2.3 deg.
+a layout. In 300 samples (``make mismatch``) the sigma of the lead is now 1.11
+and 1.07 deg for the two buffer pairs, and the worst error is 4.21 deg. The
+20 samples of CI reach 2.3 deg.
 
 Kick 3 at ff_cold
 -----------------

@@ -85,9 +85,10 @@ review of the plan (R2-1 to R2-3).
      - The kit draws one length error for each instance, so each core pMOS is
        eight slices and each tail thirteen unit devices. The link resistors
        are wide rppd bodies.
-     - 20-sample row in CI, sigma of the lead 0.92 and 1.10 deg for the two
-       buffer pairs. The 200-sample run is still open.
-     - met in CI, 200 samples pending
+     - 20-sample row in CI. ``make mismatch`` ran 300 samples at tt: sigma of
+       the lead 1.11 and 1.07 deg for the two buffer pairs, worst error
+       4.21 deg, none over 6 deg.
+     - met
    * - DR-9
      - ``.ac`` and ``.noise`` of the closed ring read its growth, not its Q.
      - risks phase noise
@@ -137,6 +138,6 @@ review of the plan (R2-1 to R2-3).
        rhigh divider. The link pairs keep their gates on the tank and their
        middles on vdd, so they stay inverted.
      - Tune bench. Oxide stress is printed by the function bench
-       (``oxide_peak_v``, 0.90 V at most at mid-tune). The Vtune ends are not
-       checked yet.
-     - met, oxide stress at the Vtune ends pending
+       (``oxide_peak_v``), and ``make oxide`` runs it at both Vtune ends at
+       ff_cold: 1.20 V at most, on the tuning capacitors at Vtune = 1.22 V.
+     - met

@@ -88,8 +88,9 @@ and the unit tests followed by every sign-off configuration with
 
 `make sim CORNER=ss_hot` picks another corner. `make cv`, `make rotation` and
 `make rest` run the C-V sweep, the rotation growth check and the kick check,
-`make crossings` the benches at the crossing corners, and `make plots` the
-datasheet's tuning plot from the last sign-off run.
+`make oxide` the oxide stress at both Vtune ends, `make mismatch` a 300-sample
+mismatch run, `make crossings` the benches at the crossing corners, and
+`make plots` the datasheet's tuning plot from the last sign-off run.
 
 ## Files
 
