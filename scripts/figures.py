@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Bench figures from ngspice waves
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -247,10 +246,12 @@ def main():
         sys.exit(f"usage: figures.py {{{'|'.join(benches)}}} [waves.txt]")
     path = waves_file()
     print(f"reading {path}")
+
+    # The C-V sweep is read from the ngspice log, every other bench from its waves
     if sys.argv[1] == "cv":
         cv(path)
-        return
-    benches[sys.argv[1]](measure.load_waves(path))
+    else:
+        benches[sys.argv[1]](measure.load_waves(path))
 
 
 if __name__ == "__main__":
