@@ -180,4 +180,5 @@ CPU time
 One ss_cold kick-3 sequence run takes 27 s of one core and one tune run 90 s,
 against the 60 s budget of each run. These were measured after every bench was
 written, not before. The sliced devices made both runs about 40 % slower. The
-whole CI run took 4.7 min on 8 cores, 35 min of CPU.
+whole CI run took 4.7 to 5.5 min on 8 cores, 35 to 41 min of CPU, so about
+20 min is expected on 2 cores.

@@ -104,7 +104,7 @@ review of the plan (R2-1 to R2-3).
      - risks schedule
      - Fixed stop times. Every bench but tune stays under 30 s of CPU.
      - CPU times in the design notes.
-     - open, the tune run takes 90 s, the whole run 4.7 min on 8 cores
+     - open, the tune run takes 90 s, the whole run about 5 min on 8 cores
    * - DR-11
      - The bench's 1 kohm vtune feed alone gives about -108 dBc/Hz.
      - minor, stretch
