@@ -227,9 +227,9 @@ def rotation(waves):
     t = waves["time"]
     i_diff = waves["v(xdut.d_ip)"] - waves["v(xdut.d_in)"]
     q_diff = waves["v(xdut.d_qp)"] - waves["v(xdut.d_qn)"]
-    seeded = 0 if float(os.environ.get("SIGNOFF_ROTATION", "0")) > 0 else 1
     if "SIGNOFF_ROTATION" not in os.environ:
         raise measure.MeasureError("SIGNOFF_ROTATION is not set")
+    seeded = 0 if float(os.environ["SIGNOFF_ROTATION"]) > 0 else 1
 
     # Compare 0.5 ns windows one nanosecond apart, after the release at 1 ns
     early = measure.rotation_amplitudes(t, i_diff, q_diff, 1.0e-9, 1.5e-9)

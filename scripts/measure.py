@@ -328,10 +328,8 @@ def fm_noise_dbc(kvco_hz_per_v, resistance_ohm, offset, temp_k=ROOM_KELVIN):
     """Phase noise in dBc/Hz from the 4kTR noise of a resistor at the tuning input."""
     kvco = _positive("kvco_hz_per_v", kvco_hz_per_v)
     resistance = _positive("resistance_ohm", resistance_ohm)
-    offset = _positive("offset", offset)
     temp_k = _positive("temp_k", temp_k)
-    density = 4 * BOLTZMANN * temp_k * resistance
-    return 10 * math.log10(kvco ** 2 * density / (2 * offset ** 2))
+    return fm_density_dbc(kvco, 4 * BOLTZMANN * temp_k * resistance, offset)
 
 
 def combine_dbc(*values):
