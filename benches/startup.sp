@@ -4,13 +4,14 @@ mudqvco start-up
 .include harness.spice
 .include kicks.spice
 
-.param kick = 1
-.param vtune_v = {vdd / 2}
+* three Vtune steps from 0.1 V to vdd - 0.1 V
+.param vtune_index = {vtune_step}
+.param vtune_v = {0.1 + vtune_index * (vdd - 0.2) / 4}
 vtune_src vtune_drive 0 {vtune_v}
 
 .control
 save v(xdut.d_ip) v(xdut.d_in)
-tran 2p 12n 0 2p
+tran 2p 30n 0 2p
 
 * write waves for the post script
 set wr_singlescale
