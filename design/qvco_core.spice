@@ -15,16 +15,6 @@ xlink2 vdd vss d_qn g_in m2 qvco_link
 xlink3 vdd vss d_in g_qp m3 qvco_link
 xlink4 vdd vss d_qp g_ip m4 qvco_link
 
-* wire loads to the winding ports, estimated
-cwire_gip g_ip vss 10f ; 60 um of track to the winding port
-cwire_gin g_in vss 10f ; 60 um of track to the winding port
-cwire_gqp g_qp vss 10f ; 60 um of track to the winding port
-cwire_gqn g_qn vss 10f ; 60 um of track to the winding port
-cwire_dip d_ip vss 10f ; 60 um of track to the winding port
-cwire_din d_in vss 10f ; 60 um of track to the winding port
-cwire_dqp d_qp vss 10f ; 60 um of track to the winding port
-cwire_dqn d_qn vss 10f ; 60 um of track to the winding port
-
 .ends qvco_core
 
 .subckt qvco_cell vdd vss gate drain partner tune nbias vgb
