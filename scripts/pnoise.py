@@ -20,11 +20,11 @@ OFFSET = 1e6
 WINDOW = 3e-9
 TUNE_STEP = 25e-3
 PUSH = 1e-6
-GATE_RESISTORS = 8
 PARALLEL = 3
 
 # Forward rotation, I leading Q, around the ring I+, Q-, I-, Q+
 PHASES = {"ip": 0, "qp": -90, "in": 180, "qn": 90}
+TANK_NETS = [f"{side}_{cell}" for side in "dg" for cell in PHASES]
 
 ERRORS = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                     r"timestep too small|too many iterations|no such command|is not a valid|"
@@ -39,97 +39,100 @@ def spice_number(text):
     return float(match[1]) * SUFFIX.get(match[2], 1)
 
 
-def tank_parameters():
-    text = (ROOT / "design/transformer.spice").read_text()
-    line = re.search(r"^\.subckt transformer .*params:(.*)$", text, re.M | re.I)
+def tank_parameters(path=ROOT / "design/transformer.spice"):
+    line = re.search(r"^\.subckt transformer .*params:(.*)$", Path(path).read_text(), re.M | re.I)
     if not line:
-        raise measure.MeasureError("design/transformer.spice: no params on the transformer line")
+        raise measure.MeasureError(f"{path}: no params on the transformer line")
     values = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line[1]))
-    return {name: spice_number(values[name]) for name in ("l", "k", "q")}
+    try:
+        tank = {name: spice_number(values[name]) for name in ("l", "k", "q", "f")}
+    except KeyError as error:
+        raise measure.MeasureError(f"{path}: no parameter {error}") from None
 
-
-def subcircuit(text, name):
-    match = re.search(rf"^\.subckt {name} .*?^\.ends.*?$", text, re.S | re.M | re.I)
-    if not match:
-        raise measure.MeasureError(f"no subcircuit {name} in the cell netlist")
-    return match[0]
+    # Same series loss as the winding resistors of the model
+    tank["r"] = 2 * math.pi * tank["f"] * tank["l"] * (1 + tank["k"]) / tank["q"]
+    return tank
 
 
 # Deck building
 
-def top_level(core="qvco_core"):
-    lines = (ROOT / "design/mudqvco.spice").read_text().splitlines()
-    text = "\n".join(line for line in lines if not line.lower().startswith(".include"))
-    text, count = re.subn(r"^(xcore .*) qvco_core$", rf"\1 {core}", text, flags=re.M)
-    if count != 1:
+def top_level(text, sides):
+    # Move the core's tank ports on the given sides to nets of their own
+    text = re.sub(r"\n\+", " ", text)
+    lines = [line for line in text.splitlines() if not line.lower().startswith(".include")]
+    rows = [number for number, line in enumerate(lines) if line.lower().startswith("xcore ")]
+    if len(rows) != 1:
         raise measure.MeasureError("design/mudqvco.spice: expected one xcore line")
-    return f".include {ROOT / 'design/transformer.spice'}\n{text}"
+    words = lines[rows[0]].split()
+    for net in TANK_NETS:
+        others = sum(line.split().count(net) for number, line in enumerate(lines) if number != rows[0])
+        if words.count(net) != 1 or others == 0:
+            raise measure.MeasureError(f"design/mudqvco.spice: {net} is not one xcore port with a winding on it")
+        if net[0] in sides:
+            words[words.index(net)] = f"{net}_core"
+    lines[rows[0]] = " ".join(words)
+    return f".include {ROOT / 'design/transformer.spice'}\n" + "\n".join(lines)
 
 
-def open_core(netlist):
-    # Every cell is cut at its device drains and driven in the forward rotation.
-    # One cut in link 4 leaves each pair's own tail cross-coupling closed, so its return ratio never reaches 0 deg.
-    cell = subcircuit(netlist, "qvco_cell").replace(".subckt qvco_cell", ".subckt qvco_open_cell", 1)
-    cell = re.sub(r"^(xm[pn]\w*) drain ", r"\1 drain_dev ", cell, flags=re.M)
-    cut = {kind: len(re.findall(rf"^xm{kind}\w* drain_dev ", cell, flags=re.M)) for kind in "pn"}
-    uncut = re.findall(r"^xm\w* (?!drain_dev )", cell, flags=re.M)
-    core = subcircuit(netlist, "qvco_core").replace(".subckt qvco_core", ".subckt qvco_open_core", 1)
-    core, cells = re.subn(r" qvco_cell$", " qvco_open_cell", core, flags=re.M)
-    if 0 in cut.values() or uncut or cells != 4:
-        raise measure.MeasureError("qvco_cell or qvco_core has changed shape, the loop cut no longer fits")
-    return f"{cell}\n{core}\n"
+def port_sources(sides, injected=False):
+    # Join each moved port to its tank net through 0 V, or through the injection pair at a d cut
+    lines = []
+    for cell, phase in PHASES.items():
+        for side in sides:
+            net = f"xdut.{side}_{cell}"
+            if injected and side == "d":
+                lines += [f"vinject_{cell} {net}_core {net} dc 0 ac 0 {phase}",
+                          f"iinject_{cell} 0 {net}_core dc 0 ac 0 {phase}"]
+            else:
+                lines.append(f"vport_{side}_{cell} {net}_core {net} 0")
+    return "\n".join(lines)
 
 
-def deck(title, environment, body, control, core="qvco_core", extra=""):
-    return (f"{title}\n.include {environment['header']}\n.include {environment['netlist']}\n{extra}"
-            f"{top_level(core)}\n.include {ROOT / 'benches/harness.spice'}\n"
+def deck(title, environment, body, control, sides=""):
+    top = top_level((ROOT / "design/mudqvco.spice").read_text(), sides)
+    return (f"{title}\n.include {environment['header']}\n.include {environment['netlist']}\n"
+            f"{top}\n.include {ROOT / 'benches/harness.spice'}\n"
             f".include {ROOT / 'benches/kicks.spice'}\n.param kick = 1\n{body}\n"
             f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
 
 
-def transient(environment, name, vtune, push):
+def transient(environment, name, vtune, push, power=False):
+    # Give only the power run its port sources, since they slow the operating point up to tenfold
+    sides = "dg" if power else ""
     nodes = " ".join(f"v(xdut.g_{cell}) v(xdut.d_{cell})" for cell in PHASES) + " v(xdut.vgb) v(xdut.tune)"
-    cell_text = subcircuit(environment["netlist"].read_text(), "qvco_cell")
-    names = {kind: re.findall(rf"^(xm{kind}\w*) drain ", cell_text, flags=re.M) for kind in "pn"}
-    if not all(names.values()):
-        raise measure.MeasureError("qvco_cell has no pMOS or no nMOS on its drain")
-    devices = {cell: {kind: [f"@n.xdut.xcore.xcell_{cell}.{name}.nsg13_lv_{'pmos' if kind == 'p' else 'nmos'}[ids]"
-                             for name in names[kind]] for kind in "pn"} for cell in PHASES}
-    saved = " ".join(" ".join(group["p"] + group["n"]) for group in devices.values())
-    lets = "\n".join(f"let device_{cell} = ({' + '.join(group['p'])}) - ({' + '.join(group['n'])})"
-                     for cell, group in devices.items())
-    body = f"vtune_src vtune_drive 0 {vtune:.6f}\nipush 0 xdut.vgb {push:g}"
-    control = (f"save {nodes} {saved}\ntran 2p 8n 0 2p\n{lets}\nset wr_singlescale\nset wr_vecnames\n"
-               f"wrdata {name}.txt {nodes} {' '.join('device_' + cell for cell in PHASES)}")
-    return deck(f"mudqvco phase noise, {name}", environment, body, control)
+    nodes += "".join(f" i(vport_{side}_{cell})" for cell in PHASES for side in sides)
+    body = f"vtune_src vtune_drive 0 {vtune:.6f}\nipush 0 xdut.vgb {push:g}\n{port_sources(sides)}"
+    control = (f"save {nodes}\ntran 2p 8n 0 2p\nset wr_singlescale\nset wr_vecnames\n"
+               f"wrdata {name}.txt {nodes}")
+    return deck(f"mudqvco phase noise, {name}", environment, body, control, sides)
 
 
 def small_signal(environment, vtune):
-    sources = "".join(f"vinject_{cell} xdut.xcore.xcell_{cell}.drain_dev xdut.d_{cell} dc 0 ac 0 {phase}\n"
-                      f"iinject_{cell} 0 xdut.xcore.xcell_{cell}.drain_dev dc 0 ac 0 {phase}\n"
-                      for cell, phase in PHASES.items())
+    # Cut each winding at its d end and drive the four cuts in the forward rotation.
+    # A winding is a series branch from d to g, so a second cut at g would break the same branch twice.
+    # The links and the tail cross-coupling join port nets inside qvco_core and stay closed, so the
+    # return ratio is that of the ring closing through its windings.
+    sources = port_sources("d", injected=True)
+
     # Allow 500 DC iterations because the symmetric core's operating point often needs more than 100.
     # The noise runs need a source with an AC value, and vnoise_ref drives nothing.
-    body = (f"vtune_src vtune_drive 0 {vtune:.6f}\n{sources}"
+    body = (f"vtune_src vtune_drive 0 {vtune:.6f}\n{sources}\n"
             "vnoise_ref noise_ref 0 dc 0 ac 1\n.options itl1=500")
 
     def switch(source, value):
         return "\n".join(f"alter @{source}_{cell}[acmag] = {value}" for cell in PHASES)
 
-    # Each noise run makes two plots, so the densities land in noise1, 3, 5 and 7.
+    # Each noise run makes two plots, so the densities land in noise1, 3 and 5.
     low = f"lin 3 {OFFSET * 0.99:g} {OFFSET * 1.01:g} 1"
+    probe = "v(xdut.d_ip_core) v(xdut.d_ip) i(vinject_ip)"
     control = "\n".join([
         "set filetype=ascii", "set wr_singlescale", "set wr_vecnames",
         f"noise v(xdut.tune) vnoise_ref {low}", "setplot noise1", "write noise_tune.raw",
         f"noise v(xdut.vgb) vnoise_ref {low}", "setplot noise3", "write noise_vgb.raw",
-        f"noise v(xdut.xcore.xcell_ip.gate_var) vnoise_ref {low}", "setplot noise5", "write noise_gate.raw",
-        "noise v(xdut.d_ip, xdut.d_in) vnoise_ref lin 31 6.5e9 9.5e9 1", "setplot noise7", "write noise_tank.raw",
-        switch("vinject", 1), "ac lin 801 6e9 10e9",
-        "wrdata loop_voltage.txt v(xdut.xcore.xcell_ip.drain_dev) v(xdut.d_ip) i(vinject_ip)",
-        switch("vinject", 0), switch("iinject", 1), "ac lin 801 6e9 10e9",
-        "wrdata loop_current.txt v(xdut.xcore.xcell_ip.drain_dev) v(xdut.d_ip) i(vinject_ip)"])
-    return deck("mudqvco phase noise, small signal", environment, body, control,
-                core="qvco_open_core", extra=open_core(environment["netlist"].read_text()))
+        "noise v(xdut.d_ip, xdut.d_in) vnoise_ref lin 31 6.5e9 9.5e9 1", "setplot noise5", "write noise_tank.raw",
+        switch("vinject", 1), "ac lin 801 6e9 10e9", f"wrdata loop_voltage.txt {probe}",
+        switch("vinject", 0), switch("iinject", 1), "ac lin 801 6e9 10e9", f"wrdata loop_current.txt {probe}"])
+    return deck("mudqvco phase noise, small signal", environment, body, control, "d")
 
 
 # Running ngspice
@@ -198,11 +201,22 @@ def part(devices, pattern):
     return sum(value for name, value in devices.items() if re.fullmatch(pattern, name))
 
 
-def settled(path):
+def column(waves, name, path):
+    if name not in waves:
+        raise measure.MeasureError(f"{path}: no vector {name}")
+    return waves[name]
+
+
+def settled(path, series_loss=None):
+    """Frequency, mean levels and winding amplitudes over the last whole cycles.
+
+    With the windings' series loss in ohm, also the RF power out of the core's
+    tank ports and the ohmic loss of the windings, both in W.
+    """
     waves = measure.load_waves(path)
     t = waves["time"]
     start = t[-1] - WINDOW
-    tank = waves["v(xdut.d_ip)"] - waves["v(xdut.d_in)"]
+    tank = column(waves, "v(xdut.d_ip)", path) - column(waves, "v(xdut.d_in)", path)
     f0 = measure.frequency(t, tank, start)
 
     # Average over whole cycles only
@@ -212,23 +226,34 @@ def settled(path):
     def mean(v):
         return np.trapezoid(v[whole], t[whole]) / (edges[-1] - edges[0])
 
-    result = {"f0": f0, "vgb": mean(waves["v(xdut.vgb)"]), "tune": mean(waves["v(xdut.tune)"]),
-              "amplitudes": [], "rf_power": 0.0}
-    for cell in PHASES:
-        winding = waves[f"v(xdut.g_{cell})"] - waves[f"v(xdut.d_{cell})"]
-        result["amplitudes"].append(measure.peak_to_peak(t, winding, start) / 2)
+    def covariance(a, b):
+        return mean(a * b) - mean(a) * mean(b)
 
-        # Take the devices' RF output as the covariance of drain voltage and drain current
-        drain, current = waves[f"v(xdut.d_{cell})"], waves[f"device_{cell}"]
-        result["rf_power"] += mean(drain * current) - mean(drain) * mean(current)
+    result = {"f0": f0, "vgb": mean(column(waves, "v(xdut.vgb)", path)),
+              "tune": mean(column(waves, "v(xdut.tune)", path)), "amplitudes": []}
+    for cell in PHASES:
+        gate, drain = (column(waves, f"v(xdut.{side}_{cell})", path) for side in "gd")
+        result["amplitudes"].append(measure.peak_to_peak(t, gate - drain, start) / 2)
+    if series_loss is None:
+        return result
+
+    # Sum v times i over both ports of every cell, each current leaving the core through its 0 V source.
+    # The g port feeds its winding alone, so its current is the winding current.
+    result["port_power"] = result["winding_loss"] = 0.0
+    for cell in PHASES:
+        for side in "dg":
+            voltage = column(waves, f"v(xdut.{side}_{cell})", path)
+            result["port_power"] += covariance(voltage, column(waves, f"i(vport_{side}_{cell})", path))
+        winding = column(waves, f"i(vport_g_{cell})", path)
+        result["winding_loss"] += series_loss * covariance(winding, winding)
     return result
 
 
 def loop_gain(folder):
-    voltage = measure.load_waves(folder / "loop_voltage.txt")
-    current = measure.load_waves(folder / "loop_current.txt")
-    tv = voltage["v(xdut.xcore.xcell_ip.drain_dev)"] / voltage["v(xdut.d_ip)"]
-    through = current["i(vinject_ip)"]
+    voltage_path, current_path = folder / "loop_voltage.txt", folder / "loop_current.txt"
+    voltage, current = measure.load_waves(voltage_path), measure.load_waves(current_path)
+    tv = column(voltage, "v(xdut.d_ip_core)", voltage_path) / column(voltage, "v(xdut.d_ip)", voltage_path)
+    through = column(current, "i(vinject_ip)", current_path)
     return voltage["frequency"], measure.double_injection_gain(tv, -(1 - through) / through)
 
 
@@ -236,7 +261,7 @@ def loop_gain(folder):
 
 def run_all(folder, environment, middle):
     jobs = {"small_signal": small_signal(environment, middle),
-            "nominal": transient(environment, "nominal", middle, 0),
+            "nominal": transient(environment, "nominal", middle, 0, power=True),
             "tune_up": transient(environment, "tune_up", middle + TUNE_STEP, 0),
             "tune_down": transient(environment, "tune_down", middle - TUNE_STEP, 0),
             "vgb_push": transient(environment, "vgb_push", middle, PUSH)}
@@ -246,15 +271,14 @@ def run_all(folder, environment, middle):
 
 
 def oscillation(folder):
-    nominal, up, down, push = (settled(folder / f"{name}.txt")
-                               for name in ("nominal", "tune_up", "tune_down", "vgb_push"))
     tank = tank_parameters()
-    parallel_loss = tank["q"] * 2 * math.pi * nominal["f0"] * tank["l"] * (1 + tank["k"])
-    nominal["winding_power"] = sum(amplitude ** 2 / (2 * parallel_loss) for amplitude in nominal["amplitudes"])
+    nominal = settled(folder / "nominal.txt", tank["r"])
+    up, down, push = (settled(folder / f"{name}.txt") for name in ("tune_up", "tune_down", "vgb_push"))
     nominal["kvco"] = (up["f0"] - down["f0"]) / (up["tune"] - down["tune"])
     nominal["k_vgb"] = (push["f0"] - nominal["f0"]) / (push["vgb"] - nominal["vgb"])
     print("winding amplitudes " + ", ".join(f"{value * 1e3:.0f}" for value in nominal["amplitudes"])
-          + f" mV, parallel loss {parallel_loss:.0f} ohm")
+          + f" mV, winding loss {nominal['winding_loss'] * 1e3:.3f} mW"
+          f" of {nominal['port_power'] * 1e3:.3f} mW out of the core's tank ports")
     print(f"vgb pushed by {(push['vgb'] - nominal['vgb']) * 1e3:.2f} mV"
           f" moves f by {(push['f0'] - nominal['f0']) / 1e6:.2f} MHz")
     return nominal
@@ -276,26 +300,36 @@ def tank_figures(folder, f0):
     return q_loaded, total / winding
 
 
+def leeson(f0, q_loaded, noise_factor, winding_loss, port_power, kelvin):
+    # Refer F, Ps and Q to the loss outside the cut, the windings and buffer inputs that the core's ports feed.
+    # The core's own losses, mostly in its links, sit on the core side of the cut with its devices, so they
+    # count in its gain and noise, not in Ps. F moves from the windings to the ports by the windings' share.
+    share = winding_loss / port_power
+    if not 0 < share < 1:
+        raise measure.MeasureError(f"winding loss is {share:.3g} of the RF power out of the core's ports")
+    return measure.leeson_dbc(f0, q_loaded, noise_factor * share, port_power, OFFSET, kelvin)
+
+
 def fm_figures(folder, kvco, k_vgb):
     _, tune = noise_densities(folder / "noise_tune.raw", OFFSET)
-    _, gate = noise_densities(folder / "noise_gate.raw", OFFSET)
-    vgb, _ = noise_densities(folder / "noise_vgb.raw", OFFSET)
-    divider = part(gate, r"n\.xdut\.xvbias\.xr(top|bottom)\.nr1")
-    densities = {"tune on chip": part(tune, r"\w+\.xdut\..*"), "tune feed": part(tune, "rtune"), "vgb": vgb,
-                 "gate from divider": divider,
-                 "gate from own resistor": part(gate, r"n\.xdut\.xcore\.xcell_ip\.xrg\.nr1"),
-                 "gate from rest of the IP": part(gate, r"\w+\.xdut\..*") - divider
-                 - part(gate, r"n\.xdut\.xcore\.xcell_\w+\.xr[gd]\.nr1")}
+    _, vgb = noise_densities(folder / "noise_vgb.raw", OFFSET)
+
+    # Group by place, since the extracted core's devices are renumbered
+    divider = part(vgb, r"n\.xdut\.xvbias\.xr(top|bottom)\.nr1")
+    core = part(vgb, r"\w+\.xdut\.xcore\..*")
+    if divider <= 0 or core <= 0:
+        raise measure.MeasureError("noise_vgb.raw: no noise at vgb from the divider or from the core")
+    densities = {"tune on chip": part(tune, r"\w+\.xdut\..*"), "tune feed": part(tune, "rtune"),
+                 "vgb from divider": divider, "vgb from core": core,
+                 "vgb from rest of the IP": part(vgb, r"\w+\.xdut\..*") - divider - core}
     print("1 MHz densities in nV/rtHz: " + ", ".join(f"{name} {math.sqrt(max(value, 0)) * 1e9:.2f}"
                                                      for name, value in densities.items()))
 
-    # Every tuning capacitor gate is taken, by symmetry, to carry an eighth of k_vgb.
-    # Noise that reaches the gates through vgb or the tank nodes moves all eight together.
+    # Noise on vgb moves all eight tuning capacitor gates together, which is what k_vgb measures.
+    # A gate resistor's noise on its own gate alone is out of reach, and its share on vgb counts with the core.
     return {"pn_fm_tune_dbc": measure.fm_density_dbc(kvco, densities["tune on chip"], OFFSET),
-            "pn_fm_bias_dbc": measure.combine_dbc(
-                measure.fm_density_dbc(k_vgb, divider, OFFSET),
-                measure.fm_density_dbc(k_vgb, densities["gate from own resistor"] / GATE_RESISTORS, OFFSET)),
-            "pn_fm_rest_dbc": measure.fm_density_dbc(k_vgb, densities["gate from rest of the IP"], OFFSET),
+            "pn_fm_bias_dbc": measure.fm_density_dbc(k_vgb, divider, OFFSET),
+            "pn_fm_rest_dbc": measure.fm_density_dbc(k_vgb, core + densities["vgb from rest of the IP"], OFFSET),
             "pn_vtune_feed_dbc": measure.fm_density_dbc(kvco, densities["tune feed"], OFFSET)}
 
 
@@ -309,23 +343,17 @@ def main():
     run_all(folder, environment, float(os.environ["SIGNOFF_VDD"]) / 2)
 
     nominal = oscillation(folder)
-    f0, rf_power = nominal["f0"], nominal["rf_power"]
+    f0 = nominal["f0"]
     q_loaded, noise_factor = tank_figures(folder, f0)
-
-    # Leeson needs F, Ps and Q referred to the same loss. The loaded Q counts every
-    # loss in the core, so F and Ps move from the windings to the devices' RF output.
-    share = nominal["winding_power"] / rf_power
-    if not 0 < share < 1:
-        raise measure.MeasureError(f"winding power is {share:.3g} of the devices' RF output")
-    leeson = measure.leeson_dbc(f0, q_loaded, noise_factor * share, rf_power, OFFSET, kelvin)
+    tank = leeson(f0, q_loaded, noise_factor, nominal["winding_loss"], nominal["port_power"], kelvin)
     fm = fm_figures(folder, nominal["kvco"], nominal["k_vgb"])
-    own = [leeson, fm["pn_fm_tune_dbc"], fm["pn_fm_bias_dbc"], fm["pn_fm_rest_dbc"]]
+    own = [tank, fm["pn_fm_tune_dbc"], fm["pn_fm_bias_dbc"], fm["pn_fm_rest_dbc"]]
 
     print("estimates from .noise at the operating point and Leeson's formula, not a periodic noise analysis")
     for name, value in [("f0_ghz", f0 / 1e9), ("kvco_ghz_per_v", nominal["kvco"] / 1e9),
                         ("kvgb_ghz_per_v", nominal["k_vgb"] / 1e9), ("q_loaded", q_loaded),
-                        ("noise_factor", noise_factor), ("ps_mw", nominal["winding_power"] * 1e3),
-                        ("rf_power_mw", rf_power * 1e3), ("pn_leeson_dbc", leeson), *fm.items(),
+                        ("noise_factor", noise_factor), ("ps_mw", nominal["winding_loss"] * 1e3),
+                        ("rf_power_mw", nominal["port_power"] * 1e3), ("pn_leeson_dbc", tank), *fm.items(),
                         ("pn_1mhz_dbc", measure.combine_dbc(own)),
                         ("pn_with_feed_dbc", measure.combine_dbc(own, fm["pn_vtune_feed_dbc"]))]:
         print(f"{name} = {value:.4g}")
