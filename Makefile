@@ -4,7 +4,7 @@ CONFIG := signoff/mudqvco.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all sim test pytest signoff cv rotation rest oxide mismatch crossings plots clean
+.PHONY: all sim test pytest signoff cv rotation rest oxide settle mismatch crossings plots clean
 
 all: sim
 
@@ -39,9 +39,13 @@ rotation:
 rest:
 	signoff sim $(CONFIG) rest --corner $(CORNER) --at kick=0,1,2,3
 
-# Oxide stress at both Vtune ends, fast corner
+# Oxide stress at both Vtune ends, fast corner, on the schematic core
 oxide:
-	signoff sim $(CONFIG) function --corner ff_cold --samples 0 --at vtune_v=0.1,1.22
+	signoff sim $(CONFIG) oxide --schematic --corner ff_cold --at vtune_v=0.1,1.22
+
+# Settled frequency against the function bench's reading, outside CI
+settle:
+	signoff sim $(CONFIG) settle --corner tt
 
 # Long mismatch run of the function bench, outside CI
 mismatch:

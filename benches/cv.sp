@@ -20,6 +20,7 @@ foreach gate_level -0.4 0.2 0.7
     let level = level + 0.05
   end
 end
+rusage totalcputime
 .endc
 
 .end

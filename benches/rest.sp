@@ -16,6 +16,7 @@ tran 2p 6n 0 2p
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(xdut.d_ip) v(xdut.d_in)
+rusage totalcputime
 .endc
 
 .end

@@ -25,6 +25,7 @@ tran 1p 2.5n 0 1p
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(xdut.d_ip) v(xdut.d_in) v(xdut.d_qp) v(xdut.d_qn)
+rusage totalcputime
 .endc
 
 .end

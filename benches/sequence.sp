@@ -10,13 +10,14 @@ mudqvco phase sequence
 vtune_src vtune_drive 0 {vtune_v}
 
 .control
-save v(out_i0_p) v(out_i0_n) v(out_q0_p) v(out_q0_n) v(out_i1_p) v(out_i1_n) v(out_q1_p) v(out_q1_n)
+save v(out_i0_p) v(out_i0_n) v(out_q0_p) v(out_q0_n) v(out_i1_p) v(out_i1_n) v(out_q1_p) v(out_q1_n) v(xdut.vgb)
 tran 2p 12n 0 2p
 
 * write waves for the post script
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(out_i0_p) v(out_i0_n) v(out_q0_p) v(out_q0_n) v(out_i1_p) v(out_i1_n) v(out_q1_p) v(out_q1_n)
+wrdata waves.txt v(out_i0_p) v(out_i0_n) v(out_q0_p) v(out_q0_n) v(out_i1_p) v(out_i1_n) v(out_q1_p) v(out_q1_n) v(xdut.vgb)
+rusage totalcputime
 .endc
 
 .end

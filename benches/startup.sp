@@ -10,6 +10,8 @@ mudqvco start-up
 vtune_src vtune_drive 0 {vtune_v}
 
 .control
+* Kick 3 at ss_hot and the top step overshoots and settles near 36 ns, yet its
+* t90 at 30 ns reads within 0.1 ns of a 60 ns run.
 save v(xdut.d_ip) v(xdut.d_in)
 tran 2p 30n 0 2p
 
@@ -17,6 +19,7 @@ tran 2p 30n 0 2p
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(xdut.d_ip) v(xdut.d_in)
+rusage totalcputime
 .endc
 
 .end

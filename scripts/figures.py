@@ -2,6 +2,7 @@
 # Bench figures from ngspice waves
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,26 +13,55 @@ import measure  # noqa: E402
 
 PAIRS = (("i0", "q0"), ("i1", "q1"))
 
+SETTLED_FRACTION = 0.6
+FUNCTION_STOP = 8e-9
+SEQUENCE_WINDOW = 2e-9
+TUNE_WINDOW = 1.2e-9
+TUNE_STEPS = 9
+
+# Gate bias check
+# Largest |Kvco| between neighbouring levels of the tune bench at tt, ss_hot, ss_cold
+# and ff_cold on the schematic core (4.47 GHz/V at ss_hot, 0.54 to 0.65 V), rounded up.
+KVCO_BOUND_GHZ_PER_V = 4.5
+GATE_ERROR_LIMIT_MHZ = 10
+
+# Supply currents that bypass the core
+# A kit resistor is an r3_cmc device, whose ibody runs from its second pin to its
+# first, so one with its first pin on vdd draws -ibody. Any device that a schematic
+# block puts on vdd must be listed here and probed in the function deck.
+MIRROR_PMOS = ("xpmos_diode", "xpmos_buffer", "xpmos_common")
+BIAS_RESISTORS = ("xrtop", "xrm1", "xrm2", "xrm3", "xrm4")
+BUFFERS = ("i0", "i1", "q0", "q1")
+BLOCK_CURRENTS = (
+    [(f"@n.xdut.xbias.{device}.nsg13_lv_pmos[ids]", 1) for device in MIRROR_PMOS]
+    + [(f"@n.xdut.xvbias.{resistor}.nr1[ibody]", -1) for resistor in BIAS_RESISTORS]
+    + [(f"@n.xdut.xbuf_{buffer}.{load}.nr1[ibody]", -1) for buffer in BUFFERS for load in ("xload_p", "xload_n")]
+    + [("@iref[current]", 1), ("@rref[i]", 1)]
+)
+
 
 def report(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
 
 
-def waves_file():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if len(sys.argv) > 2:
-        return Path(sys.argv[2])
-    if not folder:
-        raise measure.MeasureError("SIGNOFF_DIR is not set and no waves file was given")
-    return Path(folder) / ("run.log" if sys.argv[1] == "cv" else "waves.txt")
+def vector(waves, name):
+    if name not in waves:
+        raise measure.MeasureError(f"no vector {name} in the waves")
+    return waves[name]
 
 
 def differential(waves, output):
-    return waves[f"v(out_{output}_p)"] - waves[f"v(out_{output}_n)"]
+    return vector(waves, f"v(out_{output}_p)") - vector(waves, f"v(out_{output}_n)")
 
 
 def settled_window(t, fraction):
     return t[0] + (t[-1] - t[0]) * fraction
+
+
+def window_of(waves, start, end):
+    t = waves["time"]
+    keep = (t >= start) & (t <= end)
+    return {name: value[keep] for name, value in waves.items()}
 
 
 def phase_figures(t, waves, start):
@@ -44,11 +74,68 @@ def phase_figures(t, waves, start):
     return leads, mismatches
 
 
+def ngspice_seconds(log_path):
+    """Run time that ngspice printed for rusage totalcputime."""
+    # This ngspice build has no getrusage and labels the figure elapsed time. A run is
+    # one thread, so the figure is its CPU time whenever the run has a core of its own.
+    log_path = Path(log_path)
+    if not log_path.is_file():
+        raise measure.MeasureError(f"{log_path}: no such file")
+    found = re.findall(r"^Total (?:CPU|elapsed) time \(seconds\) = +([0-9.]+)", log_path.read_text(), re.M)
+    if not found:
+        raise measure.MeasureError(f"{log_path}: ngspice printed no run time (rusage totalcputime)")
+    return float(found[-1])
+
+
+# Gate bias offset
+
+def gate_offset_mv(waves, start, end=None):
+    """Mean of vgb over the window less its operating point, in mV."""
+    return measure.offset_from_start(waves["time"], vector(waves, "v(xdut.vgb)"), start, end) * 1e3
+
+
+def gate_error_mhz(offset_mv, kvco_ghz_per_v):
+    """Frequency error in MHz that a gate bias offset causes.
+
+    The tuning gates face the tune node across the same capacitors, so the
+    frequency moves with the gate bias at about -Kvco.
+    """
+    return -kvco_ghz_per_v * offset_mv
+
+
+def check_gate_error(error_mhz):
+    report("gate_error_mhz", error_mhz)
+    if abs(error_mhz) > GATE_ERROR_LIMIT_MHZ:
+        raise measure.MeasureError(f"gate bias offset moves the frequency by {error_mhz:+.1f} MHz,"
+                                   f" more than {GATE_ERROR_LIMIT_MHZ} MHz")
+
+
+def bounded_gate_error(waves, start):
+    """Print the gate offset and return its error at the Kvco bound (Kvco is negative)."""
+    offset = gate_offset_mv(waves, start)
+    report("gate_offset_mv", offset)
+    return gate_error_mhz(offset, -KVCO_BOUND_GHZ_PER_V)
+
+
 # Function bench
+
+def core_current(waves):
+    """Supply current less every current drawn from vdd outside the core, in A."""
+    current = np.array(vector(waves, "supply_current"), dtype=float)
+    for name, sign in BLOCK_CURRENTS:
+        current = current - sign * vector(waves, name)
+
+    # Reject a probe that the list above does not account for
+    known = {name for name, _ in BLOCK_CURRENTS}
+    unknown = sorted(name for name in waves if name.startswith("@") and name not in known)
+    if unknown:
+        raise measure.MeasureError(f"current probes without a sign: {', '.join(unknown)}")
+    return current
+
 
 def function(waves):
     t = waves["time"]
-    start = settled_window(t, 0.6)
+    start = settled_window(t, SETTLED_FRACTION)
     window = t >= start
     print(f"measuring from {start * 1e9:.2f} ns")
 
@@ -57,30 +144,40 @@ def function(waves):
     report("swing_mvpp", min(swings) * 1e3)
 
     # Power and core operating point
-    supply = waves["v(supply)"][window]
-    report("power_mw", float(np.mean(supply * waves["supply_current"][window])) * 1e3)
-    report("core_current_ma", float(np.mean(waves["core_current"][window])) * 1e3)
-    report("tank_dc_v", float(np.mean(waves["v(xdut.d_ip)"][window])))
-    report("oxide_peak_v", oxide_peak(waves, window))
+    supply = vector(waves, "v(supply)")[window]
+    report("power_mw", float(np.mean(supply * vector(waves, "supply_current")[window])) * 1e3)
+    report("core_current_ma", float(np.mean(core_current(waves)[window])) * 1e3)
+    report("tank_dc_v", float(np.mean(vector(waves, "v(xdut.d_ip)")[window])))
+    error = bounded_gate_error(waves, start)
 
     # Frequency and phase need a running oscillator
     # Without one they are left out, and the missing figures fail their rows.
     try:
         frequency = measure.frequency(t, differential(waves, "i0"), start)
         leads, mismatches = phase_figures(t, waves, start)
-    except measure.MeasureError as error:
-        print(f"frequency and phase not measured: {error}")
-        return
-    report("f_ghz", frequency / 1e9)
-    for lead in leads:
-        report("lead_deg", lead)
-    report("quad_error_deg", measure.quad_error_deg(leads))
-    report("amp_mismatch_db", max(mismatches))
+    except measure.MeasureError as problem:
+        print(f"frequency and phase not measured: {problem}")
+    else:
+        report("f_ghz", frequency / 1e9)
+        for lead in leads:
+            report("lead_deg", lead)
+        report("quad_error_deg", measure.quad_error_deg(leads))
+        report("amp_mismatch_db", max(mismatches))
+    check_gate_error(error)
 
 
-def oxide_peak(waves, window):
-    node = {name[2:-1].replace("xdut.", "").replace("xcore.xcell_ip.", ""): value[window]
-            for name, value in waves.items() if name.startswith("v(")}
+# Oxide stress, schematic only
+
+def oxide(waves):
+    t = waves["time"]
+    window = t >= settled_window(t, SETTLED_FRACTION)
+
+    # Name each net by its last part, so that cell nets and top-level nets read alike
+    node = {name[2:-1].rsplit(".", 1)[-1]: value[window] for name, value in waves.items() if name.startswith("v(")}
+    needed = ("vdd", "g_ip", "d_ip", "g_qn", "m1", "tune", "gate_var", "drain_var", "tail_gate")
+    missing = [name for name in needed if name not in node]
+    if missing:
+        raise measure.MeasureError(f"no waves for {', '.join(missing)}")
     stresses = [
         node["vdd"] - node["g_ip"],             # core pMOS gate-source
         node["g_ip"] - node["d_ip"],            # core pMOS gate-drain
@@ -91,66 +188,67 @@ def oxide_peak(waves, window):
         node["tail_gate"] - node["d_ip"],       # tail gate-drain
         node["tail_gate"],                      # tail gate-source
     ]
-    return max(float(np.max(np.abs(stress))) for stress in stresses)
+    report("oxide_peak_v", max(float(np.max(np.abs(stress))) for stress in stresses))
 
 
-# Tuning staircase
+# Tuning, nine fixed-Vtune runs
 
-def plateaus(t, level, least_span=2e-9, tolerance=1e-3):
-    """(start, end, level) of each stretch where the level holds still."""
-    edges = np.flatnonzero(np.abs(np.diff(level)) > tolerance)
-    bounds = np.concatenate(([0], edges + 1, [len(t) - 1]))
-    found = []
-    for first, last in zip(bounds[:-1], bounds[1:]):
-        if t[last] - t[first] >= least_span:
-            found.append((t[first], t[last], float(level[first])))
-    return found
+def tune_steps(folder):
+    """Vtune level, frequency in GHz, both pairs' leads and the gate offset in mV of each run."""
+    levels, frequencies, leads, offsets = [], [], [], []
+    for index in range(TUNE_STEPS):
+        waves = measure.load_waves(Path(folder) / f"waves_{index}.txt")
+        t = waves["time"]
+        drive = vector(waves, "v(vtune_drive)")
+        if np.ptp(drive) > 1e-6:
+            raise measure.MeasureError(f"run {index}: Vtune moves by {np.ptp(drive) * 1e3:.3f} mV")
 
-
-def tune_steps(waves):
-    """Vtune level, frequency in GHz and both pairs' leads of each settled step."""
-    t = waves["time"]
-    steps = plateaus(t, waves["v(vtune_drive)"])
-    if len(steps) != 9:
-        raise measure.MeasureError(f"expected 9 Vtune steps, found {len(steps)}")
-
-    # Measure the last 1.2 ns of each step
-    levels, frequencies, leads, lags = [], [], [], []
-    i_diff = differential(waves, "i0")
-    tune_node = waves["v(xdut.tune)"]
-    for start, end, level in steps:
-        window = (t >= end - 1.2e-9) & (t <= end)
-        lags.append(level - float(np.mean(tune_node[window])))
-        frequency = measure.frequency(t[window], i_diff[window]) / 1e9
-        step_leads, _ = phase_figures(t[window], {name: value[window] for name, value in waves.items()}, 0.0)
-        levels.append(level)
-        frequencies.append(frequency)
+        # Measure the end of each run
+        start = t[-1] - TUNE_WINDOW
+        step_leads, _ = phase_figures(t, waves, start)
+        levels.append(float(drive[0]))
+        frequencies.append(measure.frequency(t, differential(waves, "i0"), start) / 1e9)
         leads.append(step_leads)
-        print(f"vtune {level:.3f} V: {frequency:.4f} GHz, lead {min(step_leads):.2f} deg, tune node {lags[-1] * 1e3:+.1f} mV")
+        offsets.append(gate_offset_mv(waves, start))
 
-    # The tune node's lag must move the frequency by under 10 MHz
-    slopes = np.gradient(np.array(frequencies), np.array(levels))
-    worst = float(np.max(np.abs(slopes * np.array(lags)))) * 1e3
-    print(f"largest frequency error from the tune node lag: {worst:.1f} MHz")
-    if worst > 10 or max(abs(lag) for lag in lags) > 30e-3:
-        raise measure.MeasureError(f"tune node has not settled ({worst:.1f} MHz error)")
-    return levels, frequencies, leads
+    # Check the levels: 0.1 V upward in equal steps
+    levels = np.array(levels)
+    spacing = np.diff(levels)
+    if abs(levels[0] - 0.1) > 1e-6 or np.any(spacing <= 0) or np.ptp(spacing) > 1e-6:
+        raise measure.MeasureError(f"Vtune levels {np.round(levels, 4).tolist()} are not 0.1 V upward in equal steps")
+    return levels, np.array(frequencies), leads, np.array(offsets)
 
 
-def tune(waves):
-    levels, frequencies, leads = tune_steps(waves)
-    report("f_min_ghz", min(frequencies))
-    report("f_max_ghz", max(frequencies))
+def largest(values):
+    return float(values[int(np.argmax(np.abs(values)))])
+
+
+def tune(folder):
+    levels, frequencies, leads, offsets = tune_steps(folder)
+
+    # Judge each run's gate offset by its own local slope
+    slopes = np.gradient(frequencies, levels)
+    errors = gate_error_mhz(offsets, slopes)
+    for level, frequency, step_leads, slope, offset, error in zip(levels, frequencies, leads, slopes, offsets, errors):
+        print(f"vtune {level:.3f} V: {frequency:.4f} GHz, lead {min(step_leads):.2f} deg, slope {slope:+.2f} GHz/V,"
+              f" gate offset {offset:+.2f} mV, error {error:+.1f} MHz")
+
+    report("f_min_ghz", float(frequencies.min()))
+    report("f_max_ghz", float(frequencies.max()))
     report("slope_reversals", measure.slope_reversals(frequencies))
     report("kvco_ghz_per_v", (frequencies[-1] - frequencies[0]) / (levels[-1] - levels[0]))
     for lead in leads[0] + leads[-1]:
         report("lead_deg", lead)
+    report("gate_offset_mv", largest(offsets))
+    check_gate_error(largest(errors))
 
 
 # Phase sequence
 
 def sequence(waves):
     t = waves["time"]
+    if "SIGNOFF_KICK" not in os.environ:
+        raise measure.MeasureError("SIGNOFF_KICK is not set")
     kick = round(float(os.environ["SIGNOFF_KICK"]))
 
     # Kick 3 must have forced Q ahead of I before its release
@@ -161,19 +259,51 @@ def sequence(waves):
         if reverse < 3 * forward:
             raise measure.MeasureError("kick 3 did not seed the reverse rotation")
 
-    start = t[-1] - 2e-9
+    start = t[-1] - SEQUENCE_WINDOW
     report("f_ghz", measure.frequency(t, differential(waves, "i0"), start) / 1e9)
     leads, _ = phase_figures(t, waves, start)
     for lead in leads:
         report("lead_deg", lead)
     report("quad_error_deg", measure.quad_error_deg(leads))
+    check_gate_error(bounded_gate_error(waves, start))
+
+
+# Settled frequency against the function bench's reading
+
+def settle(waves):
+    t = waves["time"]
+    span = (1 - SETTLED_FRACTION) * FUNCTION_STOP
+    if t[-1] < FUNCTION_STOP + span:
+        raise measure.MeasureError(f"run ends at {t[-1] * 1e9:.1f} ns, too short to settle")
+    windows = {"bench": (FUNCTION_STOP - span, FUNCTION_STOP), "end": (t[-1] - span, t[-1])}
+
+    # Read the frequency and gate offset in the function bench's window and at the end
+    frequency, offset = {}, {}
+    for name, (start, end) in windows.items():
+        part = window_of(waves, start, end)
+        frequency[name] = measure.frequency(part["time"], differential(part, "i0")) / 1e9
+        offset[name] = gate_offset_mv(waves, start, end)
+        print(f"{name} window {start * 1e9:.1f} to {end * 1e9:.1f} ns: {frequency[name]:.4f} GHz,"
+              f" gate offset {offset[name]:+.2f} mV")
+
+    shift = (frequency["end"] - frequency["bench"]) * 1e3
+    report("f_bench_ghz", frequency["bench"])
+    report("f_end_ghz", frequency["end"])
+    report("f_shift_mhz", shift)
+    report("gate_offset_bench_mv", offset["bench"])
+    report("gate_offset_end_mv", offset["end"])
+    report("gate_error_mhz", gate_error_mhz(offset["bench"], -KVCO_BOUND_GHZ_PER_V))
+    moved = offset["end"] - offset["bench"]
+    if abs(moved) >= 1:
+        print(f"frequency moved with the gate bias at {shift / moved:+.2f} GHz/V,"
+              f" against a bound of {KVCO_BOUND_GHZ_PER_V} GHz/V")
 
 
 # Start-up
 
 def startup(waves):
     t = waves["time"]
-    tank = waves["v(xdut.d_ip)"] - waves["v(xdut.d_in)"]
+    tank = vector(waves, "v(xdut.d_ip)") - vector(waves, "v(xdut.d_in)")
     report("t90_ns", measure.t90(t, tank) * 1e9)
     report("tank_vpp", measure.peak_to_peak(t, tank, t[-1] - 2e-9))
 
@@ -215,7 +345,7 @@ def cv(log_path):
 
 def rest(waves):
     t = waves["time"]
-    tank = waves["v(xdut.d_ip)"] - waves["v(xdut.d_in)"]
+    tank = vector(waves, "v(xdut.d_ip)") - vector(waves, "v(xdut.d_in)")
     for start in (0.0, 5e-9):
         window = (t >= start) & (t <= start + 1e-9)
         report(f"tank_vpp_{start * 1e9:.0f}ns", float(np.ptp(tank[window])))
@@ -225,8 +355,8 @@ def rest(waves):
 
 def rotation(waves):
     t = waves["time"]
-    i_diff = waves["v(xdut.d_ip)"] - waves["v(xdut.d_in)"]
-    q_diff = waves["v(xdut.d_qp)"] - waves["v(xdut.d_qn)"]
+    i_diff = vector(waves, "v(xdut.d_ip)") - vector(waves, "v(xdut.d_in)")
+    q_diff = vector(waves, "v(xdut.d_qp)") - vector(waves, "v(xdut.d_qn)")
     if "SIGNOFF_ROTATION" not in os.environ:
         raise measure.MeasureError("SIGNOFF_ROTATION is not set")
     seeded = 0 if float(os.environ["SIGNOFF_ROTATION"]) > 0 else 1
@@ -239,19 +369,37 @@ def rotation(waves):
     report("growth_per_ns", measure.growth_per_second(early[seeded], late[seeded], 1e-9) * 1e-9)
 
 
-def main():
-    benches = {"function": function, "tune": tune, "sequence": sequence,
-               "startup": startup, "rotation": rotation, "rest": rest, "cv": cv}
-    if len(sys.argv) < 2 or sys.argv[1] not in benches:
-        sys.exit(f"usage: figures.py {{{'|'.join(benches)}}} [waves.txt]")
-    path = waves_file()
-    print(f"reading {path}")
+def run_folder():
+    if len(sys.argv) > 2:
+        return Path(sys.argv[2])
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasureError("SIGNOFF_DIR is not set and no run folder was given")
+    return Path(folder)
 
-    # The C-V sweep is read from the ngspice log, every other bench from its waves
-    if sys.argv[1] == "cv":
-        cv(path)
-    else:
-        benches[sys.argv[1]](measure.load_waves(path))
+
+def main():
+    benches = {"function": function, "oxide": oxide, "tune": tune, "sequence": sequence, "settle": settle,
+               "startup": startup, "rotation": rotation, "rest": rest, "cv": cv}
+    bench = sys.argv[1] if len(sys.argv) > 1 else None
+    if bench not in benches:
+        sys.exit(f"usage: figures.py {{{'|'.join(benches)}}} [run folder]")
+
+    # Read the run time first, so that it is printed even when a check fails
+    # The C-V sweep is read from the ngspice log, the tuning runs from nine files,
+    # every other bench from its waves.
+    try:
+        folder = run_folder()
+        print(f"reading {folder}")
+        report("cpu_s", ngspice_seconds(folder / "run.log"))
+        if bench == "cv":
+            cv(folder / "run.log")
+        elif bench == "tune":
+            tune(folder)
+        else:
+            benches[bench](measure.load_waves(folder / "waves.txt"))
+    except measure.MeasureError as error:
+        sys.exit(f"figures.py {bench}: {error}")
 
 
 if __name__ == "__main__":

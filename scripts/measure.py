@@ -241,6 +241,23 @@ def lead_deg(t, i_diff, q_diff, start=0.0):
     return lead
 
 
+def offset_from_start(t, v, start, end=None):
+    """Time-weighted mean of v from start to end (default: the last sample)
+    less its value at t = 0, the operating point of a transient."""
+    t, v = _trace(t, v)
+    if t[0] != 0:
+        raise MeasureError(f"waveform starts at {t[0]:g} s, not at its operating point")
+    end = t[-1] if end is None else end
+    if not 0 < start < end <= t[-1]:
+        raise MeasureError(f"window {start:.3e} to {end:.3e} s lies outside the waveform")
+
+    # Integrate over the window with its ends interpolated
+    inside = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inside], [end]))
+    values = np.interp(times, t, v)
+    return float(np.trapezoid(values, times) / (end - start) - v[0])
+
+
 def quad_error_deg(leads):
     """Worst |lead - 90| over the given leads in degrees."""
     leads = _finite_list("leads", leads)

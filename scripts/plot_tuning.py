@@ -10,7 +10,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import figures  # noqa: E402
-import measure  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
@@ -19,11 +18,11 @@ def main():
     run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/mudqvco/spec/tune")
     output = Path(sys.argv[2] if len(sys.argv) > 2 else "doc/tuning.png")
 
-    # Read each corner's staircase
+    # Read each corner's nine runs
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner in CORNERS:
         print(f"reading {run / corner}")
-        levels, frequencies, _ = figures.tune_steps(measure.load_waves(run / corner / "waves.txt"))
+        levels, frequencies, _, _ = figures.tune_steps(run / corner)
         axes.plot(levels, frequencies, marker="o", label=corner)
 
     # Mark the band

@@ -1,6 +1,7 @@
 # Bench figure tests
 
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,9 +9,12 @@ import numpy as np
 import pytest
 
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parent / "scripts"))
+SCRIPTS = HERE.parent / "scripts"
+CASES = HERE / "cases"
+sys.path.insert(0, str(SCRIPTS))
 
 import figures  # noqa: E402
+import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 STEP = 2e-12
@@ -37,55 +41,124 @@ def outputs(t, frequency, lead_deg, amplitude=0.25):
     return waves
 
 
-# Tuning staircase
-
-def test_plateaus_found():
-    t = np.arange(0, 9e-9, STEP)
-    level = np.where(t < 3e-9, 0.1, np.where(t < 6e-9, 0.5, 0.9))
-    found = figures.plateaus(t, level)
-    assert [round(step[2], 3) for step in found] == [0.1, 0.5, 0.9]
+def write_waves(path, waves):
+    names = list(waves)
+    np.savetxt(path, np.column_stack([waves[name] for name in names]), fmt="%.10e",
+               header=" ".join(names), comments="")
 
 
-def test_tune_lag_judged_by_frequency(capsys):
-    t = np.arange(0, 9 * 3e-9, STEP)
-    step = np.minimum((t // 3e-9).astype(int), 8)
-    waves = outputs(t, 8.6e9 - 0.4e9 * step, 90)
-    waves["v(vtune_drive)"] = 0.1 + 0.125 * step
-    waves["v(xdut.tune)"] = waves["v(vtune_drive)"] - 0.02
-    with pytest.raises(MeasureError, match="tune node"):
-        figures.tune(waves)
-    flat = outputs(t, 8.6e9 - 0.005e9 * step, 90)
-    flat["v(vtune_drive)"] = waves["v(vtune_drive)"]
-    flat["v(xdut.tune)"] = waves["v(xdut.tune)"]
-    figures.tune(flat)
-    assert figures_printed(capsys)["f_min_ghz"][0] == pytest.approx(8.56, abs=0.01)
+def vgb(t, offset_mv, after=0.5e-9):
+    """vgb at 0.17 V, moved by offset_mv from a time before any window."""
+    return 0.17 + np.where(t < after, 0.0, offset_mv * 1e-3)
 
 
-def test_tune_reads_each_step(capsys):
-    t = np.arange(0, 9 * 3e-9, STEP)
-    step = np.minimum((t // 3e-9).astype(int), 8)
-    levels = 0.1 + 0.125 * step
-    frequency = 8.6e9 - 0.2e9 * step
-    frequency[step == 4] = 7.5e9
-    waves = outputs(t, frequency, 90)
-    waves["v(vtune_drive)"] = levels
-    waves["v(xdut.tune)"] = levels
-    figures.tune(waves)
+# Gate bias offset
+
+def test_gate_error_sign_and_size():
+    assert figures.gate_error_mhz(5.0, -2.0) == pytest.approx(10.0)
+    assert figures.gate_error_mhz(-5.0, -2.0) == pytest.approx(-10.0)
+    assert figures.gate_error_mhz(5.0, 2.0) == pytest.approx(-10.0)
+    figures.check_gate_error(9.9)
+    figures.check_gate_error(-9.9)
+    with pytest.raises(MeasureError, match="MHz"):
+        figures.check_gate_error(10.1)
+    with pytest.raises(MeasureError, match="MHz"):
+        figures.check_gate_error(-10.1)
+
+
+def test_cpu_seconds(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("No. of Data Rows : 6271\nTotal elapsed time (seconds) = 93.456 \n")
+    assert figures.ngspice_seconds(log) == pytest.approx(93.456)
+    log.write_text("No. of Data Rows : 6271\n")
+    with pytest.raises(MeasureError, match="run time"):
+        figures.ngspice_seconds(log)
+    with pytest.raises(MeasureError, match="no such file"):
+        figures.ngspice_seconds(tmp_path / "absent.log")
+
+
+# Tuning, nine fixed-Vtune runs
+
+LEVELS = 0.1 + 0.125 * np.arange(9)
+
+
+def tune_runs(folder, frequencies, offsets_mv=None, stop=3e-9):
+    """Nine runs at LEVELS, each with its own frequency and gate offset."""
+    offsets_mv = np.zeros(9) if offsets_mv is None else offsets_mv
+    t = np.arange(0, stop, STEP)
+    for index, (level, frequency, offset) in enumerate(zip(LEVELS, frequencies, offsets_mv)):
+        waves = outputs(t, np.full_like(t, frequency), 90)
+        waves["v(vtune_drive)"] = np.full_like(t, level)
+        waves["v(xdut.vgb)"] = vgb(t, offset)
+        write_waves(folder / f"waves_{index}.txt", waves)
+    (folder / "run.log").write_text("Total elapsed time (seconds) = 81.250 \n")
+    return folder
+
+
+def test_tune_reads_nine_runs(tmp_path, capsys):
+    frequencies = 8.6e9 - 0.2e9 * np.arange(9)
+    frequencies[4] = 7.5e9
+    figures.tune(tune_runs(tmp_path, frequencies))
     found = figures_printed(capsys)
-    assert found["f_max_ghz"][0] == pytest.approx(8.6, abs=0.01)
-    assert found["f_min_ghz"][0] == pytest.approx(7.0, abs=0.01)
+    assert found["f_max_ghz"][0] == pytest.approx(8.6, abs=0.005)
+    assert found["f_min_ghz"][0] == pytest.approx(7.0, abs=0.005)
     assert found["slope_reversals"][0] == 2
+    assert found["kvco_ghz_per_v"][0] == pytest.approx(-1.6, abs=0.01)
     assert found["lead_deg"] == pytest.approx([90] * 4, abs=0.5)
+    assert found["gate_offset_mv"] == [0]
 
 
-def test_tune_rejects_lagging_tune_node():
-    t = np.arange(0, 9 * 3e-9, STEP)
-    step = np.minimum((t // 3e-9).astype(int), 8)
-    waves = outputs(t, np.full_like(t, 8e9), 90)
-    waves["v(vtune_drive)"] = 0.1 + 0.125 * step
-    waves["v(xdut.tune)"] = waves["v(vtune_drive)"] - 0.04
-    with pytest.raises(MeasureError, match="tune node"):
-        figures.tune(waves)
+def bent_tuning():
+    """-0.5 GHz/V up to mid-tune, -2 GHz/V above it."""
+    slopes = np.where(np.arange(8) < 4, -0.5e9, -2e9)
+    return 8.6e9 + np.concatenate(([0], np.cumsum(slopes * 0.125)))
+
+
+def test_tune_judges_offset_by_local_slope(tmp_path, capsys):
+    offsets = np.zeros(9)
+    offsets[0], offsets[8] = 10.0, 4.0
+    figures.tune(tune_runs(tmp_path, bent_tuning(), offsets))
+    found = figures_printed(capsys)
+    assert found["gate_offset_mv"][0] == pytest.approx(10.0, abs=0.01)
+    assert found["gate_error_mhz"][0] == pytest.approx(8.0, abs=0.1)
+
+
+def test_tune_fails_large_gate_error(tmp_path, capsys):
+    offsets = np.zeros(9)
+    offsets[0], offsets[8] = 4.0, 10.0
+    with pytest.raises(MeasureError, match="20.0 MHz"):
+        figures.tune(tune_runs(tmp_path, bent_tuning(), offsets))
+    assert figures_printed(capsys)["gate_error_mhz"][0] == pytest.approx(20.0, abs=0.1)
+
+    offsets[0], offsets[8] = -24.0, -1.0
+    with pytest.raises(MeasureError, match="-12.0 MHz"):
+        figures.tune(tune_runs(tmp_path, bent_tuning(), offsets))
+
+
+def test_tune_rejects_missing_run_and_uneven_levels(tmp_path):
+    folder = tune_runs(tmp_path, np.full(9, 8e9))
+    (folder / "waves_5.txt").unlink()
+    with pytest.raises(MeasureError, match="waves_5.txt"):
+        figures.tune(folder)
+
+    tune_runs(tmp_path, np.full(9, 8e9))
+    waves = measure.load_waves(folder / "waves_3.txt")
+    waves["v(vtune_drive)"] = waves["v(vtune_drive)"] + 0.01
+    write_waves(folder / "waves_3.txt", waves)
+    with pytest.raises(MeasureError, match="equal steps"):
+        figures.tune(folder)
+
+
+def test_tune_main_exits_nonzero(tmp_path):
+    offsets = np.zeros(9)
+    offsets[8] = 10.0
+    tune_runs(tmp_path, bent_tuning(), offsets)
+    done = subprocess.run([sys.executable, str(SCRIPTS / "figures.py"), "tune", str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "cpu_s = 81.25" in done.stdout
+    assert "gate_error_mhz = 20" in done.stdout
+    assert "MHz" in done.stderr
 
 
 # Phase sequence
@@ -99,35 +172,117 @@ def test_sequence_kick3_needs_reverse_start(capsys, monkeypatch):
         phase = 2 * np.pi * 8e9 * t - np.radians(lead)
         waves[f"v(out_{name}_p)"] = 1.0 + 0.125 * np.sin(phase)
         waves[f"v(out_{name}_n)"] = 1.0 - 0.125 * np.sin(phase)
+    waves["v(xdut.vgb)"] = vgb(t, 0.0)
     figures.sequence(waves)
     assert figures_printed(capsys)["lead_deg"] == pytest.approx([90, 90], abs=0.5)
 
     forward_all_along = outputs(t, np.full_like(t, 8e9), 90)
+    forward_all_along["v(xdut.vgb)"] = vgb(t, 0.0)
     with pytest.raises(MeasureError, match="kick 3"):
         figures.sequence(forward_all_along)
 
 
-# Function bench without oscillation
+def test_sequence_gate_offset(capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_KICK", "1")
+    t = np.arange(0, 12e-9, STEP)
+    waves = outputs(t, np.full_like(t, 8e9), 90)
+    waves["v(xdut.vgb)"] = vgb(t, -2.0, after=9e-9)
+    figures.sequence(waves)
+    found = figures_printed(capsys)
+    assert found["gate_offset_mv"][0] == pytest.approx(-2.0, abs=0.01)
+    assert found["gate_error_mhz"][0] == pytest.approx(-2.0 * figures.KVCO_BOUND_GHZ_PER_V, abs=0.01)
+
+    waves["v(xdut.vgb)"] = vgb(t, 15.0 / figures.KVCO_BOUND_GHZ_PER_V)
+    with pytest.raises(MeasureError, match="15.0 MHz"):
+        figures.sequence(waves)
+
+
+# Function bench
+
+def test_core_current_case():
+    waves = measure.load_waves(CASES / "function_currents.txt")
+    assert float(np.mean(figures.core_current(waves))) == pytest.approx(5.587e-3, abs=1e-9)
+
+
+def test_core_current_rejects_missing_and_unknown_probe():
+    waves = measure.load_waves(CASES / "function_currents.txt")
+    missing = dict(waves)
+    del missing["@n.xdut.xbuf_q1.xload_n.nr1[ibody]"]
+    with pytest.raises(MeasureError, match="xbuf_q1.xload_n"):
+        figures.core_current(missing)
+    extra = dict(waves)
+    extra["@n.xdut.xbias.xextra.nsg13_lv_pmos[ids]"] = waves["@iref[current]"]
+    with pytest.raises(MeasureError, match="xextra"):
+        figures.core_current(extra)
+
+
+def function_waves(t, amplitude, offset_mv):
+    waves = outputs(t, np.full_like(t, 8e9), 90, amplitude=amplitude)
+    waves.update({"v(supply)": np.full_like(t, 1.2), "supply_current": np.full_like(t, 0.01),
+                  "v(xdut.d_ip)": np.full_like(t, 0.6), "v(xdut.vgb)": vgb(t, offset_mv)})
+    for name, _ in figures.BLOCK_CURRENTS:
+        waves[name] = np.zeros_like(t)
+    waves["@iref[current]"] = np.full_like(t, 1e-4)
+    return waves
+
 
 def test_function_at_rest_prints_swing(capsys):
     t = np.arange(0, 8e-9, STEP)
-    waves = outputs(t, np.full_like(t, 8e9), 90, amplitude=0.0)
-    waves.update({
-        "v(supply)": np.full_like(t, 1.2), "supply_current": np.full_like(t, 0.01),
-        "core_current": np.full_like(t, 0.006), "v(vdd)": np.full_like(t, 1.2),
-        "v(xdut.g_ip)": np.full_like(t, 0.6), "v(xdut.d_ip)": np.full_like(t, 0.6),
-        "v(xdut.g_qn)": np.full_like(t, 0.6), "v(xdut.m1)": np.full_like(t, 1.2),
-        "v(xdut.tune)": np.full_like(t, 0.6),
-        "v(xdut.xcore.xcell_ip.gate_var)": np.full_like(t, 0.2),
-        "v(xdut.xcore.xcell_ip.drain_var)": np.full_like(t, 0.2),
-        "v(xdut.xcore.xcell_ip.tail_gate)": np.full_like(t, 0.7),
-    })
-    figures.function(waves)
+    figures.function(function_waves(t, 0.0, 0.0))
     found = figures_printed(capsys)
     assert found["swing_mvpp"] == [0]
     assert found["power_mw"][0] == pytest.approx(12)
-    assert found["oxide_peak_v"][0] == pytest.approx(0.7)
+    assert found["core_current_ma"][0] == pytest.approx(9.9)
+    assert found["gate_error_mhz"][0] == pytest.approx(0, abs=1e-9)
     assert "lead_deg" not in found
+
+
+def test_function_gate_offset(capsys):
+    t = np.arange(0, 8e-9, STEP)
+    figures.function(function_waves(t, 0.25, 2.0))
+    found = figures_printed(capsys)
+    assert found["f_ghz"][0] == pytest.approx(8.0, abs=0.005)
+    assert found["gate_offset_mv"][0] == pytest.approx(2.0, abs=0.01)
+    assert found["gate_error_mhz"][0] == pytest.approx(2.0 * figures.KVCO_BOUND_GHZ_PER_V, abs=0.01)
+
+    with pytest.raises(MeasureError, match="-12.0 MHz"):
+        figures.function(function_waves(t, 0.25, -12.0 / figures.KVCO_BOUND_GHZ_PER_V))
+    found = figures_printed(capsys)
+    assert found["swing_mvpp"][0] == pytest.approx(500, abs=1)
+
+
+# Oxide stress
+
+def test_oxide_reads_cell_nets(capsys):
+    t = np.arange(0, 8e-9, STEP)
+    level = {"v(vdd)": 1.2, "v(xdut.g_ip)": 0.6, "v(xdut.d_ip)": 0.6, "v(xdut.g_qn)": 0.6, "v(xdut.m1)": 1.2,
+             "v(xdut.tune)": 0.6, "v(xdut.xcell.gate_var)": 0.2, "v(xdut.xcell.drain_var)": 0.2,
+             "v(xdut.xcell.tail_gate)": 0.7}
+    waves = {"time": t, **{name: np.full_like(t, value) for name, value in level.items()}}
+    figures.oxide(waves)
+    assert figures_printed(capsys)["oxide_peak_v"][0] == pytest.approx(0.7)
+    del waves["v(xdut.xcell.drain_var)"]
+    with pytest.raises(MeasureError, match="drain_var"):
+        figures.oxide(waves)
+
+
+# Settled frequency
+
+def test_settle_compares_windows(capsys):
+    t = np.arange(0, 20e-9, STEP)
+    frequency = np.where(t < 12e-9, 8.0e9, 8.05e9)
+    waves = outputs(t, frequency, 90)
+    waves["v(xdut.vgb)"] = 0.17 + np.where(t < 1e-9, 0.0, np.where(t < 12e-9, 0.02, 0.002))
+    figures.settle(waves)
+    found = figures_printed(capsys)
+    assert found["f_bench_ghz"][0] == pytest.approx(8.0, abs=0.001)
+    assert found["f_end_ghz"][0] == pytest.approx(8.05, abs=0.001)
+    assert found["f_shift_mhz"][0] == pytest.approx(50, abs=1)
+    assert found["gate_offset_bench_mv"][0] == pytest.approx(20, abs=0.01)
+    assert found["gate_offset_end_mv"][0] == pytest.approx(2, abs=0.01)
+
+    with pytest.raises(MeasureError, match="too short"):
+        figures.settle({name: value[t < 10e-9] for name, value in waves.items()})
 
 
 # Tuning capacitor C-V

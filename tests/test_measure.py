@@ -93,6 +93,31 @@ def test_peak_to_peak():
     assert measure.peak_to_peak(uneven, rough) == pytest.approx(0.6, rel=0.005)
 
 
+def test_offset_from_start_known():
+    uneven = np.concatenate(([0], np.cumsum(np.random.default_rng(2).uniform(1e-12, 9e-12, 1000))))
+    ramp = 0.17 + 2.0e6 * uneven
+    measured = measure.offset_from_start(uneven, ramp, 2e-9, 4e-9)
+    report("offset_v", measured)
+    assert measured == pytest.approx(6e-3, rel=1e-6)
+    step = np.where(uneven < 1e-9, 0.17, 0.19)
+    assert measure.offset_from_start(uneven, step, 2e-9) == pytest.approx(0.02, rel=1e-9)
+    assert measure.offset_from_start(uneven, 0.36 - step, 2e-9) == pytest.approx(-0.02, rel=1e-9)
+
+
+def test_offset_from_start_rejects_bad_input():
+    t, v = sine()
+    with pytest.raises(MeasureError, match="operating point"):
+        measure.offset_from_start(t[10:], v[10:], 2e-9)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.offset_from_start(t, v, 4e-9, 6e-9)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.offset_from_start(t, v, 3e-9, 2e-9)
+    broken = v.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.offset_from_start(t, broken, 1e-9)
+
+
 def test_quad_error_and_mismatch():
     assert measure.quad_error_deg([88, 95]) == pytest.approx(5)
     assert measure.quad_error_deg([95, 88]) == pytest.approx(5)
