@@ -3,6 +3,7 @@ mudqvco tuning at nine fixed Vtune levels
 .include ../design/mudqvco.spice
 .include harness.spice
 .include kicks.spice
+.include preset.spice
 
 .param kick = 1
 
@@ -18,13 +19,32 @@ set wr_vecnames
 * run each level from its own operating point, kick included
 * reset drops the save list, so it is given again for every level.
 * 12.5 ns lets the slowest start (ss_hot, top level) settle to 1 MHz.
+* Each level after the first holds vgb at its operating point less the shift that
+* start-up brought at the level before, so that its tuning gates start near their
+* settled bias. The first level, at 0.1 V, has the flattest slope.
+set preset_shift = 0
 foreach index 0 1 2 3 4 5 6 7 8
   alterparam vtune_index = $index
+  if $index > 0
+    let preset = $vgb_divider - ($preset_shift)
+    alterparam vgb_preset = $&preset
+    alterparam preset_on = 1
+  end
   reset
   save v(out_i0_p) v(out_i0_n) v(out_q0_p) v(out_q0_n) v(out_i1_p) v(out_i1_n) v(out_q1_p) v(out_q1_n)
 + v(vtune_drive) v(xdut.vgb)
   tran 2p 12.5n 0 2p
-  wrdata waves_{$index}.txt v(vtune_drive) v(xdut.vgb) v(out_i0_p) v(out_i0_n) v(out_q0_p) v(out_q0_n)
+  if $index = 0
+    meas tran vgb_start find v(xdut.vgb) at=0
+    set vgb_divider = "$&vgb_start"
+  end
+
+  * carry this level's own shift to the next
+  meas tran vgb_window avg v(xdut.vgb) from=11.3n to=12.5n
+  let shift = vgb_window - $vgb_divider + ($preset_shift)
+  set preset_shift = "$&shift"
+  let vgb_reference = 0 * time + $vgb_divider
+  wrdata waves_{$index}.txt v(vtune_drive) v(xdut.vgb) vgb_reference v(out_i0_p) v(out_i0_n) v(out_q0_p) v(out_q0_n)
 + v(out_i1_p) v(out_i1_n) v(out_q1_p) v(out_q1_n)
   destroy all
 end

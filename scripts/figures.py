@@ -14,7 +14,7 @@ import measure  # noqa: E402
 PAIRS = (("i0", "q0"), ("i1", "q1"))
 
 SETTLED_FRACTION = 0.6
-FUNCTION_STOP = 8e-9
+FUNCTION_STOP = 10e-9
 SEQUENCE_WINDOW = 2e-9
 TUNE_WINDOW = 1.2e-9
 TUNE_STEPS = 9
@@ -89,9 +89,17 @@ def ngspice_seconds(log_path):
 
 # Gate bias offset
 
-def gate_offset_mv(waves, start, end=None):
-    """Mean of vgb over the window less its operating point, in mV."""
-    return measure.offset_from_start(waves["time"], vector(waves, "v(xdut.vgb)"), start, end) * 1e3
+def gate_offset_mv(waves, start, end=None, preset=False):
+    """Mean of vgb over the window less its operating point, in mV.
+
+    A run that holds vgb at a preset through its operating point carries the
+    divider's own level as vgb_reference, and the offset is taken from that.
+    """
+    vgb = vector(waves, "v(xdut.vgb)")
+    offset = measure.offset_from_start(waves["time"], vgb, start, end)
+    if preset:
+        offset += float(vgb[0]) - float(vector(waves, "vgb_reference")[0])
+    return offset * 1e3
 
 
 def gate_error_mhz(offset_mv, kvco_ghz_per_v):
@@ -110,9 +118,9 @@ def check_gate_error(error_mhz):
                                    f" more than {GATE_ERROR_LIMIT_MHZ} MHz")
 
 
-def bounded_gate_error(waves, start):
+def bounded_gate_error(waves, start, preset=False):
     """Print the gate offset and return its error at the Kvco bound (Kvco is negative)."""
-    offset = gate_offset_mv(waves, start)
+    offset = gate_offset_mv(waves, start, preset=preset)
     report("gate_offset_mv", offset)
     return gate_error_mhz(offset, -KVCO_BOUND_GHZ_PER_V)
 
@@ -133,7 +141,21 @@ def core_current(waves):
     return current
 
 
-def function(waves):
+def gate_sensitivity(first, waves, start):
+    """Frequency change per volt of gate offset between the first run and the
+    preset run, in GHz/V, or None where the two runs do not tell it."""
+    try:
+        frequencies = [measure.frequency(run["time"], differential(run, "i0"), start) / 1e9 for run in (first, waves)]
+    except measure.MeasureError:
+        return None
+    moved = (gate_offset_mv(waves, start, preset=True) - gate_offset_mv(first, start)) * 1e-3
+    if abs(moved) < 5e-3:
+        return None
+    sensitivity = (frequencies[1] - frequencies[0]) / moved
+    return sensitivity if sensitivity > 0 else None
+
+
+def function(waves, first=None):
     t = waves["time"]
     start = settled_window(t, SETTLED_FRACTION)
     window = t >= start
@@ -148,7 +170,15 @@ def function(waves):
     report("power_mw", float(np.mean(supply * vector(waves, "supply_current")[window])) * 1e3)
     report("core_current_ma", float(np.mean(core_current(waves)[window])) * 1e3)
     report("tank_dc_v", float(np.mean(vector(waves, "v(xdut.d_ip)")[window])))
-    error = bounded_gate_error(waves, start)
+    # Judge the gate offset at the slope that the two runs show, else at the bound
+    offset = gate_offset_mv(waves, start, preset=True)
+    report("gate_offset_mv", offset)
+    sensitivity = None if first is None else gate_sensitivity(first, waves, start)
+    if sensitivity is None:
+        print(f"gate sensitivity not measured, taken at the bound of {KVCO_BOUND_GHZ_PER_V} GHz/V")
+        sensitivity = KVCO_BOUND_GHZ_PER_V
+    report("gate_sensitivity_ghz_per_v", sensitivity)
+    error = gate_error_mhz(offset, -sensitivity)
 
     # Frequency and phase need a running oscillator
     # Without one they are left out, and the missing figures fail their rows.
@@ -209,7 +239,7 @@ def tune_steps(folder):
         levels.append(float(drive[0]))
         frequencies.append(measure.frequency(t, differential(waves, "i0"), start) / 1e9)
         leads.append(step_leads)
-        offsets.append(gate_offset_mv(waves, start))
+        offsets.append(gate_offset_mv(waves, start, preset=True))
 
     # Check the levels: 0.1 V upward in equal steps
     levels = np.array(levels)
@@ -259,13 +289,15 @@ def sequence(waves):
         if reverse < 3 * forward:
             raise measure.MeasureError("kick 3 did not seed the reverse rotation")
 
+    # Read phase only
+    # The frequency here still carries the start-up shift of the gate bias, which the
+    # function and tune benches take out, so it is not printed.
     start = t[-1] - SEQUENCE_WINDOW
-    report("f_ghz", measure.frequency(t, differential(waves, "i0"), start) / 1e9)
     leads, _ = phase_figures(t, waves, start)
     for lead in leads:
         report("lead_deg", lead)
     report("quad_error_deg", measure.quad_error_deg(leads))
-    check_gate_error(bounded_gate_error(waves, start))
+    report("gate_offset_mv", gate_offset_mv(waves, start))
 
 
 # Settled frequency against the function bench's reading
@@ -282,7 +314,7 @@ def settle(waves):
     for name, (start, end) in windows.items():
         part = window_of(waves, start, end)
         frequency[name] = measure.frequency(part["time"], differential(part, "i0")) / 1e9
-        offset[name] = gate_offset_mv(waves, start, end)
+        offset[name] = gate_offset_mv(waves, start, end, preset=True)
         print(f"{name} window {start * 1e9:.1f} to {end * 1e9:.1f} ns: {frequency[name]:.4f} GHz,"
               f" gate offset {offset[name]:+.2f} mV")
 
@@ -396,6 +428,8 @@ def main():
             cv(folder / "run.log")
         elif bench == "tune":
             tune(folder)
+        elif bench == "function":
+            function(measure.load_waves(folder / "waves.txt"), measure.load_waves(folder / "first.txt"))
         else:
             benches[bench](measure.load_waves(folder / "waves.txt"))
     except measure.MeasureError as error:

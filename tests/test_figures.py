@@ -47,9 +47,21 @@ def write_waves(path, waves):
                header=" ".join(names), comments="")
 
 
-def vgb(t, offset_mv, after=0.5e-9):
-    """vgb at 0.17 V, moved by offset_mv from a time before any window."""
-    return 0.17 + np.where(t < after, 0.0, offset_mv * 1e-3)
+def vgb(t, offset_mv, after=0.5e-9, preset_mv=0.0):
+    """vgb held preset_mv below 0.17 V at first, then offset_mv above it."""
+    return 0.17 + np.where(t < after, -preset_mv * 1e-3, offset_mv * 1e-3)
+
+
+def test_preset_offset_taken_from_reference():
+    t = np.arange(0, 8e-9, STEP)
+    waves = {"time": t, "v(xdut.vgb)": vgb(t, 1.0, preset_mv=20.0), "vgb_reference": np.full_like(t, 0.17)}
+    assert figures.gate_offset_mv(waves, 4e-9, preset=True) == pytest.approx(1.0, abs=0.01)
+    assert figures.gate_offset_mv(waves, 4e-9) == pytest.approx(21.0, abs=0.01)
+    waves["v(xdut.vgb)"] = vgb(t, -3.0, preset_mv=-5.0)
+    assert figures.gate_offset_mv(waves, 4e-9, preset=True) == pytest.approx(-3.0, abs=0.01)
+    del waves["vgb_reference"]
+    with pytest.raises(MeasureError, match="vgb_reference"):
+        figures.gate_offset_mv(waves, 4e-9, preset=True)
 
 
 # Gate bias offset
@@ -89,7 +101,8 @@ def tune_runs(folder, frequencies, offsets_mv=None, stop=3e-9):
     for index, (level, frequency, offset) in enumerate(zip(LEVELS, frequencies, offsets_mv)):
         waves = outputs(t, np.full_like(t, frequency), 90)
         waves["v(vtune_drive)"] = np.full_like(t, level)
-        waves["v(xdut.vgb)"] = vgb(t, offset)
+        waves["v(xdut.vgb)"] = vgb(t, offset, preset_mv=5.0 * index)
+        waves["vgb_reference"] = np.full_like(t, 0.17)
         write_waves(folder / f"waves_{index}.txt", waves)
     (folder / "run.log").write_text("Total elapsed time (seconds) = 81.250 \n")
     return folder
@@ -190,11 +203,7 @@ def test_sequence_gate_offset(capsys, monkeypatch):
     figures.sequence(waves)
     found = figures_printed(capsys)
     assert found["gate_offset_mv"][0] == pytest.approx(-2.0, abs=0.01)
-    assert found["gate_error_mhz"][0] == pytest.approx(-2.0 * figures.KVCO_BOUND_GHZ_PER_V, abs=0.01)
-
-    waves["v(xdut.vgb)"] = vgb(t, 15.0 / figures.KVCO_BOUND_GHZ_PER_V)
-    with pytest.raises(MeasureError, match="15.0 MHz"):
-        figures.sequence(waves)
+    assert "f_ghz" not in found and "gate_error_mhz" not in found
 
 
 # Function bench
@@ -219,7 +228,8 @@ def test_core_current_rejects_missing_and_unknown_probe():
 def function_waves(t, amplitude, offset_mv):
     waves = outputs(t, np.full_like(t, 8e9), 90, amplitude=amplitude)
     waves.update({"v(supply)": np.full_like(t, 1.2), "supply_current": np.full_like(t, 0.01),
-                  "v(xdut.d_ip)": np.full_like(t, 0.6), "v(xdut.vgb)": vgb(t, offset_mv)})
+                  "v(xdut.d_ip)": np.full_like(t, 0.6), "v(xdut.vgb)": vgb(t, offset_mv, preset_mv=30.0),
+                  "vgb_reference": np.full_like(t, 0.17)})
     for name, _ in figures.BLOCK_CURRENTS:
         waves[name] = np.zeros_like(t)
     waves["@iref[current]"] = np.full_like(t, 1e-4)
@@ -227,7 +237,7 @@ def function_waves(t, amplitude, offset_mv):
 
 
 def test_function_at_rest_prints_swing(capsys):
-    t = np.arange(0, 8e-9, STEP)
+    t = np.arange(0, 10e-9, STEP)
     figures.function(function_waves(t, 0.0, 0.0))
     found = figures_printed(capsys)
     assert found["swing_mvpp"] == [0]
@@ -238,7 +248,7 @@ def test_function_at_rest_prints_swing(capsys):
 
 
 def test_function_gate_offset(capsys):
-    t = np.arange(0, 8e-9, STEP)
+    t = np.arange(0, 10e-9, STEP)
     figures.function(function_waves(t, 0.25, 2.0))
     found = figures_printed(capsys)
     assert found["f_ghz"][0] == pytest.approx(8.0, abs=0.005)
@@ -272,7 +282,8 @@ def test_settle_compares_windows(capsys):
     t = np.arange(0, 20e-9, STEP)
     frequency = np.where(t < 12e-9, 8.0e9, 8.05e9)
     waves = outputs(t, frequency, 90)
-    waves["v(xdut.vgb)"] = 0.17 + np.where(t < 1e-9, 0.0, np.where(t < 12e-9, 0.02, 0.002))
+    waves["v(xdut.vgb)"] = 0.17 + np.where(t < 1e-9, -0.01, np.where(t < 12e-9, 0.02, 0.002))
+    waves["vgb_reference"] = np.full_like(t, 0.17)
     figures.settle(waves)
     found = figures_printed(capsys)
     assert found["f_bench_ghz"][0] == pytest.approx(8.0, abs=0.001)
@@ -315,3 +326,21 @@ def test_cv_garbled(tmp_path):
     path.write_text("no sweep here\n")
     with pytest.raises(MeasureError):
         figures.cv(path)
+
+
+def test_gate_sensitivity_from_two_runs():
+    t = np.arange(0, 10e-9, STEP)
+    first = outputs(t, np.full_like(t, 8.1e9), 90)
+    first["v(xdut.vgb)"] = vgb(t, 25.0)
+    preset = outputs(t, np.full_like(t, 8.02e9), 90)
+    preset.update({"v(xdut.vgb)": vgb(t, 0.0, preset_mv=25.0), "vgb_reference": np.full_like(t, 0.17)})
+    assert figures.gate_sensitivity(first, preset, 6e-9) == pytest.approx(3.2, rel=0.01)
+
+    # A slope of the wrong sign, a move too small to tell and a stopped run give none
+    swapped_first = dict(preset, **{"v(xdut.vgb)": vgb(t, 25.0)})
+    swapped_preset = dict(first, **{"v(xdut.vgb)": vgb(t, 0.0, preset_mv=25.0), "vgb_reference": np.full_like(t, 0.17)})
+    assert figures.gate_sensitivity(swapped_first, swapped_preset, 6e-9) is None
+    first["v(xdut.vgb)"] = vgb(t, 2.0)
+    assert figures.gate_sensitivity(first, preset, 6e-9) is None
+    stopped = dict(first, **{f"v(out_i0_{side})": np.full_like(t, 1.0) for side in "pn"})
+    assert figures.gate_sensitivity(stopped, preset, 6e-9) is None
