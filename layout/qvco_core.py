@@ -1,0 +1,451 @@
+# qvco_core layout
+import pya
+
+# Output
+unit = globals().get("unit", "0") == "1"
+top_name = "qvco_unit" if unit else "qvco_core"
+out_path = "build/gds/%s.gds" % top_name
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell(top_name)
+target = top
+
+# Layers
+METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
+M1, M2, M3, M4, M5, TM1, TM2 = range(7)
+# Via above each metal: layer, size, space and inset from the pad edge
+VIAS = [((19, 0), 0.19, 0.29, 0.06), ((29, 0), 0.19, 0.29, 0.06),
+        ((49, 0), 0.19, 0.29, 0.06), ((66, 0), 0.19, 0.29, 0.06),
+        ((125, 0), 0.42, 0.42, 0.42), ((133, 0), 0.9, 1.06, 0.5)]
+POLY = (5, 0)
+CONT = (6, 0)
+NWELL = (31, 0)
+TEXT = 25
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+class Frame:
+    """Column origin and tier base; sign -1 mirrors the wiring top to bottom."""
+
+    def __init__(self, x0=0.0, base=0.0, sign=1):
+        self.x0, self.base, self.sign = x0, base, sign
+
+    def y(self, value):
+        return self.base + self.sign * value
+
+    def span(self, y1, y2):
+        return tuple(sorted((self.y(y1), self.y(y2))))
+
+    def origin(self, y, height):
+        # PCells are only ever translated, so a mirrored device keeps its own orientation.
+        return self.y(y) if self.sign > 0 else self.y(y) - height
+
+    def side(self, side):
+        if self.sign > 0:
+            return side
+        return "top" if side == "bottom" else "bottom"
+
+
+FLAT = Frame()
+
+
+def box(spec, x1, y1, x2, y2, frame=FLAT):
+    y1, y2 = frame.span(y1, y2)
+    x1, x2 = frame.x0 + x1, frame.x0 + x2
+    target.shapes(layout.layer(*spec)).insert(pya.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+
+
+def metal(level, x1, y1, x2, y2, frame=FLAT):
+    box(METALS[level], x1, y1, x2, y2, frame)
+
+
+def array(spec, size, space, x1, y1, x2, y2, frame=FLAT):
+    assert x2 - x1 >= size - 1e-6 and y2 - y1 >= size - 1e-6, (spec, x1, y1, x2, y2)
+    y1, y2 = frame.span(y1, y2)
+    x1, x2 = frame.x0 + x1, frame.x0 + x2
+    pitch = size + space
+    columns = int((x2 - x1 - size) / pitch + 1e-6) + 1
+    rows = int((y2 - y1 - size) / pitch + 1e-6) + 1
+    left = (x1 + x2 - (columns - 1) * pitch - size) / 2
+    bottom = (y1 + y2 - (rows - 1) * pitch - size) / 2
+    for i in range(columns):
+        for j in range(rows):
+            x = round(left + i * pitch, 3)
+            y = round(bottom + j * pitch, 3)
+            box(spec, x, y, x + size, y + size)
+
+
+def vias(level, x1, y1, x2, y2, frame=FLAT):
+    spec, size, space, inset = VIAS[level]
+    array(spec, size, space, x1 + inset, y1 + inset, x2 - inset, y2 - inset, frame)
+
+
+def stack(x1, y1, x2, y2, low, high, frame=FLAT):
+    for level in range(low, high + 1):
+        metal(level, x1, y1, x2, y2, frame)
+    for level in range(low, high):
+        vias(level, x1, y1, x2, y2, frame)
+
+
+def label(level, name, x, y):
+    spec = METALS[level]
+    top.shapes(layout.layer(spec[0], TEXT)).insert(pya.Text(name, pya.Trans(nm(x), nm(y))))
+
+
+def place(name, params, x, y):
+    cell = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    target.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(nm(x), nm(y))))
+
+
+def ntap(x1, y1, x2, frame=FLAT):
+    place("ntap1", {"w": "%gu" % round(x2 - x1, 3), "l": "1u"},
+          frame.x0 + x1, frame.origin(y1, 1.0))
+    metal(M1, x1, y1, x2, y1 + 1.0, frame)
+
+
+def ptap(x1, y1, x2, frame=FLAT):
+    place("ptap1", {"w": "%gu" % round(x2 - x1, 3), "l": "1u"},
+          frame.x0 + x1, frame.origin(y1, 1.0))
+    metal(M1, x1, y1, x2, y1 + 1.0, frame)
+
+
+class Mos:
+    """A MOS PCell with a contacted poly bar along one side."""
+
+    def __init__(self, kind, w, l, ng, x, y, side, frame=FLAT):
+        self.frame = frame
+        self.pitch = round(l + 0.38, 3)
+        self.height = round(w / ng, 3)
+        place(kind, {"w": "%gu" % w, "l": "%gu" % l, "ng": ng},
+              frame.x0 + x, frame.origin(y, self.height))
+        # Work in absolute coordinates from here on.
+        self.x = frame.x0 + x
+        self.y = frame.origin(y, self.height)
+        side = frame.side(side)
+        if side == "bottom":
+            edge, sign = self.y, -1
+            self.far, self.away = self.y + self.height, 1
+        else:
+            edge, sign = self.y + self.height, 1
+            self.far, self.away = self.y, -1
+        self.gate_x = (self.x + 0.34, self.x + 0.34 + (ng - 1) * self.pitch + l)
+        self.gate_y = tuple(sorted((edge + sign * 0.22, edge + sign * 0.53)))
+        poly_y = sorted((edge + sign * 0.16, edge + sign * 0.56))
+        cont_y = sorted((edge + sign * 0.295, edge + sign * 0.455))
+        box(POLY, self.gate_x[0], poly_y[0], self.gate_x[1], poly_y[1])
+        array(CONT, 0.16, 0.18, self.gate_x[0] + 0.07, cont_y[0],
+              self.gate_x[1] - 0.07, cont_y[1])
+        metal(M1, self.gate_x[0], self.gate_y[0], self.gate_x[1], self.gate_y[1])
+
+    def gate_box(self):
+        return self.gate_x[0], self.gate_y[0], self.gate_x[1], self.gate_y[1]
+
+    def strip(self, k):
+        x1 = self.x + 0.07 + k * self.pitch
+        return x1, x1 + 0.16
+
+    def extend(self, k, depth):
+        x1, x2 = self.strip(k)
+        end = self.far + self.away * depth
+        metal(M1, x1, min(self.far, end), x2, max(self.far, end))
+
+    def join(self, depth, thickness, strips):
+        # Strips run out on the side away from the gate into one bar.
+        for k in strips:
+            self.extend(k, depth)
+        inner = self.far + self.away * depth
+        outer = inner + self.away * thickness
+        bar = (self.strip(strips[0])[0], min(inner, outer),
+               self.strip(strips[-1])[1], max(inner, outer))
+        metal(M1, *bar)
+        return bar
+
+    def pad(self, k):
+        # A widened strip with a Via1 column reaches Metal2.
+        x1, x2 = self.strip(k)
+        centre = (x1 + x2) / 2
+        metal(M1, centre - 0.13, self.y, centre + 0.13, self.y + self.height)
+        array(VIAS[M1][0], 0.19, 0.29, centre - 0.095, self.y + 0.16,
+              centre + 0.095, self.y + self.height - 0.16)
+        return centre
+
+
+# Floorplan
+WIDTH = 52.0
+HEIGHT = 54.5
+GATE_X = 4.5
+DRAIN_X = 47.5
+BUS = 1.5
+COLUMNS = 1 if unit else 2
+TIER = 18.2
+STRIP = 5.2
+Q_ROW = HEIGHT + 2 * TIER + STRIP
+CORE_TOP = Q_ROW + HEIGHT
+LEFT = -9.0
+RIGHT = COLUMNS * WIDTH + 16.0
+
+# Horizontal rails of one cell: net, level, y1, y2
+CELL_RAILS = [
+    ("vgb", M2, 5.95, 6.5),
+    ("vdd", M2, 9.3, 10.5),
+    ("tune", M2, 11.2, 11.7),
+    ("vdd", M1, 30.0, 31.5),
+    ("vdd", M2, 30.0, 31.5),
+    ("vss", M1, 34.7, 36.2),
+    ("vss", M2, 34.7, 36.2),
+    ("nbias", M2, 39.6, 40.2),
+]
+# Horizontal rails of one tier, in its own frame
+TIER_RAILS = [("vss", M2, 4.3, 5.7), ("vdd", M1, 16.4, 17.8)]
+BAND_A = (52.16, 54.06)
+BAND_B = (36.74, 38.64)
+PLATE = (42.88, 47.92)
+
+# Vertical straps: net, level, x1, x2
+STRAPS = [
+    ("vdd", M3, LEFT + 0.5, LEFT + 2.5),
+    ("vss", M4, LEFT + 3.5, LEFT + 5.5),
+    ("tune", M3, RIGHT - 14.5, RIGHT - 12.5),
+    ("vgb", M4, RIGHT - 11.5, RIGHT - 9.5),
+    ("nbias", M3, RIGHT - 8.5, RIGHT - 6.5),
+    ("vdd", M3, RIGHT - 5.5, RIGHT - 3.5),
+    ("vss", M4, RIGHT - 2.5, RIGHT - 0.5),
+]
+
+
+def tuning_pair(x0):
+    # MIM over its MOS capacitor, gate resistor beside
+    place("cmim", {"w": "22.7u", "l": "22.7u"}, x0 + 1.6, 1.0)
+    capacitor = Mos("pmos", 36, 0.5, 18, x0 + 4.0, 12.0, "top")
+    vias(M1, *capacitor.join(0.3, 0.5, list(range(19))))
+    stack(*capacitor.gate_box(), M1, M5)
+    ntap(x0 + 5.0, 9.4, x0 + 19.0)
+    vias(M1, x0 + 5.0, 9.4, x0 + 19.0, 10.4)
+    box(NWELL, x0 + 3.69, 9.16, x0 + 20.45, 14.31)
+    place("rhigh", {"w": "0.5u", "l": "6.5u"}, x0 + 21.8, 6.5)
+    metal(M1, x0 + 21.82, 13.15, x0 + 22.28, capacitor.gate_y[1])
+    metal(M1, capacitor.gate_x[1], capacitor.gate_y[0], x0 + 22.28, capacitor.gate_y[1])
+    array(VIAS[M1][0], 0.19, 0.29, x0 + 21.82, 6.09, x0 + 22.28, 6.35)
+
+
+def draw_cell():
+    # Tuning capacitors on the gate and on the drain
+    tuning_pair(0.0)
+    tuning_pair(26.1)
+
+    # Sliced pMOS, gate strap below and drain plate above
+    yp = 27.5
+    for level in (M2, M3, M4):
+        metal(level, 3.5, 26.4, 47.8, 27.28)
+    vias(M2, 3.5, 26.4, 47.8, 27.28)
+    vias(M3, 3.5, 26.4, 47.8, 27.28)
+    for index in range(8):
+        xs = 4.0 + 5.6 * index
+        device = Mos("pmos", 15.2, 0.13, 8, xs, yp, "bottom")
+        vias(M1, *device.gate_box())
+        for k in (1, 3, 5, 7):
+            device.pad(k)
+        for k in (0, 2, 4, 6, 8):
+            device.extend(k, 30.0 - device.far)
+        metal(M2, xs + 0.53, yp + 0.1, xs + 3.85, yp + 1.8)
+        vias(M2, xs + 0.53, yp + 0.1, xs + 3.85, yp + 1.8)
+        vias(M3, xs + 0.53, yp + 0.1, xs + 3.85, yp + 1.8)
+    ntap(4.0, 30.25, 48.0)
+    box(NWELL, 3.5, 27.19, 48.5, 31.6)
+
+    # nMOS tail units under the same drain plate
+    yn = 33.2
+    metal(M2, 15.6, 32.1, 44.0, 32.98)
+    for index in range(13):
+        xs = 18.0 + 2.0 * index
+        device = Mos("nmos", 2, 0.13, 2, xs, yn, "bottom")
+        vias(M1, *device.gate_box())
+        centre = device.pad(1)
+        for k in (0, 2):
+            device.extend(k, 34.7 - device.far)
+        metal(M2, centre - 0.18, yn + 0.1, centre + 0.18, yn + 0.9)
+        vias(M2, centre - 0.18, yn + 0.1, centre + 0.18, yn + 0.9)
+        vias(M3, centre - 0.18, yn + 0.1, centre + 0.18, yn + 0.9)
+    ptap(18.0, 34.95, 44.0)
+    for level in (M3, M4):
+        metal(level, 4.3, 27.6, 48.7, 29.3)
+        metal(level, 18.3, 27.6, 43.5, 34.1)
+
+    # Gate and drain towers up to the buses
+    stack(3.5, 24.9, 5.5, 27.28, M4, TM1)
+    metal(TM1, 3.5, 23.0, 5.5, 27.28)
+    stack(46.3, 27.6, 48.7, 29.6, M4, TM1)
+
+    # Rails
+    for net, level, y1, y2 in CELL_RAILS:
+        metal(level, 0.0, y1, WIDTH, y2)
+    for y1, y2 in ((30.0, 31.5), (34.7, 36.2)):
+        vias(M1, 0.5, y1, WIDTH - 0.5, y2)
+
+    # Tail bias, divider and cross-coupling capacitor
+    place("cmim", {"w": "10.5u", "l": "10.5u"}, 20.0, 40.15)
+    vias(M2, 24.0, 34.7, 26.0, 36.2)
+    metal(M3, 24.0, 34.7, 26.0, 41.6)
+    stack(24.0, 39.8, 26.0, 41.6, M3, M5)
+    place("cmim", {"w": "5.3u", "l": "5.3u"}, DRAIN_X - 2.65, PLATE[0] - 0.13)
+    metal(M3, 15.6, 32.1, 16.4, 48.01)
+    vias(M2, 15.6, 32.1, 16.4, 32.98)
+    stack(15.0, 44.4, 17.0, 46.4, M3, TM1)
+    metal(TM1, 15.0, 44.4, 20.3, 46.4)
+    metal(M4, 15.0, 44.6, 46.0, 45.4)
+    vias(M4, 44.44, 44.6, 46.0, 45.4)
+    place("rhigh", {"w": "0.5u", "l": "6.5u"}, 9.0, 41.0)
+    metal(M2, 9.02, 39.6, 9.48, 40.85)
+    array(VIAS[M1][0], 0.19, 0.29, 9.02, 40.59, 9.48, 40.85)
+    metal(M2, 9.02, 47.55, 16.4, 48.01)
+    array(VIAS[M1][0], 0.19, 0.29, 9.02, 47.65, 9.48, 47.91)
+    vias(M2, 15.6, 47.55, 16.4, 48.01)
+
+    # Tank buses, full height so that either end can meet a winding
+    for centre in (GATE_X, DRAIN_X):
+        metal(TM2, centre - BUS, 0.0, centre + BUS, HEIGHT)
+    for centre in (GATE_X, DRAIN_X):
+        array(VIAS[TM1][0], 0.9, 1.06, centre - 1.0, 1.6, centre + 1.0, 23.1)
+    array(VIAS[TM1][0], 0.9, 1.06, GATE_X - 1.0, 23.5, GATE_X + 1.0, 26.78)
+    array(VIAS[TM1][0], 0.9, 1.06, DRAIN_X - 1.0, 28.1, DRAIN_X + 1.0, 29.1)
+
+
+def draw_tier(frame, drain_half, gate_half):
+    """One column of one tier: a link's resistor and first capacitor, and
+    another link's second capacitor, whose gate meets this column's cell."""
+    if drain_half:
+        place("rppd", {"w": "6u", "l": "4.5u"}, frame.x0 + DRAIN_X - 3.0, frame.origin(3.8, 4.5))
+        stack(DRAIN_X - 3.0, 1.4, DRAIN_X + 3.0, 3.67, M1, TM1, frame)
+        array(VIAS[TM1][0], 0.9, 1.06, DRAIN_X - 1.0, 1.9, DRAIN_X + 1.0, 3.17, frame)
+        metal(TM2, DRAIN_X - BUS, 0.0, DRAIN_X + BUS, 3.67, frame)
+        first = Mos("pmos", 56, 1, 28, 10.0, 9.6, "bottom", frame)
+        metal(M1, DRAIN_X - 1.5, 8.43, DRAIN_X + 1.5, 9.38, frame)
+        bar = first.join(0.3, 0.5, list(range(29)))
+    if gate_half:
+        second = Mos("pmos", 56, 1, 28, 1.0, 13.2, "bottom", frame)
+        stack(GATE_X - 1.0, 11.0, GATE_X + 1.0, 12.98, M1, TM1, frame)
+        array(VIAS[TM1][0], 0.9, 1.06, GATE_X - 0.5, 11.5, GATE_X + 0.5, 12.48, frame)
+        metal(TM2, GATE_X - BUS, 0.0, GATE_X + BUS, 12.98, frame)
+        second.join(0.3, 0.5, list(range(29)))
+    ntap(1.5, 16.6, 47.5, frame)
+    box(NWELL, 0.5, 9.29, 49.5, 18.0, frame)
+    ptap(8.0, 4.5, 38.0, frame)
+    vias(M1, 8.0, 4.5, 38.0, 5.5, frame)
+
+
+def riser(frame, x, bar_y, track):
+    """Metal2 from a capacitor's outer bar to a Metal3 track in the strip."""
+    y1, y2 = sorted((frame.y(bar_y), track[1] if frame.sign > 0 else track[0]))
+    x = frame.x0 + x
+    metal(M2, x - 0.4, y1, x + 0.4, y2)
+    bar = frame.span(bar_y, bar_y + 0.5)
+    vias(M1, x - 0.4, bar[0], x + 0.4, bar[1])
+    vias(M2, x - 0.4, track[0], x + 0.4, track[1])
+
+
+# One Colpitts cell, drawn once and placed four times
+cell = layout.create_cell("qvco_cell")
+target = cell
+draw_cell()
+target = top
+
+I_ROW = [("ip", 0.0), ("in", WIDTH)][:COLUMNS]
+Q_ROW_CELLS = [("qn", 0.0), ("qp", WIDTH)][:COLUMNS]
+rows = [(I_ROW, 0.0)] + ([] if unit else [(Q_ROW_CELLS, Q_ROW)])
+for cells, y0 in rows:
+    for name, x0 in cells:
+        top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(nm(x0), nm(y0))))
+
+# Tiers between the rows; the upper tier mirrors the lower one
+lower = [Frame(x0, HEIGHT, 1) for x0 in (0.0, WIDTH)][:COLUMNS]
+upper = [Frame(x0, Q_ROW, -1) for x0 in (0.0, WIDTH)][:COLUMNS]
+if unit:
+    draw_tier(lower[0], True, False)
+    draw_tier(upper[0], False, True)
+else:
+    for frame in lower + upper:
+        draw_tier(frame, True, True)
+
+# Ring links; each runs from its first capacitor in one tier to its second in the other
+centre = HEIGHT + TIER + STRIP / 2
+tracks = [(centre + offset - 0.3, centre + offset + 0.3) for offset in (-1.65, -0.55, 0.55, 1.65)]
+links = [
+    ("m1", lower[0], upper[0], 0),
+    ("m2", upper[0], lower[-1], 1),
+    ("m3", lower[-1], upper[-1], 2),
+    ("m4", upper[-1], lower[0], 3),
+]
+for name, first, second, track_index in links[:1] if unit else links:
+    track = tracks[track_index]
+    shift = 0.0 if first.sign > 0 else 1.6
+    x_first = first.x0 + 43.4 + shift
+    shift = 0.0 if second.sign > 0 else 1.6
+    x_second = second.x0 + 20.0 + shift
+    riser(first, 43.4 + (0.0 if first.sign > 0 else 1.6), 11.9, track)
+    riser(second, 20.0 + (0.0 if second.sign > 0 else 1.6), 15.5, track)
+    metal(M3, min(x_first, x_second) - 0.4, track[0], max(x_first, x_second) + 0.4, track[1])
+    label(M3, name, (x_first + x_second) / 2, (track[0] + track[1]) / 2)
+
+# Tail cross-coupling: each cell's small MIM reaches its partner's drain bus
+for cells, y0 in rows:
+    for index, (name, x0) in enumerate(cells):
+        plate_x = x0 + DRAIN_X
+        partner_x = (WIDTH - x0) + DRAIN_X
+        band = BAND_A if index == 0 else BAND_B
+        tab = (PLATE[1], BAND_A[0]) if index == 0 else (BAND_B[1], PLATE[0])
+        metal(TM1, plate_x - 0.82, y0 + tab[0], plate_x + 0.82, y0 + tab[1])
+        reach = 0.95 if partner_x > plate_x else -0.95
+        metal(TM1, min(plate_x, partner_x + reach) - (0.82 if partner_x > plate_x else 0),
+              y0 + band[0],
+              max(plate_x, partner_x + reach) + (0.82 if partner_x < plate_x else 0),
+              y0 + band[1])
+        if not unit:
+            array(VIAS[TM1][0], 0.9, 1.06, partner_x - 0.45, y0 + band[0] + 0.5,
+                  partner_x + 0.45, y0 + band[1] - 0.5)
+        elif index == 0:
+            label(TM1, "d_in", partner_x, y0 + (band[0] + band[1]) / 2)
+
+# Supply and bias rails out to the straps
+for cells, y0 in rows:
+    for net, level, y1, y2 in CELL_RAILS:
+        if net in ("vdd", "vss"):
+            metal(level, LEFT + 0.5, y0 + y1, 0.0, y0 + y2)
+            metal(level, COLUMNS * WIDTH, y0 + y1, RIGHT - 0.5, y0 + y2)
+        else:
+            metal(level, COLUMNS * WIDTH, y0 + y1, RIGHT - 6.5, y0 + y2)
+for frame in lower + upper:
+    for net, level, y1, y2 in TIER_RAILS:
+        a, b = frame.span(y1, y2)
+        if frame.x0 == 0.0:
+            metal(level, LEFT + 0.5, a, 0.0, b)
+            metal(level, 0.0, a, WIDTH * COLUMNS, b)
+            metal(level, WIDTH * COLUMNS, a, RIGHT - 0.5, b)
+
+top_y = Q_ROW if unit else CORE_TOP
+for net, level, x1, x2 in STRAPS:
+    metal(level, x1, 0.0, x2, top_y)
+    label(level, net, (x1 + x2) / 2, top_y / 2)
+    crossings = [(y0 + y1, y0 + y2, rail_level) for cells, y0 in rows
+                 for rail_net, rail_level, y1, y2 in CELL_RAILS if rail_net == net]
+    crossings += [frame.span(y1, y2) + (rail_level,) for frame in lower + upper if frame.x0 == 0.0
+                  for rail_net, rail_level, y1, y2 in TIER_RAILS if rail_net == net]
+    for y1, y2, rail_level in crossings:
+        if rail_level < level:
+            stack(x1, y1, x2, y2, rail_level, level)
+
+# Ports
+for cells, y0 in rows:
+    edge = 0.5 if y0 == 0.0 else CORE_TOP - 0.5
+    for name, x0 in cells:
+        label(TM2, "g_" + name, x0 + GATE_X, edge)
+        label(TM2, "d_" + name, x0 + DRAIN_X, edge)
+if unit:
+    label(TM2, "g_qn", GATE_X, Q_ROW - 0.5)
+
+layout.write(out_path)
+print("wrote", out_path)
