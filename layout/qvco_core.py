@@ -183,11 +183,11 @@ DRAIN_X = 47.5
 BUS = 1.5
 COLUMNS = 1 if unit else 2
 TIER = 18.2
-STRIP = 5.2
+STRIP = 9.4
 Q_ROW = HEIGHT + 2 * TIER + STRIP
 CORE_TOP = Q_ROW + HEIGHT
 LEFT = -9.0
-RIGHT = COLUMNS * WIDTH + 16.0
+RIGHT = COLUMNS * WIDTH + 18.0
 
 # Horizontal rails of one cell: net, level, y1, y2
 CELL_RAILS = [
@@ -198,7 +198,7 @@ CELL_RAILS = [
     ("vdd", M2, 30.0, 31.5),
     ("vss", M1, 34.7, 36.2),
     ("vss", M2, 34.7, 36.2),
-    ("nbias", M2, 39.6, 40.2),
+    ("nbias", M2, 48.6, 49.2),
 ]
 # Horizontal rails of one tier, in its own frame
 TIER_RAILS = [("vss", M2, 4.3, 5.7), ("vdd", M1, 16.4, 17.8)]
@@ -207,14 +207,15 @@ BAND_B = (36.74, 38.64)
 PLATE = (42.88, 47.92)
 
 # Vertical straps: net, level, x1, x2
+EAST = COLUMNS * WIDTH
 STRAPS = [
     ("vdd", M3, LEFT + 0.5, LEFT + 2.5),
     ("vss", M4, LEFT + 3.5, LEFT + 5.5),
-    ("tune", M3, RIGHT - 14.5, RIGHT - 12.5),
-    ("vgb", M4, RIGHT - 11.5, RIGHT - 9.5),
-    ("nbias", M3, RIGHT - 8.5, RIGHT - 6.5),
-    ("vdd", M3, RIGHT - 5.5, RIGHT - 3.5),
-    ("vss", M4, RIGHT - 2.5, RIGHT - 0.5),
+    ("vss", M4, EAST + 3.5, EAST + 5.5),
+    ("tune", M3, EAST + 6.5, EAST + 8.5),
+    ("vgb", M4, EAST + 9.5, EAST + 11.5),
+    ("nbias", M3, EAST + 12.5, EAST + 14.5),
+    ("vdd", M3, EAST + 15.5, EAST + 17.5),
 ]
 
 
@@ -293,18 +294,18 @@ def draw_cell():
     metal(M3, 24.0, 34.7, 26.0, 41.6)
     stack(24.0, 39.8, 26.0, 41.6, M3, M5)
     place("cmim", {"w": "5.3u", "l": "5.3u"}, DRAIN_X - 2.65, PLATE[0] - 0.13)
-    metal(M3, 15.6, 32.1, 16.4, 48.01)
+    metal(M3, 15.6, 32.1, 16.4, 46.4)
     vias(M2, 15.6, 32.1, 16.4, 32.98)
     stack(15.0, 44.4, 17.0, 46.4, M3, TM1)
     metal(TM1, 15.0, 44.4, 20.3, 46.4)
     metal(M4, 15.0, 44.6, 46.0, 45.4)
     vias(M4, 44.44, 44.6, 46.0, 45.4)
     place("rhigh", {"w": "0.5u", "l": "6.5u"}, 9.0, 41.0)
-    metal(M2, 9.02, 39.6, 9.48, 40.85)
+    metal(M2, 9.02, 40.5, 16.4, 40.95)
     array(VIAS[M1][0], 0.19, 0.29, 9.02, 40.59, 9.48, 40.85)
-    metal(M2, 9.02, 47.55, 16.4, 48.01)
+    vias(M2, 15.6, 40.5, 16.4, 40.95)
+    metal(M2, 9.02, 47.55, 9.48, 49.2)
     array(VIAS[M1][0], 0.19, 0.29, 9.02, 47.65, 9.48, 47.91)
-    vias(M2, 15.6, 47.55, 16.4, 48.01)
 
     # Tank buses, full height so that either end can meet a winding
     for centre in (GATE_X, DRAIN_X):
@@ -371,25 +372,26 @@ else:
     for frame in lower + upper:
         draw_tier(frame, True, True)
 
-# Ring links; each runs from its first capacitor in one tier to its second in the other
+# Ring links
+# Each link runs from its first capacitor in one tier to its second in the
+# other. Every track spans the whole strip, so the four middle nets see the
+# same length and the same crossings whichever columns they join.
 centre = HEIGHT + TIER + STRIP / 2
-tracks = [(centre + offset - 0.3, centre + offset + 0.3) for offset in (-1.65, -0.55, 0.55, 1.65)]
+tracks = [(centre + offset - 0.3, centre + offset + 0.3) for offset in (-3.6, -1.2, 1.2, 3.6)]
 links = [
     ("m1", lower[0], upper[0], 0),
     ("m2", upper[0], lower[-1], 1),
     ("m3", lower[-1], upper[-1], 2),
     ("m4", upper[-1], lower[0], 3),
 ]
-for name, first, second, track_index in links[:1] if unit else links:
-    track = tracks[track_index]
-    shift = 0.0 if first.sign > 0 else 1.6
-    x_first = first.x0 + 43.4 + shift
-    shift = 0.0 if second.sign > 0 else 1.6
-    x_second = second.x0 + 20.0 + shift
-    riser(first, 43.4 + (0.0 if first.sign > 0 else 1.6), 11.9, track)
-    riser(second, 20.0 + (0.0 if second.sign > 0 else 1.6), 15.5, track)
-    metal(M3, min(x_first, x_second) - 0.4, track[0], max(x_first, x_second) + 0.4, track[1])
-    label(M3, name, (x_first + x_second) / 2, (track[0] + track[1]) / 2)
+FIRST_EXIT, SECOND_EXIT, UPPER_SHIFT = 43.4, 20.0, 1.6
+span = (SECOND_EXIT - 0.4, (COLUMNS - 1) * WIDTH + FIRST_EXIT + UPPER_SHIFT + 0.4)
+for name, first, second, index in links[:1] if unit else links:
+    track = tracks[index]
+    riser(first, FIRST_EXIT + (0.0 if first.sign > 0 else UPPER_SHIFT), 11.9, track)
+    riser(second, SECOND_EXIT + (0.0 if second.sign > 0 else UPPER_SHIFT), 15.5, track)
+    metal(M3, span[0], track[0], span[1], track[1])
+    label(M3, name, (span[0] + span[1]) / 2, (track[0] + track[1]) / 2)
 
 # Tail cross-coupling: each cell's small MIM reaches its partner's drain bus
 for cells, y0 in rows:
@@ -410,6 +412,28 @@ for cells, y0 in rows:
         elif index == 0:
             label(TM1, "d_in", partner_x, y0 + (band[0] + band[1]) / 2)
 
+# Edge dummies
+# The outer buses have no neighbouring column, so grounded copies of the inner
+# neighbours are drawn beyond them: a drain bus and plate edge west of the west
+# column, with the two band crossings, and a gate bus and plate edge east of the
+# east column.
+if not unit:
+    west = DRAIN_X - WIDTH
+    east = GATE_X + COLUMNS * WIDTH
+    for x, reach in ((west, 3.67), (east, 12.98)):
+        for y1, y2, y0 in ((0.0, HEIGHT + reach, 0.0), (Q_ROW - reach, CORE_TOP, Q_ROW)):
+            metal(TM2, x - BUS, y1, x + BUS, y2)
+            stack(x - 1.0, y0 + 30.0, x + 1.0, y0 + 32.0, M4, TM2)
+    for cells, y0 in rows:
+        metal(TM1, west - BUS, y0 + 1.01, -1.61, y0 + 23.69)
+        metal(TM1, COLUMNS * WIDTH + 1.61, y0 + 1.01, east + BUS, y0 + 23.69)
+        for x in (west, east):
+            array(VIAS[TM1][0], 0.9, 1.06, x - 0.45, y0 + 1.6, x + 0.45, y0 + 23.1)
+        for band in (BAND_A, BAND_B):
+            metal(TM1, west - BUS, y0 + band[0], 13.0, y0 + band[1])
+            array(VIAS[TM1][0], 0.9, 1.06, west - 0.45, y0 + band[0] + 0.5,
+                  west + 0.45, y0 + band[1] - 0.5)
+
 # Supply and bias rails out to the straps
 for cells, y0 in rows:
     for net, level, y1, y2 in CELL_RAILS:
@@ -417,7 +441,7 @@ for cells, y0 in rows:
             metal(level, LEFT + 0.5, y0 + y1, 0.0, y0 + y2)
             metal(level, COLUMNS * WIDTH, y0 + y1, RIGHT - 0.5, y0 + y2)
         else:
-            metal(level, COLUMNS * WIDTH, y0 + y1, RIGHT - 6.5, y0 + y2)
+            metal(level, COLUMNS * WIDTH, y0 + y1, EAST + 14.5, y0 + y2)
 for frame in lower + upper:
     for net, level, y1, y2 in TIER_RAILS:
         a, b = frame.span(y1, y2)
