@@ -3,8 +3,9 @@
 CONFIG := signoff/mudqvco.toml
 CORNER ?= tt
 PYTHON ?= python3
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim test pytest signoff cv rotation rest oxide mismatch crossings plots clean
+.PHONY: all sim test pytest signoff layout layout-plot wiring cv rotation rest oxide mismatch crossings plots clean
 
 all: sim
 
@@ -18,12 +19,27 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# Drawn core
+layout: build/gds/qvco_core.gds
+
+build/gds/qvco_core.gds: layout/qvco_core.py
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/qvco_core.py
+
+layout-plot: layout
+	$(PYTHON) scripts/plot_layout.py build/gds/qvco_core.gds doc/layout.png
+
+# Tank net wiring from the extracted core
+wiring: layout
+	signoff extract signoff/qvco_core.toml qvco_core
+	$(PYTHON) scripts/wiring.py build/extracted/qvco_core.spice
 
 # C-V of one tuning capacitor at tt, ss and ff
 cv:

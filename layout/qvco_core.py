@@ -401,14 +401,15 @@ for cells, y0 in rows:
         band = BAND_A if index == 0 else BAND_B
         tab = (PLATE[1], BAND_A[0]) if index == 0 else (BAND_B[1], PLATE[0])
         metal(TM1, plate_x - 0.82, y0 + tab[0], plate_x + 0.82, y0 + tab[1])
-        reach = 0.95 if partner_x > plate_x else -0.95
-        metal(TM1, min(plate_x, partner_x + reach) - (0.82 if partner_x > plate_x else 0),
-              y0 + band[0],
-              max(plate_x, partner_x + reach) + (0.82 if partner_x < plate_x else 0),
-              y0 + band[1])
+        if partner_x > plate_x:
+            span = (plate_x - 0.82, partner_x + 0.95)
+        else:
+            span = (partner_x - 0.95, plate_x + 0.82)
+        metal(TM1, span[0], y0 + band[0], span[1], y0 + band[1])
+        landing = partner_x
         if not unit:
-            array(VIAS[TM1][0], 0.9, 1.06, partner_x - 0.45, y0 + band[0] + 0.5,
-                  partner_x + 0.45, y0 + band[1] - 0.5)
+            array(VIAS[TM1][0], 0.9, 1.06, landing - 0.45, y0 + band[0] + 0.5,
+                  landing + 0.45, y0 + band[1] - 0.5)
         elif index == 0:
             label(TM1, "d_in", partner_x, y0 + (band[0] + band[1]) / 2)
 
