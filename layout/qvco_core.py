@@ -1,7 +1,7 @@
 # qvco_core layout
 import pya
 
-# Output
+# Choose the output
 unit = globals().get("unit", "0") == "1"
 top_name = "qvco_unit" if unit else "qvco_core"
 out_path = "build/gds/%s.gds" % top_name
@@ -12,7 +12,7 @@ layout.dbu = 0.001
 top = layout.create_cell(top_name)
 target = top
 
-# Layers
+# Name the kit's layers
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
 M1, M2, M3, M4, M5, TM1, TM2 = range(7)
 # Via above each metal: layer, size, space and inset from the pad edge
@@ -30,7 +30,7 @@ def nm(value):
 
 
 class Frame:
-    """Column origin and tier base; sign -1 mirrors the wiring top to bottom."""
+    """A column's origin and a tier's base. A sign of -1 mirrors the wiring top to bottom."""
 
     def __init__(self, x0=0.0, base=0.0, sign=1):
         self.x0, self.base, self.sign = x0, base, sign
@@ -118,7 +118,6 @@ class Mos:
     """A MOS PCell with a contacted poly bar along one side."""
 
     def __init__(self, kind, w, l, ng, x, y, side, frame=FLAT):
-        self.frame = frame
         self.pitch = round(l + 0.38, 3)
         self.height = round(w / ng, 3)
         place(kind, {"w": "%gu" % w, "l": "%gu" % l, "ng": ng},
@@ -165,17 +164,17 @@ class Mos:
         metal(M1, *bar)
         return bar
 
-    def pad(self, k):
+    def pad(self, k, inset):
         # A widened strip with a Via1 column reaches Metal2.
         x1, x2 = self.strip(k)
         centre = (x1 + x2) / 2
         metal(M1, centre - 0.13, self.y, centre + 0.13, self.y + self.height)
-        array(VIAS[M1][0], 0.19, 0.29, centre - 0.095, self.y + 0.16,
+        array(VIAS[M1][0], 0.19, 0.29, centre - 0.095, self.y + inset,
               centre + 0.095, self.y + self.height - 0.16)
         return centre
 
 
-# Floorplan
+# Set the floorplan
 WIDTH = 52.0
 HEIGHT = 54.5
 GATE_X = 4.5
@@ -186,14 +185,15 @@ TIER = 18.2
 STRIP = 9.4
 Q_ROW = HEIGHT + 2 * TIER + STRIP
 CORE_TOP = Q_ROW + HEIGHT
-LEFT = -9.0
-RIGHT = COLUMNS * WIDTH + 18.0
+LEFT = -13.0
+RIGHT = COLUMNS * WIDTH + 22.0
 
 # Horizontal rails of one cell: net, level, y1, y2
 CELL_RAILS = [
     ("vgb", M2, 5.95, 6.5),
     ("vdd", M2, 9.3, 10.5),
-    ("tune", M2, 11.2, 11.7),
+    ("tune", M2, 11.0, 11.8),
+    ("tune", M3, 10.6, 12.0),
     ("vdd", M1, 30.0, 31.5),
     ("vdd", M2, 30.0, 31.5),
     ("vss", M1, 34.7, 36.2),
@@ -203,24 +203,27 @@ CELL_RAILS = [
 # Horizontal rails of one tier, in its own frame
 TIER_RAILS = [("vss", M2, 4.3, 5.7), ("vdd", M1, 16.4, 17.8)]
 BAND_A = (52.16, 54.06)
+# Bus landings of the gate and drain, from the pad below the bus to TopMetal2
+GATE_TOWER = (2.5, 23.0, 6.5, 27.28)
+DRAIN_TOWER = (45.1, 27.6, 49.9, 33.0)
 BAND_B = (36.74, 38.64)
 PLATE = (42.88, 47.92)
 
 # Vertical straps: net, level, x1, x2
 EAST = COLUMNS * WIDTH
 STRAPS = [
-    ("vdd", M3, LEFT + 0.5, LEFT + 2.5),
-    ("vss", M4, LEFT + 3.5, LEFT + 5.5),
-    ("vss", M4, EAST + 3.5, EAST + 5.5),
-    ("tune", M3, EAST + 6.5, EAST + 8.5),
-    ("vgb", M4, EAST + 9.5, EAST + 11.5),
-    ("nbias", M3, EAST + 12.5, EAST + 14.5),
-    ("vdd", M3, EAST + 15.5, EAST + 17.5),
+    ("vdd", M3, LEFT + 0.5, LEFT + 4.5),
+    ("vss", M4, LEFT + 5.5, LEFT + 9.5),
+    ("vss", M4, EAST + 3.5, EAST + 7.5),
+    ("tune", M3, EAST + 8.5, EAST + 10.5),
+    ("vgb", M4, EAST + 11.5, EAST + 13.5),
+    ("nbias", M3, EAST + 14.5, EAST + 16.5),
+    ("vdd", M3, EAST + 17.5, EAST + 21.5),
 ]
 
 
 def tuning_pair(x0):
-    # MIM over its MOS capacitor, gate resistor beside
+    # Stack the MIM over its MOS capacitor, with the bias resistor beside
     place("cmim", {"w": "22.7u", "l": "22.7u"}, x0 + 1.6, 1.0)
     capacitor = Mos("pmos", 36, 0.5, 18, x0 + 4.0, 12.0, "top")
     vias(M1, *capacitor.join(0.3, 0.5, list(range(19))))
@@ -235,64 +238,67 @@ def tuning_pair(x0):
 
 
 def draw_cell():
-    # Tuning capacitors on the gate and on the drain
+    # Draw the tuning capacitors of the gate and of the drain
     tuning_pair(0.0)
     tuning_pair(26.1)
 
-    # Sliced pMOS, gate strap below and drain plate above
+    # Draw the pMOS slices, gate strap below and drain plate above
     yp = 27.5
-    for level in (M2, M3, M4):
-        metal(level, 3.5, 26.4, 47.8, 27.28)
-    vias(M2, 3.5, 26.4, 47.8, 27.28)
-    vias(M3, 3.5, 26.4, 47.8, 27.28)
+    metal(M2, 3.5, 26.4, 47.8, 27.28)
+    metal(M3, 3.5, 25.9, 47.8, 26.9)
+    vias(M2, 3.5, 26.4, 47.8, 26.9)
     for index in range(8):
         xs = 4.0 + 5.6 * index
         device = Mos("pmos", 15.2, 0.13, 8, xs, yp, "bottom")
         vias(M1, *device.gate_box())
         for k in (1, 3, 5, 7):
-            device.pad(k)
+            device.pad(k, 0.3)
         for k in (0, 2, 4, 6, 8):
             device.extend(k, 30.0 - device.far)
-        metal(M2, xs + 0.53, yp + 0.1, xs + 3.85, yp + 1.8)
-        vias(M2, xs + 0.53, yp + 0.1, xs + 3.85, yp + 1.8)
-        vias(M3, xs + 0.53, yp + 0.1, xs + 3.85, yp + 1.8)
+        metal(M2, xs + 0.53, yp + 0.24, xs + 3.85, yp + 1.8)
+        vias(M2, xs + 0.53, yp + 0.24, xs + 3.85, yp + 1.8)
+        vias(M3, xs + 0.53, yp + 0.24, xs + 3.85, yp + 1.8)
     ntap(4.0, 30.25, 48.0)
     box(NWELL, 3.5, 27.19, 48.5, 31.6)
 
-    # nMOS tail units under the same drain plate
+    # Draw the nMOS tail units under the same drain plate
     yn = 33.2
     metal(M2, 15.6, 32.1, 44.0, 32.98)
     for index in range(13):
         xs = 18.0 + 2.0 * index
         device = Mos("nmos", 2, 0.13, 2, xs, yn, "bottom")
         vias(M1, *device.gate_box())
-        centre = device.pad(1)
+        centre = device.pad(1, 0.16)
         for k in (0, 2):
             device.extend(k, 34.7 - device.far)
-        metal(M2, centre - 0.18, yn + 0.1, centre + 0.18, yn + 0.9)
-        vias(M2, centre - 0.18, yn + 0.1, centre + 0.18, yn + 0.9)
-        vias(M3, centre - 0.18, yn + 0.1, centre + 0.18, yn + 0.9)
+        metal(M2, centre - 0.4, yn + 0.1, centre + 0.4, yn + 0.9)
+        vias(M2, centre - 0.4, yn + 0.1, centre + 0.4, yn + 0.9)
+        vias(M3, centre - 0.4, yn + 0.1, centre + 0.4, yn + 0.9)
     ptap(18.0, 34.95, 44.0)
     for level in (M3, M4):
         metal(level, 4.3, 27.6, 48.7, 29.3)
         metal(level, 18.3, 27.6, 43.5, 34.1)
 
-    # Gate and drain towers up to the buses
-    stack(3.5, 24.9, 5.5, 27.28, M4, TM1)
-    metal(TM1, 3.5, 23.0, 5.5, 27.28)
-    stack(46.3, 27.6, 48.7, 29.6, M4, TM1)
+    # Raise the gate and the drain to the buses
+    stack(GATE_TOWER[0], 24.9, GATE_TOWER[2], GATE_TOWER[3], M3, TM1)
+    metal(TM1, *GATE_TOWER)
+    stack(*DRAIN_TOWER, M4, TM1)
+    for x1, y1, x2, y2 in (GATE_TOWER, DRAIN_TOWER):
+        metal(TM2, x1, y1, x2, y2)
+        array(VIAS[TM1][0], 0.9, 1.06, x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5)
 
-    # Rails
+    # Run the rails across the cell
     for net, level, y1, y2 in CELL_RAILS:
         metal(level, 0.0, y1, WIDTH, y2)
     for y1, y2 in ((30.0, 31.5), (34.7, 36.2)):
         vias(M1, 0.5, y1, WIDTH - 0.5, y2)
+    vias(M2, 0.5, 11.0, WIDTH - 0.5, 11.8)
 
-    # Tail bias, divider and cross-coupling capacitor
+    # Draw the tail bias, divider and cross-coupling capacitor
     place("cmim", {"w": "10.5u", "l": "10.5u"}, 20.0, 40.15)
-    vias(M2, 24.0, 34.7, 26.0, 36.2)
-    metal(M3, 24.0, 34.7, 26.0, 41.6)
-    stack(24.0, 39.8, 26.0, 41.6, M3, M5)
+    vias(M2, 23.0, 34.7, 27.0, 36.2)
+    metal(M3, 23.0, 34.7, 27.0, 41.6)
+    stack(23.0, 39.8, 27.0, 41.6, M3, M5)
     place("cmim", {"w": "5.3u", "l": "5.3u"}, DRAIN_X - 2.65, PLATE[0] - 0.13)
     metal(M3, 15.6, 32.1, 16.4, 46.4)
     vias(M2, 15.6, 32.1, 16.4, 32.98)
@@ -307,13 +313,11 @@ def draw_cell():
     metal(M2, 9.02, 47.55, 9.48, 49.2)
     array(VIAS[M1][0], 0.19, 0.29, 9.02, 47.65, 9.48, 47.91)
 
-    # Tank buses, full height so that either end can meet a winding
+    # Run the tank buses full height, so that either end can meet a winding
     for centre in (GATE_X, DRAIN_X):
         metal(TM2, centre - BUS, 0.0, centre + BUS, HEIGHT)
     for centre in (GATE_X, DRAIN_X):
         array(VIAS[TM1][0], 0.9, 1.06, centre - 1.0, 1.6, centre + 1.0, 23.1)
-    array(VIAS[TM1][0], 0.9, 1.06, GATE_X - 1.0, 23.5, GATE_X + 1.0, 26.78)
-    array(VIAS[TM1][0], 0.9, 1.06, DRAIN_X - 1.0, 28.1, DRAIN_X + 1.0, 29.1)
 
 
 def draw_tier(frame, drain_half, gate_half):
@@ -326,7 +330,7 @@ def draw_tier(frame, drain_half, gate_half):
         metal(TM2, DRAIN_X - BUS, 0.0, DRAIN_X + BUS, 3.67, frame)
         first = Mos("pmos", 56, 1, 28, 10.0, 9.6, "bottom", frame)
         metal(M1, DRAIN_X - 1.5, 8.43, DRAIN_X + 1.5, 9.38, frame)
-        bar = first.join(0.3, 0.5, list(range(29)))
+        first.join(0.3, 0.5, list(range(29)))
     if gate_half:
         second = Mos("pmos", 56, 1, 28, 1.0, 13.2, "bottom", frame)
         stack(GATE_X - 1.0, 11.0, GATE_X + 1.0, 12.98, M1, TM1, frame)
@@ -349,7 +353,8 @@ def riser(frame, x, bar_y, track):
     vias(M2, x - 0.4, track[0], x + 0.4, track[1])
 
 
-# One Colpitts cell, drawn once and placed four times
+# Draw one Colpitts cell and place it in every position
+print("drawing the Colpitts cell")
 cell = layout.create_cell("qvco_cell")
 target = cell
 draw_cell()
@@ -362,7 +367,8 @@ for cells, y0 in rows:
     for name, x0 in cells:
         top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(nm(x0), nm(y0))))
 
-# Tiers between the rows; the upper tier mirrors the lower one
+# Draw the tiers between the rows, the upper one mirroring the lower
+print("drawing the links")
 lower = [Frame(x0, HEIGHT, 1) for x0 in (0.0, WIDTH)][:COLUMNS]
 upper = [Frame(x0, Q_ROW, -1) for x0 in (0.0, WIDTH)][:COLUMNS]
 if unit:
@@ -372,7 +378,7 @@ else:
     for frame in lower + upper:
         draw_tier(frame, True, True)
 
-# Ring links
+# Join each link's two capacitors
 # Each link runs from its first capacitor in one tier to its second in the
 # other. Every track spans the whole strip, so the four middle nets see the
 # same length and the same crossings whichever columns they join.
@@ -393,7 +399,7 @@ for name, first, second, index in links[:1] if unit else links:
     metal(M3, span[0], track[0], span[1], track[1])
     label(M3, name, (span[0] + span[1]) / 2, (track[0] + track[1]) / 2)
 
-# Tail cross-coupling: each cell's small MIM reaches its partner's drain bus
+# Reach each cross-coupling capacitor to its partner's drain bus
 for cells, y0 in rows:
     for index, (name, x0) in enumerate(cells):
         plate_x = x0 + DRAIN_X
@@ -413,7 +419,7 @@ for cells, y0 in rows:
         elif index == 0:
             label(TM1, "d_in", partner_x, y0 + (band[0] + band[1]) / 2)
 
-# Edge dummies
+# Draw the edge dummies
 # The outer buses have no neighbouring column, so grounded copies of the inner
 # neighbours are drawn beyond them: a drain bus and plate edge west of the west
 # column, with the two band crossings, and a gate bus and plate edge east of the
@@ -421,9 +427,12 @@ for cells, y0 in rows:
 if not unit:
     west = DRAIN_X - WIDTH
     east = GATE_X + COLUMNS * WIDTH
-    for x, reach in ((west, 3.67), (east, 12.98)):
+    for x, reach, landing, centre in ((west, 3.67, DRAIN_TOWER, DRAIN_X),
+                                      (east, 12.98, GATE_TOWER, GATE_X)):
         for y1, y2, y0 in ((0.0, HEIGHT + reach, 0.0), (Q_ROW - reach, CORE_TOP, Q_ROW)):
             metal(TM2, x - BUS, y1, x + BUS, y2)
+            metal(TM2, x - centre + landing[0], y0 + landing[1],
+                  x - centre + landing[2], y0 + landing[3])
             stack(x - 1.0, y0 + 30.0, x + 1.0, y0 + 32.0, M4, TM2)
     for cells, y0 in rows:
         metal(TM1, west - BUS, y0 + 1.01, -1.61, y0 + 23.69)
@@ -435,42 +444,45 @@ if not unit:
             array(VIAS[TM1][0], 0.9, 1.06, west - 0.45, y0 + band[0] + 0.5,
                   west + 0.45, y0 + band[1] - 0.5)
 
-# Supply and bias rails out to the straps
+# Run the rails out to the straps
+print("drawing the supply and bias straps")
 for cells, y0 in rows:
     for net, level, y1, y2 in CELL_RAILS:
         if net in ("vdd", "vss"):
             metal(level, LEFT + 0.5, y0 + y1, 0.0, y0 + y2)
             metal(level, COLUMNS * WIDTH, y0 + y1, RIGHT - 0.5, y0 + y2)
         else:
-            metal(level, COLUMNS * WIDTH, y0 + y1, EAST + 14.5, y0 + y2)
-for frame in lower + upper:
+            reach = max(x2 for strap_net, _, _, x2 in STRAPS if strap_net == net)
+            metal(level, COLUMNS * WIDTH, y0 + y1, reach, y0 + y2)
+tiers = [lower[0], upper[0]]
+for frame in tiers:
     for net, level, y1, y2 in TIER_RAILS:
-        a, b = frame.span(y1, y2)
-        if frame.x0 == 0.0:
-            metal(level, LEFT + 0.5, a, 0.0, b)
-            metal(level, 0.0, a, WIDTH * COLUMNS, b)
-            metal(level, WIDTH * COLUMNS, a, RIGHT - 0.5, b)
+        metal(level, LEFT + 0.5, y1, RIGHT - 0.5, y2, frame=Frame(0.0, frame.base, frame.sign))
 
+# Draw the straps and join them to their rails
 top_y = Q_ROW if unit else CORE_TOP
 for net, level, x1, x2 in STRAPS:
     metal(level, x1, 0.0, x2, top_y)
     label(level, net, (x1 + x2) / 2, top_y / 2)
     crossings = [(y0 + y1, y0 + y2, rail_level) for cells, y0 in rows
                  for rail_net, rail_level, y1, y2 in CELL_RAILS if rail_net == net]
-    crossings += [frame.span(y1, y2) + (rail_level,) for frame in lower + upper if frame.x0 == 0.0
+    crossings += [frame.span(y1, y2) + (rail_level,) for frame in tiers
                   for rail_net, rail_level, y1, y2 in TIER_RAILS if rail_net == net]
     for y1, y2, rail_level in crossings:
         if rail_level < level:
             stack(x1, y1, x2, y2, rail_level, level)
 
-# Ports
+# Label the ports on pads of the top cell over the bus ends
+ports = []
 for cells, y0 in rows:
-    edge = 0.5 if y0 == 0.0 else CORE_TOP - 0.5
+    edge = 0.0 if y0 == 0.0 else CORE_TOP - 2.0
     for name, x0 in cells:
-        label(TM2, "g_" + name, x0 + GATE_X, edge)
-        label(TM2, "d_" + name, x0 + DRAIN_X, edge)
+        ports += [("g_" + name, x0 + GATE_X, edge), ("d_" + name, x0 + DRAIN_X, edge)]
 if unit:
-    label(TM2, "g_qn", GATE_X, Q_ROW - 0.5)
+    ports.append(("g_qn", GATE_X, Q_ROW - 2.0))
+for name, x, y in ports:
+    metal(TM2, x - BUS, y, x + BUS, y + 2.0)
+    label(TM2, name, x, y + 1.0)
 
 layout.write(out_path)
 print("wrote", out_path)
