@@ -202,12 +202,13 @@ CELL_RAILS = [
 ]
 # Horizontal rails of one tier, in its own frame
 TIER_RAILS = [("vss", M2, 4.3, 5.7), ("vdd", M1, 16.4, 17.8)]
+# Cross-coupling wires run in band A from a west cell and in band B from an east one
 BAND_A = (52.16, 54.06)
+BAND_B = (36.74, 38.64)
+PLATE = (42.88, 47.92)
 # Bus landings of the gate and drain, from the pad below the bus to TopMetal2
 GATE_TOWER = (2.5, 23.0, 6.5, 27.28)
 DRAIN_TOWER = (45.1, 27.6, 49.9, 33.0)
-BAND_B = (36.74, 38.64)
-PLATE = (42.88, 47.92)
 
 # Vertical straps: net, level, x1, x2
 EAST = COLUMNS * WIDTH

@@ -28,7 +28,7 @@ def main(argv):
     view.max_hier()
     view.zoom_fit()
 
-    # Solid fills keep the PNG small; the kit's own device texts are hidden
+    # Draw solid fills to keep the PNG small, and hide the kit's device texts
     layer = view.begin_layers()
     while not layer.at_end():
         node = layer.current().dup()

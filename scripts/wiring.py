@@ -22,7 +22,7 @@ def value(text):
 
 
 def lines(path):
-    # Continuation lines start with '+'; they belong to the line above.
+    # Join continuation lines, which start with '+', to the line above.
     joined = []
     with open(path) as deck:
         for raw in deck:
