@@ -175,18 +175,27 @@ class Mos:
 
 
 # Set the floorplan
-WIDTH = 52.0
-HEIGHT = 54.5
+WIDTH = 56.0
+HEIGHT = 62.22
 GATE_X = 4.5
 DRAIN_X = 47.5
 BUS = 1.5
 COLUMNS = 1 if unit else 2
 TIER = 18.2
-STRIP = 9.4
-Q_ROW = HEIGHT + 2 * TIER + STRIP
+# The lower tier's drain landing keeps clear of the cross-coupling band below it.
+GAP = 3.0
+STRIP = 14.2
+Q_ROW = HEIGHT + 2 * (GAP + TIER) + STRIP
 CORE_TOP = Q_ROW + HEIGHT
 LEFT = -13.0
 RIGHT = COLUMNS * WIDTH + 22.0
+
+# Cross-coupling wires run in band A from a west cell and in band B from an east
+# one, 4 um clear of the divider's top plate, which is on the tail gate.
+BAND_B = (36.74, 38.64)
+PLATE = (45.24, 50.28)
+BAND_A = (56.88, 58.78)
+NBIAS = (50.96, 51.56)
 
 # Horizontal rails of one cell: net, level, y1, y2
 CELL_RAILS = [
@@ -198,14 +207,10 @@ CELL_RAILS = [
     ("vdd", M2, 30.0, 31.5),
     ("vss", M1, 34.7, 36.2),
     ("vss", M2, 34.7, 36.2),
-    ("nbias", M2, 48.6, 49.2),
+    ("nbias", M2) + NBIAS,
 ]
 # Horizontal rails of one tier, in its own frame
 TIER_RAILS = [("vss", M2, 4.3, 5.7), ("vdd", M1, 16.4, 17.8)]
-# Cross-coupling wires run in band A from a west cell and in band B from an east one
-BAND_A = (52.16, 54.06)
-BAND_B = (36.74, 38.64)
-PLATE = (42.88, 47.92)
 # Bus landings of the gate and drain, from the pad below the bus to TopMetal2
 GATE_TOWER = (2.5, 23.0, 6.5, 27.28)
 DRAIN_TOWER = (45.1, 27.6, 49.9, 33.0)
@@ -296,23 +301,24 @@ def draw_cell():
     vias(M2, 0.5, 11.0, WIDTH - 0.5, 11.8)
 
     # Draw the tail bias, divider and cross-coupling capacitor
-    place("cmim", {"w": "10.5u", "l": "10.5u"}, 20.0, 40.15)
+    lift = PLATE[0] - 42.88
+    place("cmim", {"w": "10.5u", "l": "10.5u"}, 20.0, 40.15 + lift)
     vias(M2, 23.0, 34.7, 27.0, 36.2)
-    metal(M3, 23.0, 34.7, 27.0, 41.6)
-    stack(23.0, 39.8, 27.0, 41.6, M3, M5)
+    metal(M3, 23.0, 34.7, 27.0, 41.6 + lift)
+    stack(23.0, 39.8 + lift, 27.0, 41.6 + lift, M3, M5)
     place("cmim", {"w": "5.3u", "l": "5.3u"}, DRAIN_X - 2.65, PLATE[0] - 0.13)
-    metal(M3, 15.6, 32.1, 16.4, 46.4)
+    metal(M3, 15.6, 32.1, 16.4, 46.4 + lift)
     vias(M2, 15.6, 32.1, 16.4, 32.98)
-    stack(15.0, 44.4, 17.0, 46.4, M3, TM1)
-    metal(TM1, 15.0, 44.4, 20.3, 46.4)
-    metal(M4, 15.0, 44.6, 46.0, 45.4)
-    vias(M4, 44.44, 44.6, 46.0, 45.4)
-    place("rhigh", {"w": "0.5u", "l": "6.5u"}, 9.0, 41.0)
-    metal(M2, 9.02, 40.5, 16.4, 40.95)
-    array(VIAS[M1][0], 0.19, 0.29, 9.02, 40.59, 9.48, 40.85)
-    vias(M2, 15.6, 40.5, 16.4, 40.95)
-    metal(M2, 9.02, 47.55, 9.48, 49.2)
-    array(VIAS[M1][0], 0.19, 0.29, 9.02, 47.65, 9.48, 47.91)
+    stack(15.0, 44.4 + lift, 17.0, 46.4 + lift, M3, TM1)
+    metal(TM1, 15.0, 44.4 + lift, 20.3, 46.4 + lift)
+    metal(M4, 15.0, 44.6 + lift, 46.0, 45.4 + lift)
+    vias(M4, 44.44, 44.6 + lift, 46.0, 45.4 + lift)
+    place("rhigh", {"w": "0.5u", "l": "6.5u"}, 9.0, 41.0 + lift)
+    metal(M2, 9.02, 40.5 + lift, 16.4, 40.95 + lift)
+    array(VIAS[M1][0], 0.19, 0.29, 9.02, 40.59 + lift, 9.48, 40.85 + lift)
+    vias(M2, 15.6, 40.5 + lift, 16.4, 40.95 + lift)
+    metal(M2, 9.02, 47.55 + lift, 9.48, NBIAS[1])
+    array(VIAS[M1][0], 0.19, 0.29, 9.02, 47.65 + lift, 9.48, 47.91 + lift)
 
     # Run the tank buses full height, so that either end can meet a winding
     for centre in (GATE_X, DRAIN_X):
@@ -328,7 +334,7 @@ def draw_tier(frame, drain_half, gate_half):
         place("rppd", {"w": "6u", "l": "4.5u"}, frame.x0 + DRAIN_X - 3.0, frame.origin(3.8, 4.5))
         stack(DRAIN_X - 3.0, 1.4, DRAIN_X + 3.0, 3.67, M1, TM1, frame)
         array(VIAS[TM1][0], 0.9, 1.06, DRAIN_X - 1.0, 1.9, DRAIN_X + 1.0, 3.17, frame)
-        metal(TM2, DRAIN_X - BUS, 0.0, DRAIN_X + BUS, 3.67, frame)
+        metal(TM2, DRAIN_X - BUS, -GAP, DRAIN_X + BUS, 3.67, frame)
         first = Mos("pmos", 56, 1, 28, 10.0, 9.6, "bottom", frame)
         metal(M1, DRAIN_X - 1.5, 8.43, DRAIN_X + 1.5, 9.38, frame)
         first.join(0.3, 0.5, list(range(29)))
@@ -336,7 +342,7 @@ def draw_tier(frame, drain_half, gate_half):
         second = Mos("pmos", 56, 1, 28, 1.0, 13.2, "bottom", frame)
         stack(GATE_X - 1.0, 11.0, GATE_X + 1.0, 12.98, M1, TM1, frame)
         array(VIAS[TM1][0], 0.9, 1.06, GATE_X - 0.5, 11.5, GATE_X + 0.5, 12.48, frame)
-        metal(TM2, GATE_X - BUS, 0.0, GATE_X + BUS, 12.98, frame)
+        metal(TM2, GATE_X - BUS, -GAP, GATE_X + BUS, 12.98, frame)
         second.join(0.3, 0.5, list(range(29)))
     ntap(1.5, 16.6, 47.5, frame)
     box(NWELL, 0.5, 9.29, 49.5, 18.0, frame)
@@ -370,8 +376,9 @@ for cells, y0 in rows:
 
 # Draw the tiers between the rows, the upper one mirroring the lower
 print("drawing the links")
-lower = [Frame(x0, HEIGHT, 1) for x0 in (0.0, WIDTH)][:COLUMNS]
-upper = [Frame(x0, Q_ROW, -1) for x0 in (0.0, WIDTH)][:COLUMNS]
+lower = [Frame(x0, HEIGHT + GAP, 1) for x0 in (0.0, WIDTH)][:COLUMNS]
+upper = [Frame(x0, Q_ROW - GAP, -1) for x0 in (0.0, WIDTH)][:COLUMNS]
+tiers = [lower[0], upper[0]]
 if unit:
     draw_tier(lower[0], True, False)
     draw_tier(upper[0], False, True)
@@ -383,7 +390,7 @@ else:
 # Each link runs from its first capacitor in one tier to its second in the
 # other. Every track spans the whole strip, so the four middle nets see the
 # same length and the same crossings whichever columns they join.
-centre = HEIGHT + TIER + STRIP / 2
+centre = HEIGHT + GAP + TIER + STRIP / 2
 tracks = [(centre + offset - 0.3, centre + offset + 0.3) for offset in (-3.6, -1.2, 1.2, 3.6)]
 links = [
     ("m1", lower[0], upper[0], 0),
@@ -399,6 +406,10 @@ for name, first, second, index in links[:1] if unit else links:
     riser(second, SECOND_EXIT + (0.0 if second.sign > 0 else UPPER_SHIFT), 15.5, track)
     metal(M3, span[0], track[0], span[1], track[1])
     label(M3, name, (span[0] + span[1]) / 2, (track[0] + track[1]) / 2)
+
+# Run a supply track beyond each outer track, so that all four have two neighbours
+for offset in (-6.0, 6.0):
+    metal(M3, LEFT + 0.5, centre + offset - 0.3, span[1], centre + offset + 0.3)
 
 # Reach each cross-coupling capacitor to its partner's drain bus
 for cells, y0 in rows:
@@ -420,30 +431,25 @@ for cells, y0 in rows:
         elif index == 0:
             label(TM1, "d_in", partner_x, y0 + (band[0] + band[1]) / 2)
 
-# Draw the edge dummies
-# The outer buses have no neighbouring column, so grounded copies of the inner
-# neighbours are drawn beyond them: a drain bus and plate edge west of the west
-# column, with the two band crossings, and a gate bus and plate edge east of the
-# east column.
+# Draw the column shields
+# A grounded shield runs between the columns and beyond each outer one, so that
+# every bus and plate edge sees ground beside it rather than another tank net.
+# Two grounded bands under the west gate bus stand in for the two cross-coupling
+# wires that pass under the east one.
 if not unit:
-    west = DRAIN_X - WIDTH
-    east = GATE_X + COLUMNS * WIDTH
-    for x, reach, landing, centre in ((west, 3.67, DRAIN_TOWER, DRAIN_X),
-                                      (east, 12.98, GATE_TOWER, GATE_X)):
-        for y1, y2, y0 in ((0.0, HEIGHT + reach, 0.0), (Q_ROW - reach, CORE_TOP, Q_ROW)):
-            metal(TM2, x - BUS, y1, x + BUS, y2)
-            metal(TM2, x - centre + landing[0], y0 + landing[1],
-                  x - centre + landing[2], y0 + landing[3])
-            stack(x - 1.0, y0 + 30.0, x + 1.0, y0 + 32.0, M4, TM2)
-    for cells, y0 in rows:
-        metal(TM1, west - BUS, y0 + 1.01, -1.61, y0 + 23.69)
-        metal(TM1, COLUMNS * WIDTH + 1.61, y0 + 1.01, east + BUS, y0 + 23.69)
-        for x in (west, east):
+    for index in range(COLUMNS + 1):
+        x = index * WIDTH - 1.41
+        metal(TM2, x - 1.0, 0.0, x + 1.0, CORE_TOP)
+        for frame in tiers:
+            stack(x - 1.0, 4.0, x + 1.0, 6.0, M2, TM2, Frame(0.0, frame.base, frame.sign))
+        for cells, y0 in rows:
+            metal(TM1, x - 0.95, y0 + 1.01, x + 0.95, y0 + 23.69)
             array(VIAS[TM1][0], 0.9, 1.06, x - 0.45, y0 + 1.6, x + 0.45, y0 + 23.1)
+    for cells, y0 in rows:
         for band in (BAND_A, BAND_B):
-            metal(TM1, west - BUS, y0 + band[0], 13.0, y0 + band[1])
-            array(VIAS[TM1][0], 0.9, 1.06, west - 0.45, y0 + band[0] + 0.5,
-                  west + 0.45, y0 + band[1] - 0.5)
+            metal(TM1, -2.36, y0 + band[0], 13.0, y0 + band[1])
+            array(VIAS[TM1][0], 0.9, 1.06, -1.86, y0 + band[0] + 0.5,
+                  -0.96, y0 + band[1] - 0.5)
 
 # Run the rails out to the straps
 print("drawing the supply and bias straps")
@@ -455,7 +461,6 @@ for cells, y0 in rows:
         else:
             reach = max(x2 for strap_net, _, _, x2 in STRAPS if strap_net == net)
             metal(level, COLUMNS * WIDTH, y0 + y1, reach, y0 + y2)
-tiers = [lower[0], upper[0]]
 for frame in tiers:
     for net, level, y1, y2 in TIER_RAILS:
         metal(level, LEFT + 0.5, y1, RIGHT - 0.5, y2, frame=Frame(0.0, frame.base, frame.sign))
