@@ -1,7 +1,7 @@
 # qvco_core layout
 import pya
 
-# Choose the output
+# Choose the output, the whole core or with -rd unit=1 the one-cell unit
 unit = globals().get("unit", "0") == "1"
 top_name = "qvco_unit" if unit else "qvco_core"
 out_path = "build/gds/%s.gds" % top_name
