@@ -3,14 +3,14 @@
 .subckt tail_mirror vdd vss iref nbias nbuf vbb
 
 * set the core tail bias
-xref iref iref vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; reference unit, the core tails scale from this device
+xref iref iref vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ; reference unit, narrower than a 2u tail unit so the drawn core gets 4/3 of the current
 xtie iref nbias vss rppd w=0.5u l=1u ; 0.65 kohm, carries no DC current
 
 * copy the reference into the pMOS rail
 * The cascode holds the copy's drain near 0.35 V instead of letting it follow vdd.
 * The copy then runs 13 to 19 % below the reference at every corner, and the
 * 12:13:14 pMOS fingers make up for it.
-xcopy copy_drain iref vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; same unit as xref
+xcopy copy_drain iref vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ; same unit as xref
 xcopy_cascode pmos_gate vbb copy_drain vss sg13_lv_nmos w=16u l=0.13u ng=16 ; wide for a low Vgs, keeps 0.15 V across itself at ss 1.08 V
 xpmos_diode pmos_gate pmos_gate vdd vdd sg13_lv_pmos w=48u l=1u ng=12 ; 12 fingers of 4u, low Vsg leaves room for the cascode
 xpmos_buffer nbuf pmos_gate vdd vdd sg13_lv_pmos w=52u l=1u ng=13 ; 13 fingers, 93 uA puts the driven tails at 1.5 mA
