@@ -4,8 +4,10 @@ mudqvco datasheet
 mudqvco is an 8 GHz quadrature LC VCO hard macro for IHP SG13G2. It gives I
 and Q from 7.8 to 8.2 GHz with I leading Q by 90 deg, from a 1.08 to 1.32 V
 supply over -20 to 85 C, as the local oscillator of a wearable breathing and
-heart-rate radar. This sheet describes the first cut, simulated as a schematic
-with estimated wire loads. No layout exists yet.
+heart-rate radar. This sheet still describes the schematic first cut, with
+1.22 nH windings and estimated wire loads. The core has since been drawn and
+re-centred on its extracted netlist (1.0 nH windings, 4/3 of the core tail
+current), and the README gives the extracted figures.
 
 Operation
 ---------

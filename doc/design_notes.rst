@@ -1,10 +1,11 @@
 Design notes
 ============
 
-These notes keep each failure met while the first cut was built, with its cause
-and the fix now in the design. Figures are from schematic runs of the named
-bench (``signoff sim signoff/mudqvco.toml BENCH --corner CORNER``) unless a note
-says otherwise. Figures of the final design are from the CI run.
+These notes keep each failure met while the design was built, with its cause
+and the fix now in the design. Figures are from runs of the named bench
+(``signoff sim signoff/mudqvco.toml BENCH --corner CORNER``). Notes up to Bias
+and buffer are from the schematic first cut. The later notes say whether a
+figure comes from the schematic or the extracted core.
 
 Weak ring coupling
 ------------------
@@ -55,25 +56,120 @@ gates are now AC coupled through 0.78 pF cap_cmim and biased at vgb through
 22 kohm rhigh. With vgb at 0.17 V the settled mid-tune frequency is 8.06 GHz at
 tt, and the range covers 7.8 to 8.2 GHz at every corner and crossing.
 
+Re-centring on the extracted core
+---------------------------------
+
+The netlist that sign-off simulates for the drawn core sets ``pre_layout=0`` on
+every MOS, which drops the kit's allowance for layout capacitance, and adds the
+drawn wiring and Magic's junction areas. Each step below was run at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Mid-tune
+     - Tuning range
+     - Run
+   * - schematic, 1.22 nH, estimated wire loads
+     - 8.06 GHz
+     - 7.26 to 8.42 GHz
+     - sign-off run of the first cut
+   * - schematic at ``pre_layout=0``, 10 fF on each tank net
+     - 8.82 GHz
+     - not run
+     - function bench
+   * - schematic at ``pre_layout=0``, 20 fF on each tank net
+     - 8.69 GHz
+     - 7.76 to 9.13 GHz
+     - function bench, staircase tune bench
+   * - one drawn cell with its link
+     - not run
+     - not run
+     - wiring only: d_ip 67 fF, g_ip 38 fF, g_qn 21 fF, m1 26 fF
+   * - drawn core, 1.22 nH
+     - 7.40 GHz
+     - 6.83 to 7.66 GHz
+     - sequence bench (kick 1, step 2), staircase tune bench
+   * - drawn core, 1.0 nH, tails at 4/3 current
+     - 8.09 GHz
+     - 7.54 to 8.45 GHz
+     - function and tune benches
+
+The drawn wiring is 77 fF on each d net and 65 fF on each g net, within 0.6 %
+and 0.05 % of each other (``make wiring``), and 23 fF on each tuning gate and
+tail gate. The extracted core therefore carries about 45 % more capacitance at
+the tank than the schematic at ``pre_layout=0``. The windings were cut from
+1.22 nH to 1.0 nH. At the worst corners the band then runs from 7.62 GHz
+(ss_hot) to 8.42 GHz (ff_cold), 2.3 % and 2.7 % beyond the band edges.
+
+Loop gain on the extracted core
+-------------------------------
+
+With 1.0 nH windings and the first cut's bias, the extracted core did not
+start at ss_hot. The forward rotation decayed at -0.14 /ns and -0.23 /ns at the
+two Vtune ends, and kick 3 at the top step died out within 6 ns. The added
+capacitance lowers the tank impedance at the same frequency, and the smaller
+windings lower it further. The reference device of the tail mirror is now
+1.5 um wide instead of 2 um, so each 2 um core tail unit runs 4/3 of the former
+current, and the pMOS turnaround copy was narrowed with it so that the buffers
+keep their current. The forward growth at ss_hot is now 0.78 /ns and
+0.57 /ns, and kick 3 at the top step reaches 90 % in 13.7 ns. The reverse
+rotation at ff_cold, top step, decays at only -0.09 /ns, against -1.0 /ns on
+the schematic first cut, so the extra gain has used up most of the margin of
+the sequence there.
+
+Tuning gate bias after start-up
+-------------------------------
+
+When the core starts, the tank level rises by about 33 mV at tt, because the
+pMOS runs at a larger swing. The AC-coupled tuning gates jump with it, and the
+MOS capacitors' own rectification adds a few millivolts. The gates then share
+their charge with vgb within about 3 ns and return to the divider's level with
+a time constant near 160 ns. A probe of one gate on the schematic showed the
+gates 35 mV above their operating point 5 ns after the kick. In the function
+bench's window vgb sat 26 mV high and the frequency read 83 MHz above its
+settled value (``make settle`` without a preset: 8.164 GHz in the window,
+8.081 GHz at 400 ns).
+
+Lower gate resistors shorten the time constant but load the tank. With about
+2 kohm in place of 22 kohm the core no longer started at ss_hot within 40 ns,
+so the resistors stay. The function and tune benches instead hold vgb at a
+preset through the operating point of each transient, and release it at
+t = 0. The function bench runs once to measure how far start-up moves vgb, and
+runs again with vgb held that far below its operating point, so that the gates
+start near the level they settle to. The tune bench takes the preset of each
+Vtune level from the level before, and its first level, at 0.1 V, is the one
+with the flattest slope. Both then read the offset of vgb from the divider's
+own level and fail a run whose offset moves the frequency by more than 10 MHz.
+The function bench judges the offset at the slope that its two runs show. With
+the preset, ``make settle`` on the schematic first cut read 8.081 GHz in the
+bench's window and 8.071 GHz at 400 ns. SETTLE_EXTRACTED
+
+The gates trail vgb by a few millivolts while they share their charge, so the
+check reads vgb late in each run. The sequence bench, which judges phase only,
+no longer prints a frequency and prints its gate offset for information.
+
 Oxide stress
 ------------
 
-The AC-coupled gates swing around 0.17 V while the tune node reaches
-vdd - 0.1 V, so the tuning capacitors see the largest voltage in the core.
-``make oxide`` runs the function bench at ff_cold with Vtune at 0.1 V and
-1.22 V. The peak across any core device, read on the nodes of one cell, is
-0.79 V and 1.20 V, under the 1.65 V of the process. Only the core's nodes are
-read. The buffers and the mirror were not checked.
+The AC-coupled gates swing around vgb while the tune node reaches
+vdd - 0.1 V, so the tuning capacitors see the largest voltage in the core. The
+check reads inner nets of one cell, so it runs on the schematic core only, as
+its own bench. ``make oxide`` runs it at ff_cold with Vtune at 0.1 V and
+1.22 V. Before the re-centring (1.22 nH windings) the peak across any core
+device was 0.85 V and 1.23 V, under the 1.65 V of the process. It has not been
+run again on the re-centred design. The buffers and the mirror are not checked.
 
 Tune node settling
 ------------------
 
-The first tune staircase held each step 2.5 ns and read 8.0 GHz at mid-tune,
-where a fixed Vtune gave 7.5 GHz. The tune node carries 1 to 2.5 pF of channel
-charge behind the 1 kohm bench feed, so it lagged the staircase by tens of
-millivolts. The on-chip tune resistor was cut from 1 kohm to 200 ohm, the steps
-are held 7 to 10 ns, and the post script fails the run when the remaining lag
-moves the frequency by more than 10 MHz.
+The first tune bench was a staircase of Vtune steps in one transient. The tune
+node carries 1 to 2.5 pF of channel charge behind the 1 kohm bench feed, so it
+lagged the staircase, and the tuning gates lagged further (see Tuning gate bias
+after start-up). The on-chip tune resistor was cut from 1 kohm to 200 ohm, and
+the bench is now nine fixed-Vtune transients in one run, each from its own
+operating point and 12.5 ns long, which lets the slowest start (ss_hot, top
+Vtune step) settle to within 1 MHz.
 
 Quadrature error under mismatch
 -------------------------------
@@ -124,22 +220,25 @@ about 3 % high.
 Phase noise
 -----------
 
-The pnoise bench estimates -89.3 dBc/Hz at 1 MHz at tt, against the stretch
-limit of -100 dBc/Hz. The windings receive only 37 % of the RF power that the
-devices deliver, the link resistors taking most of the rest, so the loaded Q of
-the ring is only 2.3, and Leeson alone gives -97.8 dBc/Hz. Kvco at mid-tune is -3.2 GHz/V, so the thermal noise
-of the vgb divider and the eight gate resistors adds -91.7 dBc/Hz, and the
-flicker noise of the bias reference reaching the capacitor gates adds
--94.9 dBc/Hz. The on-chip tune resistor adds -107.5 dBc/Hz. The bench's own
-1 kohm vtune feed gives -100.8 dBc/Hz and is reported apart. Lower link loss, a
-lower Kvco from the later coarse band and a quieter vgb are the levers.
+The pnoise bench estimates -91.5 dBc/Hz at 1 MHz at tt on the extracted core
+(``signoff sim signoff/mudqvco.toml pnoise --corner tt``), against the stretch
+limit of -100 dBc/Hz. It cuts the loop at the core's four d ports in its own
+copy of the top level, so F, Ps and the loaded Q are referred to the loss that
+the ports feed (windings and buffer inputs). The link resistors' loss is
+inside the core and counts in F but not in Ps, which makes the Leeson term
+(-96.1 dBc/Hz) a few dB pessimistic. Kvco at mid-tune is -2.2 GHz/V, and the
+thermal noise of the vgb divider reaching the capacitor gates adds
+-95.7 dBc/Hz. The bench's own 1 kohm vtune feed gives -104 dBc/Hz and is
+reported apart. Lower link loss, a lower Kvco from the later coarse band and a
+quieter vgb are the levers.
 
 Crossing runs
 -------------
 
-``make crossings`` runs the function, tune, rotation and kick-3 sequence
-benches at five crossings that the four sign-off corners do not cover. Every
-run oscillated with I leading Q, and kick 3 was undone at every Vtune step.
+Before the drawn core, ``make crossings`` ran the function, tune, rotation and
+kick-3 sequence benches on the schematic first cut (1.22 nH windings) at five
+crossings. Every run oscillated with I leading Q, and kick 3 was undone at
+every Vtune step.
 
 .. list-table::
    :header-rows: 1
@@ -169,16 +268,47 @@ run oscillated with I leading Q, and kick 3 was undone at every Vtune step.
      - 7.14 to 8.35 GHz
      - at least 2.12 /ns, at most -1.01 /ns
 
-The two passive-against-device crossings are the tightest: the slow one has the
-least swing and forward growth, and the fast one the lowest top of band. The
-four sign-off corners pair slow devices with slow passives only, so these two
-crossings are checked by ``make crossings`` alone.
+The last two are now locked corners (ss_hot and ff_cold). ``make crossings``
+now simulates the extracted core at seven crossings: ss at 1.32 V hot and
+cold, ff at 1.08 V hot, the sf skew at 1.08 V and 85 C with bcs passives, the
+fs skew at 1.32 V and -20 C with wcs passives, and tt at 1.2 V hot and cold.
+CRSSING_RESULTS
 
 CPU time
 --------
 
-One ss_cold kick-3 sequence run takes 27 s of one core and one tune run 90 s,
-against the 60 s budget of each run. These were measured after every bench was
-written, not before. The sliced devices made both runs about 40 % slower. The
-whole CI run took 4.7 to 5.5 min on 8 cores, 35 to 41 min of CPU, so about
-20 min is expected on 2 cores.
+Magic writes one device per finger, so the extracted core holds 760 devices
+against the schematic's 132. CPU of one run of each bench on the extracted
+core, from the runs that re-centred it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU
+     - Schematic
+   * - function (two 10 ns runs), tt
+     - 140 s
+     - 28 s
+   * - tune (nine 12.5 ns runs), any corner
+     - 730 to 760 s
+     - 140 to 180 s
+   * - sequence, kick 3, ff_cold
+     - 81 s
+     - 17 to 29 s
+   * - startup, kick 3, top step, ss_hot
+     - 169 s
+     - 36 to 47 s
+   * - rotation, ss_hot and ff_cold
+     - 22 to 31 s
+     - 7 s
+   * - pnoise (five jobs, three at a time), tt
+     - 235 s
+     - 53 s
+   * - settle (400 ns), tt
+     - SETTLE_CPU
+     - 619 s
+
+The tune run sets the length of a sign-off run, because its nine levels must
+stay in one run. CI_TIME
+

@@ -4,9 +4,11 @@ Design review
 The plan was reviewed twice before the first circuit, by reading and hand
 arithmetic. The table below keeps each failing case that the reviews found, the
 fix that the design carries now and the run that covers it. A status of *met*
-means the named run shows the fix working on the schematic. The first fourteen
-rows are from the first review (DR-1 to DR-11), the last three from the second
-review of the plan (R2-1 to R2-3).
+means the named run shows the fix working, on the schematic for DR-1 to DR-11
+and R2-1 to R2-3 and on the extracted core for DR-12 to DR-17. The rows DR-1 to
+DR-11 are from the first review, R2-1 to R2-3 from the second review of the
+plan, and DR-12 to DR-17 from the review of the built circuit, the drawn core
+and the model plan.
 
 .. list-table::
    :header-rows: 1
@@ -92,19 +94,19 @@ review of the plan (R2-1 to R2-3).
    * - DR-9
      - ``.ac`` and ``.noise`` of the closed ring read its growth, not its Q.
      - risks phase noise
-     - The pnoise command cuts all four cells at their device drains and
-       drives them in the forward rotation with Tian's double injection. A cut
-       in one link leaves each pair's own tail loop closed, so its return ratio
-       never reaches 0 deg.
-     - pnoise bench: the forward loop gain crosses 0 deg at 8.04 GHz with
-       magnitude 1.19, against 8.05 GHz in the transient.
+     - The pnoise command cuts the four d ports of the core in its own copy of
+       the top level and drives them in the forward rotation with Tian's double
+       injection. A cut inside a link would leave each pair's own tail loop
+       closed, so its return ratio would never reach 0 deg.
+     - pnoise bench on the schematic: the forward loop gain crosses 0 deg at
+       8.25 GHz with magnitude 1.22, against 8.16 GHz in the transient.
      - met, loaded Q 2.3
    * - DR-10
      - About 110 simulations must fit in 30 minutes.
      - risks schedule
      - Fixed stop times. Every bench but tune stays under 30 s of CPU.
      - CPU times in the design notes.
-     - open, the tune run takes 90 s, the whole run about 5 min on 8 cores
+     - open, the tune run takes about 750 s on the extracted core (see DR-15)
    * - DR-11
      - The bench's 1 kohm vtune feed alone gives about -108 dBc/Hz.
      - minor, stretch
@@ -141,3 +143,61 @@ review of the plan (R2-1 to R2-3).
        (``oxide_peak_v``), and ``make oxide`` runs it at both Vtune ends at
        ff_cold: 1.20 V at most, on the tuning capacitors at Vtune = 1.22 V.
      - met
+   * - DR-12
+     - The extracted netlist runs every MOS at ``pre_layout=0`` and adds the
+       drawn wiring, so the core no longer sits in the band.
+     - blocks tuning and function_typical on the extracted core
+     - Re-centred in steps against the netlist that sign-off simulates. The
+       windings are now 1.0 nH, and the core tails run 4/3 of their former
+       current to win back the loop gain that the extracted capacitance took.
+     - Function and tune benches at tt on each step, listed in the design
+       notes (Re-centring on the extracted core).
+     - met, 7.54 to 8.45 GHz at tt, worst edges 7.62 GHz (ss_hot) and
+       8.42 GHz (ff_cold)
+   * - DR-13
+     - Benches and scripts read inner nets and devices of the schematic core,
+       which the flat extracted core does not have.
+     - blocks every function row, fault A and phase noise
+     - Benches probe port nets, the top-level tank nets and the schematic
+       blocks only. Core current is the supply current less the schematic
+       blocks' own currents. The oxide check is a schematic-only bench
+       (``make oxide``). The pnoise command cuts the loop at the core's ports
+       in its own copy of the top level.
+     - Every bench of the sign-off run, on the extracted core. Fault A in the
+       same run.
+     - met
+   * - DR-14
+     - The tuning gates' bias settles with a time constant near 160 ns, so a
+       short bench reads a frequency that the gates have not settled to.
+     - risks tuning, function_typical
+     - The tune bench is nine fixed-Vtune transients in one run. Start-up
+       moves the gate bias by 15 to 40 mV, so the function and tune benches
+       hold vgb at a preset through the operating point (design notes, Tuning
+       gate bias after start-up). Both print ``gate_offset_mv`` and fail a run
+       whose offset moves the frequency by more than 10 MHz.
+     - Function and tune benches at every corner in CI. ``make settle`` at tt.
+     - met, largest gate error 7.7 MHz (tune, ss_cold)
+   * - DR-15
+     - Magic writes one device per finger, so the extracted core simulates
+       several times slower than the schematic.
+     - risks the 30-minute CI aim
+     - CPU of each bench measured on the extracted core (design notes, CPU
+       time).
+     - Sign-off run on a clean clone.
+     - open, the tune run takes about 750 s and sets the run's length
+   * - DR-16
+     - The locked corners paired slow devices with slow passives only.
+     - risks tuning_high, swing, sequence
+     - The lock pairs ss_hot with bcs passives and ff_cold with wcs passives.
+       The crossings add the sf and fs skews and mid supply.
+     - Every row at the new corners in CI. ``make crossings`` on the
+       extracted core.
+     - met in CI, crossings listed in the design notes
+   * - DR-17
+     - The start-up row ran kick 1 at mid-tune only, and kick 3 at the top
+       Vtune step is the slowest start.
+     - risks startup
+     - The start-up bench runs 30 ns at Vtune steps 0, 2 and 4 under all three
+       kicks.
+     - startup row at ss_hot and ss_cold in CI.
+     - met, 13.7 ns worst (ss_hot, kick 3, step 4) on the extracted core

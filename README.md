@@ -22,7 +22,7 @@ AC-coupled MOS capacitors on the tank nodes.
              |               | 8 tuning capacitors, cap_cmim coupled, gates biased at vgb        |
              |               +---+--------+------------------+--------+----------------------------+
              |              g_ip,d_ip  g_in,d_in         g_qp,d_qp  g_qn,d_qn
-             |              [ transformer I ]            [ transformer Q ]    L = 1.22 nH, k = 0.6, Q = 12
+             |              [ transformer I ]            [ transformer Q ]    L = 1.0 nH, k = 0.6, Q = 12
              |                   d_ip, d_in                   d_qp, d_qn
              +------------> 2 x cml_buffer (I0, I1)      2 x cml_buffer (Q0, Q1) --> 50 fF per side
 ```
@@ -39,35 +39,42 @@ AC-coupled MOS capacitors on the tank nodes.
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads,
-no layout yet) in the CI run of `signoff run signoff/mudqvco.toml`.
+The core is drawn (`layout/qvco_core.py`) and passes DRC and LVS. Every row of
+the sign-off simulates the extracted core with the other blocks as
+schematics. The extracted column is from the sign-off run of
+`signoff run signoff/mudqvco.toml` on a clean clone (`.ci/run`). The schematic
+column is from the same run on the schematic first cut, before the core was
+drawn and re-centred (1.22 nH windings, the former tail bias), at the same four
+corners. A corner names where the worst value lies.
 
-| Row | Bench | Limit | Result | Where |
+| Row | Bench | Limit | Schematic first cut | Extracted core |
 |---|---|---|---|---|
-| tuning_low | tune | at most 7.8 GHz | 7.26 GHz | tt, worst 7.31 GHz at ss_cold |
-| tuning_high | tune | at least 8.2 GHz | 8.42 GHz | tt, worst 8.41 GHz at ff_cold |
-| function_typical | function | 7.8 to 8.2 GHz | 8.06 GHz | tt, Vtune = vdd/2 |
-| function_corners | function | lead 0 to 180 deg | 89.98 to 89.99 deg | four corners |
-| sequence | sequence | lead 0 to 180 deg | 89.98 to 90.02 deg | four corners, 5 Vtune steps, 3 kicks |
-| quadrature_typical | sequence | at most 3 deg | 0.013 deg | tt |
-| quadrature_mismatch | function | at most 6 deg | 2.29 deg | tt, worst of 20 samples |
-| startup | startup | at most 20 ns | 3.8 ns | ss_hot |
-| swing | function | at least 300 mVpp | 530 mVpp | ss_hot |
-| power | function | at most 28 mW | 14.1 mW | tt |
-| amplitude_mismatch (stretch) | function | at most 0.5 dB | 0.19 dB | tt, worst of 20 samples |
-| model_agreement | model | at most 2 % | not built | |
-| phase_noise (stretch) | pnoise | at most -100 dBc/Hz | -89.3 dBc/Hz, an estimate | tt, missed |
+| tuning_low | tune | at most 7.8 GHz | 7.39 GHz, ss_hot | EX_TUNING_LOW |
+| tuning_high | tune | at least 8.2 GHz | 8.35 GHz, ff_cold | EX_TUNING_HIGH |
+| function_typical | function | 7.8 to 8.2 GHz | 8.06 GHz, tt | EX_FUNCTION_TYPICAL |
+| function_corners | function | lead 0 to 180 deg | 89.97 to 89.99 deg | EX_FUNCTION_CORNERS |
+| sequence | sequence | lead 0 to 180 deg | 89.96 to 90.01 deg | EX_SEQUENCE |
+| quadrature_typical | sequence | at most 3 deg | 0.013 deg, tt | EX_QUAD_TYPICAL |
+| quadrature_mismatch | function | at most 6 deg | 2.29 deg, worst of 20 samples | EX_QUAD_MISMATCH |
+| startup | startup | at most 20 ns | 18.4 ns, ss_hot, kick 3, top step | EX_STARTUP |
+| swing | function | at least 300 mVpp | 358 mVpp, ss_hot | EX_SWING |
+| power | function | at most 28 mW | 14.1 mW, tt | EX_POWER |
+| model_agreement | model | at most 2 % | not built | not built |
+| phase_noise (stretch) | pnoise | at most -100 dBc/Hz | -89.3 dBc/Hz, missed | EX_PNOISE |
+| amplitude_mismatch (stretch) | function | at most 0.5 dB | 0.19 dB | EX_AMP |
 
-The project adds three rows of its own: the C-V of one tuning capacitor moves
-against its main direction by at most 2.9 % (`cv_monotonic`, limit 5 %), and a
-10 mV seed of the wanted rotation grows by at least 0.75 /ns while one of the
-reverse rotation decays by at least 1.45 /ns (`rotation_forward_grows`,
-`rotation_reverse_decays`, every corner, both Vtune ends).
+The project adds rows of its own: the C-V of one tuning capacitor moves
+against its main direction by at most 5 % (`cv_monotonic`), a 10 mV seed of the
+wanted rotation grows by at least 0.3 /ns (`rotation_forward_grows`) and one of
+the reverse rotation decays (`rotation_reverse_decays`), at every corner and
+both Vtune ends. `signoff/qvco_core.toml` signs off the drawn core on its own,
+with DRC, LVS and the forward rotation growth (`core_rotation_forward_grows`).
+OWN_ROWS
 
-The function, tune, rotation and kick-3 sequence benches were also run outside
-CI at five crossings that the four sign-off corners do not cover
-(`make crossings`), and every row they bear on held there. The design notes
-list them.
+The frequency benches read the tuning gates' bias against its operating point
+and fail a run whose offset moves the frequency by more than 10 MHz. The
+design notes explain the preset that lets a short run read a settled
+frequency.
 
 What is not built or not met yet stands in `signoff/pending`, which CI prints
 on every run.
@@ -75,10 +82,12 @@ on every run.
 ## Use
 
 The project needs the `signoff` command, ngspice with the IHP SG13G2 PDK under
-`$PDK_ROOT`, Python 3 with NumPy, and pytest. The last line of a `signoff run`
+`$PDK_ROOT`, KLayout (for the layout script), Magic and Netgen (which `signoff`
+runs for extraction and LVS), Python 3 with NumPy, and pytest. The last line of a `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off.
 
-You run the function bench at the typical corner with
+`make layout` draws the core into `build/gds/qvco_core.gds`, and `make test`
+draws it first. You run the function bench at the typical corner with
 
     make sim
 
@@ -88,17 +97,21 @@ and the unit tests followed by every sign-off configuration with
 
 `make sim CORNER=ss_hot` picks another corner. `make cv`, `make rotation` and
 `make rest` run the C-V sweep, the rotation growth check and the kick check,
-`make oxide` the oxide stress at both Vtune ends, `make mismatch` a 300-sample
-mismatch run, `make crossings` the benches at the crossing corners, and
-`make plots` the datasheet's tuning plot from the last sign-off run.
+`make oxide` the oxide stress at both Vtune ends on the schematic core,
+`make settle` a 400 ns run that compares the function bench's frequency with
+the settled one, `make mismatch` a 300-sample mismatch run, `make crossings`
+the benches at the crossing corners, `make wiring` the extracted wiring of the
+tank nets, `make layout-plot` the layout picture and `make plots` the
+datasheet's tuning plot from the last sign-off run.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | design | one subcircuit a block, and the top level `mudqvco.spice` |
+| layout | the KLayout script that draws the core from the kit's PCells |
 | benches | ngspice decks, the shared harness and the start-up kicks |
 | scripts | waveform measurements and the bench figures |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | unit tests, their inputs and the planted faults |
-| doc | design review table and design notes |
+| doc | datasheet, design review table, design notes and the layout picture |
