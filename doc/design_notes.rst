@@ -278,8 +278,9 @@ CPU time
 --------
 
 Magic writes one device per finger, so the extracted core holds 760 devices
-against the schematic's 132. CPU of one run of each bench on the extracted
-core, from the runs that re-centred it:
+against the schematic's 132. The table gives the run time of each bench on the
+extracted core as ngspice reported it in the CI run, where eight runs shared
+eight cores, and on the schematic first cut:
 
 .. list-table::
    :header-rows: 1
@@ -287,28 +288,30 @@ core, from the runs that re-centred it:
    * - Bench
      - CPU
      - Schematic
-   * - function (two 10 ns runs), tt
-     - 140 s
+   * - function (two 10 ns runs)
+     - 131 to 174 s
      - 28 s
-   * - tune (nine 12.5 ns runs), any corner
-     - 730 to 760 s
+   * - tune (nine 12.5 ns runs)
+     - 666 to 766 s
      - 140 to 180 s
-   * - sequence, kick 3, ff_cold
-     - 81 s
+   * - sequence (12 ns)
+     - 65 to 94 s
      - 17 to 29 s
-   * - startup, kick 3, top step, ss_hot
-     - 169 s
+   * - startup (30 ns)
+     - 167 to 227 s
      - 36 to 47 s
-   * - rotation, ss_hot and ff_cold
-     - 22 to 31 s
+   * - rotation (2.5 ns)
+     - 23 to 44 s
      - 7 s
    * - pnoise (five jobs, three at a time), tt
-     - 235 s
+     - 246 s
      - 53 s
    * - settle (400 ns), tt
      - SETTLE_CPU
      - 619 s
 
 The tune run sets the length of a sign-off run, because its nine levels must
-stay in one run. CI_TIME
+stay in one run. The whole ``.ci/run`` on a clean clone took 34.8 min on 8
+cores (259 min of CPU), over the 30 minutes that CI aims at. On 2 cores it
+would take over two hours.
 

@@ -45,23 +45,26 @@ schematics. The extracted column is from the sign-off run of
 `signoff run signoff/mudqvco.toml` on a clean clone (`.ci/run`). The schematic
 column is from the same run on the schematic first cut, before the core was
 drawn and re-centred (1.22 nH windings, the former tail bias), at the same four
-corners. A corner names where the worst value lies.
+corners. A corner names where the worst value lies. Note that signoff's own
+table labels every row "met on the schematic", because the buffers and bias
+blocks stay schematic, while the core it simulates is the netlist that Magic
+extracted (`build/signoff/mudqvco/netlists/qvco_core.spice`, 760 devices).
 
 | Row | Bench | Limit | Schematic first cut | Extracted core |
 |---|---|---|---|---|
-| tuning_low | tune | at most 7.8 GHz | 7.39 GHz, ss_hot | EX_TUNING_LOW |
-| tuning_high | tune | at least 8.2 GHz | 8.35 GHz, ff_cold | EX_TUNING_HIGH |
-| function_typical | function | 7.8 to 8.2 GHz | 8.06 GHz, tt | EX_FUNCTION_TYPICAL |
-| function_corners | function | lead 0 to 180 deg | 89.97 to 89.99 deg | EX_FUNCTION_CORNERS |
-| sequence | sequence | lead 0 to 180 deg | 89.96 to 90.01 deg | EX_SEQUENCE |
-| quadrature_typical | sequence | at most 3 deg | 0.013 deg, tt | EX_QUAD_TYPICAL |
-| quadrature_mismatch | function | at most 6 deg | 2.29 deg, worst of 20 samples | EX_QUAD_MISMATCH |
-| startup | startup | at most 20 ns | 18.4 ns, ss_hot, kick 3, top step | EX_STARTUP |
-| swing | function | at least 300 mVpp | 358 mVpp, ss_hot | EX_SWING |
-| power | function | at most 28 mW | 14.1 mW, tt | EX_POWER |
+| tuning_low | tune | at most 7.8 GHz | 7.39 GHz, ss_hot | 7.62 GHz, ss_hot |
+| tuning_high | tune | at least 8.2 GHz | 8.35 GHz, ff_cold | 8.42 GHz, ff_cold |
+| function_typical | function | 7.8 to 8.2 GHz | 8.06 GHz, tt | 8.09 GHz, tt |
+| function_corners | function | lead 0 to 180 deg | 89.97 to 89.99 deg | 89.45 to 89.51 deg |
+| sequence | sequence | lead 0 to 180 deg | 89.96 to 90.01 deg | 89.44 to 89.62 deg |
+| quadrature_typical | sequence | at most 3 deg | 0.013 deg, tt | 0.52 deg, tt |
+| quadrature_mismatch | function | at most 6 deg | 2.29 deg, worst of 20 samples | 2.96 deg, worst of 20 samples |
+| startup | startup | at most 20 ns | 18.4 ns, ss_hot, kick 3, top step | 13.7 ns, ss_hot, kick 3, top step |
+| swing | function | at least 300 mVpp | 358 mVpp, ss_hot | 434 mVpp, ss_hot |
+| power | function | at most 28 mW | 14.1 mW, tt | 16.2 mW, tt |
 | model_agreement | model | at most 2 % | not built | not built |
-| phase_noise (stretch) | pnoise | at most -100 dBc/Hz | -89.3 dBc/Hz, missed | EX_PNOISE |
-| amplitude_mismatch (stretch) | function | at most 0.5 dB | 0.19 dB | EX_AMP |
+| phase_noise (stretch) | pnoise | at most -100 dBc/Hz | -89.3 dBc/Hz, missed | -91.5 dBc/Hz, an estimate, missed |
+| amplitude_mismatch (stretch) | function | at most 0.5 dB | 0.19 dB | 0.13 dB |
 
 The project adds rows of its own: the C-V of one tuning capacitor moves
 against its main direction by at most 5 % (`cv_monotonic`), a 10 mV seed of the
@@ -69,7 +72,9 @@ wanted rotation grows by at least 0.3 /ns (`rotation_forward_grows`) and one of
 the reverse rotation decays (`rotation_reverse_decays`), at every corner and
 both Vtune ends. `signoff/qvco_core.toml` signs off the drawn core on its own,
 with DRC, LVS and the forward rotation growth (`core_rotation_forward_grows`).
-OWN_ROWS
+The C-V row, on one kit device, reads 2.9 % (ff_cold). On the extracted core
+the forward rotation grows by at least 0.57 /ns (ss_hot, top step) and the reverse one decays by at
+least 0.087 /ns (ff_cold, top step).
 
 The frequency benches read the tuning gates' bias against its operating point
 and fail a run whose offset moves the frequency by more than 10 MHz. The
