@@ -113,7 +113,10 @@ windings lower it further. The reference device of the tail mirror is now
 1.5 um wide instead of 2 um, so each 2 um core tail unit runs 4/3 of the former
 current, and the pMOS turnaround copy was narrowed with it so that the buffers
 keep their current. The forward growth at ss_hot is now 0.78 /ns and
-0.57 /ns, and kick 3 at the top step reaches 90 % in 13.7 ns. The reverse
+0.57 /ns, and kick 3 at the top step reaches 90 % in 13.7 ns. The price is
+power. The core draws 7.1 mA while oscillating at tt, 3.5 mA for each
+oscillator against the budget of about 2.5 mA, and the whole macro 16.2 mW
+against the 14 mW that the budget adds up to (the limit is 28 mW). The reverse
 rotation at ff_cold, top step, decays at only -0.09 /ns, against -1.0 /ns on
 the schematic first cut, so the extra gain has used up most of the margin of
 the sequence there.
@@ -182,9 +185,11 @@ bringing the sigma of the lead from 2.3 to 0.7 deg. The kit draws the length
 error of a MOS device once for each instance, 2 nm whatever its area, which is
 1.5 % of a 0.13 um length for a 122 um device. Each core pMOS is now eight
 slices and each tail thirteen unit devices, as their fingers would average in
-a layout. In 300 samples (``make mismatch``) the sigma of the lead is now 1.11
+a layout. In 300 samples on the schematic first cut (``make mismatch``) the sigma of the lead is now 1.11
 and 1.07 deg for the two buffer pairs, and the worst error is 4.21 deg. The
-20 samples of CI reach 2.3 deg.
+20 samples of CI reach 2.3 deg on the schematic first cut and 2.96 deg on the
+extracted core, where the drawn wiring also adds a systematic 0.52 deg at tt.
+EXTRACTED_MISMATCH
 
 Kick 3 at ff_cold
 -----------------
@@ -272,7 +277,56 @@ The last two are now locked corners (ss_hot and ff_cold). ``make crossings``
 now simulates the extracted core at seven crossings: ss at 1.32 V hot and
 cold, ff at 1.08 V hot, the sf skew at 1.08 V and 85 C with bcs passives, the
 fs skew at 1.32 V and -20 C with wcs passives, and tt at 1.2 V hot and cold.
-CRSSING_RESULTS
+Every crossing oscillated with I leading Q and covered the band. The table
+gives the function bench's mid-tune frequency and swing, the tune bench's
+range and the rotation growth at both Vtune ends, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Mid-tune
+     - Swing
+     - Tuning range
+     - Rotation growth, forward and reverse
+   * - ss, 1.32 V, 85 C, wcs passives
+     - 8.04 GHz
+     - 635 mVpp
+     - 7.54 to 8.44 GHz
+     - at least 1.38 /ns, at most -0.67 /ns
+   * - ss, 1.32 V, -20 C, wcs passives
+     - 8.15 GHz
+     - 701 mVpp
+     - 7.54 to 8.46 GHz
+     - at least 2.15 /ns, at most -0.20 /ns
+   * - ff, 1.08 V, 85 C, bcs passives
+     - 7.97 GHz
+     - 469 mVpp
+     - 7.55 to 8.44 GHz
+     - at least 0.94 /ns, at most -1.48 /ns
+   * - sf, 1.08 V, 85 C, bcs passives
+     - 8.05 GHz
+     - 453 mVpp
+     - 7.57 to 8.45 GHz
+     - at least 0.81 /ns, at most -1.56 /ns
+   * - fs, 1.32 V, -20 C, wcs passives
+     - 8.09 GHz
+     - 702 mVpp
+     - 7.52 to 8.45 GHz
+     - at least 2.20 /ns, at most -0.18 /ns
+   * - tt, 1.2 V, 85 C
+     - 8.01 GHz
+     - 557 mVpp
+     - 7.54 to 8.44 GHz
+     - at least 1.15 /ns, at most -1.07 /ns
+   * - tt, 1.2 V, -20 C
+     - 8.13 GHz
+     - 625 mVpp
+     - 7.54 to 8.46 GHz
+     - at least 1.88 /ns, at most -0.66 /ns
+
+The cold crossings at high supply have the weakest reverse decay, as ff_cold
+has among the locked corners. SEQUENCE_CROSSINGS
 
 CPU time
 --------
