@@ -146,7 +146,9 @@ with the flattest slope. Both then read the offset of vgb from the divider's
 own level and fail a run whose offset moves the frequency by more than 10 MHz.
 The function bench judges the offset at the slope that its two runs show. With
 the preset, ``make settle`` on the schematic first cut read 8.081 GHz in the
-bench's window and 8.071 GHz at 400 ns. SETTLE_EXTRACTED
+bench's window and 8.071 GHz at 400 ns. On the extracted core at tt it read
+8.085 GHz in the window and 8.077 GHz at 400 ns, 7.8 MHz apart, while the
+gate offset fell from 3.3 mV to 1.0 mV.
 
 The gates trail vgb by a few millivolts while they share their charge, so the
 check reads vgb late in each run. The sequence bench, which judges phase only,
@@ -360,8 +362,8 @@ eight cores, and on the schematic first cut:
    * - pnoise (five jobs, three at a time), tt
      - 246 s
      - 53 s
-   * - settle (400 ns), tt
-     - SETTLE_CPU
+   * - settle (400 ns), tt, outside CI beside 15 other runs
+     - 3460 s
      - 619 s
 
 The tune run sets the length of a sign-off run, because its nine levels must
