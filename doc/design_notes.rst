@@ -328,7 +328,9 @@ range and the rotation growth at both Vtune ends, on the extracted core.
      - at least 1.88 /ns, at most -0.66 /ns
 
 The cold crossings at high supply have the weakest reverse decay, as ff_cold
-has among the locked corners. SEQUENCE_CROSSINGS
+has among the locked corners. The kick-3 sequence bench at every crossing and
+all five Vtune steps read I leading Q by 89.41 to 89.64 deg, with a
+quadrature error of at most 0.59 deg.
 
 CPU time
 --------
