@@ -43,9 +43,9 @@ The core is drawn (`layout/qvco_core.py`) and passes DRC and LVS. Every row of
 the sign-off simulates the extracted core with the other blocks as
 schematics. The extracted column is from the sign-off run of
 `signoff run signoff/mudqvco.toml` on a clean clone (`.ci/run`). The schematic
-column is from the same run on the schematic first cut, before the core was
-drawn and re-centred (1.22 nH windings, the former tail bias), at the same four
-corners. A corner names where the worst value lies. Note that signoff's own
+column is from a `signoff run signoff/mudqvco.toml` of the schematic first
+cut at the same four corners, before the core was drawn and re-centred
+(1.22 nH windings, the former tail bias). A corner names where the worst value lies. Note that signoff's own
 table labels every row "met on the schematic", because the buffers and bias
 blocks stay schematic, while the core it simulates is the netlist that Magic
 extracted (`build/signoff/mudqvco/netlists/qvco_core.spice`, 760 devices).
