@@ -191,7 +191,10 @@ a layout. In 300 samples on the schematic first cut (``make mismatch``) the sigm
 and 1.07 deg for the two buffer pairs, and the worst error is 4.21 deg. The
 20 samples of CI reach 2.3 deg on the schematic first cut and 2.96 deg on the
 extracted core, where the drawn wiring also adds a systematic 0.52 deg at tt.
-EXTRACTED_MISMATCH
+In 300 samples on the extracted core at tt (``make mismatch``) the quadrature
+error has a mean of 1.08 deg, a sigma of 0.58 deg and a worst value of
+2.96 deg, with none over 6 deg. The lead of the two buffer pairs has a sigma
+of 0.82 deg, and the worst amplitude mismatch is 0.18 dB.
 
 Kick 3 at ff_cold
 -----------------
