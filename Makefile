@@ -3,9 +3,11 @@
 CONFIG := signoff/mudqvco.toml
 CORNER ?= tt
 PYTHON ?= python3
+RUN ?= build/signoff/mudqvco/spec
+MISMATCH ?= build/signoff/mudqvco.sim.function/spec
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim test pytest signoff layout layout-plot wiring cv rotation rest oxide settle mismatch crossings plots clean
+.PHONY: all sim deps test pytest signoff layout layout-plot wiring cv rotation rest oxide settle mismatch crossings plots clean
 
 all: sim
 
@@ -13,10 +15,14 @@ all: sim
 sim:
 	signoff sim $(CONFIG) function --corner $(CORNER) --samples 0
 
-# Unit tests, then every sign-off configuration
-test: pytest signoff
+# Python packages that the tests and plots import
+deps:
+	$(PYTHON) -m pip install -q numpy pytest matplotlib
 
-pytest:
+# Unit tests, then every sign-off configuration
+test: deps pytest signoff
+
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
@@ -74,9 +80,12 @@ crossings:
 	signoff sim benches/crossings.toml rotation --at rotation=1,-1 --at vtune_step=0,4
 	signoff sim benches/crossings.toml sequence --at kick=3 --at vtune_step=0,1,2,3,4
 
-# Datasheet plot from the last signoff run
-plots:
-	$(PYTHON) scripts/plot_tuning.py build/signoff/mudqvco/spec/tune doc/tuning.png
+# Datasheet curves from a sign-off run and a mismatch run
+plots: deps
+	$(PYTHON) scripts/plots.py tuning $(RUN)/tune doc/tuning.png
+	$(PYTHON) scripts/plots.py kvco $(RUN)/tune doc/kvco.png
+	$(PYTHON) scripts/plots.py startup $(RUN)/startup doc/startup.png --corner ss_hot --steps 0 2 4
+	$(PYTHON) scripts/plots.py mismatch $(MISMATCH)/values.csv doc/mismatch.png
 
 clean:
 	rm -rf build

@@ -88,7 +88,8 @@ on every run.
 
 The project needs the `signoff` command, ngspice with the IHP SG13G2 PDK under
 `$PDK_ROOT`, KLayout (for the layout script), Magic and Netgen (which `signoff`
-runs for extraction and LVS), Python 3 with NumPy, and pytest. The last line of a `signoff run`
+runs for extraction and LVS), and Python 3 with pip. `make test`, `make pytest` and
+`make plots` install NumPy, pytest and Matplotlib first. The last line of a `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off.
 
 `make layout` draws the core into `build/gds/qvco_core.gds`, and `make test`
@@ -107,7 +108,9 @@ and the unit tests followed by every sign-off configuration with
 the settled one, `make mismatch` a 300-sample mismatch run, `make crossings`
 the benches at the crossing corners, `make wiring` the extracted wiring of the
 tank nets, `make layout-plot` the layout picture and `make plots` the
-datasheet's tuning plot from the last sign-off run.
+datasheet's curves. `make plots` reads the last sign-off run and the last
+`make mismatch` run by default, and `make plots RUN=... MISMATCH=...` reads the
+`spec` folders of other runs.
 
 ## Files
 
