@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim test pytest signoff layout layout-plot wiring cv rotation rest oxide settle mismatch crossings plots clean
+.PHONY: all sim test pytest signoff layout layout-plot wiring cv rotation rest oxide settle mismatch crossings asymmetry plots clean
 
 all: sim
 
@@ -73,6 +73,10 @@ crossings:
 	signoff sim benches/crossings.toml tune
 	signoff sim benches/crossings.toml rotation --at rotation=1,-1 --at vtune_step=0,4
 	signoff sim benches/crossings.toml sequence --at kick=3 --at vtune_step=0,1,2,3,4
+
+# Rotation growth with the link pairs and resistors swapped, schematic core, outside CI
+asymmetry:
+	$(PYTHON) scripts/asymmetry.py
 
 # Datasheet plot from the last signoff run
 plots:
