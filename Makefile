@@ -7,7 +7,7 @@ RUN ?= build/signoff/mudqvco/spec
 MISMATCH ?= build/signoff/mudqvco.sim.function/spec
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim deps test pytest signoff layout layout-plot wiring cv rotation rest oxide settle mismatch crossings asymmetry plots clean
+.PHONY: all sim deps test pytest signoff layout layout-plot wiring cv rotation rest oxide settle mismatch crossings asymmetry plots model fit cards record-sequence record-mismatch clean
 
 all: sim
 
@@ -83,6 +83,32 @@ crossings:
 # Rotation growth with the link pairs and resistors swapped, schematic core, outside CI
 asymmetry:
 	$(PYTHON) scripts/asymmetry.py
+
+# Behavioural model for your own benches
+model: build/model/mudqvco.osdi
+
+build/model/mudqvco.osdi: model/mudqvco.va
+	mkdir -p build/model
+	openvaf model/mudqvco.va -o $@
+
+# Model fit at every corner, outside CI
+MODEL_RUN ?= build/signoff/mudqvco.sim.model/spec/model
+
+fit: layout
+	signoff sim $(CONFIG) model
+
+cards:
+	$(PYTHON) scripts/records.py cards --model $(MODEL_RUN)
+
+# Long records on the fitted model, against the sign-off run's transistors
+record-sequence: deps
+	$(PYTHON) scripts/records.py sequence --model $(MODEL_RUN) --run $(RUN)
+	$(PYTHON) scripts/plots.py sequence doc/records/sequence_model.csv doc/records/sequence_comparison.csv doc/sequence.png
+
+record-mismatch: deps layout
+	$(PYTHON) scripts/records.py mismatch --model $(MODEL_RUN)
+	$(PYTHON) scripts/records.py transistors
+	$(PYTHON) scripts/plots.py quadrature doc/records/mismatch_model.csv doc/records/mismatch_transistors.csv doc/quadrature.png
 
 # Datasheet curves from a sign-off run and a mismatch run
 plots: deps

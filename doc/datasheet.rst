@@ -1,36 +1,46 @@
 mudqvco datasheet
 =================
 
-mudqvco is an 8 GHz quadrature LC VCO hard macro for IHP SG13G2. It gives I
-and Q from 7.8 to 8.2 GHz with I leading Q by 90 deg, from a 1.08 to 1.32 V
-supply over -20 to 85 C, as the local oscillator of a wearable breathing and
-heart-rate radar. This sheet still describes the schematic first cut, with
-1.22 nH windings and estimated wire loads. The core has since been drawn and
-re-centred on its extracted netlist (1.0 nH windings, 4/3 of the core tail
-current), and the README gives the extracted figures.
+mudqvco is an 8 GHz quadrature LC VCO hard macro for IHP SG13G2. It is the
+local oscillator of a wearable breathing and heart-rate radar and gives I and Q
+over 7.8 to 8.2 GHz, with I leading Q by 90 deg, from a 1.08 to 1.32 V supply
+over -20 to 85 C. It draws 16.2 mW at tt.
 
 Operation
 ---------
 
-Four p-core Colpitts cells form a ring (I+, Q-, I-, Q+). In each cell the pMOS
-gate and drain are joined by one winding of a transformer, and an nMOS tail,
-capacitively driven from the opposite drain of the same oscillator, sinks the
-drain current. Each drain reaches the next cell's gate through an rppd and a
-back-to-back pair of MOS capacitors. The ring closes with one crossover, so the
-cells settle 90 deg apart.
+Four p-core Colpitts cells form a ring (I+, Q-, I-, Q+). In each cell a pMOS
+has its gate and drain joined by one winding of a transformer, and an nMOS
+tail, driven through a capacitive divider from the opposite drain of the same
+oscillator, sinks its current in class C. Each drain reaches the next cell's
+gate through a 206 ohm rppd and a back-to-back pair of sg13_lv MOS capacitors.
+The ring closes with one crossover, so the four cells settle 90 deg apart, and
+the link resistors make the Q-leading rotation lossy, so I leads Q from any
+start. The two windings of each transformer are 1.0 nH with k = 0.6 and
+Q = 12 at 8 GHz, and sit outside the drawn core.
 
-The bias mirror takes 100 uA at iref and sets the tails and the buffers. The
-two windings of each transformer are 1.22 nH with k = 0.6, so the differential
-mode sees 1.95 nH, with Q = 12 at 8 GHz.
+Eight MOS capacitors, coupled to the tank nets through 0.78 pF cap_cmim and
+biased at vgb = 0.144 vdd, tune the frequency. The frequency falls as vtune
+rises, steeply between 0.45 and 0.8 V and flat near the ends. Kvco peaks at
+-2.2 to -2.9 GHz/V near mid-tune and falls below -0.3 GHz/V within about
+0.25 V of either end, so your loop must allow for a gain that changes tenfold
+across the range. Mid-tune (vtune = vdd/2) is 8.09 GHz at tt.
 
-You tune the frequency with vtune. The frequency falls as vtune rises, steeply
-between 0.4 and 0.8 V and flat near the ends (figure below). Mid-tune
-(vtune = vdd/2) is 8.06 GHz at tt.
+The bias mirror takes 100 uA at iref and sets the core tails and the buffers.
+Four CML buffers, two on each phase, each drive 50 fF per side, which stands
+for the next stage's mixer switches. The outputs sit near vdd - 0.13 V and
+swing 434 to 676 mVpp differential.
 
 .. figure:: tuning.png
 
-   Frequency against Vtune at the four sign-off corners, from the tune bench on
-   the schematic in the CI run. Made by ``make plots`` (scripts/plot_tuning.py).
+   Frequency against Vtune at the four sign-off corners, extracted core, from
+   the tune bench of the CI run (``signoff run signoff/mudqvco.toml``, commit
+   812de63). Made by ``make plots``.
+
+.. figure:: kvco.png
+
+   Kvco against Vtune from the same runs, by difference between neighbouring
+   fixed-Vtune runs, plotted at their midpoints.
 
 Ports
 -----
@@ -39,63 +49,233 @@ Ports
    :header-rows: 1
 
    * - Port
+     - Direction
      - Function
    * - vdd, vss
-     - supply, 1.08 to 1.32 V
+     - supply
+     - 1.08 to 1.32 V
    * - iref
+     - input
      - 100 uA bias reference, sunk by the macro
    * - vtune
-     - tuning voltage, 0.1 V to vdd - 0.1 V
+     - input
+     - tuning voltage, 0.1 V to vdd - 0.1 V, Kvco negative
    * - out_i0_p/n, out_i1_p/n
-     - I outputs, CML, each for 50 fF per side
+     - output
+     - I, two buffered copies, CML, 50 fF per side
    * - out_q0_p/n, out_q1_p/n
-     - Q outputs, CML, each for 50 fF per side
+     - output
+     - Q, two buffered copies, CML, 50 fF per side
 
-Performance
------------
+Start-up
+--------
 
-Figures are from the schematic in the CI run of ``signoff run
-signoff/mudqvco.toml``, at the corner named.
+The oscillator starts from its operating point. The start-up bench kicks it in
+three ways: a charge into the I gate (kick 1), one into the Q gate (kick 2),
+and a 2.5 ns burst that drives the reverse rotation onto the drains (kick 3).
+At ss_hot the envelope reaches 90 % of its final value within 13.7 ns in the
+worst case (kick 3, top of the Vtune range), and kick 3's forced Q-leading
+start always turns into I leading Q.
+
+.. figure:: startup.png
+
+   Differential tank envelope at ss_hot under each kick, at Vtune steps 0, 2
+   and 4, extracted core, from the start-up bench of the CI run. The dot marks
+   90 % of the final swing.
+
+Results
+-------
+
+Every figure is held to the specification by ``signoff run
+signoff/mudqvco.toml`` at the four corners (tt; ss at 1.08 V and 85 C with fast
+passives; ss at 1.08 V and -20 C; ff at 1.32 V and -20 C with slow passives).
+The source column says which netlist or model made the figure. "Extracted"
+means the core as Magic extracted it from ``layout/qvco_core.py`` with the
+bias blocks and buffers as schematics. The CI run is ``.ci/run`` on a clean
+clone of commit 812de63, and the model runs are
+``signoff sim signoff/mudqvco.toml model`` on the same design.
 
 .. list-table::
    :header-rows: 1
 
-   * - Quantity
+   * - Figure
      - Value
-     - Condition
-   * - Tuning range
-     - 7.26 to 8.42 GHz
-     - tt, tune bench
-   * - Worst band edges
-     - 7.31 GHz (ss_cold), 8.41 GHz (ff_cold)
-     - tune bench
+     - Limit
+     - Source, run
+   * - Lowest frequency, Vtune 0.1 V to vdd - 0.1 V
+     - 7.62 GHz (ss_hot)
+     - at most 7.8 GHz
+     - extracted, tune bench, CI
+   * - Highest frequency
+     - 8.42 GHz (ff_cold)
+     - at least 8.2 GHz
+     - extracted, tune bench, CI
    * - Mid-tune frequency
-     - 7.85 to 8.33 GHz
-     - function bench, four corners
+     - 8.09 GHz (tt), 7.90 to 8.28 GHz at the corners
+     - 7.8 to 8.2 GHz at tt
+     - extracted, function bench, CI
+   * - I leads Q
+     - 89.44 to 89.62 deg, five Vtune steps, three kicks
+     - 0 to 180 deg
+     - extracted, sequence bench, CI
    * - Quadrature error
-     - 0.02 deg at most, 2.3 deg worst of 20 mismatch samples
-     - function and sequence benches
-   * - I/Q amplitude mismatch
-     - 0.19 dB worst of 20 mismatch samples
-     - function bench, tt
+     - 0.52 deg (tt)
+     - at most 3 deg
+     - extracted, sequence bench, CI
+   * - Quadrature error under mismatch
+     - 2.96 deg worst of 20 samples
+     - at most 6 deg
+     - extracted, function bench, CI
+   * - Start-up to 90 %
+     - 13.7 ns (ss_hot, kick 3, top step)
+     - at most 20 ns
+     - extracted, startup bench, CI
    * - Output swing
-     - 530 to 620 mVpp differential
-     - function bench, four corners
-   * - Start-up to 90 % amplitude
-     - 2.0 ns (ss_cold), 3.8 ns (ss_hot)
-     - startup bench
+     - 434 mVpp (ss_hot), 599 mVpp (tt)
+     - at least 300 mVpp
+     - extracted, function bench, CI
    * - Supply power
-     - 14.1 mW (tt), 11.8 to 16.4 mW at the corners
-     - function bench
+     - 16.2 mW (tt), 13.5 to 19.1 mW at the corners
+     - at most 28 mW at tt
+     - extracted, function bench, CI
    * - Core current while oscillating
-     - 5.3 mA (tt)
-     - function bench
-   * - Kvco at mid-tune
-     - -3.2 GHz/V
-     - pnoise bench, tt
-   * - Phase noise at 1 MHz
-     - -89.3 dBc/Hz, an estimate from .noise and Leeson
-     - pnoise bench, tt, without the 1 kohm vtune feed
+     - 7.1 mA (tt)
+     -
+     - extracted, function bench, CI
+   * - Model against transistors, mid-tune frequency
+     - 0.73 % worst (ss_cold)
+     - at most 2 %
+     - model and extracted, model bench
+   * - I/Q amplitude mismatch (stretch)
+     - 0.13 dB worst of 20 samples
+     - at most 0.5 dB
+     - extracted, function bench, CI
+   * - Phase noise at 1 MHz (stretch)
+     - -91.5 dBc/Hz, an estimate from .noise and Leeson, missed
+     - at most -100 dBc/Hz
+     - extracted, pnoise bench, tt, CI
+   * - C-V move against its main direction
+     - 2.9 % (ff_cold)
+     - at most 5 %
+     - one kit device, cv bench, CI
+   * - Rotation growth, forward and reverse
+     - at least 0.57 /ns, at most -0.087 /ns
+     - above 0.3 /ns, below 0
+     - extracted, rotation bench, CI
+   * - Quadrature error, 300 samples
+     - mean 1.08 deg, sigma 0.58 deg, worst 2.96 deg
+     -
+     - extracted, ``make mismatch``, tt
+   * - Quadrature error per % of Q tank L
+     - 4.5 deg/% (model), about 6 deg/% (transistors, tt)
+     -
+     - model and extracted, ``make record-mismatch``
+
+.. figure:: mismatch.png
+
+   Quadrature error of 300 mismatch samples at tt, extracted core, from
+   ``make mismatch`` (``signoff sim signoff/mudqvco.toml function --corner tt
+   --samples 300``).
+
+Behavioural model
+-----------------
+
+``model/mudqvco.va`` is a Verilog-A model for OpenVAF with the macro's own
+ports. Each oscillator is a van der Pol resonator at its winding loop (the two
+windings of one transformer in series): the windings' 3.2 nH and 13.4 ohm, the
+core's capacitance with the tuning step, a negative conductance with a cubic
+limit, and a link from the other oscillator whose phase sets the rotation. The
+tuning capacitors' step is evaluated at their own instantaneous voltage, so
+the model's tuning curve is averaged over the tank swing as the circuit's is.
+The buffers are stiff limiting outputs whose gain already includes the 50 fF
+loads.
+
+The model bench fits the model at each corner. It first runs the whole circuit
+at mid-tune and reads the tank nets' mean levels, the gate bias and the loop
+amplitude. It then cuts the windings in its own copy of the top level, holds
+each tank net at its level, and reads the core's admittance at 8 GHz at 14
+Vtune levels. The windings' L and loss come from the transformer's defaults.
+The fitted model then runs at mid-tune, and the bench prints both frequencies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model
+     - Extracted transistors
+     - Error
+   * - tt
+     - 8.084 GHz
+     - 8.085 GHz
+     - 0.01 %
+   * - ss_hot
+     - 8.244 GHz
+     - 8.266 GHz
+     - 0.27 %
+   * - ss_cold
+     - 8.220 GHz
+     - 8.280 GHz
+     - 0.73 %
+   * - ff_cold
+     - 7.933 GHz
+     - 7.897 GHz
+     - 0.46 %
+
+You use the model in a PLL bench by compiling it and loading one corner's
+card. ``make model`` compiles it to ``build/model/mudqvco.osdi``, and
+``make cards`` copies the fitted cards of the last model bench run to
+``model/cards/``::
+
+    .include model/cards/tt.spice
+    xvco vdd 0 iref vtune i0p i0n i1p i1n q0p q0n q1p q1n mudqvco_tt
+
+    .control
+    pre_osdi build/model/mudqvco.osdi
+    tran 5p 2u
+    .endc
+
+``model/cards/tt.spice`` wraps the instance in a subcircuit named
+``mudqvco_tt`` with the macro's port order. A 40 ns run of the model takes
+under a second, against about 75 s of CPU for 10 ns of the extracted
+circuit. Note these limits:
+
+- The model's limit is set to the loop amplitude of the transistor run, and
+  its start-up rate is that of the tank at its oscillating bias, so it gives
+  no start-up time.
+- The outputs swing 460 mVpp at tt against 599 mVpp for the transistors.
+- The model's I and Q are exactly symmetric, so it reads 0 deg of quadrature
+  error where the extracted core reads 0.5 deg.
+- It has no noise. Add the phase noise estimate as an excess phase if your
+  loop needs it.
+- Away from mid-tune its frequency stays within 1.4 % of the extracted tune
+  bench (ff_cold, 0.1 V).
+
+Model records
+-------------
+
+Two records too long for transistors run on the model (``make
+record-sequence``, ``make record-mismatch``). The first sweeps Vtune over 101
+points at every corner, each from an I kick and again from a start forced
+into the reverse rotation. I leads Q at every point from either start, by
+89.94 to 90.03 deg. The second detunes the Q tank and the Q-into-I link.
+
+.. figure:: sequence.png
+
+   Model frequency and lead over the tuning sweep at every corner (lines;
+   dotted from the reverse start), with the extracted tune and sequence bench
+   figures of the CI run (dots).
+
+.. figure:: quadrature.png
+
+   Model quadrature error at mid-tune against a mismatch of the Q tank's C or
+   L, or of the link from Q into I, at every corner, with whole-circuit runs
+   on the extracted core at tt (dots).
+
+The quadrature error grows by 3.3 to 5.6 deg for every percent of tank C or L
+mismatch, and by under 0.1 deg per percent of link mismatch, so it is the
+transformers' matching that your floor plan must protect. The model reads
+about 27 % less than the extracted circuit at 5 % of L. The records and their
+comparisons are in the design notes.
 
 What changed and why
 --------------------
@@ -105,25 +285,59 @@ MOS varactors. The kit has no such device, so sg13_lv pMOS capacitors stand
 in. A pMOS with source, drain and well joined has its flat band near +0.9 V
 and a U-shaped C-V, which would flip the sign of Kvco inside the tuning range.
 Every MOS capacitor here keeps its n-well on vdd, so only the depletion and
-inversion branches are used and the C-V is monotonic (``cv_monotonic`` row).
+inversion branches are used and the C-V is monotonic.
 
 With the capacitor gates on the tank, whose DC level is vdd - Vsg, the C-V step
 sat at the top of the Vtune range. The eight tuning capacitors are therefore
-coupled to the tank through cap_cmim, and their gates are biased at 0.17 V, so
-that the step falls in mid-range. The link pairs keep their gates on the tank
-and their middles on vdd, so they stay inverted and set a steady coupling.
+coupled to the tank through cap_cmim, and their gates are biased at vgb, so
+that the step falls mid-range. The link pairs keep their gates on the tank and
+their middles on vdd.
 
-The reference relies on the polarity asymmetry of its varactors, a large-signal
-effect, to set the phase direction. Here the direction is set in small signal,
-so that it holds from any start. Each pMOS carries its gate's signal to its
-drain only, and the rppd in every link makes the coupling partly dissipative.
-Together they damp the Q-leading rotation and feed the I-leading one (rows
-``rotation_forward_grows`` and ``rotation_reverse_decays``). The pMOS
-capacitors' own asymmetry is still present in the links, because their drain
-side swings far more than their gate side, but the design does not rely on it,
-and its share of the direction has not been measured separately.
+The reference relies on the polarity asymmetry of its varactors to set the
+phase direction. Here the direction is set in small signal by the link
+resistors, so that it holds from any start. ``make asymmetry`` measures the
+share of each. It runs the rotation bench on the schematic core with each
+link pair replaced by cap_cmim of the pair's own series and shunt capacitance
+at its bias, and with the link resistors shorted:
 
-The price of the dissipative links is a loaded Q of about 2.3 and the phase
-noise estimate above. The tails are cross-coupled through a divider made of
-cap_cmim alone, so the capacitor corner does not move the gain that both
-rotations share.
+.. list-table::
+   :header-rows: 1
+
+   * - Link
+     - Forward less reverse growth, tt, Vtune 0.1 / 0.6 / 1.1 V
+     - Share removed
+   * - as drawn
+     - 4.19, 4.38, 3.46 /ns
+     -
+   * - pairs as linear cap_cmim
+     - 4.17, 4.38, 3.46 /ns
+     - 0.5, 0.0, -0.1 %
+   * - resistors shorted
+     - 0.94, 0.28, -0.28 /ns
+     - 78, 94, 108 %
+
+The pairs' polarity asymmetry sets none of the direction at tt and at most
+3 % at ss_hot, and at ff_cold the linear capacitors favour the wanted rotation
+by up to 45 % more. The resistors set 78 to 110 % of it at tt and ss_hot. A
+cap_cmim of the pair's series capacitance alone, without its shunt, removes
+246 fF from each tank net and lets the reverse rotation win at tt. The price
+of the lossy links is a loaded Q of about 2.3 and the phase noise above.
+
+What was not run
+----------------
+
+- The asymmetry record ran on the schematic core, because the extracted core
+  is flat and its link pairs cannot be swapped.
+- The model's link mismatch and C mismatch have no transistor comparison,
+  since the links and tuning capacitors are inside the drawn core. Only the Q
+  transformer's L was detuned in whole-circuit runs.
+- The phase noise is an estimate from .noise at the operating point, since
+  ngspice has no periodic noise analysis.
+- Crossing corners (sf, fs, mid supply) ran outside CI with ``make
+  crossings`` on the function, tune, rotation and sequence benches only.
+- The oxide stress check ran on the schematic first cut, not on the
+  re-centred design.
+
+.. figure:: layout.png
+
+   The drawn core, from ``make layout-plot``.

@@ -335,6 +335,131 @@ has among the locked corners. The kick-3 sequence bench at every crossing and
 all five Vtune steps read I leading Q by 89.41 to 89.64 deg, with a
 quadrature error of at most 0.59 deg.
 
+Model fit at the operating point
+--------------------------------
+
+The first model fit read the core's admittance at the winding loops with the
+tank nets at their operating point. At tt it put the forward rotation's
+susceptance zero at 8.29 GHz, against 8.085 GHz in the transistor run on the
+extracted core, 2.5 % high. Two causes were found with block runs at tt:
+
+- Class-C operation lifts the tank nets' mean level from 0.590 V at the
+  operating point to 0.632 V, which lowers the pMOS current and moves the
+  device capacitance. Holding every tank net at 0.632 V through 1 mH in the
+  fit moves the zero to 8.137 GHz.
+- The tuning capacitors' step is sharp in small signal (112.5 to 141 fF at the
+  loop, most of it between 0.5 and 0.75 V of Vtune), and the tank swings them
+  by 0.2 to 0.3 V. Averaging the step over the swing (a describing function)
+  takes the prediction to 8.092 GHz.
+
+The model bench therefore runs the whole circuit first, reads each tank net's
+mean level, vgb and the loop amplitude over the function bench's window, and
+fits the core at that bias. The model evaluates the tuning step at the
+capacitors' instantaneous voltage, each side swinging by the share of the loop
+swing that the fit reads on the gate and drain nets times the 0.78 pF to
+MOS divider (0.85), so the averaging happens in its own transient. The cubic
+limit is set so that the model's amplitude equals the loop amplitude of the
+transistor run, because the class-C core limits through its bias shift, which
+no small-signal run shows. This is the one figure besides the bias levels that
+the fit takes from the transistor run. A 30 % error in it would move the
+model's mid-tune frequency by 0.3 to 1.5 % (ff_cold and ss_cold), from the
+describing function of the fitted cards.
+
+With the fix the model agrees within 0.73 % at every corner
+(``signoff sim signoff/mudqvco.toml model``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tank level
+     - Loop amplitude
+     - Model
+     - Transistors
+     - Error
+   * - tt
+     - 0.632 V
+     - 1.078 V
+     - 8.084 GHz
+     - 8.085 GHz
+     - 0.01 %
+   * - ss_hot
+     - 0.457 V
+     - 0.730 V
+     - 8.244 GHz
+     - 8.266 GHz
+     - 0.27 %
+   * - ss_cold
+     - 0.450 V
+     - 1.140 V
+     - 8.220 GHz
+     - 8.280 GHz
+     - 0.73 %
+   * - ff_cold
+     - 0.793 V
+     - 1.238 V
+     - 7.933 GHz
+     - 7.897 GHz
+     - 0.46 %
+
+Fault B gives the I transformer 1.2 nH. At tt the transistor run then reads
+7.995 GHz with I leading Q by only 16 deg, while the fit, which reads the
+transformer's default, gives 8.221 GHz, so the row fails by 2.83 %
+(``signoff sim signoff/mudqvco.toml model --corner tt`` on a patched copy).
+
+Model records
+-------------
+
+``make record-sequence`` runs the fitted model at 101 Vtune levels from 0.1 V
+to vdd - 0.1 V at each corner, once from a kick into the I tank and once from
+a Q kick a quarter period ahead of the I kick, which starts the reverse
+rotation (it reads -101 deg over the first nanosecond at tt). I leads Q at
+every point from either start, by 89.94 to 90.03 deg. Against the extracted
+transistors of the CI run at the sequence bench's steps 0, 2 and 4
+(``doc/records/sequence_comparison.csv``), the model's lead is 0.39 to
+0.57 deg larger, which is the extracted core's own quadrature error, and its
+frequency is within 1.4 % of the tune bench (ff_cold, 0.1 V, 8.539 against
+8.424 GHz) and within 0.7 % at mid-tune.
+
+``make record-mismatch`` detunes the model's Q tank C or L, or its link from
+Q into I, by -5 to +5 % at mid-tune at each corner
+(``doc/records/mismatch_model.csv``). The quadrature error grows by 3.3 to
+5.5 deg per percent of tank C and 3.7 to 5.6 deg per percent of tank L, and by
+under 0.1 deg per percent of link. The same target runs the function bench on
+the extracted core at tt with the Q transformer at 0.95, 1.0 and 1.05 nH:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Q transformer L
+     - Model, error
+     - Transistors, error
+     - Model, f
+     - Transistors, f
+   * - -5 %
+     - 22.8 deg
+     - 32.4 deg
+     - 8.200 GHz
+     - 8.198 GHz
+   * - 0
+     - 0.0 deg
+     - 0.52 deg
+     - 8.084 GHz
+     - 8.085 GHz
+   * - +5 %
+     - 21.7 deg
+     - 28.6 deg
+     - 7.996 GHz
+     - 7.998 GHz
+
+The model reads about 27 % less quadrature error than the transistors at 5 %
+of L, while the frequencies agree. A likely cause is that the link's effect
+at the loop passes through the pMOS transconductance, which compresses in the
+limited oscillator while the model's link stays linear. It was not
+investigated further. Only the transformer's L can be detuned in the
+whole circuit, because the links and the tuning capacitors are inside the
+drawn core.
+
 CPU time
 --------
 

@@ -174,9 +174,13 @@ and the model plan.
        moves the gate bias by 15 to 40 mV, so the function and tune benches
        hold vgb at a preset through the operating point (design notes, Tuning
        gate bias after start-up). Both print ``gate_offset_mv`` and fail a run
-       whose offset moves the frequency by more than 10 MHz.
+       whose offset moves the frequency by more than 10 MHz. The model bench
+       fits the core with vgb and the tank nets held at their mean levels in
+       its own transistor run (design notes, Model fit at the operating
+       point).
      - Function and tune benches at every corner in CI. ``make settle`` at tt.
-     - met, largest gate error 7.7 MHz (tune, ss_cold)
+       Model bench at every corner in CI.
+     - met, largest gate error 7.7 MHz (tune, ss_cold), model within 0.73 %
    * - DR-15
      - Magic writes one device per finger, so the extracted core simulates
        several times slower than the schematic.

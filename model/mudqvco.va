@@ -48,13 +48,17 @@ module mudqvco(vdd, vss, iref, vtune, out_i0_p, out_i0_n, out_i1_p, out_i1_n,
     parameter real out_cm = 0.9 from (-inf:inf);
     parameter real out_gain = 0.5 from [0:inf);
     parameter real out_swing = 0.3 from (0:inf);
-    parameter real out_r = 1e3 from (0:inf);
+    parameter real out_r = 10 from (0:inf);
     parameter real idd = 13e-3 from [0:inf);
     parameter real r_iref = 5e3 from (0:inf);
 
-    // Start-up kick into the I tank
+    // Start-up kicks, Gaussian current pulses into each tank
+    // A Q pulse a quarter period ahead of the I pulse starts the reverse rotation.
     parameter real kick = 10e-6 from [0:inf);
-    parameter real kick_time = 50e-12 from (0:inf);
+    parameter real kick_q = 0 from [0:inf);
+    parameter real kick_at = 100e-12 from [0:inf);
+    parameter real kick_q_delay = 0 from (-inf:inf);
+    parameter real kick_time = 10e-12 from (0:inf);
 
     real vt, step, c_i, c_q, g, gc, cc, drive_i, drive_q;
 
@@ -94,13 +98,14 @@ module mudqvco(vdd, vss, iref, vtune, out_i0_p, out_i0_n, out_i1_p, out_i1_n,
         I(tank_i, vss) <+ c_i * ddt(V(tank_i, vss)) + g * V(tank_i, vss) + g3 * pow(V(tank_i, vss), 3);
         I(tank_i, vss) <+ 1e-3 * V(winding_i, vss);
         I(tank_i, vss) <+ (1 + mismatch_link) * (gc * V(tank_q, vss) + cc * ddt(V(tank_q, vss)));
-        I(tank_i, vss) <+ -kick * exp(-$abstime / kick_time);
+        I(tank_i, vss) <+ -kick * exp(-pow(($abstime - kick_at) / kick_time, 2));
         I(winding_i, vss) <+ 1e-3 * (l * 1e-3 * ddt(V(winding_i, vss)) + r * 1e-3 * V(winding_i, vss) - V(tank_i, vss));
 
         // Q oscillator, whose link from I is inverted in the ring
         I(tank_q, vss) <+ c_q * ddt(V(tank_q, vss)) + g * V(tank_q, vss) + g3 * pow(V(tank_q, vss), 3);
         I(tank_q, vss) <+ 1e-3 * V(winding_q, vss);
         I(tank_q, vss) <+ -(gc * V(tank_i, vss) + cc * ddt(V(tank_i, vss)));
+        I(tank_q, vss) <+ -kick_q * exp(-pow(($abstime - kick_at - kick_q_delay) / kick_time, 2));
         I(winding_q, vss) <+ 1e-3 * ((1 + mismatch_l) * l * 1e-3 * ddt(V(winding_q, vss))
                                      + r * 1e-3 * V(winding_q, vss) - V(tank_q, vss));
 

@@ -34,6 +34,7 @@ WINDOW = (6e-9, 10e-9)
 # Model run
 MODEL_STOP = 40e-9
 MODEL_WINDOW = 4e-9
+OUTPUT_OHM = 10
 
 
 # Decks
@@ -201,8 +202,9 @@ def fit(folder, bias, tank, vdd):
     parameters["l"], parameters["r"] = modelfit.winding_loop(tank)
 
     # Buffers see the drain nets, 2 |v(d_ip)| per volt of loop swing
+    # The gain is read into the 50 fF loads at 8 GHz, so the model's outputs are stiff.
     buffer = buffer_figures(folder)
-    parameters.update({"out_cm": buffer["out_cm"], "out_gain": 2 * drain * buffer["gain"],
+    parameters.update({"out_cm": buffer["out_cm"], "out_gain": 2 * drain * buffer["gain"], "out_r": OUTPUT_OHM,
                        "out_swing": buffer["out_swing"], "idd": bias["idd"],
                        "r_iref": bias["v_iref"] / 100e-6})
 

@@ -263,6 +263,81 @@ def plot_mismatch(arguments):
     save(figure, arguments.output)
 
 
+# Model records
+
+def record_rows(path, columns):
+    """Rows of a record CSV as dicts, with the named columns as numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    with path.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise MeasureError(f"{path}: no rows")
+    for number, row in enumerate(rows, 2):
+        for column in columns:
+            try:
+                row[column] = float(row[column])
+            except (KeyError, TypeError, ValueError):
+                raise MeasureError(f"{path}:{number}: no number in column {column}") from None
+            if not math.isfinite(row[column]):
+                raise MeasureError(f"{path}:{number}: {column} is not finite")
+    return rows
+
+
+def plot_sequence(arguments):
+    print(f"reading {arguments.model} and {arguments.comparison}")
+    rows = record_rows(arguments.model, ("vtune_v", "f_ghz", "lead_deg", "lead_reverse_start_deg"))
+    points = record_rows(arguments.comparison, ("vtune_v", "lead_transistor_deg", "f_transistor_ghz"))
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.3), dpi=DPI, sharex=True)
+    for number, corner in enumerate(CORNERS):
+        mine = [row for row in rows if row["corner"] == corner]
+        theirs = [row for row in points if row["corner"] == corner]
+        if not mine:
+            raise MeasureError(f"{arguments.model}: no rows for {corner}")
+        colour = f"C{number}"
+        levels = [row["vtune_v"] for row in mine]
+        upper.plot(levels, [row["f_ghz"] for row in mine], color=colour, label=f"{corner} model")
+        upper.plot([row["vtune_v"] for row in theirs], [row["f_transistor_ghz"] for row in theirs], "o",
+                   color=colour, markersize=4)
+        lower.plot(levels, [row["lead_deg"] for row in mine], color=colour)
+        lower.plot(levels, [row["lead_reverse_start_deg"] for row in mine], color=colour, linestyle=":")
+        lower.plot([row["vtune_v"] for row in theirs], [row["lead_transistor_deg"] for row in theirs], "o",
+                   color=colour, markersize=4)
+    upper.set_ylabel("Frequency (GHz)")
+    upper.set_title("mudqvco model over Vtune (lines), extracted core (dots)", fontsize=9)
+    upper.legend(fontsize=7, ncol=2)
+    lower.set_ylabel("I leads Q (deg)")
+    lower.set_xlabel("Vtune (V)")
+    lower.set_ylim(88, 91)
+    for axes in (upper, lower):
+        axes.grid(True, linewidth=0.3)
+    save(figure, arguments.output)
+
+
+def plot_quadrature(arguments):
+    print(f"reading {arguments.model} and {arguments.transistors}")
+    rows = record_rows(arguments.model, ("percent", "error_deg"))
+    points = record_rows(arguments.transistors, ("l_percent", "quad_error_deg"))
+    figure, axes = new_figure()
+    styles = {"mismatch_c": "-", "mismatch_l": "--", "mismatch_link": ":"}
+    names = {"mismatch_c": "C", "mismatch_l": "L", "mismatch_link": "link"}
+    for number, corner in enumerate(CORNERS):
+        for kind, style in styles.items():
+            mine = [row for row in rows if row["corner"] == corner and row["mismatch"] == kind]
+            if not mine:
+                raise MeasureError(f"{arguments.model}: no {kind} rows for {corner}")
+            axes.plot([row["percent"] for row in mine], [abs(row["error_deg"]) for row in mine], style,
+                      color=f"C{number}", label=(f"{corner} {names[kind]}" if kind != "mismatch_link" else "link, every corner" if number == 0 else None))
+    axes.plot([row["l_percent"] for row in points], [row["quad_error_deg"] for row in points], "ko",
+              markersize=5, label="tt L, extracted core")
+    axes.set_xlabel("Q tank mismatch (%)")
+    axes.set_ylabel("Quadrature error (deg)")
+    axes.set_title("mudqvco model, quadrature error against Q tank and link mismatch, mid-tune", fontsize=9)
+    axes.legend(fontsize=6, ncol=3)
+    save(figure, arguments.output)
+
+
 def main():
     parser = argparse.ArgumentParser(prog="plots.py", description="datasheet curves from sign-off runs")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -287,6 +362,18 @@ def main():
     command.add_argument("values", help="values.csv of the run")
     command.add_argument("output")
     command.set_defaults(action=plot_mismatch)
+
+    command = commands.add_parser("sequence", help="model frequency and lead over the tuning sweep")
+    command.add_argument("model", help="sequence_model.csv")
+    command.add_argument("comparison", help="sequence_comparison.csv")
+    command.add_argument("output")
+    command.set_defaults(action=plot_sequence)
+
+    command = commands.add_parser("quadrature", help="model quadrature error against mismatch")
+    command.add_argument("model", help="mismatch_model.csv")
+    command.add_argument("transistors", help="mismatch_transistors.csv")
+    command.add_argument("output")
+    command.set_defaults(action=plot_quadrature)
 
     arguments = parser.parse_args()
     try:

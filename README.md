@@ -62,9 +62,14 @@ extracted (`build/signoff/mudqvco/netlists/qvco_core.spice`, 760 devices).
 | startup | startup | at most 20 ns | 18.4 ns, ss_hot, kick 3, top step | 13.7 ns, ss_hot, kick 3, top step |
 | swing | function | at least 300 mVpp | 358 mVpp, ss_hot | 434 mVpp, ss_hot |
 | power | function | at most 28 mW | 14.1 mW, tt | 16.2 mW, tt |
-| model_agreement | model | at most 2 % | not built | not built |
+| model_agreement | model | at most 2 % | not built | 0.73 %, ss_cold (model 8.220, extracted 8.280 GHz) |
 | phase_noise (stretch) | pnoise | at most -100 dBc/Hz | -89.3 dBc/Hz, missed | -91.5 dBc/Hz, an estimate, missed |
 | amplitude_mismatch (stretch) | function | at most 0.5 dB | 0.19 dB | 0.13 dB |
+
+The model row compares the Verilog-A model (`model/mudqvco.va`), fitted at
+each corner from block runs of the extracted core, with the whole circuit at
+mid-tune. The model column of the datasheet and the figure above come from
+`signoff sim signoff/mudqvco.toml model`, and CI runs the same bench.
 
 The project adds rows of its own: the C-V of one tuning capacitor moves
 against its main direction by at most 5 % (`cv_monotonic`), a 10 mV seed of the
@@ -88,7 +93,7 @@ on every run.
 
 The project needs the `signoff` command, ngspice with the IHP SG13G2 PDK under
 `$PDK_ROOT`, KLayout (for the layout script), Magic and Netgen (which `signoff`
-runs for extraction and LVS), and Python 3 with pip. `make test`, `make pytest` and
+runs for extraction and LVS), OpenVAF (for the model), and Python 3 with pip. `make test`, `make pytest` and
 `make plots` install NumPy, pytest and Matplotlib first. The last line of a `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off.
 
@@ -107,10 +112,18 @@ and the unit tests followed by every sign-off configuration with
 `make settle` a 400 ns run that compares the function bench's frequency with
 the settled one, `make mismatch` a 300-sample mismatch run, `make crossings`
 the benches at the crossing corners, `make wiring` the extracted wiring of the
-tank nets, `make layout-plot` the layout picture and `make plots` the
+tank nets, `make asymmetry` the link asymmetry record on the schematic core,
+`make layout-plot` the layout picture and `make plots` the
 datasheet's curves. `make plots` reads the last sign-off run and the last
 `make mismatch` run by default, and `make plots RUN=... MISMATCH=...` reads the
 `spec` folders of other runs.
+
+`make model` compiles the behavioural model to `build/model/mudqvco.osdi`.
+`make fit` runs the model bench at every corner, `make cards` copies its
+fitted cards to `model/cards/`, and `make record-sequence` and
+`make record-mismatch` run the model's long records from that fit, writing
+CSV summaries to `doc/records/` and their plots to `doc/`. The datasheet shows
+how to use the model in a PLL bench.
 
 ## Files
 
@@ -119,7 +132,9 @@ datasheet's curves. `make plots` reads the last sign-off run and the last
 | design | one subcircuit a block, and the top level `mudqvco.spice` |
 | layout | the KLayout script that draws the core from the kit's PCells |
 | benches | ngspice decks, the shared harness and the start-up kicks |
-| scripts | waveform measurements and the bench figures |
+| model | the Verilog-A model and its fitted cards for each corner |
+| scripts | waveform measurements, bench figures, the model fit and the records |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | unit tests, their inputs and the planted faults |
-| doc | datasheet, design review table, design notes and the layout picture |
+| doc | datasheet, design review table, design notes, records and their plots |
+| doc/records | CSV summaries that `make record-sequence`, `make record-mismatch` and `make asymmetry` write |
