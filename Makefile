@@ -12,7 +12,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 all: sim
 
 # Function bench at one corner
-sim:
+sim: deps layout
 	signoff sim $(CONFIG) function --corner $(CORNER) --samples 0
 
 # Python packages that the tests and plots import
@@ -39,49 +39,49 @@ build/gds/qvco_core.gds: layout/qvco_core.py
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/qvco_core.py
 
-layout-plot: layout
+layout-plot: deps layout
 	$(PYTHON) scripts/plot_layout.py build/gds/qvco_core.gds doc/layout.png
 
 # Tank net wiring from the extracted core
-wiring: layout
+wiring: deps layout
 	signoff extract signoff/qvco_core.toml qvco_core
 	$(PYTHON) scripts/wiring.py build/extracted/qvco_core.spice
 
 # C-V of one tuning capacitor at tt, ss and ff
-cv:
+cv: deps layout
 	@for corner in tt ss_cold ff_cold; do \
 	  signoff sim $(CONFIG) cv --corner $$corner || exit 1; \
 	done
 
 # Small-signal growth of each rotation
-rotation:
+rotation: deps layout
 	signoff sim $(CONFIG) rotation --corner $(CORNER)
 
 # Tank swing with no kick and with each kick
-rest:
+rest: deps layout
 	signoff sim $(CONFIG) rest --corner $(CORNER) --at kick=0,1,2,3
 
 # Oxide stress at both Vtune ends, fast corner, on the schematic core
-oxide:
+oxide: deps
 	signoff sim $(CONFIG) oxide --schematic --corner ff_cold --at vtune_v=0.1,1.22
 
 # Settled frequency against the function bench's reading, outside CI
-settle:
+settle: deps layout
 	signoff sim $(CONFIG) settle --corner tt
 
 # Long mismatch run of the function bench, outside CI
-mismatch:
+mismatch: deps layout
 	signoff sim $(CONFIG) function --corner tt --samples 300
 
 # Shortest benches at the crossing corners, outside CI
-crossings:
+crossings: deps layout
 	signoff sim benches/crossings.toml function
 	signoff sim benches/crossings.toml tune
 	signoff sim benches/crossings.toml rotation --at rotation=1,-1 --at vtune_step=0,4
 	signoff sim benches/crossings.toml sequence --at kick=3 --at vtune_step=0,1,2,3,4
 
 # Rotation growth with the link pairs and resistors swapped, schematic core, outside CI
-asymmetry:
+asymmetry: deps
 	$(PYTHON) scripts/asymmetry.py
 
 # Behavioural model for your own benches
@@ -94,10 +94,10 @@ build/model/mudqvco.osdi: model/mudqvco.va
 # Model fit at every corner, outside CI
 MODEL_RUN ?= build/signoff/mudqvco.sim.model/spec/model
 
-fit: layout
+fit: deps layout
 	signoff sim $(CONFIG) model
 
-cards:
+cards: deps
 	$(PYTHON) scripts/records.py cards --model $(MODEL_RUN)
 
 # Long records on the fitted model, against the sign-off run's transistors

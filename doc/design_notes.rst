@@ -455,8 +455,11 @@ the extracted core at tt with the Q transformer at 0.95, 1.0 and 1.05 nH:
 The model reads about 27 % less quadrature error than the transistors at 5 %
 of L, while the frequencies agree. A likely cause is that the link's effect
 at the loop passes through the pMOS transconductance, which compresses in the
-limited oscillator while the model's link stays linear. It was not
-investigated further. Only the transformer's L can be detuned in the
+limited oscillator while the model's link stays linear. Scaling the model's
+link by 0.7 gives 31.2 and 28.7 deg at -5 and +5 %, close to the transistors,
+but moves the detuned frequencies further from theirs (8.246 and 8.026 GHz),
+and no block run gives that factor, so the model keeps the small-signal link
+and the difference stands. Only the transformer's L can be detuned in the
 whole circuit, because the links and the tuning capacitors are inside the
 drawn core.
 

@@ -137,6 +137,7 @@ def transistor_figures(folder):
     first = measure.load_waves(folder / "first.txt")
     result["idd"] = -float(figures.vector(first, "i(vsupply)")[0])
     result["v_iref"] = float(figures.vector(first, "v(iref)")[0])
+    result["gate_offset"] = result["vgb"] - float(figures.vector(first, "v(xdut.vgb)")[0])
     return result
 
 
@@ -256,7 +257,9 @@ def main():
     pnoise.simulate(folder, "model", model_deck(osdi, card, vdd, vdd / 2))
     model = model_figures(folder / "model.txt")
 
-    for name, value in [("f_transistor_ghz", bias["f"] / 1e9), ("f_model_ghz", model["f"] / 1e9),
+    # The fit holds vgb where the transistor run has it, so its offset is printed, not judged
+    for name, value in [("gate_offset_mv", bias["gate_offset"] * 1e3),
+                        ("f_transistor_ghz", bias["f"] / 1e9), ("f_model_ghz", model["f"] / 1e9),
                         ("f_predicted_ghz", predicted / 1e9),
                         ("f_error_pct", abs(model["f"] / bias["f"] - 1) * 100),
                         ("lead_transistor_deg", bias["lead"]), ("lead_model_deg", model["lead"])]:

@@ -221,3 +221,75 @@ def test_limiting_fails_without_gain_or_swing(conductance, amplitude):
 def test_model_card_lists_every_parameter():
     card = modelfit.model_card("fitted", {"l": 3.2e-9, "g3": 1.7e-4})
     assert card == ".model fitted mudqvco g3=0.00017 l=3.2e-09"
+
+
+# Bench measurements
+
+sys.path.insert(0, str(HERE.parent / "scripts"))
+import model  # noqa: E402
+
+
+def write_transistor(folder, lead_deg=90.0, amplitude=0.5, level=0.63, frequency=8e9, drop_net=None):
+    t = np.arange(0, model.RUN_STOP, 2e-12)
+    phase = 2 * math.pi * frequency * t
+    shift = {"ip": 0.0, "in": math.pi, "qp": -math.radians(lead_deg), "qn": math.pi - math.radians(lead_deg)}
+    columns = {}
+    for cell, angle in shift.items():
+        # Gate and drain swing against each other across the winding
+        columns[f"v(xdut.d_{cell})"] = level + 0.25 * amplitude * np.cos(phase + angle)
+        columns[f"v(xdut.g_{cell})"] = level - 0.25 * amplitude * np.cos(phase + angle)
+    for pair, angle in (("i0", 0.0), ("q0", -math.radians(lead_deg))):
+        columns[f"v(out_{pair}_p)"] = 1.0 + 0.15 * np.cos(phase + angle)
+        columns[f"v(out_{pair}_n)"] = 1.0 - 0.15 * np.cos(phase + angle)
+    columns["v(xdut.vgb)"] = np.full_like(t, 0.18)
+    if drop_net:
+        del columns[drop_net]
+    names = list(columns)
+    rows = np.column_stack([t] + [columns[name] for name in names])
+    np.savetxt(folder / "transistor.txt", rows, header="time " + " ".join(names), comments="")
+    first = np.column_stack([t[:3], np.full(3, 0.17), np.full(3, 0.75), np.full(3, -13e-3)])
+    np.savetxt(folder / "first.txt", first, header="time v(xdut.vgb) v(iref) i(vsupply)", comments="")
+
+
+@pytest.mark.parametrize("lead", [90.0, 60.0, -90.0])
+def test_transistor_figures_known_answer(lead, tmp_path):
+    write_transistor(tmp_path, lead_deg=lead)
+    result = model.transistor_figures(tmp_path)
+    print({key: round(value, 5) for key, value in result.items()})
+    assert result["f"] == pytest.approx(8e9, rel=1e-4)
+    assert result["lead"] == pytest.approx(lead, abs=0.2)
+    assert result["amplitude"] == pytest.approx(0.5, rel=0.01)
+    assert result["d_ip"] == pytest.approx(0.63, abs=1e-3)
+    assert result["gate_offset"] == pytest.approx(0.01, abs=1e-6)
+    assert result["idd"] == pytest.approx(13e-3)
+
+
+def test_transistor_figures_fail_on_missing_net(tmp_path):
+    write_transistor(tmp_path, drop_net="v(xdut.g_qn)")
+    with pytest.raises(MeasureError):
+        model.transistor_figures(tmp_path)
+
+
+def write_buffer(folder, common=1.07, vdd=1.2, gain=0.7):
+    op = np.array([[0.6, common + 0.01, common - 0.01, vdd], [0.6001, common + 0.01, common - 0.01, vdd]])
+    np.savetxt(folder / "buffer_op.txt", op, header="v-sweep v(out_i0_p) v(out_i0_n) v(vdd)", comments="")
+    names = "frequency " + " ".join(f"{name} {name}" for name in ("v(out_i0_p)", "v(out_i0_n)", "v(xdut.d_ip)", "v(xdut.d_in)"))
+    rows = []
+    for f in (7.6e9, 8e9, 8.4e9):
+        values = [gain / 2, -0.1, -gain / 2, 0.1, 1.0, 0.0, 0.0, 0.0]
+        rows.append([f] + values)
+    np.savetxt(folder / "buffer_ac.txt", np.array(rows), header=names, comments="")
+
+
+def test_buffer_figures_known_answer(tmp_path):
+    write_buffer(tmp_path)
+    result = model.buffer_figures(tmp_path)
+    assert result["out_cm"] == pytest.approx(1.07)
+    assert result["out_swing"] == pytest.approx(0.26)
+    assert result["gain"] == pytest.approx(math.hypot(0.7, 0.2))
+
+
+def test_buffer_figures_fail_above_vdd(tmp_path):
+    write_buffer(tmp_path, common=1.25)
+    with pytest.raises(MeasureError):
+        model.buffer_figures(tmp_path)

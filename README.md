@@ -93,12 +93,13 @@ on every run.
 
 The project needs the `signoff` command, ngspice with the IHP SG13G2 PDK under
 `$PDK_ROOT`, KLayout (for the layout script), Magic and Netgen (which `signoff`
-runs for extraction and LVS), OpenVAF (for the model), and Python 3 with pip. `make test`, `make pytest` and
-`make plots` install NumPy, pytest and Matplotlib first. The last line of a `signoff run`
-is its verdict, and only SIGNOFF PASS is signed off.
+runs for extraction and LVS), OpenVAF (for the model), and Python 3 with
+pip. `make sim`, `make test` and the other targets that run Python install
+NumPy, pytest and Matplotlib first. The last line of a `signoff run` is its
+verdict, and only SIGNOFF PASS is signed off.
 
-`make layout` draws the core into `build/gds/qvco_core.gds`, and `make test`
-draws it first. You run the function bench at the typical corner with
+`make layout` draws the core into `build/gds/qvco_core.gds`, and `make sim`
+and `make test` draw it first. You run the function bench at the typical corner with
 
     make sim
 
