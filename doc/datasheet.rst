@@ -35,7 +35,7 @@ swing 434 to 676 mVpp differential.
 
    Frequency against Vtune at the four sign-off corners, extracted core, from
    the tune bench of the CI run (``signoff run signoff/mudqvco.toml``, commit
-   812de63). Made by ``make plots``.
+   0c230b9). Made by ``make plots``.
 
 .. figure:: kvco.png
 
@@ -92,7 +92,7 @@ passives; ss at 1.08 V and -20 C; ff at 1.32 V and -20 C with slow passives).
 The source column says which netlist or model made the figure. "Extracted"
 means the core as Magic extracted it from ``layout/qvco_core.py`` with the
 bias blocks and buffers as schematics. The CI run is ``.ci/run`` on a clean
-clone of commit 812de63, and the model runs are
+clone of commit 0c230b9, and the model runs are
 ``signoff sim signoff/mudqvco.toml model`` on the same design.
 
 .. list-table::
@@ -209,9 +209,9 @@ The fitted model then runs at mid-tune, and the bench prints both frequencies.
      - 8.085 GHz
      - 0.01 %
    * - ss_hot
-     - 8.244 GHz
+     - 8.242 GHz
      - 8.266 GHz
-     - 0.27 %
+     - 0.28 %
    * - ss_cold
      - 8.220 GHz
      - 8.280 GHz
@@ -297,8 +297,9 @@ The reference relies on the polarity asymmetry of its varactors to set the
 phase direction. Here the direction is set in small signal by the link
 resistors, so that it holds from any start. ``make asymmetry`` measures the
 share of each. It runs the rotation bench on the schematic core with each
-link pair replaced by cap_cmim of the pair's own series and shunt capacitance
-at its bias, and with the link resistors shorted:
+link pair replaced by cap_cmim of the pair's capacitance at its bias (262 fF in
+series, and 123 fF from each end to AC ground), and with the link resistors
+shorted:
 
 .. list-table::
    :header-rows: 1
@@ -309,19 +310,25 @@ at its bias, and with the link resistors shorted:
    * - as drawn
      - 4.19, 4.38, 3.46 /ns
      -
-   * - pairs as linear cap_cmim
+   * - each pair as one cap_cmim of its series capacitance
+     - -1.01, -0.50, 2.74 /ns
+     - 124, 111, 21 %
+   * - each pair as cap_cmim of its series and shunt capacitance
      - 4.17, 4.38, 3.46 /ns
      - 0.5, 0.0, -0.1 %
    * - resistors shorted
      - 0.94, 0.28, -0.28 /ns
      - 78, 94, 108 %
 
-The pairs' polarity asymmetry sets none of the direction at tt and at most
-3 % at ss_hot, and at ff_cold the linear capacitors favour the wanted rotation
-by up to 45 % more. The resistors set 78 to 110 % of it at tt and ss_hot. A
-cap_cmim of the pair's series capacitance alone, without its shunt, removes
-246 fF from each tank net and lets the reverse rotation win at tt. The price
-of the lossy links is a loaded Q of about 2.3 and the phase noise above.
+With both its series and shunt capacitance kept, the pair's polarity
+asymmetry sets none of the direction at tt and at most 3.2 % at ss_hot, and at
+ff_cold the linear capacitors favour the wanted rotation by up to 45 % more.
+The series cap_cmim alone also removes the pair's 2 x 123 fF of shunt from
+each tank net, which changes the tank and the coupling ratio, and the reverse
+rotation then wins at the two lower Vtune steps. The resistors set 78 to
+110 % of the direction at tt and ss_hot. The record Link pair asymmetry
+holds every variant at tt, ss_hot and ff_cold. The price of the lossy links
+is a loaded Q of about 2.3 and the phase noise above.
 
 What was not run
 ----------------

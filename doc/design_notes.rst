@@ -386,9 +386,9 @@ With the fix the model agrees within 0.73 % at every corner
    * - ss_hot
      - 0.457 V
      - 0.730 V
-     - 8.244 GHz
+     - 8.242 GHz
      - 8.266 GHz
-     - 0.27 %
+     - 0.28 %
    * - ss_cold
      - 0.450 V
      - 1.140 V
@@ -402,22 +402,29 @@ With the fix the model agrees within 0.73 % at every corner
      - 7.897 GHz
      - 0.46 %
 
-Fault B gives the I transformer 1.2 nH. At tt the transistor run then reads
-7.995 GHz with I leading Q by only 16 deg, while the fit, which reads the
-transformer's default, gives 8.221 GHz, so the row fails by 2.83 %
-(``signoff sim signoff/mudqvco.toml model --corner tt`` on a patched copy).
+Fault B gives the I transformer 1.2 nH. The fit reads the transformer's
+default, so the row fails at every corner. In the CI run of commit 0c230b9
+the transistor runs read 7.995, 8.192 and 8.203 GHz at tt, ss_hot and ss_cold,
+with I leading Q by only 13 to 32 deg, and the model 8.221, 8.387 and
+8.477 GHz (errors 2.8, 2.4 and 3.3 %). At ff_cold the I and Q oscillators no
+longer lock (I at 7.22 GHz, Q at 7.80 GHz), so I's zero crossings were
+irregular and the bench stopped without a figure, which signoff does not
+count as a caught fault. The bench now takes the frequency from I's mean
+crossing rate when I and Q do not lock, and prints no lead. On that run's
+waves it reads 7.224 GHz against the model's 7.983 GHz, an error of 10.5 %.
 
 Model records
 -------------
 
-``make record-sequence`` runs the fitted model at 101 Vtune levels from 0.1 V
+``make record-sequence`` runs the fitted model (the cards of the CI run of
+commit 0c230b9) at 101 Vtune levels from 0.1 V
 to vdd - 0.1 V at each corner, once from a kick into the I tank and once from
 a Q kick a quarter period ahead of the I kick, which starts the reverse
 rotation (it reads -101 deg over the first nanosecond at tt). I leads Q at
 every point from either start, by 89.94 to 90.03 deg. Against the extracted
 transistors of the CI run at the sequence bench's steps 0, 2 and 4
-(``doc/records/sequence_comparison.csv``), the model's lead is 0.39 to
-0.57 deg larger, which is the extracted core's own quadrature error, and its
+(``doc/records/sequence_comparison.csv``), the model's lead is 0.38 to
+0.56 deg larger, which is the extracted core's own quadrature error, and its
 frequency is within 1.4 % of the tune bench (ff_cold, 0.1 V, 8.539 against
 8.424 GHz) and within 0.7 % at mid-tune.
 

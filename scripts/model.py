@@ -120,7 +120,12 @@ def transistor_figures(folder):
     t = waves["time"]
     window = (t >= WINDOW[0]) & (t <= WINDOW[1])
     i_diff, q_diff = figures.differential(waves, "i0"), figures.differential(waves, "q0")
-    result = {"f": measure.frequency(t, i_diff, WINDOW[0]), "lead": measure.lead_deg(t, i_diff, q_diff, WINDOW[0])}
+    try:
+        result = {"f": measure.frequency(t, i_diff, WINDOW[0]), "lead": measure.lead_deg(t, i_diff, q_diff, WINDOW[0])}
+    except measure.MeasureError as problem:
+        # I and Q that fail to lock still have a mean frequency, which the row compares
+        print(f"I and Q not locked ({problem}): f from the mean rate of I's rising crossings, no lead")
+        result = {"f": mean_rate(t, i_diff, WINDOW[0]), "lead": None}
 
     # Mean levels of the tank nets and of vgb over the window
     span = t[window][-1] - t[window][0]
@@ -139,6 +144,13 @@ def transistor_figures(folder):
     result["v_iref"] = float(figures.vector(first, "v(iref)")[0])
     result["gate_offset"] = result["vgb"] - float(figures.vector(first, "v(xdut.vgb)")[0])
     return result
+
+
+def mean_rate(t, v, start):
+    edges = measure.crossings(t, v, start)
+    if len(edges) < measure.MIN_CYCLES + 1:
+        raise measure.MeasureError(f"{len(edges)} rising crossings after {start:g} s (not oscillating?)")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
 def buffer_figures(folder):
@@ -263,7 +275,8 @@ def main():
                         ("f_predicted_ghz", predicted / 1e9),
                         ("f_error_pct", abs(model["f"] / bias["f"] - 1) * 100),
                         ("lead_transistor_deg", bias["lead"]), ("lead_model_deg", model["lead"])]:
-        print(f"{name} = {value:.4g}")
+        if value is not None:
+            print(f"{name} = {value:.4g}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice CPU time {used.ru_utime + used.ru_stime:.1f} s")
 

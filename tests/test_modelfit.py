@@ -293,3 +293,27 @@ def test_buffer_figures_fail_above_vdd(tmp_path):
     write_buffer(tmp_path, common=1.25)
     with pytest.raises(MeasureError):
         model.buffer_figures(tmp_path)
+
+
+def test_transistor_figures_unlocked_use_mean_rate(tmp_path):
+    # Run I at 7.2 GHz with a slow phase pull against Q at 8 GHz, as a pair that fails to lock
+    write_transistor(tmp_path)
+    path = tmp_path / "transistor.txt"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    data = np.loadtxt(path, skiprows=1)
+    t = data[:, 0]
+    phase = 2 * math.pi * 7.2e9 * t + 1.6 * np.sin(2 * math.pi * 0.25e9 * t)
+    data[:, names.index("v(out_i0_p)")] = 1.0 + 0.15 * np.cos(phase)
+    data[:, names.index("v(out_i0_n)")] = 1.0 - 0.15 * np.cos(phase)
+    np.savetxt(path, data, header=" ".join(names), comments="")
+    result = model.transistor_figures(tmp_path)
+    assert result["lead"] is None
+    assert result["f"] == pytest.approx(7.2e9, rel=0.02)
+
+
+def test_mean_rate_needs_cycles():
+    t = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(MeasureError):
+        model.mean_rate(t, np.cos(2 * math.pi * 2e9 * t), 0)
+    assert model.mean_rate(t, np.cos(2 * math.pi * 8e9 * t), 0) == pytest.approx(8e9, rel=1e-3)
