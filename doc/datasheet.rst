@@ -92,8 +92,8 @@ passives; ss at 1.08 V and -20 C; ff at 1.32 V and -20 C with slow passives).
 The source column says which netlist or model made the figure. "Extracted"
 means the core as Magic extracted it from ``layout/qvco_core.py`` with the
 bias blocks and buffers as schematics. The CI run is ``.ci/run`` on a clean
-clone of commit 0c230b9, and the model runs are
-``signoff sim signoff/mudqvco.toml model`` on the same design.
+clone of commit 3d911cf, which also runs the model bench. The curves come from
+the CI run of commit 0c230b9, whose transistor figures are the same.
 
 .. list-table::
    :header-rows: 1

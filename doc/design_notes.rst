@@ -403,15 +403,16 @@ With the fix the model agrees within 0.73 % at every corner
      - 0.46 %
 
 Fault B gives the I transformer 1.2 nH. The fit reads the transformer's
-default, so the row fails at every corner. In the CI run of commit 0c230b9
+default, so the row fails at every corner. In the CI run of commit 3d911cf
 the transistor runs read 7.995, 8.192 and 8.203 GHz at tt, ss_hot and ss_cold,
 with I leading Q by only 13 to 32 deg, and the model 8.221, 8.387 and
 8.477 GHz (errors 2.8, 2.4 and 3.3 %). At ff_cold the I and Q oscillators no
 longer lock (I at 7.22 GHz, Q at 7.80 GHz), so I's zero crossings were
 irregular and the bench stopped without a figure, which signoff does not
-count as a caught fault. The bench now takes the frequency from I's mean
-crossing rate when I and Q do not lock, and prints no lead. On that run's
-waves it reads 7.224 GHz against the model's 7.983 GHz, an error of 10.5 %.
+count as a caught fault. That was the CI run of commit 0c230b9. The bench now takes the frequency from
+I's mean crossing rate when I and Q do not lock, and prints no lead, and in
+the CI run of commit 3d911cf it reads 7.224 GHz against the model's
+7.983 GHz at ff_cold, an error of 10.5 %.
 
 Model records
 -------------
@@ -506,8 +507,27 @@ eight cores, and on the schematic first cut:
      - 3460 s
      - 619 s
 
+The model bench (one transistor run of two 10 ns runs, 14 fit runs three at
+a time and the model) took 221 to 575 s of CPU in the CI run of commit
+3d911cf, and fault B runs it again at every corner (281 to 500 s).
+
 The tune run sets the length of a sign-off run, because its nine levels must
 stay in one run. The whole ``.ci/run`` on a clean clone took 34.8 min on 8
-cores (259 min of CPU), over the 30 minutes that CI aims at. On 2 cores it
-would take over two hours.
+cores (259 min of CPU) before the model bench, and 46.9 min (353 min of CPU)
+with it, in the CI run of commit 3d911cf. 353 min of CPU need at least 44 min
+on 8 cores, so the 30 minutes that CI aims at are out of reach while the
+locked rows keep their run counts (60 sequence runs, 18 start-up runs,
+20 mismatch samples, and two faults rerun at four corners). Three attempts to
+shorten it are recorded:
+
+- The tune bench runs nine fixed-Vtune transients of 12.5 ns, the shortest
+  that settle, instead of one long staircase (Tuning gate bias after
+  start-up). It still takes 666 to 766 s.
+- The start-up bench stops at 30 ns, where kick 3's t90 at ss_hot reads
+  within 0.1 ns of a 60 ns run.
+- The model bench was fitted at 10 Vtune levels instead of 14 on the CI run's
+  data. That saves about 30 % of its fit runs but moves the fitted step
+  centre by up to 10 mV (ss_cold), so the 14 levels stay.
+
+On 2 cores the run would take about three hours.
 

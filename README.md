@@ -42,7 +42,8 @@ AC-coupled MOS capacitors on the tank nodes.
 The core is drawn (`layout/qvco_core.py`) and passes DRC and LVS. Every row of
 the sign-off simulates the extracted core with the other blocks as
 schematics. The extracted column is from the sign-off run of
-`signoff run signoff/mudqvco.toml` on a clean clone (`.ci/run`). The schematic
+`signoff run signoff/mudqvco.toml` on a clean clone of commit 3d911cf
+(`.ci/run`, 46.9 min on 8 cores). The schematic
 column is from a `signoff run signoff/mudqvco.toml` of the schematic first
 cut at the same four corners, before the core was drawn and re-centred
 (1.22 nH windings, the former tail bias). A corner names where the worst value lies. Note that signoff's own
@@ -68,8 +69,7 @@ extracted (`build/signoff/mudqvco/netlists/qvco_core.spice`, 760 devices).
 
 The model row compares the Verilog-A model (`model/mudqvco.va`), fitted at
 each corner from block runs of the extracted core, with the whole circuit at
-mid-tune. The model column of the datasheet and the figure above come from
-`signoff sim signoff/mudqvco.toml model`, and CI runs the same bench.
+mid-tune, in the model bench of the same sign-off run.
 
 The project adds rows of its own: the C-V of one tuning capacitor moves
 against its main direction by at most 5 % (`cv_monotonic`), a 10 mV seed of the
