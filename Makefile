@@ -7,7 +7,7 @@ RUN ?= build/signoff/mudqvco/spec
 MISMATCH ?= build/signoff/mudqvco.sim.function/spec
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim deps test pytest signoff layout layout-plot wiring cv rotation rest oxide settle mismatch crossings asymmetry plots model fit cards record-sequence record-mismatch clean
+.PHONY: all sim deps test pytest signoff layout layout-plot wiring cv rotation rest oxide pushing powerup settle mismatch crossings asymmetry plots model fit cards record-sequence record-mismatch clean
 
 all: sim
 
@@ -61,9 +61,15 @@ rotation: deps layout
 rest: deps layout
 	signoff sim $(CONFIG) rest --corner $(CORNER) --at kick=0,1,2,3
 
-# Oxide stress at both Vtune ends, fast corner, on the schematic core
+# Oxide and junction stress at both Vtune ends, fast corner, on the schematic core
 oxide: deps
-	signoff sim $(CONFIG) oxide --schematic --corner ff_cold --at vtune_v=0.1,1.22
+	signoff sim signoff/stress.toml oxide --corner ff_cold --at vtune_v=0.1,1.22
+
+# Supply pushing at fixed Vtune at every locked corner
+pushing: deps layout
+	@for corner in tt ss_hot ss_cold ff_cold; do \
+	  signoff sim $(CONFIG) pushing --corner $$corner || exit 1; \
+	done
 
 # Settled frequency against the function bench's reading, outside CI
 settle: deps layout

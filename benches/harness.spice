@@ -1,7 +1,9 @@
 * mudqvco bench harness
 
 * supply with its source resistance
-vsupply supply 0 {vdd}
+* supply_offset steps the supply away from the corner's vdd in the pushing bench
+.param supply_offset = 0
+vsupply supply 0 {vdd + supply_offset}
 rsupply supply vdd 0.2
 
 * reference current, drawn from the same supply

@@ -7,6 +7,72 @@ and the fix now in the design. Figures are from runs of the named bench
 and buffer are from the schematic first cut. The later notes say whether a
 figure comes from the schematic or the extracted core.
 
+Targets of revision 3
+---------------------
+
+Revision 3 keeps the ring, the links and the transformers, and changes the bias
+blocks and the tuning capacitors so that the bias starts, stays quiet and tunes
+evenly. It is built in two steps: first the self-starting, quiet bias with the
+I/Q-symmetric core, then the three-level tuning. The targets below hold at tt on
+the extracted core unless a row says otherwise. They are the project's own
+aims, beside the specification's limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - Quantity
+     - Target
+     - Signed-off macro
+   * - Phase noise at 1 MHz, estimate
+     - tank line (Leeson, with F, Ps and loaded Q referred to the same cut) at
+       most -105 dBc/Hz; each bias line at most -112 dBc/Hz (gate bias levels,
+       slice gate resistors, nbias with its direct and vgb paths added
+       coherently, tail resistors, tune on chip, device flicker); total at
+       most -101 dBc/Hz; every line printed
+     - -91.5 dBc/Hz printed, about -90 dBc/Hz with the missing paths
+   * - Kvco
+     - largest Kvco magnitude of the nine tune levels over the mean slope of
+       the Vtune range at most 1.6 at tt and 2 at the other locked corners
+     - 2.4 at tt
+   * - Tuning margin
+     - at least 2.5 % beyond each band edge at every locked corner and
+       crossing
+     - 2.3 % (ss_hot, bottom), 2.7 % (ff_cold, top)
+   * - Start-up
+     - kick 3 at ss_hot within 17 ns after every change to the gate
+       resistors
+     - 13.7 ns
+   * - Oxide
+     - gate to well and gate to channel of every tuning capacitor at most
+       1.65 V at ff_cold at both Vtune ends, as a row
+     - 1.27 V, schematic first cut
+   * - Power-up
+     - nbias, nbuf, vbb and every gate level within 2 % of their final values
+       within 30 us of vdd reaching its minimum, iref with vdd or 2 us later,
+       at every locked corner, on the bias blocks alone
+     - vbb at 0.4 V after 3.0 ms at ss, wcs, -20 C
+   * - Supply pushing
+     - measured at fixed Vtune at every locked corner, guarded at tt by a row
+     - +0.53 GHz/V at tt
+   * - Reverse rotation
+     - decays at every locked corner and crossing, and under 20 mismatch
+       samples at ff_cold, top step
+     - -0.087 /ns at ff_cold, top step
+   * - Power
+     - at most 16.5 mW at tt, with the core's 7.1 mA not raised
+     - 16.2 mW
+   * - Area
+     - filter capacitors of about 20 to 50 pF in all
+     -
+   * - Winding loops
+     - drawn length from each winding port to its device within 1 % between
+       I and Q, printed by the layout script
+     - I 93 um, Q 120 um per loop
+   * - CPU
+     - the whole CI within 60 minutes on 8 cores, no run over 30 minutes
+     - 47 to 54 min
+
 Weak ring coupling
 ------------------
 

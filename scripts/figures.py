@@ -18,6 +18,11 @@ FUNCTION_STOP = 10e-9
 SEQUENCE_WINDOW = 2e-9
 TUNE_WINDOW = 1.2e-9
 TUNE_STEPS = 9
+PUSHING_RUNS = 2
+ENVELOPE_SPAN = 0.6e-9
+
+# Largest share of the pushing figure that the two runs' gate offsets may explain
+PUSHING_GATE_SHARE = 0.1
 
 # Gate bias check
 # Largest |Kvco| between neighbouring levels of the tune bench at tt, ss_hot, ss_cold
@@ -196,29 +201,47 @@ def function(waves, first=None):
     check_gate_error(error)
 
 
-# Oxide stress, schematic only
+# Oxide and junction stress, schematic only
+
+CELLS = ("ip", "in", "qp", "qn")
+# Ring links, drain side to gate side, as in the core
+LINKS = {1: ("d_ip", "g_qn"), 2: ("d_qn", "g_in"), 3: ("d_in", "g_qp"), 4: ("d_qp", "g_ip")}
+
 
 def oxide(waves):
     t = waves["time"]
     window = t >= settled_window(t, SETTLED_FRACTION)
 
-    # Name each net by its last part, so that cell nets and top-level nets read alike
-    node = {name[2:-1].rsplit(".", 1)[-1]: value[window] for name, value in waves.items() if name.startswith("v(")}
-    needed = ("vdd", "g_ip", "d_ip", "g_qn", "m1", "tune", "gate_var", "drain_var", "tail_gate")
-    missing = [name for name in needed if name not in node]
-    if missing:
-        raise measure.MeasureError(f"no waves for {', '.join(missing)}")
-    stresses = [
-        node["vdd"] - node["g_ip"],             # core pMOS gate-source
-        node["g_ip"] - node["d_ip"],            # core pMOS gate-drain
-        node["tune"] - node["gate_var"],        # tuning capacitors
-        node["tune"] - node["drain_var"],
-        node["m1"] - node["d_ip"],              # link pair
-        node["m1"] - node["g_qn"],
-        node["tail_gate"] - node["d_ip"],       # tail gate-drain
-        node["tail_gate"],                      # tail gate-source
-    ]
-    report("oxide_peak_v", max(float(np.max(np.abs(stress))) for stress in stresses))
+    def node(name):
+        return vector(waves, f"v({name})")[window]
+
+    vdd, tune = node("vdd"), node("xdut.tune")
+    groups = {"core": [], "tuning": [], "link": []}
+    for cell in CELLS:
+        gate, drain = node(f"xdut.g_{cell}"), node(f"xdut.d_{cell}")
+        tail = node(f"xdut.xcore.xcell_{cell}.tail_gate")
+        groups["core"] += [vdd - gate, gate - drain, tail - drain, tail]
+
+        # Tuning capacitors: gate to channel (tune) and gate to well (vdd)
+        for side in ("gate_var", "drain_var"):
+            capacitor = node(f"xdut.xcore.xcell_{cell}.{side}")
+            groups["tuning"] += [tune - capacitor, vdd - capacitor]
+
+    # Link pairs: each device's gate against its channel (the middle) and its well (vdd)
+    forward = []
+    for link, (_, gate_net) in LINKS.items():
+        middle = node(f"xdut.m{link}")
+        drain_side, gate = node(f"xdut.xcore.xlink{link}.drain_side"), node(f"xdut.{gate_net}")
+        groups["link"] += [drain_side - middle, drain_side - vdd, gate - middle, gate - vdd]
+        forward.append(float(np.max(middle - vdd)))
+
+    peaks = {name: max(float(np.max(np.abs(stress))) for stress in stresses) for name, stresses in groups.items()}
+    for name, peak in peaks.items():
+        report(f"oxide_{name}_v", peak)
+    report("oxide_peak_v", max(peaks.values()))
+
+    # The middles' p+ diffusions sit in wells on vdd, so a middle above vdd forward-biases them
+    report("link_forward_v", max(forward))
 
 
 # Tuning, nine fixed-Vtune runs
@@ -298,6 +321,56 @@ def sequence(waves):
         report("lead_deg", lead)
     report("quad_error_deg", measure.quad_error_deg(leads))
     report("gate_offset_mv", gate_offset_mv(waves, start))
+    report("envelope_trend_pct", envelope_trend_pct(t, differential(waves, "i0"), start))
+
+
+def envelope_trend_pct(t, v, start):
+    """Swing at the end of the window over its swing at the start, less one, in %."""
+    end = t[-1]
+    if end - start < 2 * ENVELOPE_SPAN:
+        raise measure.MeasureError(f"window of {(end - start) * 1e9:.2f} ns is too short for an envelope trend")
+    first = measure.peak_to_peak(*window_arrays(t, v, start, start + ENVELOPE_SPAN))
+    last = measure.peak_to_peak(*window_arrays(t, v, end - ENVELOPE_SPAN, end))
+    print(f"envelope {first * 1e3:.0f} to {last * 1e3:.0f} mVpp over {(end - start) * 1e9:.1f} ns")
+    return (last / first - 1) * 100
+
+
+def window_arrays(t, v, start, end):
+    keep = (t >= start) & (t <= end)
+    return t[keep], v[keep]
+
+
+# Supply pushing at fixed Vtune
+
+def pushing(folder):
+    supplies, frequencies, offsets = [], [], []
+    for index in range(PUSHING_RUNS):
+        waves = measure.load_waves(Path(folder) / f"waves_{index}.txt")
+        t = waves["time"]
+        start = settled_window(t, SETTLED_FRACTION)
+        supply = float(np.mean(vector(waves, "v(vdd)")[t >= start]))
+        frequency = measure.frequency(t, differential(waves, "i0"), start) / 1e9
+        lead = measure.lead_deg(t, differential(waves, "i0"), differential(waves, "q0"), start)
+        offset = gate_offset_mv(waves, start, preset=True)
+        print(f"run {index}: vdd {supply:.4f} V, {frequency:.4f} GHz, lead {lead:.2f} deg, gate offset {offset:+.2f} mV")
+        report("lead_deg", lead)
+        supplies.append(supply)
+        frequencies.append(frequency)
+        offsets.append(offset)
+
+    # Check the supplies step upward
+    step = supplies[1] - supplies[0]
+    if not 0.04 < step < 0.08:
+        raise measure.MeasureError(f"the supply steps by {step * 1e3:.1f} mV, not about 60 mV upward")
+    value = (frequencies[1] - frequencies[0]) / step * 1e3
+    report("pushing_signed_mhz_per_v", value)
+    report("pushing_mhz_per_v", abs(value))
+
+    # Bound what the gate offsets can explain, at the Kvco bound
+    explained = KVCO_BOUND_GHZ_PER_V * abs(offsets[1] - offsets[0]) / step
+    report("pushing_gate_error_mhz_per_v", explained)
+    if explained > PUSHING_GATE_SHARE * abs(value):
+        raise measure.MeasureError(f"the gate offsets explain {explained:.0f} MHz/V of {abs(value):.0f} MHz/V")
 
 
 # Settled frequency against the function bench's reading
@@ -411,7 +484,7 @@ def run_folder():
 
 
 def main():
-    benches = {"function": function, "oxide": oxide, "tune": tune, "sequence": sequence, "settle": settle,
+    benches = {"function": function, "oxide": oxide, "tune": tune, "pushing": pushing, "sequence": sequence, "settle": settle,
                "startup": startup, "rotation": rotation, "rest": rest, "cv": cv}
     bench = sys.argv[1] if len(sys.argv) > 1 else None
     if bench not in benches:
@@ -428,6 +501,8 @@ def main():
             cv(folder / "run.log")
         elif bench == "tune":
             tune(folder)
+        elif bench == "pushing":
+            pushing(folder)
         elif bench == "function":
             function(measure.load_waves(folder / "waves.txt"), measure.load_waves(folder / "first.txt"))
         else:

@@ -206,6 +206,32 @@ def test_sequence_gate_offset(capsys, monkeypatch):
     assert "f_ghz" not in found and "gate_error_mhz" not in found
 
 
+def test_sequence_envelope_trend(capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_KICK", "1")
+    t = np.arange(0, 12e-9, STEP)
+    growing = outputs(t, np.full_like(t, 8e9), 90)
+    growing["v(xdut.vgb)"] = vgb(t, 0.0)
+
+    # Scale the outputs from 1 at 10 ns to 1.5 at 12 ns
+    scale = np.clip(1 + 0.25 * (t - 10e-9) / 1e-9, 1, None)
+    for name in list(growing):
+        if name.startswith("v(out_"):
+            growing[name] = 1.0 + (growing[name] - 1.0) * scale
+    figures.sequence(growing)
+    trend = figures_printed(capsys)["envelope_trend_pct"][0]
+    assert 30 < trend < 50
+
+    # A shrinking envelope reads negative
+    for name in list(growing):
+        if name.startswith("v(out_"):
+            growing[name] = 1.0 + (growing[name] - 1.0) / scale ** 2
+    figures.sequence(growing)
+    assert figures_printed(capsys)["envelope_trend_pct"][0] < -20
+
+    with pytest.raises(MeasureError, match="too short"):
+        figures.envelope_trend_pct(t, figures.differential(growing, "i0"), t[-1] - 1e-9)
+
+
 # Function bench
 
 def test_core_current_case():
@@ -261,19 +287,99 @@ def test_function_gate_offset(capsys):
     assert found["swing_mvpp"][0] == pytest.approx(500, abs=1)
 
 
-# Oxide stress
+# Oxide and junction stress
 
-def test_oxide_reads_cell_nets(capsys):
+def oxide_waves(t, capacitor=0.2, middle=1.2):
+    waves = {"time": t, "v(vdd)": np.full_like(t, 1.2), "v(xdut.tune)": np.full_like(t, 0.6)}
+    for cell in figures.CELLS:
+        for net, level in (("g", 0.6), ("d", 0.6)):
+            waves[f"v(xdut.{net}_{cell})"] = np.full_like(t, level)
+        for net, level in (("gate_var", capacitor), ("drain_var", capacitor), ("tail_gate", 0.7)):
+            waves[f"v(xdut.xcore.xcell_{cell}.{net})"] = np.full_like(t, level)
+    for link in figures.LINKS:
+        waves[f"v(xdut.m{link})"] = np.full_like(t, middle)
+        waves[f"v(xdut.xcore.xlink{link}.drain_side)"] = np.full_like(t, 0.6)
+    return waves
+
+
+def test_oxide_reads_every_cell_and_link(capsys):
     t = np.arange(0, 8e-9, STEP)
-    level = {"v(vdd)": 1.2, "v(xdut.g_ip)": 0.6, "v(xdut.d_ip)": 0.6, "v(xdut.g_qn)": 0.6, "v(xdut.m1)": 1.2,
-             "v(xdut.tune)": 0.6, "v(xdut.xcell.gate_var)": 0.2, "v(xdut.xcell.drain_var)": 0.2,
-             "v(xdut.xcell.tail_gate)": 0.7}
-    waves = {"time": t, **{name: np.full_like(t, value) for name, value in level.items()}}
+    figures.oxide(oxide_waves(t))
+    found = figures_printed(capsys)
+    assert found["oxide_peak_v"][0] == pytest.approx(1.0)
+    assert found["oxide_tuning_v"][0] == pytest.approx(1.0)
+    assert found["link_forward_v"][0] == pytest.approx(0.0, abs=1e-9)
+
+    # One gate swinging low in one cell sets the peak through its well
+    waves = oxide_waves(t)
+    waves["v(xdut.xcore.xcell_qn.drain_var)"] = 0.2 - 0.3 * np.sin(2 * np.pi * 8e9 * t)
+    waves["v(xdut.m3)"] = 1.2 + 0.25 * np.sin(2 * np.pi * 8e9 * t)
     figures.oxide(waves)
-    assert figures_printed(capsys)["oxide_peak_v"][0] == pytest.approx(0.7)
-    del waves["v(xdut.xcell.drain_var)"]
-    with pytest.raises(MeasureError, match="drain_var"):
+    found = figures_printed(capsys)
+    assert found["oxide_peak_v"][0] == pytest.approx(1.3, abs=0.01)
+    assert found["link_forward_v"][0] == pytest.approx(0.25, abs=0.01)
+
+    # Wells below the gate count too, and a middle below vdd is no forward bias
+    waves = oxide_waves(t, capacitor=-0.5, middle=1.0)
+    figures.oxide(waves)
+    found = figures_printed(capsys)
+    assert found["oxide_peak_v"][0] == pytest.approx(1.7)
+    assert found["link_forward_v"][0] == pytest.approx(-0.2)
+
+    del waves["v(xdut.xcore.xcell_in.drain_var)"]
+    with pytest.raises(MeasureError, match="xcell_in.drain_var"):
         figures.oxide(waves)
+
+
+# Supply pushing
+
+def pushing_runs(folder, supplies, frequencies, offsets_mv=(0.0, 0.0)):
+    t = np.arange(0, 10e-9, STEP)
+    for index, (supply, frequency, offset) in enumerate(zip(supplies, frequencies, offsets_mv)):
+        waves = outputs(t, np.full_like(t, frequency), 90)
+        del waves["v(out_i1_p)"], waves["v(out_i1_n)"], waves["v(out_q1_p)"], waves["v(out_q1_n)"]
+        waves.update({"v(vdd)": np.full_like(t, supply), "v(xdut.vgb)": vgb(t, offset, preset_mv=20.0),
+                      "vgb_reference": np.full_like(t, 0.17)})
+        write_waves(folder / f"waves_{index}.txt", waves)
+
+
+def test_pushing_known_slope(tmp_path, capsys):
+    pushing_runs(tmp_path, (1.17, 1.23), (8.00e9, 8.03e9))
+    figures.pushing(tmp_path)
+    found = figures_printed(capsys)
+    assert found["pushing_mhz_per_v"][0] == pytest.approx(500, rel=0.01)
+    assert found["pushing_signed_mhz_per_v"][0] == pytest.approx(500, rel=0.01)
+
+    # A falling frequency prints a negative slope but a positive magnitude
+    pushing_runs(tmp_path, (1.17, 1.23), (8.03e9, 8.00e9))
+    figures.pushing(tmp_path)
+    found = figures_printed(capsys)
+    assert found["pushing_signed_mhz_per_v"][0] == pytest.approx(-500, rel=0.01)
+    assert found["pushing_mhz_per_v"][0] == pytest.approx(500, rel=0.01)
+
+
+def test_pushing_rejects_swapped_supplies_and_gate_error(tmp_path, capsys):
+    pushing_runs(tmp_path, (1.23, 1.17), (8.00e9, 8.03e9))
+    with pytest.raises(MeasureError, match="upward"):
+        figures.pushing(tmp_path)
+
+    # 2 mV between the runs explains 150 MHz/V at the bound, more than a tenth of 500 MHz/V
+    pushing_runs(tmp_path, (1.17, 1.23), (8.00e9, 8.03e9), offsets_mv=(1.0, 3.0))
+    with pytest.raises(MeasureError, match="gate offsets"):
+        figures.pushing(tmp_path)
+    pushing_runs(tmp_path, (1.17, 1.23), (8.00e9, 8.03e9), offsets_mv=(3.0, 1.0))
+    with pytest.raises(MeasureError, match="gate offsets"):
+        figures.pushing(tmp_path)
+
+
+def test_pushing_missing_and_garbled_run(tmp_path):
+    pushing_runs(tmp_path, (1.17, 1.23), (8.00e9, 8.03e9))
+    (tmp_path / "waves_1.txt").unlink()
+    with pytest.raises(MeasureError, match="waves_1"):
+        figures.pushing(tmp_path)
+    (tmp_path / "waves_1.txt").write_text("time v(vdd)\n0 1.2\n1e-9 abc\n")
+    with pytest.raises(MeasureError):
+        figures.pushing(tmp_path)
 
 
 # Settled frequency
