@@ -512,3 +512,58 @@ def fm_density_dbc(k_hz_per_v, density, offset):
     density = _positive("density", density)
     offset = _positive("offset", offset)
     return 10 * math.log10(k ** 2 * density / (2 * offset ** 2))
+
+
+# Referred tank figures and bias lines
+
+def referred_q(f, admittance, near, amplitudes, power):
+    """Loaded Q referred to the loss that takes power, from the stored energy at alike cuts.
+
+    admittance is one cut's admittance with every cut driven alike, and amplitudes
+    the peak RF amplitude at each cut. The stored energy is sum(A^2) dB/dw / 4 with
+    the susceptance slope read at near, and Q = 2 pi near W / power.
+    """
+    f = np.asarray(f, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if f.ndim != 1 or admittance.shape != f.shape or len(f) < 5:
+        raise MeasureError("f and admittance must be 1-D of equal length, five points or more")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(admittance))):
+        raise MeasureError("NaN or infinite point in the admittance")
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError("frequency does not increase")
+    near = _positive("near", near)
+    if not f[0] < near < f[-1]:
+        raise MeasureError(f"{near:.6g} Hz lies outside the sweep")
+    amplitudes = _finite_list("amplitudes", amplitudes)
+    if np.any(amplitudes <= 0):
+        raise MeasureError("amplitudes must be positive")
+    power = _positive("power", power)
+
+    # Susceptance slope at near
+    slope = np.interp(near, f, np.gradient(admittance.imag, 2 * np.pi * f))
+    if slope <= 0:
+        raise MeasureError(f"susceptance slope {slope:.4g} F at {near:.6g} Hz, not a resonance")
+    energy = float(np.sum(amplitudes ** 2)) * slope / 4
+    return 2 * math.pi * near * energy / power
+
+
+def coherent_fm_dbc(sources, offset):
+    """Phase noise in dBc/Hz of independent sources.
+
+    Each source is a list of (k in Hz/V, density in V^2/Hz) over the nodes it
+    reaches. Its nodes add in amplitude, the worst case where the sign is not
+    known, and the sources add in power.
+    """
+    offset = _positive("offset", offset)
+    total = 0.0
+    for source in sources:
+        amplitude = 0.0
+        for k, density in source:
+            k, density = float(k), float(density)
+            if not (math.isfinite(k) and math.isfinite(density)) or density < 0:
+                raise MeasureError(f"a node needs a finite sensitivity and a density of 0 or more, got {k}, {density}")
+            amplitude += abs(k) * math.sqrt(density)
+        total += amplitude ** 2
+    if total <= 0:
+        raise MeasureError("no FM noise from the sources")
+    return 10 * math.log10(total / (2 * offset ** 2))

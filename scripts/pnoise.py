@@ -17,10 +17,21 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OFFSET = 1e6
+STOP = 8e-9
 WINDOW = 3e-9
 TUNE_STEP = 25e-3
-PUSH = 1e-6
 PARALLEL = 3
+
+# Pushes as node, return node and wanted move in V, the current sized from the node's DC resistance.
+# An inner push draws its current back out of the resistor's far end, so that only its own gate moves.
+PUSHES = {"vgb_push": ("xdut.vgb", "0", 20e-3), "nbias_push": ("xdut.nbias", "0", 20e-3)}
+CELL = "xdut.xcore.xcell_ip"
+INNER_PUSHES = {"gate": (f"{CELL}.gate_var", "xdut.vgb", 40e-3),
+                "drain": (f"{CELL}.drain_var", "xdut.vgb", 40e-3),
+                "tail": (f"{CELL}.tail_gate", "xdut.nbias", 40e-3)}
+INNER_RESISTORS = {"gate": "xrg", "drain": "xrd", "tail": "xrtail"}
+SCHEMATIC_CELLS = ["qvco_core", "tail_mirror", "varactor_bias", "cml_buffer"]
+IMPEDANCE_HZ = 10
 
 # Forward rotation, I leading Q, around the ring I+, Q-, I-, Q+
 PHASES = {"ip": 0, "qp": -90, "in": 180, "qn": 90}
@@ -29,6 +40,7 @@ TANK_NETS = [f"{side}_{cell}" for side in "dg" for cell in PHASES]
 ERRORS = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                     r"timestep too small|too many iterations|no such command|is not a valid|"
                     r"^undefined parameter|unable to open|too (few|many) parameters", re.I | re.M)
+FLICKER = re.compile(r"flicker|1/f|1overf", re.I)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -88,23 +100,68 @@ def port_sources(sides, injected=False):
     return "\n".join(lines)
 
 
+def environments(header, netlist):
+    """The extracted run's cells, and the schematic core with the same blocks around it."""
+    return ({"header": Path(header), "cells": [Path(netlist)]},
+            {"header": Path(header), "cells": [ROOT / f"design/{cell}.spice" for cell in SCHEMATIC_CELLS]})
+
+
 def deck(title, environment, body, control, sides=""):
     top = top_level((ROOT / "design/mudqvco.spice").read_text(), sides)
-    return (f"{title}\n.include {environment['header']}\n.include {environment['netlist']}\n"
+    cells = "".join(f".include {path}\n" for path in environment["cells"])
+    return (f"{title}\n.include {environment['header']}\n{cells}"
             f"{top}\n.include {ROOT / 'benches/harness.spice'}\n"
-            f".include {ROOT / 'benches/kicks.spice'}\n.param kick = 1\n{body}\n"
+            f".include {ROOT / 'benches/kicks.spice'}\n.include {ROOT / 'benches/preset.spice'}\n"
+            f".param kick = 1\n{body}\n"
             f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
 
 
-def transient(environment, name, vtune, push, power=False):
+def transient(environment, name, vtune, move=None, push=None, probes=(), power=False):
+    """One run at vtune, with an optional DC push given as (node, return node, A).
+
+    Without move it is the first run, which shows vgb's start-up move. With it, vgb is
+    held that much below its own operating point until t = 0, as in the function bench.
+    """
     # Give only the power run its port sources, since they slow the operating point up to tenfold
     sides = "dg" if power else ""
-    nodes = " ".join(f"v(xdut.g_{cell}) v(xdut.d_{cell})" for cell in PHASES) + " v(xdut.vgb) v(xdut.tune)"
+    nodes = " ".join(f"v(xdut.g_{cell}) v(xdut.d_{cell})" for cell in PHASES)
+    nodes += " v(xdut.vgb) v(xdut.tune) v(xdut.nbias)" + "".join(f" v({probe})" for probe in probes)
     nodes += "".join(f" i(vport_{side}_{cell})" for cell in PHASES for side in sides)
-    body = f"vtune_src vtune_drive 0 {vtune:.6f}\nipush 0 xdut.vgb {push:g}\n{port_sources(sides)}"
-    control = (f"save {nodes}\ntran 2p 8n 0 2p\nset wr_singlescale\nset wr_vecnames\n"
-               f"wrdata {name}.txt {nodes}")
-    return deck(f"mudqvco phase noise, {name}", environment, body, control, sides)
+    body = [f"vtune_src vtune_drive 0 {vtune:.6f}", port_sources(sides)]
+    if push:
+        node, back, amps = push
+        body.append(f"ipush {back} {node} dc {amps:.6g}")
+
+    # Preset from this run's own operating point
+    control = []
+    if move is not None:
+        control += ["op", f"let preset = v(xdut.vgb) - {move:.6g}", "alterparam vgb_preset = $&preset",
+                    "alterparam preset_on = 1", "reset"]
+    control += [f"save {nodes}", f"tran 2p {STOP:g} 0 2p", "set wr_singlescale", "set wr_vecnames",
+                f"wrdata {name}.txt {nodes}"]
+    return deck(f"mudqvco phase noise, {name}", environment, "\n".join(body), "\n".join(control), sides)
+
+
+def impedance_runs(pushes):
+    # DC resistance of each pushed node against its return node, from 1 A at IMPEDANCE_HZ
+    sources, control = [], []
+    for name, (node, back, _) in pushes.items():
+        sources.append(f"iprobe_{name} {back} {node} dc 0 ac 0")
+        across = f"v({node})" if back == "0" else f"v({node}) - v({back})"
+        control += [f"alter @iprobe_{name}[acmag] = 1", f"ac dec 2 {IMPEDANCE_HZ:g} {10 * IMPEDANCE_HZ:g}",
+                    f"let across_{name} = {across}", f"wrdata impedance_{name}.txt across_{name}",
+                    f"alter @iprobe_{name}[acmag] = 0"]
+    return sources, control
+
+
+def noise_runs(outputs):
+    # Each noise run makes two plots, so the densities land in noise1, 3, 5 and on
+    low = f"lin 3 {OFFSET * 0.99:g} {OFFSET * 1.01:g} 1"
+    control = []
+    for number, (name, output, sweep) in enumerate(outputs):
+        control += [f"noise {output} vnoise_ref {sweep or low}", f"setplot noise{2 * number + 1}",
+                    f"write noise_{name}.raw"]
+    return control
 
 
 def small_signal(environment, vtune):
@@ -113,26 +170,35 @@ def small_signal(environment, vtune):
     # The links and the tail cross-coupling join port nets inside qvco_core and stay closed, so the
     # return ratio is that of the ring closing through its windings.
     sources = port_sources("d", injected=True)
+    probes, impedances = impedance_runs(PUSHES)
 
     # Allow 500 DC iterations because the symmetric core's operating point often needs more than 100.
     # The noise runs need a source with an AC value, and vnoise_ref drives nothing.
-    body = (f"vtune_src vtune_drive 0 {vtune:.6f}\n{sources}\n"
-            "vnoise_ref noise_ref 0 dc 0 ac 1\n.options itl1=500")
+    body = "\n".join([f"vtune_src vtune_drive 0 {vtune:.6f}", sources, *probes,
+                      "vnoise_ref noise_ref 0 dc 0 ac 1", ".options itl1=500"])
 
     def switch(source, value):
         return "\n".join(f"alter @{source}_{cell}[acmag] = {value}" for cell in PHASES)
 
-    # Each noise run makes two plots, so the densities land in noise1, 3 and 5.
-    low = f"lin 3 {OFFSET * 0.99:g} {OFFSET * 1.01:g} 1"
     probe = "v(xdut.d_ip_core) v(xdut.d_ip) i(vinject_ip)"
+    outputs = [("tune", "v(xdut.tune)", None), ("vgb", "v(xdut.vgb)", None), ("nbias", "v(xdut.nbias)", None),
+               ("tank", "v(xdut.d_ip, xdut.d_in)", "lin 31 6.5e9 9.5e9 1")]
     control = "\n".join([
-        "set filetype=ascii", "set wr_singlescale", "set wr_vecnames",
-        f"noise v(xdut.tune) vnoise_ref {low}", "setplot noise1", "write noise_tune.raw",
-        f"noise v(xdut.vgb) vnoise_ref {low}", "setplot noise3", "write noise_vgb.raw",
-        "noise v(xdut.d_ip, xdut.d_in) vnoise_ref lin 31 6.5e9 9.5e9 1", "setplot noise5", "write noise_tank.raw",
+        "set filetype=ascii", "set wr_singlescale", "set wr_vecnames", *noise_runs(outputs), *impedances,
         switch("vinject", 1), "ac lin 801 6e9 10e9", f"wrdata loop_voltage.txt {probe}",
         switch("vinject", 0), switch("iinject", 1), "ac lin 801 6e9 10e9", f"wrdata loop_current.txt {probe}"])
     return deck("mudqvco phase noise, small signal", environment, body, control, "d")
+
+
+def inner_small_signal(environment, vtune):
+    # Noise and DC resistance of one cell's inner gates, on the schematic core with its ring closed
+    probes, impedances = impedance_runs(INNER_PUSHES)
+    body = "\n".join([f"vtune_src vtune_drive 0 {vtune:.6f}", *probes,
+                      "vnoise_ref noise_ref 0 dc 0 ac 1", ".options itl1=500"])
+    outputs = [(name, f"v({node})", None) for name, (node, _, _) in INNER_PUSHES.items()]
+    control = "\n".join(["set filetype=ascii", "set wr_singlescale", "set wr_vecnames",
+                         *noise_runs(outputs), *impedances])
+    return deck("mudqvco phase noise, inner gates", environment, body, control)
 
 
 # Running ngspice
@@ -158,6 +224,12 @@ def simulate(folder, name, text):
     return name
 
 
+def run_jobs(folder, jobs):
+    print(f"running {len(jobs)} ngspice jobs, {PARALLEL} at a time")
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        list(pool.map(lambda job: simulate(folder, *job), jobs.items()))
+
+
 # Reading results
 
 def load_raw(path):
@@ -177,10 +249,11 @@ def load_raw(path):
     return head.get("Plotname"), names, data
 
 
-def noise_densities(path, frequency):
-    """Total and per-device output noise in V^2/Hz, interpolated at frequency.
+def noise_parts(path, frequency):
+    """Total, per-device and per-component output noise in V^2/Hz, interpolated at frequency.
 
-    A device's own total is the entry that its components (name_...) follow.
+    A device's own total is the entry that its components (name_...) follow. A component
+    name that repeats within one device, as the PSP flicker terms do, is summed.
     """
     plot, names, data = load_raw(path)
     if plot != "Noise Spectral Density Curves" or names[0] != "frequency" or "onoise_spectrum" not in names:
@@ -189,16 +262,42 @@ def noise_densities(path, frequency):
     if len(sweep) < 2 or np.any(np.diff(sweep) <= 0) or not sweep[0] <= frequency <= sweep[-1]:
         raise measure.MeasureError(f"{path}: {frequency:.4g} Hz lies outside the sweep")
     row = [np.interp(frequency, sweep, column ** 2) for column in data.T]
-    devices = {name[7:]: row[j] for j, name in enumerate(names[:-1])
-               if name.startswith("onoise_") and names[j + 1].startswith(name + "_")}
+
+    devices, components, device = {}, {}, None
+    for j, name in enumerate(names[:-1]):
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            device = None
+        elif device and name.startswith(f"onoise_{device}_"):
+            component = name[len(device) + 8:]
+            components[device][component] = components[device].get(component, 0.0) + row[j]
+        elif names[j + 1].startswith(name + "_"):
+            device = name[7:]
+            devices[device], components[device] = row[j], {}
+        else:
+            device = None
     total = row[names.index("onoise_spectrum")]
     if abs(sum(devices.values()) / total - 1) > 0.01:
         raise measure.MeasureError(f"{path}: device densities do not add up to the total")
+    return total, devices, components
+
+
+def noise_densities(path, frequency):
+    """Total and per-device output noise in V^2/Hz, interpolated at frequency."""
+    total, devices, _ = noise_parts(path, frequency)
     return total, devices
 
 
 def part(devices, pattern):
     return sum(value for name, value in devices.items() if re.fullmatch(pattern, name))
+
+
+def within(name, place):
+    """Whether a noise device name lies in a place such as xdut.xcore."""
+    return re.fullmatch(rf"\w+\.{re.escape(place)}\..*", name) is not None
+
+
+def flicker(components, name):
+    return sum(value for component, value in components.get(name, {}).items() if FLICKER.search(component))
 
 
 def column(waves, name, path):
@@ -208,10 +307,11 @@ def column(waves, name, path):
 
 
 def settled(path, series_loss=None):
-    """Frequency, mean levels and winding amplitudes over the last whole cycles.
+    """Frequency, mean levels and amplitudes over the last whole cycles.
 
-    With the windings' series loss in ohm, also the RF power out of the core's
-    tank ports and the ohmic loss of the windings, both in W.
+    levels holds the mean of every saved node voltage. With the windings' series
+    loss in ohm, also the RF power out of the core's tank ports and the ohmic loss
+    of the windings, both in W.
     """
     waves = measure.load_waves(path)
     t = waves["time"]
@@ -230,10 +330,12 @@ def settled(path, series_loss=None):
         return mean(a * b) - mean(a) * mean(b)
 
     result = {"f0": f0, "vgb": mean(column(waves, "v(xdut.vgb)", path)),
-              "tune": mean(column(waves, "v(xdut.tune)", path)), "amplitudes": []}
+              "tune": mean(column(waves, "v(xdut.tune)", path)), "amplitudes": [], "drain_amplitudes": [],
+              "levels": {name: mean(values) for name, values in waves.items() if name.startswith("v(")}}
     for cell in PHASES:
         gate, drain = (column(waves, f"v(xdut.{side}_{cell})", path) for side in "gd")
         result["amplitudes"].append(measure.peak_to_peak(t, gate - drain, start) / 2)
+        result["drain_amplitudes"].append(measure.peak_to_peak(t, drain - mean(drain), start) / 2)
     if series_loss is None:
         return result
 
@@ -249,6 +351,32 @@ def settled(path, series_loss=None):
     return result
 
 
+def level(run, node, path):
+    name = f"v({node})"
+    if name not in run["levels"]:
+        raise measure.MeasureError(f"{path}: no vector {name}")
+    return run["levels"][name]
+
+
+def start_move(path):
+    """How far vgb's mean over the window lies above its operating point in a first run."""
+    waves = measure.load_waves(path)
+    return settled(path)["vgb"] - column(waves, "v(xdut.vgb)", path)[0]
+
+
+def push_currents(folder, pushes):
+    """Each push with its current sized from the node's DC resistance."""
+    sized = {}
+    for name, (node, back, target) in pushes.items():
+        path = folder / f"impedance_{name}.txt"
+        ohms = float(np.real(column(measure.load_waves(path), f"across_{name}", path)[0]))
+        if not (math.isfinite(ohms) and ohms > 0):
+            raise measure.MeasureError(f"{path}: DC resistance {ohms:.4g} ohm at {node}")
+        sized[name] = (node, back, target / ohms)
+        print(f"{name}: {node} {ohms / 1e3:.2f} kohm to {back}, push {target / ohms * 1e6:.3f} uA")
+    return sized
+
+
 def loop_gain(folder):
     voltage_path, current_path = folder / "loop_voltage.txt", folder / "loop_current.txt"
     voltage, current = measure.load_waves(voltage_path), measure.load_waves(current_path)
@@ -257,106 +385,218 @@ def loop_gain(folder):
     return voltage["frequency"], measure.double_injection_gain(tv, -(1 - through) / through)
 
 
+def cut_admittance(folder):
+    # The current run drives all four cuts alike, so 1 / v(d_ip) is the forward rotation's admittance at d_ip
+    path = folder / "loop_current.txt"
+    waves = measure.load_waves(path)
+    voltage = column(waves, "v(xdut.d_ip)", path)
+    if np.any(voltage == 0):
+        raise measure.MeasureError(f"{path}: zero voltage at the cut")
+    return waves["frequency"], 1 / voltage
+
+
 # Steps
-
-def run_all(folder, environment, middle):
-    jobs = {"small_signal": small_signal(environment, middle),
-            "nominal": transient(environment, "nominal", middle, 0, power=True),
-            "tune_up": transient(environment, "tune_up", middle + TUNE_STEP, 0),
-            "tune_down": transient(environment, "tune_down", middle - TUNE_STEP, 0),
-            "vgb_push": transient(environment, "vgb_push", middle, PUSH)}
-    print(f"running {len(jobs)} ngspice jobs, {PARALLEL} at a time")
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        list(pool.map(lambda job: simulate(folder, *job), jobs.items()))
-
 
 def oscillation(folder):
     tank = tank_parameters()
     nominal = settled(folder / "nominal.txt", tank["r"])
-    up, down, push = (settled(folder / f"{name}.txt") for name in ("tune_up", "tune_down", "vgb_push"))
-    nominal["kvco"] = (up["f0"] - down["f0"]) / (up["tune"] - down["tune"])
-    nominal["k_vgb"] = (push["f0"] - nominal["f0"]) / (push["vgb"] - nominal["vgb"])
+    runs = {name: settled(folder / f"{name}.txt") for name in ("tune_up", "tune_down", "vgb_push", "nbias_push")}
     print("winding amplitudes " + ", ".join(f"{value * 1e3:.0f}" for value in nominal["amplitudes"])
           + f" mV, winding loss {nominal['winding_loss'] * 1e3:.3f} mW"
           f" of {nominal['port_power'] * 1e3:.3f} mW out of the core's tank ports")
-    print(f"vgb pushed by {(push['vgb'] - nominal['vgb']) * 1e3:.2f} mV"
-          f" moves f by {(push['f0'] - nominal['f0']) / 1e6:.2f} MHz")
+
+    # Push of vgb first, then take out what a vgb difference between two runs did to the others
+    vgb = runs["vgb_push"]
+    nominal["k_vgb"] = (vgb["f0"] - nominal["f0"]) / (vgb["vgb"] - nominal["vgb"])
+
+    def sensitivity(high, low, moved):
+        shift = high["f0"] - low["f0"] - nominal["k_vgb"] * (high["vgb"] - low["vgb"])
+        return shift / moved
+
+    up, down, nbias = runs["tune_up"], runs["tune_down"], runs["nbias_push"]
+    nominal["kvco"] = sensitivity(up, down, up["tune"] - down["tune"])
+    # The nbias push reaches the mirror's copy through the tie too, as the reference's own noise does
+    nbias_moved = (level(nbias, "xdut.nbias", folder / "nbias_push.txt")
+                   - level(nominal, "xdut.nbias", folder / "nominal.txt"))
+    nominal["k_nbias"] = sensitivity(nbias, nominal, nbias_moved)
+    for name, moved, net in [("vgb_push", vgb["vgb"] - nominal["vgb"], "vgb"), ("nbias_push", nbias_moved, "nbias")]:
+        print(f"{name}: {net} moved by {moved * 1e3:.2f} mV, f by {(runs[name]['f0'] - nominal['f0']) / 1e6:.2f} MHz")
     return nominal
 
 
-def tank_figures(folder, f0):
-    # Read Q where the forward rotation's loop gain crosses 0 deg
+def inner_pushes(folder):
+    """Push of one cell's inner gate on f in Hz/V, each from the schematic core."""
+    base_path = folder / "schematic_nominal.txt"
+    base = settled(base_path)
+    pushes = {}
+    for name, (node, back, _) in INNER_PUSHES.items():
+        path = folder / f"{name}_push.txt"
+        run = settled(path)
+        moved = level(run, node, path) - level(base, node, base_path)
+        held = level(run, back, path) - level(base, back, base_path)
+        pushes[name] = (run["f0"] - base["f0"]) / moved
+        print(f"{name}_push: {node} moved by {moved * 1e3:.2f} mV ({back} by {held * 1e3:.2f} mV),"
+              f" f by {(run['f0'] - base['f0']) / 1e6:.2f} MHz")
+    return pushes
+
+
+def tank_figures(folder, nominal):
+    # Read the loop's Q where the forward rotation's loop gain crosses 0 deg
+    f0 = nominal["f0"]
     frequencies, gain = loop_gain(folder)
-    crossing, q_loaded, magnitude = measure.loop_q(frequencies, gain, f0)
+    crossing, q_loop, magnitude = measure.loop_q(frequencies, gain, f0)
     print(f"forward loop gain crosses 0 deg at {crossing / 1e9:.4f} GHz, magnitude {magnitude:.3f}")
     if magnitude <= 1 or abs(crossing / f0 - 1) > 0.05:
         raise measure.MeasureError("the forward rotation's loop gain does not describe the oscillation at f0")
+
+    # F, Ps and Q all refer to the core's tank ports, where the transient reads both the RF voltage
+    # and current. The loop's phase slope also counts the core's own loss (mostly its links), so Q
+    # is taken from the stored energy at the d cuts over the power out of the ports instead.
+    q_port = measure.referred_q(*cut_admittance(folder), crossing, nominal["drain_amplitudes"], nominal["port_power"])
+    loss = nominal["port_power"] * q_port / q_loop
+    print(f"loop Q {q_loop:.3f} counts {loss * 1e3:.3f} mW of loss in all, the ports' Q is {q_port:.3f}")
+    if loss < nominal["port_power"]:
+        raise measure.MeasureError("the loop's Q counts less loss than the ports take")
 
     # Compare all tank noise at f0 with the windings' share
     total, devices = noise_densities(folder / "noise_tank.raw", f0)
     winding = part(devices, r"r\.xdut\.xtank_[iq]\.rw[12]")
     if winding <= 0:
         raise measure.MeasureError("no noise from the winding loss resistors")
-    return q_loaded, total / winding
+    return q_loop, q_port, total / winding
 
 
-def leeson(f0, q_loaded, noise_factor, winding_loss, port_power, kelvin):
-    # Refer F, Ps and Q to the loss outside the cut, the windings and buffer inputs that the core's ports feed.
-    # The core's own losses, mostly in its links, sit on the core side of the cut with its devices, so they
-    # count in its gain and noise, not in Ps. F moves from the windings to the ports by the windings' share.
+def leeson(f0, q_port, noise_factor, winding_loss, port_power, kelvin):
+    # F moves from the windings to the ports by the windings' share of the port power
     share = winding_loss / port_power
     if not 0 < share < 1:
         raise measure.MeasureError(f"winding loss is {share:.3g} of the RF power out of the core's ports")
-    return measure.leeson_dbc(f0, q_loaded, noise_factor * share, port_power, OFFSET, kelvin)
+    return measure.leeson_dbc(f0, q_port, noise_factor * share, port_power, OFFSET, kelvin)
 
 
-def fm_figures(folder, kvco, k_vgb):
-    _, tune = noise_densities(folder / "noise_tune.raw", OFFSET)
-    _, vgb = noise_densities(folder / "noise_vgb.raw", OFFSET)
+def fm_figures(folder, kvco, k_vgb, k_nbias):
+    """Lines of FM noise in dBc/Hz from the extracted run, each source grouped by its place."""
+    read = {node: noise_parts(folder / f"noise_{node}.raw", OFFSET)[1:] for node in ("tune", "vgb", "nbias")}
+    push = {"tune": kvco, "vgb": k_vgb, "nbias": k_nbias}
+    names = sorted({name for densities, _ in read.values() for name in densities if within(name, "xdut")})
 
-    # Group by place, since the extracted core's devices are renumbered
-    divider = part(vgb, r"n\.xdut\.xvbias\.xr(top|bottom)\.nr1")
-    core = part(vgb, r"\w+\.xdut\.xcore\..*")
-    if divider <= 0 or core <= 0:
-        raise measure.MeasureError("noise_vgb.raw: no noise at vgb from the divider or from the core")
-    densities = {"tune on chip": part(tune, r"\w+\.xdut\..*"), "tune feed": part(tune, "rtune"),
-                 "vgb from divider": divider, "vgb from core": core,
-                 "vgb from rest of the IP": part(vgb, r"\w+\.xdut\..*") - divider - core}
-    print("1 MHz densities in nV/rtHz: " + ", ".join(f"{name} {math.sqrt(max(value, 0)) * 1e9:.2f}"
-                                                     for name, value in densities.items()))
+    def density(node, name, share="all"):
+        # The core's flicker has a line of its own, so "other" leaves it out
+        densities, components = read[node]
+        if share == "flicker":
+            return flicker(components, name)
+        value = densities.get(name, 0.0)
+        if share == "other" and within(name, "xdut.xcore"):
+            value -= flicker(components, name)
+        return max(value, 0.0)
 
-    # Noise on vgb moves all eight tuning capacitor gates together, which is what k_vgb measures.
-    # A gate resistor's noise on its own gate alone is out of reach, and its share on vgb counts with the core.
-    return {"pn_fm_tune_dbc": measure.fm_density_dbc(kvco, densities["tune on chip"], OFFSET),
-            "pn_fm_bias_dbc": measure.fm_density_dbc(k_vgb, divider, OFFSET),
-            "pn_fm_rest_dbc": measure.fm_density_dbc(k_vgb, core + densities["vgb from rest of the IP"], OFFSET),
-            "pn_vtune_feed_dbc": measure.fm_density_dbc(kvco, densities["tune feed"], OFFSET)}
+    def sources(chosen, nodes, share="other"):
+        return [[(push[node], density(node, name, share)) for node in nodes] for name in chosen]
+
+    bias = [name for name in names if within(name, "xdut.xbias")]
+    string = [name for name in names if within(name, "xdut.xvbias")]
+    core = [name for name in names if within(name, "xdut.xcore")]
+    found = [any(density(node, name) for name in chosen) for node, chosen in
+             [("vgb", string), ("nbias", bias), ("vgb", core)]]
+    if not all(found):
+        raise measure.MeasureError("noise_vgb.raw: no noise from the string, the bias or the core")
+
+    # Device flicker is every 1/f part of the core's own devices where it reaches tune, vgb and nbias.
+    # Its upconversion through the tank nets' level is not in .noise and is left out.
+    # A source's nodes add in amplitude, since .noise gives no sign, and sources add in power.
+    # The rest is what no other line holds, mostly the core's own thermal share on vgb.
+    rest = [name for name in names if name not in bias and name not in string]
+    lines = {"pn_levels_dbc": sources(string, ["vgb"]),
+             "pn_nbias_dbc": sources(bias, ["nbias", "vgb"]),
+             "pn_tune_dbc": sources(names, ["tune"]),
+             "pn_flicker_dbc": sources(core, ["tune", "vgb", "nbias"], "flicker"),
+             "pn_rest_dbc": sources(rest, ["vgb", "nbias"])}
+    feed = part(read["tune"][0], "rtune")
+    print("1 MHz densities in nV/rtHz: " + ", ".join(
+        f"{node} {math.sqrt(sum(density(node, name) for name in names)) * 1e9:.2f}" for node in read)
+        + f", vgb from the string {math.sqrt(sum(density('vgb', name) for name in string)) * 1e9:.2f}"
+        f", nbias from the bias {math.sqrt(sum(density('nbias', name) for name in bias)) * 1e9:.2f}"
+        f", tune feed {math.sqrt(feed) * 1e9:.2f}")
+    figures = {name: measure.coherent_fm_dbc(found, OFFSET) for name, found in lines.items()}
+    figures["pn_vtune_feed_dbc"] = measure.fm_density_dbc(kvco, feed, OFFSET)
+    return figures
+
+
+def inner_figures(folder, pushes):
+    """Lines of the gate and tail resistors, each on its own gate, from the schematic core's cell ip.
+
+    The four cells are alike, so each resistor counts four times, every one a source of its own.
+    """
+    own = {}
+    for name, (node, _, _) in INNER_PUSHES.items():
+        path = folder / f"noise_{name}.raw"
+        total, devices = noise_densities(path, OFFSET)
+        own[name] = part(devices, rf"\w+\.{re.escape(CELL)}\.{INNER_RESISTORS[name]}\..*")
+        if own[name] <= 0:
+            raise measure.MeasureError(f"{path}: no noise at {node} from its own resistor")
+        print(f"{node}: {math.sqrt(total) * 1e9:.2f} nV/rtHz at 1 MHz,"
+              f" {math.sqrt(own[name]) * 1e9:.2f} from its own resistor")
+    gates = [[(pushes[name], own[name])] for name in ("gate", "drain") for _ in PHASES]
+    tails = [[(pushes["tail"], own["tail"])] for _ in PHASES]
+    return {"pn_gate_r_dbc": measure.coherent_fm_dbc(gates, OFFSET),
+            "pn_tail_r_dbc": measure.coherent_fm_dbc(tails, OFFSET)}
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    environment = {"header": Path(os.environ["SIGNOFF_HEADER"]), "netlist": Path(os.environ["SIGNOFF_NETLIST"])}
+    extracted, schematic = environments(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    middle = float(os.environ["SIGNOFF_VDD"]) / 2
     spice_init(folder)
 
-    # Simulate, then measure
-    run_all(folder, environment, float(os.environ["SIGNOFF_VDD"]) / 2)
+    # First runs, the small-signal decks and the start-up move of vgb on each core
+    run_jobs(folder, {"small_signal": small_signal(extracted, middle), "start": transient(extracted, "start", middle),
+                      "schematic_small_signal": inner_small_signal(schematic, middle),
+                      "schematic_start": transient(schematic, "schematic_start", middle)})
+    move, inner_move = start_move(folder / "start.txt"), start_move(folder / "schematic_start.txt")
+    print(f"vgb start-up move {move * 1e3:.2f} mV on the extracted core, {inner_move * 1e3:.2f} mV on the schematic")
+    pushes, inner = push_currents(folder, PUSHES), push_currents(folder, INNER_PUSHES)
 
+    # Preset runs
+    jobs = {"nominal": transient(extracted, "nominal", middle, move, power=True),
+            "tune_up": transient(extracted, "tune_up", middle + TUNE_STEP, move),
+            "tune_down": transient(extracted, "tune_down", middle - TUNE_STEP, move),
+            **{name: transient(extracted, name, middle, move, push) for name, push in pushes.items()},
+            "schematic_nominal": transient(schematic, "schematic_nominal", middle, inner_move,
+                                           probes=[node for node, _, _ in inner.values()])}
+    for name, push in inner.items():
+        jobs[f"{name}_push"] = transient(schematic, f"{name}_push", middle, inner_move, push, probes=push[:1])
+    run_jobs(folder, jobs)
+
+    # Measure
     nominal = oscillation(folder)
     f0 = nominal["f0"]
-    q_loaded, noise_factor = tank_figures(folder, f0)
-    tank = leeson(f0, q_loaded, noise_factor, nominal["winding_loss"], nominal["port_power"], kelvin)
-    fm = fm_figures(folder, nominal["kvco"], nominal["k_vgb"])
-    own = [tank, fm["pn_fm_tune_dbc"], fm["pn_fm_bias_dbc"], fm["pn_fm_rest_dbc"]]
+    q_loop, q_port, noise_factor = tank_figures(folder, nominal)
+    tank = leeson(f0, q_port, noise_factor, nominal["winding_loss"], nominal["port_power"], kelvin)
+    fm = fm_figures(folder, nominal["kvco"], nominal["k_vgb"], nominal["k_nbias"])
+    one_gate = inner_pushes(folder)
+    print(f"schematic pushes: eight gates {4 * (one_gate['gate'] + one_gate['drain']) / 1e9:.3f} GHz/V"
+          f" against vgb's {nominal['k_vgb'] / 1e9:.3f}, four tails {4 * one_gate['tail'] / 1e9:.3f} GHz/V"
+          f" against nbias's {nominal['k_nbias'] / 1e9:.3f} on the extracted core")
+    fm.update(inner_figures(folder, one_gate))
+    order = ["pn_levels_dbc", "pn_gate_r_dbc", "pn_nbias_dbc", "pn_tail_r_dbc", "pn_tune_dbc", "pn_flicker_dbc",
+             "pn_rest_dbc"]
+    own = [tank] + [fm[name] for name in order]
+    note = {"pn_gate_r_dbc": "  (noise and push of one cell's gates from the schematic core)",
+            "pn_tail_r_dbc": "  (noise and push of one cell's tail gate from the schematic core)"}
 
     print("estimates from .noise at the operating point and Leeson's formula, not a periodic noise analysis")
     for name, value in [("f0_ghz", f0 / 1e9), ("kvco_ghz_per_v", nominal["kvco"] / 1e9),
-                        ("kvgb_ghz_per_v", nominal["k_vgb"] / 1e9), ("q_loaded", q_loaded),
-                        ("noise_factor", noise_factor), ("ps_mw", nominal["winding_loss"] * 1e3),
-                        ("rf_power_mw", nominal["port_power"] * 1e3), ("pn_leeson_dbc", tank), *fm.items(),
-                        ("pn_1mhz_dbc", measure.combine_dbc(own)),
+                        ("kvgb_ghz_per_v", nominal["k_vgb"] / 1e9), ("knbias_ghz_per_v", nominal["k_nbias"] / 1e9),
+                        ("kgate_ghz_per_v", one_gate["gate"] / 1e9), ("kdrain_gate_ghz_per_v", one_gate["drain"] / 1e9),
+                        ("ktail_ghz_per_v", one_gate["tail"] / 1e9),
+                        ("q_loop", q_loop), ("q_loaded", q_port),
+                        ("noise_factor", noise_factor * nominal["winding_loss"] / nominal["port_power"]),
+                        ("ps_mw", nominal["port_power"] * 1e3), ("winding_loss_mw", nominal["winding_loss"] * 1e3),
+                        ("pn_leeson_dbc", tank), *((name, fm[name]) for name in order),
+                        ("pn_1mhz_dbc", measure.combine_dbc(own)), ("pn_vtune_feed_dbc", fm["pn_vtune_feed_dbc"]),
                         ("pn_with_feed_dbc", measure.combine_dbc(own, fm["pn_vtune_feed_dbc"]))]:
-        print(f"{name} = {value:.4g}")
+        print(f"{name} = {value:.4g}{note.get(name, '')}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice CPU time {used.ru_utime + used.ru_stime:.1f} s")
 

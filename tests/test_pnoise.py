@@ -129,7 +129,7 @@ def test_noise_densities_reject_bad_files(tmp_path):
 
 # Deck parts
 
-ENVIRONMENT = {"header": Path("/cases/header.spice"), "netlist": Path("/cases/cells.spice")}
+ENVIRONMENT, SCHEMATIC = pnoise.environments("/cases/header.spice", "/cases/cells.spice")
 
 
 def test_tank_parameters_and_numbers():
@@ -195,19 +195,51 @@ def test_port_sources():
 
 
 def test_decks_reach_only_top_level_nets():
-    decks = {"nominal": pnoise.transient(ENVIRONMENT, "nominal", 0.6, 0, power=True),
-             "tune_up": pnoise.transient(ENVIRONMENT, "tune_up", 0.625, 0),
+    decks = {"nominal": pnoise.transient(ENVIRONMENT, "nominal", 0.6, 0.03, power=True),
+             "tune_up": pnoise.transient(ENVIRONMENT, "tune_up", 0.625, 0.03),
+             "vgb_push": pnoise.transient(ENVIRONMENT, "vgb_push", 0.6, 0.03, ("xdut.vgb", "0", 1e-6)),
              "small_signal": pnoise.small_signal(ENVIRONMENT, 0.6)}
     for name, text in decks.items():
         assert "xcore." not in text and "qvco_cell" not in text, name
+        assert ".include /cases/cells.spice" in text and "design/qvco_core.spice" not in text, name
         core = re.search(r"^xcore .*$", text, flags=re.M)[0]
         print(f"{name}: {len(re.findall(r'[dg]_..(?=_core )', core))} core ports moved")
     assert decks["nominal"].count("xdut.d_ip_core xdut.d_ip ") == 1
     assert "i(vport_g_qn)" in decks["nominal"] and not re.search(r"\b[dg]_\w+_core\b", decks["tune_up"])
+    assert "ipush 0 xdut.vgb dc 1e-06" in decks["vgb_push"]
     small = decks["small_signal"]
     assert small.count("xdut.d_ip_core xdut.d_ip ") == 1 and "g_ip_core" not in small
     probes = re.findall(r"^noise (v\(.*?\)) ", small, flags=re.M)
-    assert probes == ["v(xdut.tune)", "v(xdut.vgb)", "v(xdut.d_ip, xdut.d_in)"]
+    assert probes == ["v(xdut.tune)", "v(xdut.vgb)", "v(xdut.nbias)", "v(xdut.d_ip, xdut.d_in)"]
+    assert re.findall(r"^write (\S+)", small, flags=re.M) == [f"noise_{name}.raw" for name in ("tune", "vgb", "nbias", "tank")]
+    assert "iprobe_nbias_push 0 xdut.nbias dc 0 ac 0" in small
+
+
+def test_transients_hold_the_gate_bias_preset():
+    first = pnoise.transient(ENVIRONMENT, "start", 0.6)
+    preset = pnoise.transient(ENVIRONMENT, "nominal", 0.6, 0.0268)
+    assert "alterparam" not in first and "preset.spice" in first
+    control = preset[preset.index(".control"):].splitlines()
+    steps = ["op", "let preset = v(xdut.vgb) - 0.0268", "alterparam vgb_preset = $&preset",
+             "alterparam preset_on = 1", "reset"]
+    assert control[2:7] == steps
+    assert control.index("reset") < next(number for number, line in enumerate(control) if line.startswith("tran "))
+    print("preset held below the run's own operating point by 26.8 mV")
+
+
+def test_schematic_decks_reach_the_inner_gates():
+    assert [path.name for path in SCHEMATIC["cells"]] == [f"{cell}.spice" for cell in pnoise.SCHEMATIC_CELLS]
+    assert SCHEMATIC["header"] == ENVIRONMENT["header"]
+    text = pnoise.inner_small_signal(SCHEMATIC, 0.6)
+    assert "/cases/cells.spice" not in text and "design/qvco_core.spice" in text
+    probes = re.findall(r"^noise (v\(.*?\)) ", text, flags=re.M)
+    assert probes == [f"v(xdut.xcore.xcell_ip.{node})" for node in ("gate_var", "drain_var", "tail_gate")]
+    assert "iprobe_gate xdut.vgb xdut.xcore.xcell_ip.gate_var dc 0 ac 0" in text
+    assert "let across_tail = v(xdut.xcore.xcell_ip.tail_gate) - v(xdut.nbias)" in text
+    push = pnoise.transient(SCHEMATIC, "gate_push", 0.6, 0.03, ("xdut.xcore.xcell_ip.gate_var", "xdut.vgb", 2e-6),
+                            probes=["xdut.xcore.xcell_ip.gate_var"])
+    assert "ipush xdut.vgb xdut.xcore.xcell_ip.gate_var dc 2e-06" in push
+    assert "v(xdut.xcore.xcell_ip.gate_var)" in re.search(r"^wrdata .*$", push, flags=re.M)[0]
 
 
 # Measurements
@@ -218,7 +250,8 @@ def write_waves(path, columns):
 
 def cell_waves(t, drain_current=2e-3, gate_current=-1.5e-3):
     phase = 2 * np.pi * F0 * t
-    columns = {"time": t, "v(xdut.vgb)": np.full_like(t, 0.18), "v(xdut.tune)": np.full_like(t, 0.6)}
+    columns = {"time": t, "v(xdut.vgb)": np.full_like(t, 0.18), "v(xdut.tune)": np.full_like(t, 0.6),
+               "v(xdut.nbias)": np.full_like(t, 0.45)}
     for cell, shift in pnoise.PHASES.items():
         angle = phase + math.radians(shift)
         columns[f"v(xdut.d_{cell})"] = 0.6 + 0.3 * np.sin(angle)
@@ -237,6 +270,8 @@ def test_settled_power_and_amplitude(tmp_path):
     report("winding_loss_mw", result["winding_loss"] * 1e3)
     assert result["f0"] == pytest.approx(F0, rel=1e-4)
     assert result["amplitudes"] == pytest.approx([0.5] * 4, rel=0.01)
+    assert result["drain_amplitudes"] == pytest.approx([0.3] * 4, rel=0.01)
+    assert result["levels"]["v(xdut.nbias)"] == pytest.approx(0.45)
     assert result["port_power"] == pytest.approx(4 * (0.3 * 2e-3 + 0.2 * 1.5e-3) / 2, rel=0.01)
     assert result["winding_loss"] == pytest.approx(4 * 10.0 * (1.5e-3 ** 2 + 0.4e-3 ** 2) / 2, rel=0.01)
     assert "port_power" not in pnoise.settled(path)
@@ -302,28 +337,217 @@ def test_loop_gain_reads_the_cut(tmp_path):
         pnoise.loop_gain(tmp_path)
 
 
-def copy_noise(folder, vgb_text=None):
+def copy_noise(folder, vgb_text=None, nbias_text=None):
     (folder / "noise_tune.raw").write_text((CASES / "noise_tune_places.txt").read_text())
     (folder / "noise_vgb.raw").write_text(vgb_text or (CASES / "noise_vgb_places.txt").read_text())
+    (folder / "noise_nbias.raw").write_text(nbias_text or (CASES / "noise_nbias_places.txt").read_text())
+
+
+def dbc(power):
+    return 10 * math.log10(power / 2e12)
 
 
 def test_fm_figures_group_by_place(tmp_path):
     copy_noise(tmp_path)
-    kvco, k_vgb = -3e9, 2.5e9
-    fm = pnoise.fm_figures(tmp_path, kvco, k_vgb)
+    kvco, k_vgb, k_nbias = -3e9, 2.5e9, 1e9
+    fm = pnoise.fm_figures(tmp_path, kvco, k_vgb, k_nbias)
     for name, value in fm.items():
         report(name, value)
-    assert fm["pn_fm_tune_dbc"] == pytest.approx(measure.fm_density_dbc(kvco, 4.01e-18, 1e6))
+
+    # The string at vgb, the tune feed and the rest of tune, as the case files give them
+    assert fm["pn_levels_dbc"] == pytest.approx(measure.fm_density_dbc(k_vgb, 160e-18, 1e6))
     assert fm["pn_vtune_feed_dbc"] == pytest.approx(measure.fm_density_dbc(kvco, 16e-18, 1e6))
-    assert fm["pn_fm_bias_dbc"] == pytest.approx(measure.fm_density_dbc(k_vgb, 160e-18, 1e6))
-    assert fm["pn_fm_rest_dbc"] == pytest.approx(measure.fm_density_dbc(k_vgb, 61e-18, 1e6))
+    assert fm["pn_tune_dbc"] == pytest.approx(measure.fm_density_dbc(kvco, 4.01e-18, 1e6))
+
+    # xmn1 reaches nbias (20 nV) and vgb (6 nV) coherently, xtie nbias alone (10 nV)
+    assert fm["pn_nbias_dbc"] == pytest.approx(dbc((1e9 * 20e-9 + 2.5e9 * 6e-9) ** 2 + (1e9 * 10e-9) ** 2))
+
+    # x17's flicker reaches vgb (2.4 nV) and nbias (3 nV); its channel noise at vgb and x4 go to the rest
+    assert fm["pn_flicker_dbc"] == pytest.approx(dbc((2.5e9 * 2.4e-9 + 1e9 * 3e-9) ** 2))
+    assert fm["pn_rest_dbc"] == pytest.approx(dbc((2.5e9 * 1.8e-9) ** 2 + (2.5e9 * 4e-9) ** 2))
 
 
 def test_fm_figures_reject_missing_groups(tmp_path):
-    text = (CASES / "noise_vgb_places.txt").read_text()
-    for name, garbled in {"core renamed": text.replace("xdut.xcore.", "xdut.xother."),
-                          "divider renamed": text.replace("xvbias.xr", "xvbias.xq")}.items():
-        copy_noise(tmp_path, garbled)
-        with pytest.raises(MeasureError, match="divider or from the core"):
-            pnoise.fm_figures(tmp_path, -3e9, 2.5e9)
+    vgb = (CASES / "noise_vgb_places.txt").read_text()
+    nbias = (CASES / "noise_nbias_places.txt").read_text()
+    cases = {"core renamed": (vgb.replace("xdut.xcore.", "xdut.xother."), nbias.replace("xdut.xcore.", "xdut.xother.")),
+             "string renamed": (vgb.replace("xdut.xvbias.", "xdut.xother."), None),
+             "bias renamed": (vgb.replace("xdut.xbias.", "xdut.xother."), nbias.replace("xdut.xbias.", "xdut.xother."))}
+    for name, (vgb_text, nbias_text) in cases.items():
+        copy_noise(tmp_path, vgb_text, nbias_text)
+        with pytest.raises(MeasureError, match="string, the bias or the core"):
+            pnoise.fm_figures(tmp_path, -3e9, 2.5e9, 1e9)
         print(f"{name}: rejected")
+    copy_noise(tmp_path)
+    (tmp_path / "noise_nbias.raw").unlink()
+    with pytest.raises((MeasureError, OSError)):
+        pnoise.fm_figures(tmp_path, -3e9, 2.5e9, 1e9)
+
+
+def test_noise_parts_sum_repeated_components():
+    total, devices, components = pnoise.noise_parts(CASES / "noise_nbias_places.txt", 1e6)
+    assert total == pytest.approx(509.01e-18)
+    assert components["n.xdut.xbias.xmn1.nsg13_lv_nmos"] == pytest.approx({"flicker": 400e-18})
+    assert pnoise.flicker(components, "n.xdut.xbias.xmn1.nsg13_lv_nmos") == pytest.approx(400e-18)
+    assert pnoise.flicker(components, "n.xdut.xbias.xtie.nr1") == 0
+    assert pnoise.within("n.xdut.xbias.xtie.nr1", "xdut.xbias") and not pnoise.within("rref", "xdut")
+    assert not pnoise.within("n.xdut.xbias_copy.xtie.nr1", "xdut.xbias")
+
+
+# Referral of the tank figures
+
+def cut_tank(q_port=11.0, core_share=2.0, gain=1.5, points=801):
+    """One cut's admittance of a parallel LC at F0, loaded by the ports and by the core's own loss."""
+    f = np.linspace(6e9, 10e9, points)
+    w, w0 = 2 * np.pi * f, 2 * np.pi * F0
+    inductance = 1e-9
+    capacitance = 1 / (w0 ** 2 * inductance)
+    port = w0 * capacitance / q_port
+    loss = port * (1 + core_share)
+    admittance = loss * (1 - gain) + 1j * w * capacitance + 1 / (1j * w * inductance)
+    loop = gain * loss / (loss + 1j * w * capacitance + 1 / (1j * w * inductance))
+    return f, admittance, loop, port
+
+
+def test_referral_known_tank():
+    # Four cuts at 0.33 V, ports taking 1.8086 mS each, core's own loss twice that
+    f, admittance, loop, port = cut_tank()
+    amplitudes = [0.33] * 4
+    port_power = 4 * 0.33 ** 2 * port / 2
+    assert port == pytest.approx(1.8086e-3, rel=1e-4) and port_power == pytest.approx(0.39391e-3, rel=1e-4)
+
+    crossing, q_loop, _ = measure.loop_q(f, loop, F0)
+    q_port = measure.referred_q(f, admittance, crossing, amplitudes, port_power)
+    report("q_loop", q_loop)
+    report("q_port", q_port)
+    assert q_loop == pytest.approx(11 / 3, rel=0.01)
+    assert q_port == pytest.approx(11, rel=0.005)
+    assert port_power * q_port / q_loop == pytest.approx(3 * port_power, rel=0.01)
+
+    # F of 16.6 at the windings, which take 90 % of the port power: 14.94 at the ports
+    value = pnoise.leeson(F0, q_port, 16.6, 0.9 * port_power, port_power, 300)
+    report("pn_leeson_dbc", value)
+    assert value == pytest.approx(-103.815, abs=0.02)
+    assert value == pytest.approx(measure.leeson_dbc(F0, 11, 14.94, port_power, 1e6, 300), abs=0.02)
+
+    # Q from the loop's slope would read 9.5 dB worse
+    assert pnoise.leeson(F0, q_loop, 16.6, 0.9 * port_power, port_power, 300) - value == pytest.approx(9.54, abs=0.1)
+
+
+def test_referred_q_rejects_garbled_inputs():
+    f, admittance, _, port = cut_tank()
+    power = 4 * 0.33 ** 2 * port / 2
+    broken = admittance.copy()
+    broken[100] = np.nan
+    cases = {"NaN": (f, broken, F0, [0.33] * 4, power), "increase": (f[::-1], admittance, F0, [0.33] * 4, power),
+             "outside": (f, admittance, 11e9, [0.33] * 4, power), "not a resonance": (f, -admittance, F0, [0.33] * 4, power),
+             "amplitudes": (f, admittance, F0, [0.33, 0, 0.33, 0.33], power),
+             "power": (f, admittance, F0, [0.33] * 4, 0), "length": (f[:-1], admittance, F0, [0.33] * 4, power)}
+    for name, arguments in cases.items():
+        with pytest.raises(MeasureError):
+            measure.referred_q(*arguments)
+        print(f"{name}: rejected")
+
+
+def test_cut_admittance_reads_the_current_run(tmp_path):
+    f = np.linspace(7e9, 9e9, 5)
+    voltage = np.full(len(f), 100 + 50j)
+    header = "frequency v(xdut.d_ip) v(xdut.d_ip)"
+    np.savetxt(tmp_path / "loop_current.txt", np.column_stack([f, voltage.real, voltage.imag]), header=header, comments="")
+    frequencies, admittance = pnoise.cut_admittance(tmp_path)
+    assert frequencies == pytest.approx(f) and admittance == pytest.approx(1 / voltage)
+    np.savetxt(tmp_path / "loop_current.txt", np.column_stack([f, voltage.real, voltage.imag]),
+               header="frequency v(xdut.d_in) v(xdut.d_in)", comments="")
+    with pytest.raises(MeasureError, match="no vector"):
+        pnoise.cut_admittance(tmp_path)
+
+
+# Bias lines
+
+def test_bias_line_known_resistor():
+    # 22 kohm at 300 K (19.09 nV/rtHz) on one gate that pushes f by 0.32 GHz/V
+    density = 4 * 1.380649e-23 * 300 * 22e3
+    one = measure.coherent_fm_dbc([[(0.32e9, density)]], 1e6)
+    report("one_gate_dbc", one)
+    assert one == pytest.approx(-107.290, abs=0.005)
+    assert measure.coherent_fm_dbc([[(-0.32e9, density)]], 1e6) == pytest.approx(one)
+    eight = measure.coherent_fm_dbc([[(0.32e9, density)]] * 8, 1e6)
+    assert eight == pytest.approx(-98.260, abs=0.005)
+
+    # The same source on two nodes adds in amplitude, 6 dB, and a silent node adds nothing
+    assert measure.coherent_fm_dbc([[(0.32e9, density), (0.32e9, density)]], 1e6) - one == pytest.approx(6.021, abs=1e-3)
+    assert measure.coherent_fm_dbc([[(0.32e9, density), (5e9, 0.0)]], 1e6) == pytest.approx(one)
+
+
+def test_bias_line_rejects_bad_inputs():
+    for sources in ([], [[]], [[(1e9, 0.0)]], [[(1e9, -1e-18)]], [[(math.nan, 1e-18)]], [[(1e9, math.inf)]]):
+        with pytest.raises(MeasureError):
+            measure.coherent_fm_dbc(sources, 1e6)
+    with pytest.raises(MeasureError):
+        measure.coherent_fm_dbc([[(1e9, 1e-18)]], 0)
+
+
+def copy_inner(folder, text=None):
+    gate = text or (CASES / "noise_inner_gate.txt").read_text()
+    (folder / "noise_gate.raw").write_text(gate)
+    (folder / "noise_drain.raw").write_text(gate.replace(".xrg.", ".xrd."))
+    (folder / "noise_tail.raw").write_text(gate.replace(".xrg.", ".xrtail.").replace("xvbias.xrbottom", "xbias.xtie"))
+
+
+def test_inner_figures_take_each_resistor_on_its_own_gate(tmp_path):
+    copy_inner(tmp_path)
+    pushes = {"gate": 0.2e9, "drain": 0.4e9, "tail": -0.1e9}
+    lines = pnoise.inner_figures(tmp_path, pushes)
+    for name, value in lines.items():
+        report(name, value)
+
+    # 19 nV from cell ip's own resistor; cell in's share and the string are left out
+    assert lines["pn_gate_r_dbc"] == pytest.approx(dbc(4 * (0.2e9 ** 2 + 0.4e9 ** 2) * 361e-18))
+    assert lines["pn_tail_r_dbc"] == pytest.approx(dbc(4 * 0.1e9 ** 2 * 361e-18))
+
+
+def test_inner_figures_reject_a_missing_resistor(tmp_path):
+    text = (CASES / "noise_inner_gate.txt").read_text()
+    copy_inner(tmp_path, text.replace("xcell_ip.xrg", "xcell_qp.xrg"))
+    with pytest.raises(MeasureError, match="own resistor"):
+        pnoise.inner_figures(tmp_path, {"gate": 0.2e9, "drain": 0.4e9, "tail": 0.1e9})
+    copy_inner(tmp_path)
+    (tmp_path / "noise_tail.raw").write_text(text.splitlines()[0] + "\n")
+    with pytest.raises(MeasureError, match="garbled"):
+        pnoise.inner_figures(tmp_path, {"gate": 0.2e9, "drain": 0.4e9, "tail": 0.1e9})
+
+
+# Pushes and the preset
+
+def write_impedance(folder, name, ohms):
+    text = f" frequency across_{name} across_{name}\n 10 {ohms} -0.2\n 31.6 {ohms} -0.6\n"
+    (folder / f"impedance_{name}.txt").write_text(text)
+
+
+def test_push_currents_from_the_dc_resistance(tmp_path):
+    write_impedance(tmp_path, "vgb_push", 21.06e3)
+    write_impedance(tmp_path, "nbias_push", 2.13e3)
+    sized = pnoise.push_currents(tmp_path, pnoise.PUSHES)
+    assert sized["vgb_push"] == ("xdut.vgb", "0", pytest.approx(20e-3 / 21.06e3))
+    assert sized["nbias_push"][2] == pytest.approx(9.390e-6, rel=1e-3)
+    for ohms in (-2.13e3, 0):
+        write_impedance(tmp_path, "nbias_push", ohms)
+        with pytest.raises(MeasureError, match="DC resistance"):
+            pnoise.push_currents(tmp_path, pnoise.PUSHES)
+    (tmp_path / "impedance_nbias_push.txt").unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        pnoise.push_currents(tmp_path, pnoise.PUSHES)
+
+
+def test_start_move_reads_the_window(tmp_path):
+    t = np.arange(0, 8e-9, 2e-12)
+    columns = cell_waves(t)
+    columns["v(xdut.vgb)"] = 0.18 + 0.03 * (1 - np.exp(-t / 1e-9))
+    write_waves(tmp_path / "start.txt", columns)
+    move = pnoise.start_move(tmp_path / "start.txt")
+    report("move_mv", move * 1e3)
+    assert move == pytest.approx(0.03 * (1 - np.exp(-6.5)), rel=0.01)
+    del columns["v(xdut.vgb)"]
+    write_waves(tmp_path / "start.txt", columns)
+    with pytest.raises(MeasureError, match="vgb"):
+        pnoise.start_move(tmp_path / "start.txt")
