@@ -139,9 +139,10 @@ and the model plan.
        coupled through cap_cmim and biased at vgb, 0.17 V at 1.2 V, from an
        rhigh divider. The link pairs keep their gates on the tank and their
        middles on vdd, so they stay inverted.
-     - Tune bench. Oxide stress is printed by the function bench
-       (``oxide_peak_v``), and ``make oxide`` runs it at both Vtune ends at
-       ff_cold: 1.20 V at most, on the tuning capacitors at Vtune = 1.22 V.
+     - Tune bench. Oxide stress is the oxide bench's ``oxide_peak_v``, which
+       the function bench does not print. It is the row ``oxide_stress`` of
+       the stress configuration, on the schematic core at ff_cold at both
+       Vtune ends (see DR-28).
      - met
    * - DR-12
      - The extracted netlist runs every MOS at ``pre_layout=0`` and adds the
