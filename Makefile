@@ -7,7 +7,7 @@ RUN ?= build/signoff/mudqvco/spec
 MISMATCH ?= build/signoff/mudqvco.sim.function/spec
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim deps test pytest signoff layout layout-plot wiring cv rotation rest oxide pushing powerup settle mismatch crossings asymmetry plots model fit cards record-sequence record-mismatch clean
+.PHONY: all sim deps test pytest signoff layout layout-plot wiring cv rotation rest oxide pushing powerup settle mismatch crossings asymmetry plots model fit cards record-sequence record-mismatch record-samples clean
 
 all: sim
 
@@ -115,6 +115,10 @@ record-mismatch: deps layout
 	$(PYTHON) scripts/records.py mismatch --model $(MODEL_RUN)
 	$(PYTHON) scripts/records.py transistors
 	$(PYTHON) scripts/plots.py quadrature doc/records/mismatch_model.csv doc/records/mismatch_transistors.csv doc/quadrature.png
+
+# Mismatch samples of the reverse rotation and the kick-3 sequence from a sign-off run
+record-samples:
+	$(PYTHON) scripts/samples.py doc/records/sequence_mismatch.csv $(RUN)/values.csv
 
 # Datasheet curves from a sign-off run and a mismatch run
 plots: deps

@@ -220,16 +220,76 @@ The gates trail vgb by a few millivolts while they share their charge, so the
 check reads vgb late in each run. The sequence bench, which judges phase only,
 no longer prints a frequency and prints its gate offset for information.
 
-Oxide stress
-------------
+Oxide and junction stress
+-------------------------
 
 The AC-coupled gates swing around vgb while the tune node reaches
-vdd - 0.1 V, so the tuning capacitors see the largest voltage in the core. The
-check reads inner nets of one cell, so it runs on the schematic core only, as
-its own bench. ``make oxide`` runs it at ff_cold with Vtune at 0.1 V and
-1.22 V. Before the re-centring (1.22 nH windings) the peak across any core
-device was 0.85 V and 1.23 V, under the 1.65 V of the process. It has not been
-run again on the re-centred design. The buffers and the mirror are not checked.
+vdd - 0.1 V and the wells sit on vdd, so the tuning capacitors see the largest
+voltage in the core. The oxide bench reads the inner nets of every cell and
+link, so it runs on the schematic core in a configuration of its own
+(``signoff/stress.toml``), whose one corner is the locked ff_cold. Its row
+``oxide_stress`` holds gate to channel and gate to well of all eight tuning
+capacitors, both link devices of every link and the core pMOS and tails to
+1.65 V at both Vtune ends. The row ``link_junction`` holds the forward bias of
+each link middle's p+ diffusion on its well to 0.4 V, where the junction
+current at -20 C is still negligible.
+
+``make oxide`` on the re-centred schematic core read a peak of 1.46 V at
+Vtune = 0.1 V and 1.36 V at 1.22 V, set by gate to well of a drain-side tuning
+capacitor whose gate swings from -0.14 V to 0.64 V around 0.22 V. The link
+middles sit about 30 mV above vdd on average, because the pairs rectify, and
+reach 0.27 V and 0.28 V above it at the peak of each cycle. The buffers and
+the mirror are not checked.
+
+Supply pushing
+--------------
+
+The pushing bench runs the function bench's circuit with Vtune held at the
+corner's mid-tune level and the supply 30 mV below and above its corner value,
+each supply with its own gate preset, inside one deck run. On the signed-off
+macro at tt (extracted core) the frequency moved from 8.067 to 8.102 GHz
+between 1.167 and 1.227 V at the macro's pins, +586 MHz/V, and the change in
+the two runs' gate offsets explained at most 28 MHz/V of it at the gate bias
+bound. The tuning gates' level is 0.144 vdd, which gives about half of the
+pushing, and the tuning capacitors' wells on vdd give the rest.
+
+A ground-referenced share of the gate level would lower the pushing, but it
+moves with the rhigh corner. At tt the level is about 0.17 V, and a 20 % move
+of it shifts the band by about 75 MHz, about 1 % of the band, while the
+extracted core keeps only 2.3 % below the band at ss_hot against the 2.5 %
+margin that the design aims at. The level therefore stays a fraction of vdd,
+and the pushing is guarded at tt by the row ``pushing``. ``make pushing`` runs
+the bench at every locked corner.
+
+Kick 3 sequence window
+----------------------
+
+The sequence bench read its lead over the last 2 ns of a 12 ns run. At ss_hot,
+kick 3, top step, the extracted core's envelope there still grew from 116 to
+224 mVpp (93 %), because the forward rotation first has to undo the forced
+reverse one. The lead already read 89.60 deg, but it was read well before the
+amplitude had settled. The bench now prints ``envelope_trend_pct`` and runs
+kick 3 for 18 ns at the 1.08 V corners, where the trend falls to -0.5 % and the
+lead reads 89.61 deg. At ff_cold kick 3 is within 0.4 % at 12 ns, so the 1.32 V
+corners keep 12 ns.
+
+Reverse rotation under mismatch
+-------------------------------
+
+At ff_cold, top step, the reverse rotation decays by only -0.087 /ns without
+mismatch. Under the 20 mismatch samples of the row
+``rotation_reverse_decays_mismatch`` its growth ran from -0.289 to +0.137 /ns,
+and it grew in 5 of the 20 samples (``signoff sim signoff/mudqvco.toml
+rotation --corner ff_cold --at rotation=-1 --at vtune_step=4``, extracted
+core). In those samples the small-signal proof no longer holds, and the
+sequence rests on the forward rotation out-growing the reverse one, which
+grows at about 2 /ns there. The row ``sequence_mismatch`` therefore runs the
+kick-3 sequence bench under the same 20 samples at the same corner and step.
+Every sample settled with I leading Q, by 87.53 to 90.88 deg, with an envelope
+trend within -0.16 % over the window. The per-sample records are in
+``doc/records/sequence_mismatch.csv``. The reverse-decay margin of -0.3 /ns is
+not held at ff_cold (row ``rotation_reverse_margin``), and both rows stay
+listed until the links or the gain are changed.
 
 Tune node settling
 ------------------
