@@ -4,7 +4,7 @@ import pya
 # Choose the output, the whole core or with -rd unit=1 the one-cell unit
 unit = globals().get("unit", "0") == "1"
 top_name = "qvco_unit" if unit else "qvco_core"
-out_path = "build/gds/%s.gds" % top_name
+out_path = globals().get("out", "build/gds/%s.gds" % top_name)
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -23,6 +23,10 @@ POLY = (5, 0)
 CONT = (6, 0)
 NWELL = (31, 0)
 TEXT = 25
+# NoMetFiller.drawing blocks the kit's fill on Metal1 to TopMetal2. The per-layer
+# nofill layers (datatype 23) are left out because Magic reads them as obstructions
+# that cut the extracted tank capacitance, and Activ.nofill also loses every gate.
+NO_METAL_FILL = (160, 0)
 
 
 def nm(value):
@@ -40,6 +44,9 @@ class Frame:
 
     def span(self, y1, y2):
         return tuple(sorted((self.y(y1), self.y(y2))))
+
+    def back(self, y):
+        return (y - self.base) * self.sign
 
     def origin(self, y, height):
         # PCells are only ever translated, so a mirrored device keeps its own orientation.
@@ -102,6 +109,11 @@ def place(name, params, x, y):
     target.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(nm(x), nm(y))))
 
 
+def put(name, params, x, y, height, frame):
+    # Only for PCells that are symmetric about their own mid-height, as cmim and the resistors are
+    place(name, params, frame.x0 + x, frame.origin(y, height))
+
+
 def ntap(x1, y1, x2, frame=FLAT):
     place("ntap1", {"w": "%gu" % round(x2 - x1, 3), "l": "1u"},
           frame.x0 + x1, frame.origin(y1, 1.0))
@@ -126,6 +138,7 @@ class Mos:
         self.x = frame.x0 + x
         self.y = frame.origin(y, self.height)
         side = frame.side(side)
+        self.side = side
         if side == "bottom":
             edge, sign = self.y, -1
             self.far, self.away = self.y + self.height, 1
@@ -134,6 +147,7 @@ class Mos:
             self.far, self.away = self.y, -1
         self.gate_x = (self.x + 0.34, self.x + 0.34 + (ng - 1) * self.pitch + l)
         self.gate_y = tuple(sorted((edge + sign * 0.22, edge + sign * 0.53)))
+        self.gate_outer = edge + sign * 0.53
         poly_y = sorted((edge + sign * 0.16, edge + sign * 0.56))
         cont_y = sorted((edge + sign * 0.295, edge + sign * 0.455))
         box(POLY, self.gate_x[0], poly_y[0], self.gate_x[1], poly_y[1])
@@ -165,12 +179,13 @@ class Mos:
         return bar
 
     def pad(self, k, inset):
-        # A widened strip with a Via1 column reaches Metal2.
+        # A widened strip with a Via1 column reaches Metal2, inset on the gate side.
         x1, x2 = self.strip(k)
         centre = (x1 + x2) / 2
         metal(M1, centre - 0.13, self.y, centre + 0.13, self.y + self.height)
-        array(VIAS[M1][0], 0.19, 0.29, centre - 0.095, self.y + inset,
-              centre + 0.095, self.y + self.height - 0.16)
+        low, high = (inset, 0.16) if self.side == "bottom" else (0.16, inset)
+        array(VIAS[M1][0], 0.19, 0.29, centre - 0.095, self.y + low,
+              centre + 0.095, self.y + self.height - high)
         return centre
 
 
@@ -228,103 +243,103 @@ STRAPS = [
 ]
 
 
-def tuning_pair(x0):
+def tuning_pair(x0, frame):
     # Stack the MIM over its MOS capacitor, with the bias resistor beside
-    place("cmim", {"w": "22.7u", "l": "22.7u"}, x0 + 1.6, 1.0)
-    capacitor = Mos("pmos", 36, 0.5, 18, x0 + 4.0, 12.0, "top")
+    put("cmim", {"w": "22.7u", "l": "22.7u"}, x0 + 1.6, 1.0, 22.7, frame)
+    capacitor = Mos("pmos", 36, 0.5, 18, x0 + 4.0, 12.0, "top", frame)
     vias(M1, *capacitor.join(0.3, 0.5, list(range(19))))
     stack(*capacitor.gate_box(), M1, M5)
-    ntap(x0 + 5.0, 9.4, x0 + 19.0)
-    vias(M1, x0 + 5.0, 9.4, x0 + 19.0, 10.4)
-    box(NWELL, x0 + 3.69, 9.16, x0 + 20.45, 14.31)
-    place("rhigh", {"w": "0.5u", "l": "6.5u"}, x0 + 21.8, 6.5)
-    metal(M1, x0 + 21.82, 13.15, x0 + 22.28, capacitor.gate_y[1])
-    metal(M1, capacitor.gate_x[1], capacitor.gate_y[0], x0 + 22.28, capacitor.gate_y[1])
-    array(VIAS[M1][0], 0.19, 0.29, x0 + 21.82, 6.09, x0 + 22.28, 6.35)
+    ntap(x0 + 5.0, 9.4, x0 + 19.0, frame)
+    vias(M1, x0 + 5.0, 9.4, x0 + 19.0, 10.4, frame)
+    box(NWELL, x0 + 3.69, 9.16, x0 + 20.45, 14.31, frame)
+    put("rhigh", {"w": "0.5u", "l": "6.5u"}, x0 + 21.8, 6.5, 6.5, frame)
+    metal(M1, x0 + 21.82, 13.15, x0 + 22.28, frame.back(capacitor.gate_outer), frame)
+    metal(M1, capacitor.gate_x[1], capacitor.gate_y[0], frame.x0 + x0 + 22.28, capacitor.gate_y[1])
+    array(VIAS[M1][0], 0.19, 0.29, x0 + 21.82, 6.09, x0 + 22.28, 6.35, frame)
 
 
-def draw_cell():
+def draw_cell(frame):
     # Draw the tuning capacitors of the gate and of the drain
-    tuning_pair(0.0)
-    tuning_pair(26.1)
+    tuning_pair(0.0, frame)
+    tuning_pair(26.1, frame)
 
     # Draw the pMOS slices, gate strap below and drain plate above
     yp = 27.5
-    metal(M2, 3.5, 26.4, 47.8, 27.28)
-    metal(M3, 3.5, 25.9, 47.8, 26.9)
-    vias(M2, 3.5, 26.4, 47.8, 26.9)
+    metal(M2, 3.5, 26.4, 47.8, 27.28, frame)
+    metal(M3, 3.5, 25.9, 47.8, 26.9, frame)
+    vias(M2, 3.5, 26.4, 47.8, 26.9, frame)
     for index in range(8):
         xs = 4.0 + 5.6 * index
-        device = Mos("pmos", 15.2, 0.13, 8, xs, yp, "bottom")
+        device = Mos("pmos", 15.2, 0.13, 8, xs, yp, "bottom", frame)
         vias(M1, *device.gate_box())
         for k in (1, 3, 5, 7):
             device.pad(k, 0.3)
         for k in (0, 2, 4, 6, 8):
-            device.extend(k, 30.0 - device.far)
-        metal(M2, xs + 0.53, yp + 0.24, xs + 3.85, yp + 1.8)
-        vias(M2, xs + 0.53, yp + 0.24, xs + 3.85, yp + 1.8)
-        vias(M3, xs + 0.53, yp + 0.24, xs + 3.85, yp + 1.8)
-    ntap(4.0, 30.25, 48.0)
-    box(NWELL, 3.5, 27.19, 48.5, 31.6)
+            device.extend(k, 30.0 - frame.back(device.far))
+        metal(M2, xs + 0.53, yp + 0.24, xs + 3.85, yp + 1.8, frame)
+        vias(M2, xs + 0.53, yp + 0.24, xs + 3.85, yp + 1.8, frame)
+        vias(M3, xs + 0.53, yp + 0.24, xs + 3.85, yp + 1.8, frame)
+    ntap(4.0, 30.25, 48.0, frame)
+    box(NWELL, 3.5, 27.19, 48.5, 31.6, frame)
 
     # Draw the nMOS tail units under the same drain plate
     yn = 33.2
-    metal(M2, 15.6, 32.1, 44.0, 32.98)
+    metal(M2, 15.6, 32.1, 44.0, 32.98, frame)
     for index in range(13):
         xs = 18.0 + 2.0 * index
-        device = Mos("nmos", 2, 0.13, 2, xs, yn, "bottom")
+        device = Mos("nmos", 2, 0.13, 2, xs, yn, "bottom", frame)
         vias(M1, *device.gate_box())
         centre = device.pad(1, 0.16)
         for k in (0, 2):
-            device.extend(k, 34.7 - device.far)
-        metal(M2, centre - 0.4, yn + 0.1, centre + 0.4, yn + 0.9)
-        vias(M2, centre - 0.4, yn + 0.1, centre + 0.4, yn + 0.9)
-        vias(M3, centre - 0.4, yn + 0.1, centre + 0.4, yn + 0.9)
-    ptap(18.0, 34.95, 44.0)
+            device.extend(k, 34.7 - frame.back(device.far))
+        metal(M2, centre - 0.4, yn + 0.1, centre + 0.4, yn + 0.9, frame)
+        vias(M2, centre - 0.4, yn + 0.1, centre + 0.4, yn + 0.9, frame)
+        vias(M3, centre - 0.4, yn + 0.1, centre + 0.4, yn + 0.9, frame)
+    ptap(18.0, 34.95, 44.0, frame)
     for level in (M3, M4):
-        metal(level, 4.3, 27.6, 48.7, 29.3)
-        metal(level, 18.3, 27.6, 43.5, 34.1)
+        metal(level, 4.3, 27.6, 48.7, 29.3, frame)
+        metal(level, 18.3, 27.6, 43.5, 34.1, frame)
 
     # Raise the gate and the drain to the buses
-    stack(GATE_TOWER[0], 24.9, GATE_TOWER[2], GATE_TOWER[3], M3, TM1)
-    metal(TM1, *GATE_TOWER)
-    stack(*DRAIN_TOWER, M4, TM1)
+    stack(GATE_TOWER[0], 24.9, GATE_TOWER[2], GATE_TOWER[3], M3, TM1, frame)
+    metal(TM1, *GATE_TOWER, frame)
+    stack(*DRAIN_TOWER, M4, TM1, frame)
     for x1, y1, x2, y2 in (GATE_TOWER, DRAIN_TOWER):
-        metal(TM2, x1, y1, x2, y2)
-        array(VIAS[TM1][0], 0.9, 1.06, x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5)
+        metal(TM2, x1, y1, x2, y2, frame)
+        array(VIAS[TM1][0], 0.9, 1.06, x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5, frame)
 
     # Run the rails across the cell
     for net, level, y1, y2 in CELL_RAILS:
-        metal(level, 0.0, y1, WIDTH, y2)
+        metal(level, 0.0, y1, WIDTH, y2, frame)
     for y1, y2 in ((30.0, 31.5), (34.7, 36.2)):
-        vias(M1, 0.5, y1, WIDTH - 0.5, y2)
-    vias(M2, 0.5, 11.0, WIDTH - 0.5, 11.8)
+        vias(M1, 0.5, y1, WIDTH - 0.5, y2, frame)
+    vias(M2, 0.5, 11.0, WIDTH - 0.5, 11.8, frame)
 
     # Draw the tail bias, divider and cross-coupling capacitor
     lift = PLATE[0] - 42.88
-    place("cmim", {"w": "10.5u", "l": "10.5u"}, 20.0, 40.15 + lift)
-    vias(M2, 23.0, 34.7, 27.0, 36.2)
-    metal(M3, 23.0, 34.7, 27.0, 41.6 + lift)
-    stack(23.0, 39.8 + lift, 27.0, 41.6 + lift, M3, M5)
-    place("cmim", {"w": "5.3u", "l": "5.3u"}, DRAIN_X - 2.65, PLATE[0] - 0.13)
-    metal(M3, 15.6, 32.1, 16.4, 46.4 + lift)
-    vias(M2, 15.6, 32.1, 16.4, 32.98)
-    stack(15.0, 44.4 + lift, 17.0, 46.4 + lift, M3, TM1)
-    metal(TM1, 15.0, 44.4 + lift, 20.3, 46.4 + lift)
-    metal(M4, 15.0, 44.6 + lift, 46.0, 45.4 + lift)
-    vias(M4, 44.44, 44.6 + lift, 46.0, 45.4 + lift)
-    place("rhigh", {"w": "0.5u", "l": "6.5u"}, 9.0, 41.0 + lift)
-    metal(M2, 9.02, 40.5 + lift, 16.4, 40.95 + lift)
-    array(VIAS[M1][0], 0.19, 0.29, 9.02, 40.59 + lift, 9.48, 40.85 + lift)
-    vias(M2, 15.6, 40.5 + lift, 16.4, 40.95 + lift)
-    metal(M2, 9.02, 47.55 + lift, 9.48, NBIAS[1])
-    array(VIAS[M1][0], 0.19, 0.29, 9.02, 47.65 + lift, 9.48, 47.91 + lift)
+    put("cmim", {"w": "10.5u", "l": "10.5u"}, 20.0, 40.15 + lift, 10.5, frame)
+    vias(M2, 23.0, 34.7, 27.0, 36.2, frame)
+    metal(M3, 23.0, 34.7, 27.0, 41.6 + lift, frame)
+    stack(23.0, 39.8 + lift, 27.0, 41.6 + lift, M3, M5, frame)
+    put("cmim", {"w": "5.3u", "l": "5.3u"}, DRAIN_X - 2.65, PLATE[0] - 0.13, 5.3, frame)
+    metal(M3, 15.6, 32.1, 16.4, 46.4 + lift, frame)
+    vias(M2, 15.6, 32.1, 16.4, 32.98, frame)
+    stack(15.0, 44.4 + lift, 17.0, 46.4 + lift, M3, TM1, frame)
+    metal(TM1, 15.0, 44.4 + lift, 20.3, 46.4 + lift, frame)
+    metal(M4, 15.0, 44.6 + lift, 46.0, 45.4 + lift, frame)
+    vias(M4, 44.44, 44.6 + lift, 46.0, 45.4 + lift, frame)
+    put("rhigh", {"w": "0.5u", "l": "6.5u"}, 9.0, 41.0 + lift, 6.5, frame)
+    metal(M2, 9.02, 40.5 + lift, 16.4, 40.95 + lift, frame)
+    array(VIAS[M1][0], 0.19, 0.29, 9.02, 40.59 + lift, 9.48, 40.85 + lift, frame)
+    vias(M2, 15.6, 40.5 + lift, 16.4, 40.95 + lift, frame)
+    metal(M2, 9.02, 47.55 + lift, 9.48, NBIAS[1], frame)
+    array(VIAS[M1][0], 0.19, 0.29, 9.02, 47.65 + lift, 9.48, 47.91 + lift, frame)
 
     # Run the tank buses full height, so that either end can meet a winding
     for centre in (GATE_X, DRAIN_X):
-        metal(TM2, centre - BUS, 0.0, centre + BUS, HEIGHT)
+        metal(TM2, centre - BUS, 0.0, centre + BUS, HEIGHT, frame)
     for centre in (GATE_X, DRAIN_X):
-        array(VIAS[TM1][0], 0.9, 1.06, centre - 1.0, 1.6, centre + 1.0, 23.1)
+        array(VIAS[TM1][0], 0.9, 1.06, centre - 1.0, 1.6, centre + 1.0, 23.1, frame)
 
 
 def draw_tier(frame, drain_half, gate_half):
@@ -360,19 +375,23 @@ def riser(frame, x, bar_y, track):
     vias(M2, x - 0.4, track[0], x + 0.4, track[1])
 
 
-# Draw one Colpitts cell and place it in every position
-print("drawing the Colpitts cell")
-cell = layout.create_cell("qvco_cell")
-target = cell
-draw_cell()
-target = top
-
+# Draw the Colpitts cells and place them
+# The Q row is the I row mirrored about the core's mid-line, so that both rows
+# keep their ports on the outer edge and the same bus length to the devices.
+print("drawing the Colpitts cells")
 I_ROW = [("ip", 0.0), ("in", WIDTH)][:COLUMNS]
 Q_ROW_CELLS = [("qn", 0.0), ("qp", WIDTH)][:COLUMNS]
-rows = [(I_ROW, 0.0)] + ([] if unit else [(Q_ROW_CELLS, Q_ROW)])
-for cells, y0 in rows:
+rows = [(I_ROW, Frame(0.0, 0.0, 1), "qvco_cell")]
+if not unit:
+    rows.append((Q_ROW_CELLS, Frame(0.0, CORE_TOP, -1), "qvco_cell_mirrored"))
+for cells, frame, cell_name in rows:
+    cell = layout.create_cell(cell_name)
+    target = cell
+    draw_cell(Frame(0.0, 0.0 if frame.sign > 0 else HEIGHT, frame.sign))
+    target = top
     for name, x0 in cells:
-        top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(nm(x0), nm(y0))))
+        top.insert(pya.CellInstArray(cell.cell_index(),
+                                     pya.Trans(nm(x0), nm(frame.origin(0.0, HEIGHT)))))
 
 # Draw the tiers between the rows, the upper one mirroring the lower
 print("drawing the links")
@@ -412,24 +431,24 @@ for offset in (-6.0, 6.0):
     metal(M3, LEFT + 0.5, centre + offset - 0.3, span[1], centre + offset + 0.3)
 
 # Reach each cross-coupling capacitor to its partner's drain bus
-for cells, y0 in rows:
+for cells, frame, _ in rows:
     for index, (name, x0) in enumerate(cells):
         plate_x = x0 + DRAIN_X
         partner_x = (WIDTH - x0) + DRAIN_X
         band = BAND_A if index == 0 else BAND_B
         tab = (PLATE[1], BAND_A[0]) if index == 0 else (BAND_B[1], PLATE[0])
-        metal(TM1, plate_x - 0.82, y0 + tab[0], plate_x + 0.82, y0 + tab[1])
+        metal(TM1, plate_x - 0.82, tab[0], plate_x + 0.82, tab[1], frame)
         if partner_x > plate_x:
             span = (plate_x - 0.82, partner_x + 0.95)
         else:
             span = (partner_x - 0.95, plate_x + 0.82)
-        metal(TM1, span[0], y0 + band[0], span[1], y0 + band[1])
+        metal(TM1, span[0], band[0], span[1], band[1], frame)
         landing = partner_x
         if not unit:
-            array(VIAS[TM1][0], 0.9, 1.06, landing - 0.45, y0 + band[0] + 0.5,
-                  landing + 0.45, y0 + band[1] - 0.5)
+            array(VIAS[TM1][0], 0.9, 1.06, landing - 0.45, band[0] + 0.5,
+                  landing + 0.45, band[1] - 0.5, frame)
         elif index == 0:
-            label(TM1, "d_in", partner_x, y0 + (band[0] + band[1]) / 2)
+            label(TM1, "d_in", partner_x, frame.y((band[0] + band[1]) / 2))
 
 # Draw the column shields
 # A grounded shield runs between the columns and beyond each outer one, so that
@@ -442,25 +461,24 @@ if not unit:
         metal(TM2, x - 1.0, 0.0, x + 1.0, CORE_TOP)
         for frame in tiers:
             stack(x - 1.0, 4.0, x + 1.0, 6.0, M2, TM2, Frame(0.0, frame.base, frame.sign))
-        for cells, y0 in rows:
-            metal(TM1, x - 0.95, y0 + 1.01, x + 0.95, y0 + 23.69)
-            array(VIAS[TM1][0], 0.9, 1.06, x - 0.45, y0 + 1.6, x + 0.45, y0 + 23.1)
-    for cells, y0 in rows:
+        for cells, frame, _ in rows:
+            metal(TM1, x - 0.95, 1.01, x + 0.95, 23.69, frame)
+            array(VIAS[TM1][0], 0.9, 1.06, x - 0.45, 1.6, x + 0.45, 23.1, frame)
+    for cells, frame, _ in rows:
         for band in (BAND_A, BAND_B):
-            metal(TM1, -2.36, y0 + band[0], 13.0, y0 + band[1])
-            array(VIAS[TM1][0], 0.9, 1.06, -1.86, y0 + band[0] + 0.5,
-                  -0.96, y0 + band[1] - 0.5)
+            metal(TM1, -2.36, band[0], 13.0, band[1], frame)
+            array(VIAS[TM1][0], 0.9, 1.06, -1.86, band[0] + 0.5, -0.96, band[1] - 0.5, frame)
 
 # Run the rails out to the straps
 print("drawing the supply and bias straps")
-for cells, y0 in rows:
+for cells, frame, _ in rows:
     for net, level, y1, y2 in CELL_RAILS:
         if net in ("vdd", "vss"):
-            metal(level, LEFT + 0.5, y0 + y1, 0.0, y0 + y2)
-            metal(level, COLUMNS * WIDTH, y0 + y1, RIGHT - 0.5, y0 + y2)
+            metal(level, LEFT + 0.5, y1, 0.0, y2, frame)
+            metal(level, COLUMNS * WIDTH, y1, RIGHT - 0.5, y2, frame)
         else:
             reach = max(x2 for strap_net, _, _, x2 in STRAPS if strap_net == net)
-            metal(level, COLUMNS * WIDTH, y0 + y1, reach, y0 + y2)
+            metal(level, COLUMNS * WIDTH, y1, reach, y2, frame)
 for frame in tiers:
     for net, level, y1, y2 in TIER_RAILS:
         metal(level, LEFT + 0.5, y1, RIGHT - 0.5, y2, frame=Frame(0.0, frame.base, frame.sign))
@@ -470,7 +488,7 @@ top_y = Q_ROW if unit else CORE_TOP
 for net, level, x1, x2 in STRAPS:
     metal(level, x1, 0.0, x2, top_y)
     label(level, net, (x1 + x2) / 2, top_y / 2)
-    crossings = [(y0 + y1, y0 + y2, rail_level) for cells, y0 in rows
+    crossings = [frame.span(y1, y2) + (rail_level,) for cells, frame, _ in rows
                  for rail_net, rail_level, y1, y2 in CELL_RAILS if rail_net == net]
     crossings += [frame.span(y1, y2) + (rail_level,) for frame in tiers
                   for rail_net, rail_level, y1, y2 in TIER_RAILS if rail_net == net]
@@ -479,16 +497,59 @@ for net, level, x1, x2 in STRAPS:
             stack(x1, y1, x2, y2, rail_level, level)
 
 # Label the ports on pads of the top cell over the bus ends
-ports = []
-for cells, y0 in rows:
-    edge = 0.0 if y0 == 0.0 else CORE_TOP - 2.0
+ports = {}
+for cells, frame, _ in rows:
+    edge = frame.span(0.0, 2.0)[0]
     for name, x0 in cells:
-        ports += [("g_" + name, x0 + GATE_X, edge), ("d_" + name, x0 + DRAIN_X, edge)]
+        ports["g_" + name] = (x0 + GATE_X, edge)
+        ports["d_" + name] = (x0 + DRAIN_X, edge)
 if unit:
-    ports.append(("g_qn", GATE_X, Q_ROW - 2.0))
-for name, x, y in ports:
+    ports["g_qn"] = (GATE_X, Q_ROW - 2.0)
+for name, (x, y) in ports.items():
     metal(TM2, x - BUS, y, x + BUS, y + 2.0)
     label(TM2, name, x, y + 1.0)
+
+
+def landing(x0, frame, tower):
+    # The centre of a tower's TopVia2 array, as drawn
+    x1, y1, x2, y2 = tower
+    y1, y2 = frame.span(y1, y2)
+    area = pya.Region(pya.Box(nm(x0 + x1), nm(y1), nm(x0 + x2), nm(y2)))
+    drawn = pya.Region(top.begin_shapes_rec(layout.layer(*VIAS[TM1][0]))).inside(area)
+    assert not drawn.is_empty(), ("no landing", x0, tower)
+    return drawn.bbox().center()
+
+
+def bus_run(start, end, bus):
+    # Manhattan run along the centre line, which must stay on TopMetal2
+    corner = pya.Point(start.x, end.y)
+    length = 0
+    for a, b in ((start, corner), (corner, end)):
+        line = pya.Region(pya.Box(min(a.x, b.x) - 1, min(a.y, b.y) - 1,
+                                  max(a.x, b.x) + 1, max(a.y, b.y) + 1))
+        assert (line - bus).is_empty(), ("centre line leaves the bus", a, b)
+        length += abs(a.x - b.x) + abs(a.y - b.y)
+    return length * layout.dbu
+
+
+# Print each winding loop
+# A loop is the centre line of TopMetal2 from the g port to the gate landing,
+# plus from the drain landing to the d port.
+bus = pya.Region(top.begin_shapes_rec(layout.layer(*METALS[TM2]))).merged()
+for cells, frame, _ in rows:
+    for name, x0 in cells:
+        total = 0.0
+        for port, tower in (("g_" + name, GATE_TOWER), ("d_" + name, DRAIN_TOWER)):
+            x, y = ports[port]
+            total += bus_run(pya.Point(nm(x), nm(y + 1.0)), landing(x0, frame, tower), bus)
+        print("loop d_%s: %.1f um" % (name, total))
+
+# Block the kit's metal fill over the whole core
+bound = top.bbox()
+grid = 5
+bound = pya.Box(bound.left // grid * grid, bound.bottom // grid * grid,
+                -(-bound.right // grid) * grid, -(-bound.top // grid) * grid)
+top.shapes(layout.layer(*NO_METAL_FILL)).insert(bound)
 
 layout.write(out_path)
 print("wrote", out_path)

@@ -4,8 +4,9 @@ import sys
 
 import klayout.lay as lay
 
-# TEXT, HeatTrans and HeatRes carry the PCells' own annotations
-HIDDEN = (63, 51, 52)
+# TEXT, HeatTrans and HeatRes carry the PCells' own annotations, and the
+# fill block (NoMetFiller) covers the whole core
+HIDDEN = (63, 51, 52, 160)
 
 
 def main(argv):
