@@ -13,7 +13,7 @@ vtune_src vtune_drive 0 {vtune_v}
 * list the supply currents that do not flow into the core
 * The core is probed only at its top-level nets, so that an extracted core reads the same.
 set block_currents = ( @n.xdut.xbias.xpmos_diode.nsg13_lv_pmos[ids] @n.xdut.xbias.xpmos_buffer.nsg13_lv_pmos[ids]
-+ @n.xdut.xbias.xpmos_common.nsg13_lv_pmos[ids] @n.xdut.xvbias.xrtop.nr1[ibody]
++ @n.xdut.xbias.xpmos_common.nsg13_lv_pmos[ids] @n.xdut.xbias.xstart_load.nsg13_lv_pmos[ids] @n.xdut.xvbias.xrtop.nr1[ibody]
 + @n.xdut.xvbias.xrm1.nr1[ibody] @n.xdut.xvbias.xrm2.nr1[ibody] @n.xdut.xvbias.xrm3.nr1[ibody] @n.xdut.xvbias.xrm4.nr1[ibody]
 + @n.xdut.xbuf_i0.xload_p.nr1[ibody] @n.xdut.xbuf_i0.xload_n.nr1[ibody] @n.xdut.xbuf_i1.xload_p.nr1[ibody] @n.xdut.xbuf_i1.xload_n.nr1[ibody]
 + @n.xdut.xbuf_q0.xload_p.nr1[ibody] @n.xdut.xbuf_q0.xload_n.nr1[ibody] @n.xdut.xbuf_q1.xload_p.nr1[ibody] @n.xdut.xbuf_q1.xload_n.nr1[ibody]

@@ -4,7 +4,11 @@
 
 * set the core tail bias
 xref iref iref vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ; reference unit, narrower than a 2u tail unit so the drawn core gets 4/3 of the current
-xtie iref nbias vss rppd w=0.5u l=1u ; 0.65 kohm, carries no DC current
+
+* filter the reference noise off nbias, pole near 100 kHz
+* The capacitor must stay on vss, since one on vdd would put supply noise on the tails.
+xrfilter iref nbias vss rhigh w=0.5u l=54u ; 160 kohm, carries no DC current
+xcfilter nbias vss cap_cmim w=81.6u l=81.6u ; 10 pF
 
 * copy the reference into the pMOS rail
 * The cascode holds the copy's drain near 0.35 V instead of letting it follow vdd.
@@ -15,6 +19,14 @@ xcopy_cascode pmos_gate vbb copy_drain vss sg13_lv_nmos w=16u l=0.13u ng=16 ; wi
 xpmos_diode pmos_gate pmos_gate vdd vdd sg13_lv_pmos w=48u l=1u ng=12 ; 12 fingers of 4u, low Vsg leaves room for the cascode
 xpmos_buffer nbuf pmos_gate vdd vdd sg13_lv_pmos w=52u l=1u ng=13 ; 13 fingers, 93 uA puts the driven tails at 1.5 mA
 xpmos_common vbb pmos_gate vdd vdd sg13_lv_pmos w=56u l=1u ng=14 ; 14 fingers, 100 uA for the pair replica
+
+* start the turnaround
+* Without iref's copy current the loop can rest with vbb below the cascode's
+* threshold, which took 3 ms to leave at ss_cold. The weak pull-up turns xstart on
+* until vbb rises, and then carries the branch's only current.
+xstart_load start_gate vss vdd vdd sg13_lv_pmos w=0.15u l=10u
+xstart_sense start_gate vbb vss vss sg13_lv_nmos w=0.15u l=4u
+xstart pmos_gate start_gate vss vss sg13_lv_nmos w=1u l=0.5u
 
 * bias the buffer tails
 * The cascode copies the buffer pair's Vgs, so xsink sits at the tails' own drain

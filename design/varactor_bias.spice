@@ -13,8 +13,10 @@ xrm3 vdd m3 vss rhigh w=0.5u l=6.5u ; 22 kohm, far above the pair's reactance
 xrm4 vdd m4 vss rhigh w=0.5u l=6.5u ; 22 kohm, far above the pair's reactance
 
 * tuning gate bias, 0.144 vdd
-xrtop vdd vgb vss rhigh w=0.5u l=45u ; 133 kohm, 7.7 uA in the divider
-xrbottom vgb vss vss rhigh w=0.5u l=7.5u ; 22 kohm, puts the C-V step at mid-Vtune
-xcgb vgb vss cap_cmim w=25u l=25u ; 0.94 pF, filters the divider noise above 8 MHz
+* The string runs under 1 uA, so rhigh flicker stays small, and its 170 kohm
+* Thevenin resistance with xcgb puts the pole near 90 kHz.
+xrtop vdd vgb vss rhigh w=0.5u l=405u ; 1.2 Mohm
+xrbottom vgb vss vss rhigh w=0.5u l=68.2u ; 0.2 Mohm, puts the C-V step at mid-Vtune
+xcgb vgb vss cap_cmim w=81.6u l=81.6u ; 10 pF
 
 .ends varactor_bias

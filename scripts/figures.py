@@ -29,7 +29,7 @@ GATE_ERROR_LIMIT_MHZ = 10
 # A kit resistor is an r3_cmc device, whose ibody runs from its second pin to its
 # first, so one with its first pin on vdd draws -ibody. Any device that a schematic
 # block puts on vdd must be listed here and probed in the function deck.
-MIRROR_PMOS = ("xpmos_diode", "xpmos_buffer", "xpmos_common")
+MIRROR_PMOS = ("xpmos_diode", "xpmos_buffer", "xpmos_common", "xstart_load")
 BIAS_RESISTORS = ("xrtop", "xrm1", "xrm2", "xrm3", "xrm4")
 BUFFERS = ("i0", "i1", "q0", "q1")
 BLOCK_CURRENTS = (
