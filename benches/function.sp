@@ -4,6 +4,7 @@ mudqvco function at mid-tune
 .include harness.spice
 .include kicks.spice
 .include preset.spice
+.include gate_replica.spice
 
 .param kick = 1
 .param vtune_v = {vdd / 2}
@@ -20,32 +21,33 @@ set block_currents = ( @n.xdut.xbias.xpmos_diode.nsg13_lv_pmos[ids] @n.xdut.xbia
 + @iref[current] @rref[i] )
 
 * find the gate bias shift that start-up brings
-* The tuning gates settle with a time constant near 160 ns after the tank level moves at
-* start-up. A first run measures that move on vgb, and the second starts from vgb held
-* below its operating point by the same amount, so its gates start near their settled bias.
-save v(xdut.vgb) v(out_i0_p) v(out_i0_n)
+* The tuning gates settle towards vgb with a time constant near 20 ns after the tank
+* level moves at start-up. A first run measures that move on the gate replica, and the
+* second starts from vgb held below its operating point by the same amount, so its
+* gates reach about their settled bias when the tank level has moved.
+save v(xdut.vgb) v(replica_gate) v(out_i0_p) v(out_i0_n)
 tran 2p 10n 0 2p
 set wr_singlescale
 set wr_vecnames
-wrdata first.txt v(xdut.vgb) v(out_i0_p) v(out_i0_n)
+wrdata first.txt v(xdut.vgb) v(replica_gate) v(out_i0_p) v(out_i0_n)
 meas tran vgb_start find v(xdut.vgb) at=0
-meas tran vgb_window avg v(xdut.vgb) from=6n to=10n
+meas tran gate_window avg v(replica_gate) from=6n to=10n
 set vgb_reference = "$&vgb_start"
-let preset = 2 * vgb_start - vgb_window
+let preset = 2 * vgb_start - gate_window
 alterparam vgb_preset = $&preset
 alterparam preset_on = 1
 reset
 
 * run again from the preset
 save v(out_i0_p) v(out_i0_n) v(out_i1_p) v(out_i1_n) v(out_q0_p) v(out_q0_n) v(out_q1_p) v(out_q1_n)
-+ i(vsupply) v(supply) v(xdut.d_ip) v(xdut.vgb) $block_currents
++ i(vsupply) v(supply) v(xdut.d_ip) v(xdut.vgb) v(replica_gate) $block_currents
 tran 2p 10n 0 2p
 let vgb_reference = 0 * time + $vgb_reference
 
 * write waves for the post script
 let supply_current = -i(vsupply)
 wrdata waves.txt v(supply) v(out_i0_p) v(out_i0_n) v(out_i1_p) v(out_i1_n) v(out_q0_p) v(out_q0_n) v(out_q1_p) v(out_q1_n)
-+ supply_current v(xdut.d_ip) v(xdut.vgb) vgb_reference $block_currents
++ supply_current v(xdut.d_ip) v(xdut.vgb) v(replica_gate) vgb_reference $block_currents
 rusage totalcputime
 .endc
 

@@ -3,6 +3,7 @@ mudqvco phase sequence
 .include ../design/mudqvco.spice
 .include harness.spice
 .include kicks.spice
+.include gate_replica.spice
 
 * five Vtune steps from 0.1 V to vdd - 0.1 V
 .param vtune_index = {vtune_step}
@@ -15,13 +16,13 @@ vtune_src vtune_drive 0 {vtune_v}
 .csparam sequence_stop = {kick == 3 && vdd < 1.2 ? 18e-9 : 12e-9}
 
 .control
-save v(out_i0_p) v(out_i0_n) v(out_q0_p) v(out_q0_n) v(out_i1_p) v(out_i1_n) v(out_q1_p) v(out_q1_n) v(xdut.vgb)
+save v(out_i0_p) v(out_i0_n) v(out_q0_p) v(out_q0_n) v(out_i1_p) v(out_i1_n) v(out_q1_p) v(out_q1_n) v(replica_gate)
 tran 2p $&sequence_stop 0 2p
 
 * write waves for the post script
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(out_i0_p) v(out_i0_n) v(out_q0_p) v(out_q0_n) v(out_i1_p) v(out_i1_n) v(out_q1_p) v(out_q1_n) v(xdut.vgb)
+wrdata waves.txt v(out_i0_p) v(out_i0_n) v(out_q0_p) v(out_q0_n) v(out_i1_p) v(out_i1_n) v(out_q1_p) v(out_q1_n) v(replica_gate)
 rusage totalcputime
 .endc
 

@@ -4,6 +4,7 @@ mudqvco tuning at nine fixed Vtune levels
 .include harness.spice
 .include kicks.spice
 .include preset.spice
+.include gate_replica.spice
 
 .param kick = 1
 
@@ -20,8 +21,8 @@ set wr_vecnames
 * reset drops the save list, so it is given again for every level.
 * 12.5 ns lets the slowest start (ss_hot, top level) settle to 1 MHz.
 * Each level after the first holds vgb at its operating point less the shift that
-* start-up brought at the level before, so that its tuning gates start near their
-* settled bias. The first level, at 0.1 V, has the flattest slope.
+* start-up brought on the gate replica at the level before, so that its tuning gates
+* reach about their settled bias. The first level, at 0.1 V, has the flattest slope.
 set preset_shift = 0
 foreach index 0 1 2 3 4 5 6 7 8
   alterparam vtune_index = $index
@@ -32,7 +33,7 @@ foreach index 0 1 2 3 4 5 6 7 8
   end
   reset
   save v(out_i0_p) v(out_i0_n) v(out_q0_p) v(out_q0_n) v(out_i1_p) v(out_i1_n) v(out_q1_p) v(out_q1_n)
-+ v(vtune_drive) v(xdut.vgb)
++ v(vtune_drive) v(xdut.vgb) v(replica_gate)
   tran 2p 12.5n 0 2p
   if $index = 0
     meas tran vgb_start find v(xdut.vgb) at=0
@@ -40,11 +41,11 @@ foreach index 0 1 2 3 4 5 6 7 8
   end
 
   * carry this level's own shift to the next
-  meas tran vgb_window avg v(xdut.vgb) from=11.3n to=12.5n
-  let shift = vgb_window - $vgb_divider + ($preset_shift)
+  meas tran gate_window avg v(replica_gate) from=11.3n to=12.5n
+  let shift = gate_window - $vgb_divider + ($preset_shift)
   set preset_shift = "$&shift"
   let vgb_reference = 0 * time + $vgb_divider
-  wrdata waves_{$index}.txt v(vtune_drive) v(xdut.vgb) vgb_reference v(out_i0_p) v(out_i0_n) v(out_q0_p) v(out_q0_n)
+  wrdata waves_{$index}.txt v(vtune_drive) v(xdut.vgb) v(replica_gate) vgb_reference v(out_i0_p) v(out_i0_n) v(out_q0_p) v(out_q0_n)
 + v(out_i1_p) v(out_i1_n) v(out_q1_p) v(out_q1_n)
   destroy all
 end

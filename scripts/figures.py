@@ -25,6 +25,8 @@ ENVELOPE_SPAN = 0.6e-9
 PUSHING_GATE_SHARE = 0.1
 
 # Gate bias check
+# The replica of a tuning gate on each side, whose mean the benches write
+GATE = "v(replica_gate)"
 # Largest |Kvco| between neighbouring levels of the tune bench at tt, ss_hot, ss_cold
 # and ff_cold on the schematic core (4.47 GHz/V at ss_hot, 0.54 to 0.65 V), rounded up.
 KVCO_BOUND_GHZ_PER_V = 4.5
@@ -95,15 +97,15 @@ def ngspice_seconds(log_path):
 # Gate bias offset
 
 def gate_offset_mv(waves, start, end=None, preset=False):
-    """Mean of vgb over the window less its operating point, in mV.
+    """Mean of the gate replica over the window less its operating point, in mV.
 
     A run that holds vgb at a preset through its operating point carries the
-    divider's own level as vgb_reference, and the offset is taken from that.
+    string's own level as vgb_reference, and the offset is taken from that.
     """
-    vgb = vector(waves, "v(xdut.vgb)")
-    offset = measure.offset_from_start(waves["time"], vgb, start, end)
+    gate = vector(waves, GATE)
+    offset = measure.offset_from_start(waves["time"], gate, start, end)
     if preset:
-        offset += float(vgb[0]) - float(vector(waves, "vgb_reference")[0])
+        offset += float(gate[0]) - float(vector(waves, "vgb_reference")[0])
     return offset * 1e3
 
 

@@ -54,7 +54,8 @@ def top_level(cut=False):
 
 def deck(title, environment, text, body, control):
     return (f"{title}\n.include {environment['header']}\n.include {environment['netlist']}\n{text}\n"
-            f".include {ROOT / 'benches/harness.spice'}\n.include {ROOT / 'benches/preset.spice'}\n{body}\n"
+            f".include {ROOT / 'benches/harness.spice'}\n.include {ROOT / 'benches/preset.spice'}\n"
+            f".include {ROOT / 'benches/gate_replica.spice'}\n{body}\n"
             f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n{control}\n.endc\n.end\n")
 
 
@@ -64,16 +65,16 @@ def transistor_deck(environment, vtune):
     outputs = "v(out_i0_p) v(out_i0_n) v(out_q0_p) v(out_q0_n)"
     body = f".include {ROOT / 'benches/kicks.spice'}\n.param kick = 1\nvtune_src vtune_drive 0 {vtune:.6f}"
     control = "\n".join([
-        "save v(xdut.vgb) v(iref) i(vsupply)",
+        "save v(xdut.vgb) v(replica_gate) v(iref) i(vsupply)",
         f"tran 2p {RUN_STOP:g} 0 2p",
-        "wrdata first.txt v(xdut.vgb) v(iref) i(vsupply)",
+        "wrdata first.txt v(xdut.vgb) v(replica_gate) v(iref) i(vsupply)",
         "meas tran vgb_start find v(xdut.vgb) at=0",
-        f"meas tran vgb_window avg v(xdut.vgb) from={WINDOW[0]:g} to={WINDOW[1]:g}",
-        "let preset = 2 * vgb_start - vgb_window",
+        f"meas tran gate_window avg v(replica_gate) from={WINDOW[0]:g} to={WINDOW[1]:g}",
+        "let preset = 2 * vgb_start - gate_window",
         "alterparam vgb_preset = $&preset", "alterparam preset_on = 1", "reset",
-        f"save {outputs} {nets} v(xdut.vgb)",
+        f"save {outputs} {nets} v(xdut.vgb) v(replica_gate)",
         f"tran 2p {RUN_STOP:g} 0 2p",
-        f"wrdata transistor.txt {outputs} {nets} v(xdut.vgb)"])
+        f"wrdata transistor.txt {outputs} {nets} v(xdut.vgb) v(replica_gate)"])
     return deck("mudqvco model agreement, transistors", environment, top_level(), body, control)
 
 
@@ -127,11 +128,14 @@ def transistor_figures(folder):
         print(f"I and Q not locked ({problem}): f from the mean rate of I's rising crossings, no lead")
         result = {"f": mean_rate(t, i_diff, WINDOW[0]), "lead": None}
 
-    # Mean levels of the tank nets and of vgb over the window
+    # Mean levels of the tank nets and of the tuning gates over the window
+    # The fit holds vgb at the gates' mean level, since its gates sit at vgb in small signal.
     span = t[window][-1] - t[window][0]
-    for port in modelfit.PORTS + ["vgb"]:
+    for port in modelfit.PORTS:
         trace = figures.vector(waves, f"v(xdut.{port})")
         result[port] = float(np.trapezoid(trace[window], t[window]) / span)
+    gate = figures.vector(waves, figures.GATE)
+    result["vgb"] = float(np.trapezoid(gate[window], t[window]) / span)
 
     # Loop amplitude across the I windings
     net = {port: figures.vector(waves, f"v(xdut.{port})") for port in modelfit.PORTS}

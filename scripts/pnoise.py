@@ -112,6 +112,7 @@ def deck(title, environment, body, control, sides=""):
     return (f"{title}\n.include {environment['header']}\n{cells}"
             f"{top}\n.include {ROOT / 'benches/harness.spice'}\n"
             f".include {ROOT / 'benches/kicks.spice'}\n.include {ROOT / 'benches/preset.spice'}\n"
+            f".include {ROOT / 'benches/gate_replica.spice'}\n"
             f".param kick = 1\n{body}\n"
             f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
 
@@ -125,7 +126,7 @@ def transient(environment, name, vtune, move=None, push=None, probes=(), power=F
     # Give only the power run its port sources, since they slow the operating point up to tenfold
     sides = "dg" if power else ""
     nodes = " ".join(f"v(xdut.g_{cell}) v(xdut.d_{cell})" for cell in PHASES)
-    nodes += " v(xdut.vgb) v(xdut.tune) v(xdut.nbias)" + "".join(f" v({probe})" for probe in probes)
+    nodes += " v(xdut.vgb) v(replica_gate) v(xdut.tune) v(xdut.nbias)" + "".join(f" v({probe})" for probe in probes)
     nodes += "".join(f" i(vport_{side}_{cell})" for cell in PHASES for side in sides)
     body = [f"vtune_src vtune_drive 0 {vtune:.6f}", port_sources(sides)]
     if push:
@@ -359,9 +360,13 @@ def level(run, node, path):
 
 
 def start_move(path):
-    """How far vgb's mean over the window lies above its operating point in a first run."""
+    """How far the tuning gates' mean over the window lies above their operating point in a first run.
+
+    vgb is stiff, so the gates are read on the bench's gate replica.
+    """
     waves = measure.load_waves(path)
-    return settled(path)["vgb"] - column(waves, "v(xdut.vgb)", path)[0]
+    t = waves["time"]
+    return measure.offset_from_start(t, column(waves, "v(replica_gate)", path), t[-1] - WINDOW)
 
 
 def push_currents(folder, pushes):
@@ -554,7 +559,7 @@ def main():
                       "schematic_small_signal": inner_small_signal(schematic, middle),
                       "schematic_start": transient(schematic, "schematic_start", middle)})
     move, inner_move = start_move(folder / "start.txt"), start_move(folder / "schematic_start.txt")
-    print(f"vgb start-up move {move * 1e3:.2f} mV on the extracted core, {inner_move * 1e3:.2f} mV on the schematic")
+    print(f"gate start-up move {move * 1e3:.2f} mV on the extracted core, {inner_move * 1e3:.2f} mV on the schematic")
     pushes, inner = push_currents(folder, PUSHES), push_currents(folder, INNER_PUSHES)
 
     # Preset runs

@@ -54,10 +54,10 @@ def vgb(t, offset_mv, after=0.5e-9, preset_mv=0.0):
 
 def test_preset_offset_taken_from_reference():
     t = np.arange(0, 8e-9, STEP)
-    waves = {"time": t, "v(xdut.vgb)": vgb(t, 1.0, preset_mv=20.0), "vgb_reference": np.full_like(t, 0.17)}
+    waves = {"time": t, figures.GATE: vgb(t, 1.0, preset_mv=20.0), "vgb_reference": np.full_like(t, 0.17)}
     assert figures.gate_offset_mv(waves, 4e-9, preset=True) == pytest.approx(1.0, abs=0.01)
     assert figures.gate_offset_mv(waves, 4e-9) == pytest.approx(21.0, abs=0.01)
-    waves["v(xdut.vgb)"] = vgb(t, -3.0, preset_mv=-5.0)
+    waves[figures.GATE] = vgb(t, -3.0, preset_mv=-5.0)
     assert figures.gate_offset_mv(waves, 4e-9, preset=True) == pytest.approx(-3.0, abs=0.01)
     del waves["vgb_reference"]
     with pytest.raises(MeasureError, match="vgb_reference"):
@@ -101,7 +101,7 @@ def tune_runs(folder, frequencies, offsets_mv=None, stop=3e-9):
     for index, (level, frequency, offset) in enumerate(zip(LEVELS, frequencies, offsets_mv)):
         waves = outputs(t, np.full_like(t, frequency), 90)
         waves["v(vtune_drive)"] = np.full_like(t, level)
-        waves["v(xdut.vgb)"] = vgb(t, offset, preset_mv=5.0 * index)
+        waves[figures.GATE] = vgb(t, offset, preset_mv=5.0 * index)
         waves["vgb_reference"] = np.full_like(t, 0.17)
         write_waves(folder / f"waves_{index}.txt", waves)
     (folder / "run.log").write_text("Total elapsed time (seconds) = 81.250 \n")
@@ -185,12 +185,12 @@ def test_sequence_kick3_needs_reverse_start(capsys, monkeypatch):
         phase = 2 * np.pi * 8e9 * t - np.radians(lead)
         waves[f"v(out_{name}_p)"] = 1.0 + 0.125 * np.sin(phase)
         waves[f"v(out_{name}_n)"] = 1.0 - 0.125 * np.sin(phase)
-    waves["v(xdut.vgb)"] = vgb(t, 0.0)
+    waves[figures.GATE] = vgb(t, 0.0)
     figures.sequence(waves)
     assert figures_printed(capsys)["lead_deg"] == pytest.approx([90, 90], abs=0.5)
 
     forward_all_along = outputs(t, np.full_like(t, 8e9), 90)
-    forward_all_along["v(xdut.vgb)"] = vgb(t, 0.0)
+    forward_all_along[figures.GATE] = vgb(t, 0.0)
     with pytest.raises(MeasureError, match="kick 3"):
         figures.sequence(forward_all_along)
 
@@ -199,7 +199,7 @@ def test_sequence_gate_offset(capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_KICK", "1")
     t = np.arange(0, 12e-9, STEP)
     waves = outputs(t, np.full_like(t, 8e9), 90)
-    waves["v(xdut.vgb)"] = vgb(t, -2.0, after=9e-9)
+    waves[figures.GATE] = vgb(t, -2.0, after=9e-9)
     figures.sequence(waves)
     found = figures_printed(capsys)
     assert found["gate_offset_mv"][0] == pytest.approx(-2.0, abs=0.01)
@@ -210,7 +210,7 @@ def test_sequence_envelope_trend(capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_KICK", "1")
     t = np.arange(0, 12e-9, STEP)
     growing = outputs(t, np.full_like(t, 8e9), 90)
-    growing["v(xdut.vgb)"] = vgb(t, 0.0)
+    growing[figures.GATE] = vgb(t, 0.0)
 
     # Scale the outputs from 1 at 10 ns to 1.5 at 12 ns
     scale = np.clip(1 + 0.25 * (t - 10e-9) / 1e-9, 1, None)
@@ -254,7 +254,7 @@ def test_core_current_rejects_missing_and_unknown_probe():
 def function_waves(t, amplitude, offset_mv):
     waves = outputs(t, np.full_like(t, 8e9), 90, amplitude=amplitude)
     waves.update({"v(supply)": np.full_like(t, 1.2), "supply_current": np.full_like(t, 0.01),
-                  "v(xdut.d_ip)": np.full_like(t, 0.6), "v(xdut.vgb)": vgb(t, offset_mv, preset_mv=30.0),
+                  "v(xdut.d_ip)": np.full_like(t, 0.6), figures.GATE: vgb(t, offset_mv, preset_mv=30.0),
                   "vgb_reference": np.full_like(t, 0.17)})
     for name, _ in figures.BLOCK_CURRENTS:
         waves[name] = np.zeros_like(t)
@@ -338,7 +338,7 @@ def pushing_runs(folder, supplies, frequencies, offsets_mv=(0.0, 0.0)):
     for index, (supply, frequency, offset) in enumerate(zip(supplies, frequencies, offsets_mv)):
         waves = outputs(t, np.full_like(t, frequency), 90)
         del waves["v(out_i1_p)"], waves["v(out_i1_n)"], waves["v(out_q1_p)"], waves["v(out_q1_n)"]
-        waves.update({"v(vdd)": np.full_like(t, supply), "v(xdut.vgb)": vgb(t, offset, preset_mv=20.0),
+        waves.update({"v(vdd)": np.full_like(t, supply), figures.GATE: vgb(t, offset, preset_mv=20.0),
                       "vgb_reference": np.full_like(t, 0.17)})
         write_waves(folder / f"waves_{index}.txt", waves)
 
@@ -388,7 +388,7 @@ def test_settle_compares_windows(capsys):
     t = np.arange(0, 20e-9, STEP)
     frequency = np.where(t < 12e-9, 8.0e9, 8.05e9)
     waves = outputs(t, frequency, 90)
-    waves["v(xdut.vgb)"] = 0.17 + np.where(t < 1e-9, -0.01, np.where(t < 12e-9, 0.02, 0.002))
+    waves[figures.GATE] = 0.17 + np.where(t < 1e-9, -0.01, np.where(t < 12e-9, 0.02, 0.002))
     waves["vgb_reference"] = np.full_like(t, 0.17)
     figures.settle(waves)
     found = figures_printed(capsys)
@@ -437,16 +437,16 @@ def test_cv_garbled(tmp_path):
 def test_gate_sensitivity_from_two_runs():
     t = np.arange(0, 10e-9, STEP)
     first = outputs(t, np.full_like(t, 8.1e9), 90)
-    first["v(xdut.vgb)"] = vgb(t, 25.0)
+    first[figures.GATE] = vgb(t, 25.0)
     preset = outputs(t, np.full_like(t, 8.02e9), 90)
-    preset.update({"v(xdut.vgb)": vgb(t, 0.0, preset_mv=25.0), "vgb_reference": np.full_like(t, 0.17)})
+    preset.update({figures.GATE: vgb(t, 0.0, preset_mv=25.0), "vgb_reference": np.full_like(t, 0.17)})
     assert figures.gate_sensitivity(first, preset, 6e-9) == pytest.approx(3.2, rel=0.01)
 
     # A slope of the wrong sign, a move too small to tell and a stopped run give none
-    swapped_first = dict(preset, **{"v(xdut.vgb)": vgb(t, 25.0)})
-    swapped_preset = dict(first, **{"v(xdut.vgb)": vgb(t, 0.0, preset_mv=25.0), "vgb_reference": np.full_like(t, 0.17)})
+    swapped_first = dict(preset, **{figures.GATE: vgb(t, 25.0)})
+    swapped_preset = dict(first, **{figures.GATE: vgb(t, 0.0, preset_mv=25.0), "vgb_reference": np.full_like(t, 0.17)})
     assert figures.gate_sensitivity(swapped_first, swapped_preset, 6e-9) is None
-    first["v(xdut.vgb)"] = vgb(t, 2.0)
+    first[figures.GATE] = vgb(t, 2.0)
     assert figures.gate_sensitivity(first, preset, 6e-9) is None
     stopped = dict(first, **{f"v(out_i0_{side})": np.full_like(t, 1.0) for side in "pn"})
     assert figures.gate_sensitivity(stopped, preset, 6e-9) is None

@@ -241,7 +241,8 @@ def write_transistor(folder, lead_deg=90.0, amplitude=0.5, level=0.63, frequency
     for pair, angle in (("i0", 0.0), ("q0", -math.radians(lead_deg))):
         columns[f"v(out_{pair}_p)"] = 1.0 + 0.15 * np.cos(phase + angle)
         columns[f"v(out_{pair}_n)"] = 1.0 - 0.15 * np.cos(phase + angle)
-    columns["v(xdut.vgb)"] = np.full_like(t, 0.18)
+    columns["v(xdut.vgb)"] = np.full_like(t, 0.175)
+    columns["v(replica_gate)"] = np.full_like(t, 0.18)
     if drop_net:
         del columns[drop_net]
     names = list(columns)

@@ -542,12 +542,14 @@ def test_push_currents_from_the_dc_resistance(tmp_path):
 def test_start_move_reads_the_window(tmp_path):
     t = np.arange(0, 8e-9, 2e-12)
     columns = cell_waves(t)
-    columns["v(xdut.vgb)"] = 0.18 + 0.03 * (1 - np.exp(-t / 1e-9))
+    # A stiff vgb moves little while the gates follow the tank level
+    columns["v(xdut.vgb)"] = 0.18 + 0.003 * (1 - np.exp(-t / 1e-9))
+    columns["v(replica_gate)"] = 0.18 + 0.03 * (1 - np.exp(-t / 1e-9))
     write_waves(tmp_path / "start.txt", columns)
     move = pnoise.start_move(tmp_path / "start.txt")
     report("move_mv", move * 1e3)
     assert move == pytest.approx(0.03 * (1 - np.exp(-6.5)), rel=0.01)
-    del columns["v(xdut.vgb)"]
+    del columns["v(replica_gate)"]
     write_waves(tmp_path / "start.txt", columns)
-    with pytest.raises(MeasureError, match="vgb"):
+    with pytest.raises(MeasureError, match="replica_gate"):
         pnoise.start_move(tmp_path / "start.txt")
