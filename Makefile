@@ -65,6 +65,10 @@ rest: deps layout
 oxide: deps
 	signoff sim signoff/stress.toml oxide --corner ff_cold --at vtune_v=0.1,1.22
 
+# Bias power-up from zero at every locked corner, both iref arrivals
+powerup: deps
+	signoff sim $(CONFIG) powerup --corner tt,ss_hot,ss_cold,ff_cold --at iref_delay_us=0,2
+
 # Supply pushing at fixed Vtune at every locked corner
 pushing: deps layout
 	@for corner in tt ss_hot ss_cold ff_cold; do \

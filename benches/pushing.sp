@@ -16,15 +16,17 @@ set wr_singlescale
 set wr_vecnames
 
 * run each supply as the function bench runs mid-tune
-* A first run finds the gates' start-up shift on the replica at that supply, and the second starts from
-* vgb held below its operating point by the same amount. reset drops the save list.
+* A first run finds the gates' start-up shift on the replica at that supply, and the
+* second starts from vgb held below its operating point by the same amount. The two
+* runs also give the frequency's slope against the gate level. reset drops the save list.
 foreach index 0 1
   let offset = 0.06 * $index - 0.03
   alterparam supply_offset = $&offset
   alterparam preset_on = 0
   reset
-  save v(xdut.vgb) v(replica_gate)
+  save v(xdut.vgb) v(replica_gate) v(out_i0_p) v(out_i0_n)
   tran 2p 10n 0 2p
+  wrdata first_{$index}.txt v(xdut.vgb) v(replica_gate) v(out_i0_p) v(out_i0_n)
   meas tran vgb_start find v(xdut.vgb) at=0
   meas tran gate_window avg v(replica_gate) from=6n to=10n
   set vgb_reference = "$&vgb_start"

@@ -353,6 +353,89 @@ and keeps 0.2 V across the tails at ss_cold. The nbuf node carries about 3 pF
 and settles in about 10 ns, so the 8 ns function bench reads the buffer swing
 about 3 % high.
 
+Bias power-up
+-------------
+
+The pMOS turnaround of the tail mirror is a loop. The gate of
+``xcopy_cascode`` is vbb, which ``xpmos_common`` sets from ``pmos_gate``, and
+``xcopy`` sets ``pmos_gate`` through ``xcopy_cascode``. The loop has a state
+with almost no current, and every bench that starts from an operating point
+lands in the good state, so none showed it. The power-up bench simulates the
+bias blocks alone from zero (``uic``), with the supply ramped in 1 us, the four
+buffers, and kit instances for the core's gate loads. On the signed-off blocks
+vbb stayed near 0.06 V for 3.0 ms at ss_cold, and vbb and nbuf took 14 to
+18 us at the other corners (``signoff sim signoff/mudqvco.toml powerup
+--corner tt,ss_hot,ss_cold,ff_cold --at iref_delay_us=0,2``, with the stop
+lengthened to 8 ms for that run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - iref with vdd
+     - iref 2 us later
+   * - tt
+     - 17.8 us
+     - 17.8 us
+   * - ss_hot
+     - 14.4 us
+     - 14.4 us
+   * - ss_cold
+     - 3020 us
+     - 3022 us
+   * - ff_cold
+     - 17.5 us
+     - 16.7 us
+
+The tank side of every coupling capacitor in the bench sits on vss. A tank
+level that rises with the supply couples enough charge onto vbb to start the
+loop by accident, and with it the signed-off blocks passed at every corner, so
+that bench could not show the fault.
+
+A start-up branch now pulls ``pmos_gate`` down while vbb is low. Its sense
+device turns off once vbb is up, and its weak pull-up then draws 0.30 to
+0.98 uA. With the filters below, the bias settles within 6.6 to 18.4 us of vdd
+reaching 1.08 V at every locked corner, with iref arriving with vdd or 2 us
+later, and the slowest node is vgb.
+
+Bias noise filters
+------------------
+
+nbias reached the tails from the reference through a 0.65 kohm tie, so the
+reference device's flicker reached the tails unfiltered, and vgb came from a
+7.7 uA divider with 0.94 pF. nbias now passes through 160 kohm of rhigh with
+10 pF of cap_cmim to vss, and vgb comes from a 0.8 uA rhigh string of about
+170 kohm Thevenin with 10 pF to vss. Both poles are near 100 kHz, and vgb stays
+at 0.144 vdd. Both capacitors are on vss, since one on vdd would put supply
+noise on the bias above the pole. They are linear cap_cmim, so no C-V check at
+their DC level is needed. The string and the start-up branch draw 1.4 uA
+against the divider's 7.7 uA, and power at tt fell from 16.16 to 16.08 mW.
+
+The tail gate resistors stay at 22 kohm. Their own line in the phase-noise
+estimate is about -115 dBc/Hz, under the -112 dBc/Hz budget, and the tail gate
+is a capacitive divider whose loss at 8 GHz they barely load.
+
+Gate bias with a stiff vgb
+--------------------------
+
+With 10 pF on vgb, the tuning gates no longer share their start-up charge with
+vgb in a few nanoseconds. Each gate settles towards vgb through its own
+22 kohm with about 20 ns, while vgb hardly moves. A probe of the schematic core
+at tt showed vgb 8 mV above its operating point in the function bench's first
+run and the drain-side gates 35 mV above it, and in the preset run vgb read
+its string level while a gate sat 24 mV high. The function bench on the
+extracted core read 8.122 GHz against 8.085 GHz with the old bias, and its
+offset check saw nothing, since it reads vgb.
+
+The benches now carry a replica of one tuning capacitor of each side
+(``benches/gate_replica.spice``): the kit's cap_cmim, rhigh and MOS capacitor,
+driven through ideal buffers from g_ip, d_ip, vgb, tune and vdd, so that they
+load nothing. On the schematic core at tt the drain-side replica read the same
+window mean as the drain-side gate of cell ip, 200.0 mV, and the gate-side gate
+read 197.1 mV. Every frequency bench and the model and pnoise benches take
+their preset and gate offset from the mean of the two replicas instead of vgb,
+and the model fit holds vgb at the gates' mean level.
+
 Phase noise
 -----------
 
@@ -596,6 +679,37 @@ and no block run gives that factor, so the model keeps the small-signal link
 and the difference stands. Only the transformer's L can be detuned in the
 whole circuit, because the links and the tuning capacitors are inside the
 drawn core.
+
+I and Q winding loops
+---------------------
+
+Both rows of the drawn core were translated alike, with the I winding ports on
+the bottom edge and the Q ports on the top, so each Q winding loop ran farther
+from its ports to its devices than each I loop. The layout script measures each
+loop on the drawn shapes as the centre line of the TopMetal2 bus from the g port
+to the gate tower plus from the drain tower to the d port. It read 53.4 um for
+the I loops and 67.0 um for the Q loops, 13.6 um or about 7 pH a loop, about
+0.2 % of the 3.2 nH loop. Capacitance-only extraction cannot show this. The Q
+row is now drawn as the I row mirrored about the core's mid-line, and every loop
+reads 53.4 um. ``tests/test_layout.py`` runs the script and fails if the I and
+Q loops differ by more than 1 %. The extracted d nets now read 77.3 to 77.6 fF
+(0.4 % apart) and the g nets 64.7 fF (0.04 %), and the quadrature error of the
+sequence bench at tt, kick 1, mid-tune fell from 0.52 to 0.13 deg on the
+extracted core, which comes from the better-matched capacitance only.
+
+Fill block on the drawn core
+----------------------------
+
+Drawing the kit's per-layer no-fill layers (datatype 23 on Activ, GatPoly,
+Metal1 to Metal5, TopMetal1 and TopMetal2) over the core passed DRC, but Magic
+reads them as obstruction types. Activ.nofill painted over the poly and the
+resistor bodies, so LVS lost every resistor and many gates, and with all nine
+layers each tank net extracted only 9 to 12 fF. Metal fill is now blocked by
+NoMetFiller (160/0) over the core's bounding box, which the kit's metal and
+TopMetal fillers exclude and Magic ignores, so extraction and LVS are
+unchanged. Active and GatPoly fill are not blocked, and by the kit's exclusion
+rules about 20,400 of the core's 26,432 um2 could still take them. That item is
+listed in ``signoff/pending``.
 
 CPU time
 --------

@@ -345,20 +345,24 @@ def window_arrays(t, v, start, end):
 # Supply pushing at fixed Vtune
 
 def pushing(folder):
-    supplies, frequencies, offsets = [], [], []
+    supplies, frequencies, offsets, sensitivities = [], [], [], []
     for index in range(PUSHING_RUNS):
         waves = measure.load_waves(Path(folder) / f"waves_{index}.txt")
+        first = measure.load_waves(Path(folder) / f"first_{index}.txt")
         t = waves["time"]
         start = settled_window(t, SETTLED_FRACTION)
         supply = float(np.mean(vector(waves, "v(vdd)")[t >= start]))
         frequency = measure.frequency(t, differential(waves, "i0"), start) / 1e9
         lead = measure.lead_deg(t, differential(waves, "i0"), differential(waves, "q0"), start)
         offset = gate_offset_mv(waves, start, preset=True)
-        print(f"run {index}: vdd {supply:.4f} V, {frequency:.4f} GHz, lead {lead:.2f} deg, gate offset {offset:+.2f} mV")
+        sensitivity = gate_sensitivity(first, waves, start)
+        print(f"run {index}: vdd {supply:.4f} V, {frequency:.4f} GHz, lead {lead:.2f} deg, gate offset {offset:+.2f} mV,"
+              f" gate sensitivity {'not measured' if sensitivity is None else f'{sensitivity:.2f} GHz/V'}")
         report("lead_deg", lead)
         supplies.append(supply)
         frequencies.append(frequency)
         offsets.append(offset)
+        sensitivities.append(sensitivity)
 
     # Check the supplies step upward
     step = supplies[1] - supplies[0]
@@ -368,8 +372,10 @@ def pushing(folder):
     report("pushing_signed_mhz_per_v", value)
     report("pushing_mhz_per_v", abs(value))
 
-    # Bound what the gate offsets can explain, at the Kvco bound
-    explained = KVCO_BOUND_GHZ_PER_V * abs(offsets[1] - offsets[0]) / step
+    # Bound what the gate offsets can explain, at the larger slope that the runs show, else at the bound
+    slope = KVCO_BOUND_GHZ_PER_V if None in sensitivities else max(sensitivities)
+    report("gate_sensitivity_ghz_per_v", slope)
+    explained = slope * abs(offsets[1] - offsets[0]) / step
     report("pushing_gate_error_mhz_per_v", explained)
     if explained > PUSHING_GATE_SHARE * abs(value):
         raise measure.MeasureError(f"the gate offsets explain {explained:.0f} MHz/V of {abs(value):.0f} MHz/V")

@@ -333,7 +333,8 @@ def test_oxide_reads_every_cell_and_link(capsys):
 
 # Supply pushing
 
-def pushing_runs(folder, supplies, frequencies, offsets_mv=(0.0, 0.0)):
+def pushing_runs(folder, supplies, frequencies, offsets_mv=(0.0, 0.0), first_shift_hz=None):
+    """Preset runs and first runs; a first run 25 mV higher on the gates reads first_shift_hz higher."""
     t = np.arange(0, 10e-9, STEP)
     for index, (supply, frequency, offset) in enumerate(zip(supplies, frequencies, offsets_mv)):
         waves = outputs(t, np.full_like(t, frequency), 90)
@@ -341,6 +342,11 @@ def pushing_runs(folder, supplies, frequencies, offsets_mv=(0.0, 0.0)):
         waves.update({"v(vdd)": np.full_like(t, supply), figures.GATE: vgb(t, offset, preset_mv=20.0),
                       "vgb_reference": np.full_like(t, 0.17)})
         write_waves(folder / f"waves_{index}.txt", waves)
+        shift = 0.0 if first_shift_hz is None else first_shift_hz
+        first = outputs(t, np.full_like(t, frequency + shift), 90)
+        first = {name: first[name] for name in ("time", "v(out_i0_p)", "v(out_i0_n)")}
+        first[figures.GATE] = vgb(t, offset + (25.0 if first_shift_hz else 20.0))
+        write_waves(folder / f"first_{index}.txt", first)
 
 
 def test_pushing_known_slope(tmp_path, capsys):
@@ -371,8 +377,19 @@ def test_pushing_rejects_swapped_supplies_and_gate_error(tmp_path, capsys):
     with pytest.raises(MeasureError, match="gate offsets"):
         figures.pushing(tmp_path)
 
+    # At the 1 GHz/V that the first runs show, 2 mV explains 33 MHz/V, which passes
+    pushing_runs(tmp_path, (1.17, 1.23), (8.00e9, 8.03e9), offsets_mv=(3.0, 1.0), first_shift_hz=25e6)
+    figures.pushing(tmp_path)
+    found = figures_printed(capsys)
+    assert found["gate_sensitivity_ghz_per_v"][-1] == pytest.approx(1.0, rel=0.02)
+    assert found["pushing_gate_error_mhz_per_v"][-1] == pytest.approx(33.3, rel=0.02)
+
 
 def test_pushing_missing_and_garbled_run(tmp_path):
+    pushing_runs(tmp_path, (1.17, 1.23), (8.00e9, 8.03e9))
+    (tmp_path / "first_0.txt").unlink()
+    with pytest.raises(MeasureError, match="first_0"):
+        figures.pushing(tmp_path)
     pushing_runs(tmp_path, (1.17, 1.23), (8.00e9, 8.03e9))
     (tmp_path / "waves_1.txt").unlink()
     with pytest.raises(MeasureError, match="waves_1"):
