@@ -8,7 +8,8 @@ xref iref iref vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ; reference unit, narrow
 * filter the reference noise off nbias, pole near 100 kHz
 * The capacitor must stay on vss, since one on vdd would put supply noise on the tails.
 xrfilter iref nbias vss rhigh w=0.5u l=54u ; 160 kohm, carries no DC current
-xcfilter nbias vss cap_cmim w=81.6u l=81.6u ; 10 pF
+xcfilter_a nbias vss cap_cmim w=57.7u l=57.7u ; 5 pF, two halves since one MIM device may not exceed 5625 um2
+xcfilter_b nbias vss cap_cmim w=57.7u l=57.7u ; 5 pF, with xcfilter_a 10 pF
 
 * copy the reference into the pMOS rail
 * The cascode holds the copy's drain near 0.35 V instead of letting it follow vdd.
@@ -24,9 +25,9 @@ xpmos_common vbb pmos_gate vdd vdd sg13_lv_pmos w=56u l=1u ng=14 ; 14 fingers, 1
 * Without iref's copy current the loop can rest with vbb below the cascode's
 * threshold, which took 3 ms to leave at ss_cold. The weak pull-up turns xstart on
 * until vbb rises, and then carries the branch's only current.
-xstart_load start_gate vss vdd vdd sg13_lv_pmos w=0.15u l=10u
-xstart_sense start_gate vbb vss vss sg13_lv_nmos w=0.15u l=4u
-xstart pmos_gate start_gate vss vss sg13_lv_nmos w=1u l=0.5u
+xstart_load start_gate vss vdd vdd sg13_lv_pmos w=0.15u l=10u ; long and narrow, 0.3 to 1 uA once vbb is up
+xstart_sense start_gate vbb vss vss sg13_lv_nmos w=0.15u l=4u ; outpulls xstart_load once vbb passes its threshold
+xstart pmos_gate start_gate vss vss sg13_lv_nmos w=1u l=0.5u ; pulls pmos_gate down while vbb is low, off once it is up
 
 * bias the buffer tails
 * The cascode copies the buffer pair's Vgs, so xsink sits at the tails' own drain

@@ -17,6 +17,7 @@ xrm4 vdd m4 vss rhigh w=0.5u l=6.5u ; 22 kohm, far above the pair's reactance
 * Thevenin resistance with xcgb puts the pole near 90 kHz.
 xrtop vdd vgb vss rhigh w=0.5u l=405u ; 1.2 Mohm
 xrbottom vgb vss vss rhigh w=0.5u l=68.2u ; 0.2 Mohm, puts the C-V step at mid-Vtune
-xcgb vgb vss cap_cmim w=81.6u l=81.6u ; 10 pF
+xcgb_a vgb vss cap_cmim w=57.7u l=57.7u ; 5 pF, two halves since one MIM device may not exceed 5625 um2
+xcgb_b vgb vss cap_cmim w=57.7u l=57.7u ; 5 pF, with xcgb_a 10 pF
 
 .ends varactor_bias
