@@ -71,9 +71,7 @@ powerup: deps
 
 # Supply pushing at fixed Vtune at every locked corner
 pushing: deps layout
-	@for corner in tt ss_hot ss_cold ff_cold; do \
-	  signoff sim $(CONFIG) pushing --corner $$corner || exit 1; \
-	done
+	signoff sim $(CONFIG) pushing -j 4 --corner tt,ss_hot,ss_cold,ff_cold
 
 # Settled frequency against the function bench's reading, outside CI
 settle: deps layout

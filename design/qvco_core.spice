@@ -53,14 +53,14 @@ xrtail nbias tail_gate vss rhigh w=0.5u l=6.5u ; 22 kohm, keeps nbias off the ta
 xcross partner tail_gate cap_cmim w=5.3u l=5.3u
 xdivider tail_gate vss cap_cmim w=10.5u l=10.5u
 
-* tuning capacitors, 0.78 pF coupling, 55 to 220 fF MOS
+* tuning capacitors, 0.78 pF coupling, 60 to 240 fF MOS
 * The MOS gate sits at vgb, not at the tank level, so the C-V step falls mid-Vtune.
 xcg gate gate_var cap_cmim w=22.7u l=22.7u
 xrg vgb gate_var vss rhigh w=0.5u l=6.5u ; 22 kohm, Q above 100 against the capacitor
-xvg tune gate_var tune vdd sg13_lv_pmos w=36u l=0.5u ng=18
+xvg tune gate_var tune vdd sg13_lv_pmos w=39.6u l=0.5u ng=18 ; 2.2u fingers, range for 2.5 % beyond each band edge
 xcd drain drain_var cap_cmim w=22.7u l=22.7u
 xrd vgb drain_var vss rhigh w=0.5u l=6.5u ; matches xrg
-xvd tune drain_var tune vdd sg13_lv_pmos w=36u l=0.5u ng=18
+xvd tune drain_var tune vdd sg13_lv_pmos w=39.6u l=0.5u ng=18 ; matches xvg
 
 .ends qvco_cell
 

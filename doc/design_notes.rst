@@ -168,6 +168,30 @@ the tank than the schematic at ``pre_layout=0``. The windings were cut from
 1.22 nH to 1.0 nH. At the worst corners the band then runs from 7.62 GHz
 (ss_hot) to 8.42 GHz (ff_cold), 2.3 % and 2.7 % beyond the band edges.
 
+Tuning margin with the quiet bias
+---------------------------------
+
+With the quiet bias the tune bench on the extracted core read 7.622 GHz at
+ss_hot, Vtune 0.98 V, and 8.422 GHz at ff_cold, Vtune 0.1 V, 2.28 % and 2.71 %
+beyond the band edges, against the 2.5 % that revision 3 aims at
+(``signoff sim signoff/mudqvco.toml tune -j 4 --corner
+tt,ss_hot,ss_cold,ff_cold``). At ss_hot the curve was still falling at
+0.25 GHz/V at the bottom of the window and fell by less each step, so it was
+close to the MOS capacitors' largest capacitance, and the top at ff_cold had
+only 17 MHz to spare. Moving the band or the gate level alone cannot give both
+edges 2.5 %. The tuning MOS capacitors are now 2.2 um fingers instead of 2 um
+(39.6 um, 10 % wider), which widens the range, and the windings are 0.988 nH
+instead of 1.0 nH, which puts it back on the band. The same run then read
+7.585 GHz at ss_hot and 8.426 GHz at ff_cold, 2.76 % beyond each edge, and
+tt ran from 7.500 to 8.455 GHz. The function bench read 8.053 GHz at tt and
+the start-up bench 14.76 ns for kick 3 at ss_hot, top step. The crossing
+corners were not rerun.
+
+The tune bench's largest gate error in that run was 9.7 MHz (ss_cold,
+Vtune 0.76 V, where the slope is -1.9 GHz/V), against its 10 MHz limit: each
+level's preset comes from the level before, and the start-up shift changes
+fastest on the steep part of the curve.
+
 Loop gain on the extracted core
 -------------------------------
 
@@ -435,6 +459,18 @@ window mean as the drain-side gate of cell ip, 200.0 mV, and the gate-side gate
 read 197.1 mV. Every frequency bench and the model and pnoise benches take
 their preset and gate offset from the mean of the two replicas instead of vgb,
 and the model fit holds vgb at the gates' mean level.
+
+With 10 pF on vgb the preset no longer recovers within a run. ``make settle``
+on the schematic core at tt (``signoff sim signoff/mudqvco.toml settle
+--corner tt --schematic``, 1218 s of CPU) held vgb 34 mV below its string
+level at the start, and vgb then rose with a time constant of microseconds. The
+replicas crossed the string level in the bench's window (6 to 10 ns, offset
++0.3 mV, 8.879 GHz) and then followed vgb down, so at 400 ns they sat 13.3 mV
+low and the frequency read 8.846 GHz. The 33 MHz between the two windows is
+the 13.3 mV at the 2.42 GHz/V that the run itself shows, so the 400 ns
+reading is not a settled one, and the window's reading, with the replicas at
+the string level, is the one that holds once vgb has recovered. Each
+frequency bench therefore judges the replicas' offset inside its own window.
 
 Phase noise
 -----------

@@ -246,12 +246,12 @@ STRAPS = [
 def tuning_pair(x0, frame):
     # Stack the MIM over its MOS capacitor, with the bias resistor beside
     put("cmim", {"w": "22.7u", "l": "22.7u"}, x0 + 1.6, 1.0, 22.7, frame)
-    capacitor = Mos("pmos", 36, 0.5, 18, x0 + 4.0, 12.0, "top", frame)
+    capacitor = Mos("pmos", 39.6, 0.5, 18, x0 + 4.0, 12.0, "top", frame)
     vias(M1, *capacitor.join(0.3, 0.5, list(range(19))))
     stack(*capacitor.gate_box(), M1, M5)
     ntap(x0 + 5.0, 9.4, x0 + 19.0, frame)
     vias(M1, x0 + 5.0, 9.4, x0 + 19.0, 10.4, frame)
-    box(NWELL, x0 + 3.69, 9.16, x0 + 20.45, 14.31, frame)
+    box(NWELL, x0 + 3.69, 9.16, x0 + 20.45, 14.51, frame)
     put("rhigh", {"w": "0.5u", "l": "6.5u"}, x0 + 21.8, 6.5, 6.5, frame)
     metal(M1, x0 + 21.82, 13.15, x0 + 22.28, frame.back(capacitor.gate_outer), frame)
     metal(M1, capacitor.gate_x[1], capacitor.gate_y[0], frame.x0 + x0 + 22.28, capacitor.gate_y[1])

@@ -39,7 +39,13 @@ AC-coupled MOS capacitors on the tank nodes.
 
 ## Results
 
-The core is drawn (`layout/qvco_core.py`) and passes DRC and LVS. Every row of
+The core is drawn (`layout/qvco_core.py`) and passes DRC and LVS. DRC is the
+kit's main KLayout deck with its extra rules, LU.a and LU.b among them, as
+`signoff run signoff/qvco_core.toml` runs it. The kit's density rules did not
+run, since the macro carries no fill of its own and metal fill is blocked over
+the core (NoMetFiller), and signoff runs no antenna check, so antenna was not
+checked either. Active and GatPoly fill are not blocked over the core yet
+(`signoff/pending`). Every row of
 the sign-off simulates the extracted core with the other blocks as
 schematics. The extracted column is from the sign-off run of
 `signoff run signoff/mudqvco.toml` on a clean clone of commit 3d911cf
@@ -109,7 +115,11 @@ and the unit tests followed by every sign-off configuration with
 
 `make sim CORNER=ss_hot` picks another corner. `make cv`, `make rotation` and
 `make rest` run the C-V sweep, the rotation growth check and the kick check,
-`make oxide` the oxide stress at both Vtune ends on the schematic core,
+`make oxide` the oxide and junction stress rows of `signoff/stress.toml` at both
+Vtune ends on the schematic core, `make powerup` the bias power-up at every
+locked corner with iref arriving with vdd and 2 us later, `make pushing` the
+supply pushing at every locked corner, `make record-samples` the per-sample
+record of the kick-3 sequence under mismatch from the last sign-off run,
 `make settle` a 400 ns run that compares the function bench's frequency with
 the settled one, `make mismatch` a 300-sample mismatch run, `make crossings`
 the benches at the crossing corners, `make wiring` the extracted wiring of the
