@@ -5,10 +5,12 @@ The plan was reviewed twice before the first circuit, by reading and hand
 arithmetic. The table below keeps each failing case that the reviews found, the
 fix that the design carries now and the run that covers it. A status of *met*
 means the named run shows the fix working, on the schematic for DR-1 to DR-11
-and R2-1 to R2-3 and on the extracted core for DR-12 to DR-17. The rows DR-1 to
+and R2-1 to R2-3 and on the extracted core for DR-12 to DR-29. The rows DR-1 to
 DR-11 are from the first review, R2-1 to R2-3 from the second review of the
-plan, and DR-12 to DR-17 from the review of the built circuit, the drawn core
-and the model plan.
+plan, DR-12 to DR-17 from the review of the built circuit, the drawn core
+and the model plan, and DR-18 to DR-29 from the review of the signed-off macro
+and of revision 3 of the plan. Revision 3 is built in two steps; the rows whose
+fix is the three-level tuning are open until the second step.
 
 .. list-table::
    :header-rows: 1
@@ -206,3 +208,124 @@ and the model plan.
        kicks.
      - startup row at ss_hot and ss_cold in CI.
      - met, 13.7 ns worst (ss_hot, kick 3, step 4) on the extracted core
+   * - DR-18
+     - The tail mirror's pMOS turnaround is a loop with a state of almost no
+       current. At ss_cold vbb stayed low for 3.0 ms after power-up, so the
+       buffers gave no LO. Every bench starts from an operating point and
+       lands in the good state.
+     - no output for milliseconds
+     - A start-up branch in ``tail_mirror`` pulls ``pmos_gate`` down while vbb
+       is low and draws 0.30 to 0.98 uA once it is up. nbias, nbuf, vbb and
+       vgb are judged on the bias blocks alone (design notes, Bias power-up).
+     - Row ``powerup`` at every locked corner, iref with vdd and 2 us later,
+       in CI. On the signed-off blocks it read 3020 us at ss_cold, 100 times
+       over its 30 us limit.
+     - met, 6.6 to 18.4 us, slowest ff_cold (vgb)
+   * - DR-19
+     - The phase-noise estimate referred F and Ps to the ports' loss but took
+       the loaded Q from the loop's phase slope, and it left out the nbias
+       path, the gate resistors on their own gates, the tail resistors, tune
+       on chip and device flicker. Its transients ran without the gate preset.
+     - phase_noise (stretch), a misleading figure
+     - ``scripts/pnoise.py`` refers F, Ps and the loaded Q to the same cut,
+       adds each missing line, holds the gate preset in its transients and
+       prints every line. nbias is filtered and vgb comes from a quiet string
+       (design notes, Bias noise filters, Phase noise).
+     - pnoise bench at tt in CI; known-answer tests in ``tests/test_pnoise.py``
+       for the referral and for a bias line. Old and new estimate of the
+       signed-off design side by side in the design notes.
+     - estimate whole; the total misses the stretch row (``signoff/pending``)
+   * - DR-20
+     - The band is held by a fifth of the Vtune range, and the largest slope is
+       2.4 times the mean.
+     - quality of the tuning; FM noise
+     - Three gate levels, each a slice of every tuning capacitor.
+     - Row on the tune bench, next step of revision 3.
+     - open, not built (``signoff/pending``)
+   * - DR-21
+     - No bench moved the supply, and pushing was about +0.5 GHz/V, unguarded.
+     - supply sensitivity of the LO
+     - Pushing bench at fixed Vtune, two supplies in one deck run, guarded at
+       tt. The gate level stays a fraction of vdd, since a ground-referenced
+       share moves with the rhigh corner by more than the tuning margin allows
+       (design notes, Supply pushing).
+     - Row ``pushing`` at tt in CI; ``make pushing`` at every locked corner.
+     - met at tt; the vdd share of the gate level not lowered
+   * - DR-22
+     - The I and Q winding loops had unequal drawn lengths, which
+       capacitance-only extraction cannot show.
+     - quadrature_typical margin, hidden
+     - The Q row is drawn as the I row mirrored. The layout script prints each
+       loop's length (design notes, I and Q winding loops).
+     - ``tests/test_layout.py`` holds I and Q within 1 %. DRC and LVS of
+       ``signoff/qvco_core.toml`` in CI. Sequence bench at tt, kick 1,
+       mid-tune, before and after.
+     - met, every loop 53.4 um (before I 53.4, Q 67.0 um); quadrature error at
+       tt 0.52 deg before, 0.13 deg after
+   * - DR-23
+     - The plan's noise lines, each at its limit, add to -99.8 dBc/Hz and miss
+       the -100 dBc/Hz row, and device flicker had no line.
+     - phase_noise (stretch)
+     - Revision 3's budget: tank at most -105 dBc/Hz and each of six bias lines
+       at most -112 dBc/Hz, in the design notes (Targets of revision 3).
+     - pnoise bench prints every line and the total, at tt in CI.
+     - open, the gate resistors, tune and gate levels miss their lines
+       (``signoff/pending``)
+   * - DR-24
+     - Three slices at 22 kohm triple the gate loss, and with a stiff vgb the
+       offset check no longer sees the gates.
+     - startup, phase_noise, the tune and model readings
+     - Replicas of one tuning gate on each side read the gates' start-up shift
+       in every frequency bench, the model and the pnoise bench (design notes,
+       Gate bias with a stiff vgb). The slice resistor comes with the
+       three-level tuning.
+     - Gate offset on every frequency bench in CI; ``make settle`` at tt.
+     - replica built; slices open (``signoff/pending``)
+   * - DR-25
+     - The levels' placement leaves little tuning margin, a ground-referenced
+       level moves with the rhigh corner, and the lowest slice's gate to well
+       nears 1.65 V at ff_cold.
+     - tuning margin, Kvco budget, oxide
+     - Oxide and junction stress as rows of ``signoff/stress.toml`` at ff_cold
+       at both Vtune ends. The levels come with the three-level tuning.
+     - Rows ``oxide_stress`` and ``link_junction`` in CI. Tune bench at every
+       locked corner in CI.
+     - oxide met; levels open (``signoff/pending``)
+   * - DR-26
+     - A 15 kohm string carrying 80 uA has loud rhigh flicker, and 100 pF a
+       level would be needed to filter it.
+     - phase_noise, area, pushing
+     - A 1.4 Mohm rhigh string (0.8 uA, 170 kohm Thevenin) with 10 pF of
+       cap_cmim to vss on vgb, and 160 kohm with 10 pF on nbias, poles near
+       100 kHz; the benches keep their preset.
+     - The estimate's ``pn_levels_dbc`` and ``pn_nbias_dbc``; row ``powerup``.
+     - met for one level; the three levels open
+   * - DR-27
+     - A power-up row on the oscillating extracted core would cost 50 to
+       77 hours a corner, and the plan's CPU line was below the measured CI.
+     - the row itself; CI's limit
+     - Power-up on ``tail_mirror`` and ``varactor_bias`` alone with kit
+       instances of the core's gate loads; CPU of each bench recorded.
+     - Row ``powerup`` (4.7 to 6.2 s of CPU a run); whole CI timed on a clean
+       clone (design notes, CPU time).
+     - met
+   * - DR-28
+     - The oxide check ran outside CI, left out gate to well and the link
+       middles, and the review table said that the function bench printed
+       oxide_peak_v.
+     - device stress unguarded; a false claim
+     - The oxide bench reads all four cells and links, gate to channel and gate
+       to well, and the link middles' forward bias, as rows at ff_cold at both
+       Vtune ends. R2-3 corrected.
+     - Rows ``oxide_stress`` and ``link_junction`` of ``signoff/stress.toml``
+       in CI.
+     - met, see the row's figures in the README
+   * - DR-29
+     - DRC ran the main deck with its extra rules only, density and antenna
+       never ran, and fill beside the tank buses would add capacitance.
+     - an unstated gap in the layout check
+     - The README names the decks that ran and those that did not. Metal fill
+       is blocked over the core by NoMetFiller.
+     - README and design notes (Fill block on the drawn core).
+     - metal fill met; Active and GatPoly fill not blocked
+       (``signoff/pending``)
