@@ -13,8 +13,8 @@ ereplica_g replica_g 0 xdut.g_ip 0 1
 ereplica_d replica_d 0 xdut.d_ip 0 1
 xreplica_coupling_g replica_g replica_gate_g cap_cmim w=22.7u l=22.7u
 xreplica_resistor_g replica_bias replica_gate_g 0 rhigh w=0.5u l=6.5u
-xreplica_capacitor_g replica_tune replica_gate_g replica_tune replica_well sg13_lv_pmos w=36u l=0.5u ng=18
+xreplica_capacitor_g replica_tune replica_gate_g replica_tune replica_well sg13_lv_pmos w=39.6u l=0.5u ng=18
 xreplica_coupling_d replica_d replica_gate_d cap_cmim w=22.7u l=22.7u
 xreplica_resistor_d replica_bias replica_gate_d 0 rhigh w=0.5u l=6.5u
-xreplica_capacitor_d replica_tune replica_gate_d replica_tune replica_well sg13_lv_pmos w=36u l=0.5u ng=18
+xreplica_capacitor_d replica_tune replica_gate_d replica_tune replica_well sg13_lv_pmos w=39.6u l=0.5u ng=18
 breplica_mean replica_gate 0 v = (v(replica_gate_g) + v(replica_gate_d)) / 2

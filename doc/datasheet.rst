@@ -16,17 +16,22 @@ oscillator, sinks its current in class C. Each drain reaches the next cell's
 gate through a 206 ohm rppd and a back-to-back pair of sg13_lv MOS capacitors.
 The ring closes with one crossover, so the four cells settle 90 deg apart, and
 the link resistors make the Q-leading rotation lossy, so I leads Q from any
-start. The two windings of each transformer are 1.0 nH with k = 0.6 and
+start. The two windings of each transformer are 0.988 nH with k = 0.6 and
 Q = 12 at 8 GHz, and sit outside the drawn core.
 
 Eight MOS capacitors, coupled to the tank nets through 0.78 pF cap_cmim and
-biased at vgb = 0.144 vdd, tune the frequency. The frequency falls as vtune
+biased at vgb = 0.144 vdd through 22 kohm each, tune the frequency. vgb comes
+from a 1.4 Mohm rhigh string with 10 pF to vss, so its noise is filtered above
+about 90 kHz. The frequency falls as vtune
 rises, steeply between 0.45 and 0.8 V and flat near the ends. Kvco peaks at
 -2.2 to -2.9 GHz/V near mid-tune and falls below -0.3 GHz/V within about
 0.25 V of either end, so your loop must allow for a gain that changes tenfold
 across the range. Mid-tune (vtune = vdd/2) is 8.09 GHz at tt.
 
 The bias mirror takes 100 uA at iref and sets the core tails and the buffers.
+Its nbias reaches the tails through 160 kohm with 10 pF to vss, a pole near
+100 kHz that keeps the reference device's flicker off the tails, and a
+start-up branch keeps its pMOS turnaround from resting with no current.
 Four CML buffers, two on each phase, each drive 50 fF per side, which stands
 for the next stage's mixer switches. The outputs sit near vdd - 0.13 V and
 swing 434 to 676 mVpp differential.
@@ -82,6 +87,125 @@ start always turns into I leading Q.
    Differential tank envelope at ss_hot under each kick, at Vtune steps 0, 2
    and 4, extracted core, from the start-up bench of the CI run. The dot marks
    90 % of the final swing.
+
+Power-up
+--------
+
+The bias blocks start by themselves. The power-up bench ramps vdd from 0 to
+its corner value in 1 us from a zero state, on ``tail_mirror`` and
+``varactor_bias`` with the four buffers and kit instances of the core's gate
+loads, and reads the time from vdd reaching 1.08 V until nbias, nbuf, vbb and
+vgb stay within 2 % of their final values (row ``powerup``, at most 30 us).
+``make powerup`` (``signoff sim signoff/mudqvco.toml powerup --corner
+tt,ss_hot,ss_cold,ff_cold --at iref_delay_us=0,2``) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - iref with vdd
+     - iref 2 us later
+   * - tt
+     - 11.7 us
+     - 11.7 us
+   * - ss_hot
+     - 6.6 us
+     - 6.6 us
+   * - ss_cold
+     - 17.7 us
+     - 17.7 us
+   * - ff_cold
+     - 18.4 us
+     - 18.4 us
+
+vgb, behind its 10 pF, is the last to settle. Before the start-up branch the
+mirror's turnaround stayed off for 3.0 ms at ss_cold. Allow 20 us after the
+supply is up before you use the LO; the core itself then starts within the
+start-up time above.
+
+Supply pushing
+--------------
+
+With Vtune held at its mid-tune level, the frequency rises with the supply.
+``make pushing`` (``signoff sim signoff/mudqvco.toml pushing -j 4 --corner
+tt,ss_hot,ss_cold,ff_cold``) read, from vdd - 30 mV to vdd + 30 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pushing
+   * - tt
+     - +650 MHz/V
+   * - ss_hot
+     - +315 MHz/V
+   * - ss_cold
+     - +269 MHz/V
+   * - ff_cold
+     - +651 MHz/V
+
+The gate level is 0.144 vdd, and the tuning capacitors' wells are on vdd, so
+both follow the supply. Keep the supply's noise at 1 MHz below about
+5 nV/rtHz if the pushing is not to add to the phase noise below: at
+650 MHz/V, 5 nV/rtHz gives about -113 dBc/Hz and 10 nV/rtHz about
+-107 dBc/Hz (by hand, narrowband FM).
+
+Phase noise budget
+------------------
+
+The pnoise bench gives each line of the estimate at 1 MHz at tt on the
+extracted core (``signoff sim signoff/mudqvco.toml pnoise --corner tt``, this
+design). The budget is revision 3's. The two lines marked schematic take the
+noise and push of resistors inside the drawn core from a schematic run at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Estimate
+     - Budget
+     - Source run
+   * - tank (Leeson, referred to the port cut)
+     - -106.3 dBc/Hz
+     - -105 dBc/Hz
+     - extracted, pnoise, tt
+   * - gate level string
+     - -107.8 dBc/Hz
+     - -112 dBc/Hz
+     - extracted, pnoise, tt
+   * - gate resistors on their own gates
+     - -97.4 dBc/Hz
+     - -112 dBc/Hz
+     - schematic noise and push, pnoise, tt
+   * - nbias, direct and on vgb
+     - -113.9 dBc/Hz
+     - -112 dBc/Hz
+     - extracted, pnoise, tt
+   * - tail resistors
+     - -115.8 dBc/Hz
+     - -112 dBc/Hz
+     - schematic noise and push, pnoise, tt
+   * - tune on chip
+     - -109.5 dBc/Hz
+     - -112 dBc/Hz
+     - extracted, pnoise, tt
+   * - device flicker
+     - -114.2 dBc/Hz
+     - -112 dBc/Hz
+     - extracted, pnoise, tt
+   * - the core's own thermal share on vgb
+     - -105.8 dBc/Hz
+     - no line
+     - extracted, pnoise, tt
+   * - total
+     - -95.7 dBc/Hz
+     - -101 dBc/Hz
+     - extracted, pnoise, tt
+
+The total misses the stretch limit of -100 dBc/Hz, mostly through the eight
+gate resistors of the tuning capacitors. A 1 kohm feed on your vtune adds
+about -103 dBc/Hz on its own, so drive vtune from a low impedance or filter
+it.
 
 Results
 -------
@@ -342,8 +466,14 @@ What was not run
   ngspice has no periodic noise analysis.
 - Crossing corners (sf, fs, mid supply) ran outside CI with ``make
   crossings`` on the function, tune, rotation and sequence benches only.
-- The oxide stress check ran on the schematic first cut, not on the
-  re-centred design.
+- The oxide and junction stress rows run on the schematic core at ff_cold,
+  since their bench reads nets inside the core that the extracted core
+  renames.
+- The crossing corners, the 300-sample mismatch run, the settle run on the
+  extracted core and the model's two long records were not rerun after the
+  bias, the tuning capacitors and the windings changed in revision 3; their
+  figures here are those of the signed-off design.
+- The kit's density rules and an antenna check did not run on the core.
 
 .. figure:: layout.png
 

@@ -277,11 +277,45 @@ the two runs' gate offsets explained at most 28 MHz/V of it at the gate bias
 bound. The tuning gates' level is 0.144 vdd, which gives about half of the
 pushing, and the tuning capacitors' wells on vdd give the rest.
 
+With the quiet bias and before the tuning capacitors were widened the bench
+read +595 MHz/V at tt. As built, ``make pushing`` (``signoff sim
+signoff/mudqvco.toml pushing -j 4 --corner tt,ss_hot,ss_cold,ff_cold``) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pushing
+     - Gate offsets explain at most
+     - CPU
+   * - tt
+     - +650 MHz/V
+     - 41 MHz/V
+     - 370 s
+   * - ss_hot
+     - +315 MHz/V
+     - 16 MHz/V
+     - 346 s
+   * - ss_cold
+     - +269 MHz/V
+     - 0 MHz/V
+     - 381 s
+   * - ff_cold
+     - +651 MHz/V
+     - 16 MHz/V
+     - 389 s
+
+The wider tuning capacitors carry more well area on vdd, which raised the tt
+figure by 9 %. The bench now judges the gate offsets' share at the largest
+slope against the gate level that its own runs show (2.0 to 2.2 GHz/V), where
+it used the 4.5 GHz/V bound before. The row ``pushing`` holds tt to 780 MHz/V,
+the 650 MHz/V that the design holds with 20 % margin.
+
 A ground-referenced share of the gate level would lower the pushing, but it
 moves with the rhigh corner. At tt the level is about 0.17 V, and a 20 % move
 of it shifts the band by about 75 MHz, about 1 % of the band, while the
-extracted core keeps only 2.3 % below the band at ss_hot against the 2.5 %
-margin that the design aims at. The level therefore stays a fraction of vdd,
+extracted core keeps 2.76 % beyond each band edge against the 2.5 % margin
+that the design aims at. The level therefore stays a fraction of vdd,
 and the pushing is guarded at tt by the row ``pushing``. ``make pushing`` runs
 the bench at every locked corner.
 
@@ -475,17 +509,102 @@ frequency bench therefore judges the replicas' offset inside its own window.
 Phase noise
 -----------
 
-The pnoise bench estimates -91.5 dBc/Hz at 1 MHz at tt on the extracted core
-(``signoff sim signoff/mudqvco.toml pnoise --corner tt``), against the stretch
-limit of -100 dBc/Hz. It cuts the loop at the core's four d ports in its own
-copy of the top level, so F, Ps and the loaded Q are referred to the loss that
-the ports feed (windings and buffer inputs). The link resistors' loss is
-inside the core and counts in F but not in Ps, which makes the Leeson term
-(-96.1 dBc/Hz) a few dB pessimistic. Kvco at mid-tune is -2.2 GHz/V, and the
-thermal noise of the vgb divider reaching the capacitor gates adds
--95.7 dBc/Hz. The bench's own 1 kohm vtune feed gives -104 dBc/Hz and is
-reported apart. Lower link loss, a lower Kvco from the later coarse band and a
-quieter vgb are the levers.
+The pnoise bench (``scripts/pnoise.py``) estimates the phase noise at 1 MHz
+from a loop-cut small-signal run, .noise runs of the bias nodes and transients
+that measure how hard each node pushes the frequency. It cuts the loop at the
+core's four d ports in its own copy of the top level and refers F, Ps and the
+loaded Q to that same cut, so the Leeson line counts the windings' and the
+buffers' loss once. Each FM line is a node's noise density at 1 MHz times its
+push, and the nbias line adds its direct path to the tails and its share on
+vgb coherently. The gate and tail resistors sit inside the drawn core, so
+their lines take each resistor's noise on its own gate, and its push, from a
+schematic run at the same corner; the bench says so beside those two lines.
+Its transients hold the gate bias at the replicas' preset.
+
+The table gives each line at tt. The first two columns are the signed-off
+design, with the former estimate and with the whole one. The third is the
+quiet bias (filters on nbias and vgb, start-up branch) before the tuning
+capacitors were widened, and the fourth the design as it stands, 10 % wider
+tuning capacitors and 0.988 nH windings. Every column is ``signoff sim
+signoff/mudqvco.toml pnoise --corner tt`` on the extracted core; the last one
+took 573 s of CPU in 13 ngspice jobs, three at a time. The budget is revision
+3's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line, dBc/Hz at 1 MHz
+     - signed off, former estimate
+     - signed off, whole estimate
+     - quiet bias
+     - as built
+     - budget
+   * - ``pn_leeson_dbc``, tank
+     - -96.1
+     - -106.3
+     - -106.3
+     - -106.3
+     - -105
+   * - ``pn_levels_dbc``, gate level string
+     - -95.7 (divider)
+     - -95.2
+     - -108.3
+     - -107.8
+     - -112
+   * - ``pn_gate_r_dbc``, gate resistors on their own gates (schematic)
+     - not estimated
+     - -98.1
+     - -97.7
+     - -97.4
+     - -112
+   * - ``pn_nbias_dbc``, nbias direct and on vgb
+     - not estimated
+     - -95.3
+     - -114.1
+     - -113.9
+     - -112
+   * - ``pn_tail_r_dbc``, tail resistors (schematic)
+     - not estimated
+     - -115.0
+     - -115.0
+     - -115.8
+     - -112
+   * - ``pn_tune_dbc``, tune on chip
+     - not estimated
+     - -110.4
+     - -110.2
+     - -109.5
+     - -112
+   * - ``pn_flicker_dbc``, device flicker
+     - not estimated
+     - -111.3
+     - -114.7
+     - -114.2
+     - -112
+   * - ``pn_rest_dbc``, the core's own thermal share on vgb
+     - not estimated
+     - -102.7
+     - -106.3
+     - -105.8
+     -
+   * - ``pn_1mhz_dbc``, total
+     - -91.5
+     - -90.7
+     - -96.0
+     - -95.7
+     - -101
+
+The bench's 1 kohm vtune feed adds -102.8 dBc/Hz as built and is printed
+apart (``pn_vtune_feed_dbc``). The filters took the gate level and nbias lines
+down by 13 and 19 dB, and the total now rests on the eight 22 kohm gate
+resistors. Each one's thermal noise reaches its own gate almost unfiltered at
+1 MHz, since the gate's pole lies near 7 MHz. A lower resistor loads the tank
+and slows the start at ss_hot (design notes, Tuning gate bias after start-up),
+and a much higher one would put the pole below 1 MHz but leave the gates to
+settle over microseconds. The resistor is therefore chosen with the slices of
+the three-level tuning, from the ss_hot start-up margin first. The total misses
+the -97 dBc/Hz aim of this step by 1.3 dB and the -100 dBc/Hz stretch row,
+and both stay listed in ``signoff/pending``.
 
 Crossing runs
 -------------
