@@ -4,7 +4,7 @@ mudqvco datasheet
 mudqvco is an 8 GHz quadrature LC VCO hard macro for IHP SG13G2. It is the
 local oscillator of a wearable breathing and heart-rate radar and gives I and Q
 over 7.8 to 8.2 GHz, with I leading Q by 90 deg, from a 1.08 to 1.32 V supply
-over -20 to 85 C. It draws 16.2 mW at tt.
+over -20 to 85 C. It draws 16.1 mW at tt.
 
 Operation
 ---------
@@ -26,7 +26,7 @@ about 90 kHz. The frequency falls as vtune
 rises, steeply between 0.45 and 0.8 V and flat near the ends. Kvco peaks at
 -2.2 to -2.9 GHz/V near mid-tune and falls below -0.3 GHz/V within about
 0.25 V of either end, so your loop must allow for a gain that changes tenfold
-across the range. Mid-tune (vtune = vdd/2) is 8.09 GHz at tt.
+across the range. Mid-tune (vtune = vdd/2) is 8.05 GHz at tt.
 
 The bias mirror takes 100 uA at iref and sets the core tails and the buffers.
 Its nbias reaches the tails through 160 kohm with 10 pF to vss, a pole near
@@ -34,13 +34,13 @@ Its nbias reaches the tails through 160 kohm with 10 pF to vss, a pole near
 start-up branch keeps its pMOS turnaround from resting with no current.
 Four CML buffers, two on each phase, each drive 50 fF per side, which stands
 for the next stage's mixer switches. The outputs sit near vdd - 0.13 V and
-swing 434 to 676 mVpp differential.
+swing 425 to 672 mVpp differential.
 
 .. figure:: tuning.png
 
    Frequency against Vtune at the four sign-off corners, extracted core, from
    the tune bench of the CI run (``signoff run signoff/mudqvco.toml``, commit
-   0c230b9). Made by ``make plots``.
+   CIHASH). Made by ``make plots``.
 
 .. figure:: kvco.png
 
@@ -78,7 +78,7 @@ Start-up
 The oscillator starts from its operating point. The start-up bench kicks it in
 three ways: a charge into the I gate (kick 1), one into the Q gate (kick 2),
 and a 2.5 ns burst that drives the reverse rotation onto the drains (kick 3).
-At ss_hot the envelope reaches 90 % of its final value within 13.7 ns in the
+At ss_hot the envelope reaches 90 % of its final value within 14.8 ns in the
 worst case (kick 3, top of the Vtune range), and kick 3's forced Q-leading
 start always turns into I leading Q.
 

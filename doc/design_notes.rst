@@ -335,7 +335,7 @@ Reverse rotation under mismatch
 -------------------------------
 
 At ff_cold, top step, the reverse rotation decays by only -0.087 /ns without
-mismatch. Under the 20 mismatch samples of the row
+mismatch on the signed-off core. Under the 20 mismatch samples of the row
 ``rotation_reverse_decays_mismatch`` its growth ran from -0.289 to +0.137 /ns,
 and it grew in 5 of the 20 samples (``signoff sim signoff/mudqvco.toml
 rotation --corner ff_cold --at rotation=-1 --at vtune_step=4``, extracted
@@ -344,10 +344,17 @@ sequence rests on the forward rotation out-growing the reverse one, which
 grows at about 2 /ns there. The row ``sequence_mismatch`` therefore runs the
 kick-3 sequence bench under the same 20 samples at the same corner and step.
 Every sample settled with I leading Q, by 87.53 to 90.88 deg, with an envelope
-trend within -0.16 % over the window. The per-sample records are in
-``doc/records/sequence_mismatch.csv``. The reverse-decay margin of -0.3 /ns is
-not held at ff_cold (row ``rotation_reverse_margin``), and both rows stay
-listed until the links or the gain are changed.
+trend within -0.16 % over the window.
+
+As built (quiet bias, wider tuning capacitors, 0.988 nH windings) the CI run of
+commit aab83d3 read -0.072 /ns without mismatch, -0.259 to +0.136 /ns under the
+20 samples, growing again in 5, and the kick-3 sequence under the same samples
+read I leading Q by 88.83 to 91.67 deg in every sample. The per-sample records
+of the last CI run are in ``doc/records/sequence_mismatch.csv``
+(``make record-samples``). The reverse-decay margin of -0.3 /ns is not held at
+ff_cold (row ``rotation_reverse_margin``), since the loop gain that start-up at
+ss_hot needs leaves the reverse rotation barely damped at the fast corner, and
+both rows stay listed until the links or the gain are changed.
 
 Tune node settling
 ------------------
@@ -466,7 +473,8 @@ reference device's flicker reached the tails unfiltered, and vgb came from a
 170 kohm Thevenin with 10 pF to vss. Both poles are near 100 kHz, and vgb stays
 at 0.144 vdd. Both capacitors are on vss, since one on vdd would put supply
 noise on the bias above the pole. They are linear cap_cmim, so no C-V check at
-their DC level is needed. The string and the start-up branch draw 1.4 uA
+their DC level is needed. Each 10 pF is two 5 pF devices of 57.7 um square,
+since the kit's DRC allows at most 5625 um2 in one MIM device. The string and the start-up branch draw 1.4 uA
 against the divider's 7.7 uA, and power at tt fell from 16.16 to 16.08 mW.
 
 The tail gate resistors stay at 22 kohm. Their own line in the phase-noise
@@ -869,60 +877,86 @@ listed in ``signoff/pending``.
 CPU time
 --------
 
-Magic writes one device per finger, so the extracted core holds 760 devices
-against the schematic's 132. The table gives the run time of each bench on the
-extracted core as ngspice reported it in the CI run, where eight runs shared
-eight cores, and on the schematic first cut:
+Magic writes one device per finger, so the extracted core holds about 760
+devices against the schematic's 132. The table gives the CPU of each bench's
+runs as ngspice reported it in the CI run of commit aab83d3 (``.ci/run`` on a
+clean clone), where eight runs shared eight cores, and the schematic first cut
+for the older benches. On this machine a run under that load reports about
+1.8 times the CPU of the same run alone: the function bench at tt took 216 s
+in CI and 119 s alone.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU
+     - CPU, CI run
      - Schematic
-   * - function (two 10 ns runs)
-     - 131 to 174 s
+   * - function (two 10 ns runs), 4 corners and 20 mismatch samples
+     - 196 to 240 s
      - 28 s
-   * - tune (nine 12.5 ns runs)
-     - 666 to 766 s
+   * - tune (nine 12.5 ns runs), 4 corners
+     - 985 to 1074 s
      - 140 to 180 s
-   * - sequence (12 ns)
-     - 65 to 94 s
+   * - sequence (12 ns, kick 3 at 1.08 V 18 ns), 60 runs
+     - 96 to 203 s
      - 17 to 29 s
-   * - startup (30 ns)
-     - 167 to 227 s
+   * - sequence, kick 3 under 20 mismatch samples, ff_cold
+     - 104 to 117 s
+     - not run
+   * - startup (30 ns), 18 runs
+     - 236 to 323 s
      - 36 to 47 s
-   * - rotation (2.5 ns)
-     - 23 to 44 s
+   * - rotation (2.5 ns), 16 runs
+     - 32 to 84 s
      - 7 s
-   * - pnoise (five jobs, three at a time), tt
-     - 246 s
-     - 53 s
-   * - settle (400 ns), tt, outside CI beside 15 other runs
-     - 3460 s
-     - 619 s
+   * - rotation, reverse, under 20 mismatch samples, ff_cold
+     - 32 to 61 s
+     - not run
+   * - pushing (four 10 ns runs), tt
+     - 401 s
+     - not run
+   * - pushing, other corners (``make pushing``, four runs sharing eight cores)
+     - 346 to 389 s
+     - not run
+   * - powerup (200 us, bias blocks only), 8 runs
+     - 4.2 to 6.7 s
+     - the only netlist
+   * - pnoise (13 ngspice jobs, three at a time), tt
+     - 663 s
+     - 53 s (five jobs)
+   * - model (one transistor run, 14 fit runs and the model), 4 corners
+     - 281 to 633 s
+     -
+   * - oxide (``signoff/stress.toml``), 2 runs
+     - 11 to 13 s, schematic
+     - 11 to 13 s
+   * - settle (400 ns), tt, outside CI
+     - 3460 s before revision 3
+     - 1218 s
 
-The model bench (one transistor run of two 10 ns runs, 14 fit runs three at
-a time and the model) took 221 to 575 s of CPU in the CI run of commit
-3d911cf, and fault B runs it again at every corner (281 to 500 s).
-
-The tune run sets the length of a sign-off run, because its nine levels must
-stay in one run. The whole ``.ci/run`` on a clean clone took 34.8 min on 8
-cores (259 min of CPU) before the model bench, and 46.9 min (353 min of CPU)
-with it, in the CI run of commit 3d911cf. 353 min of CPU need at least 44 min
-on 8 cores, so the 30 minutes that CI aims at are out of reach while the
-locked rows keep their run counts (60 sequence runs, 18 start-up runs,
-20 mismatch samples, and two faults rerun at four corners). Three attempts to
-shorten it are recorded:
+The tune run sets the length of one sign-off run, since its nine levels must
+stay in one run. The CI run of commit 3d911cf, before revision 3, took
+46.9 min on 8 cores (353 min of CPU). The CI run of commit aab83d3 took
+70 min: its sign-off phase ran 63 min with every core busy, and it added the
+20 mismatch samples of the sequence and rotation rows (about 60 min of CPU),
+the pushing and power-up rows, the whole phase-noise estimate (13 jobs against
+5) and 18 ns kick-3 runs at the 1.08 V corners. That misses the 60 minutes of
+revision 3 and is listed in ``signoff/pending``. Attempts to shorten it:
 
 - The tune bench runs nine fixed-Vtune transients of 12.5 ns, the shortest
   that settle, instead of one long staircase (Tuning gate bias after
-  start-up). It still takes 666 to 766 s.
+  start-up).
 - The start-up bench stops at 30 ns, where kick 3's t90 at ss_hot reads
   within 0.1 ns of a 60 ns run.
 - The model bench was fitted at 10 Vtune levels instead of 14 on the CI run's
   data. That saves about 30 % of its fit runs but moves the fitted step
   centre by up to 10 mV (ss_cold), so the 14 levels stay.
+- Every transient holds its step to at most 2 ps. The function bench at tt
+  alone took 119 s at 2 ps, 112 s at 3 ps and 123 s at 4 ps, since the
+  step is set by the error control at about that size, while the frequency
+  moved by 25 to 29 MHz and the quadrature error from 0.12 to 0.27 deg. The
+  2 ps cap stays.
+- The gate replicas cost nothing measurable: the same run without them took
+  121 s.
 
-On 2 cores the run would take about three hours.
-
+On 2 cores the run would take about four hours.

@@ -48,49 +48,61 @@ checked either. Active and GatPoly fill are not blocked over the core yet
 (`signoff/pending`). Every row of
 the sign-off simulates the extracted core with the other blocks as
 schematics. The extracted column is from the sign-off run of
-`signoff run signoff/mudqvco.toml` on a clean clone of commit 3d911cf
-(`.ci/run`, 46.9 min on 8 cores). The schematic
-column is from a `signoff run signoff/mudqvco.toml` of the schematic first
-cut at the same four corners, before the core was drawn and re-centred
-(1.22 nH windings, the former tail bias). A corner names where the worst value lies. Note that signoff's own
-table labels every row "met on the schematic", because the buffers and bias
-blocks stay schematic, while the core it simulates is the netlist that Magic
-extracted (`build/signoff/mudqvco/netlists/qvco_core.spice`, 760 devices).
+`signoff run signoff/mudqvco.toml` on a clean clone of commit CIHASH
+(`.ci/run`, CIMIN min on 8 cores), after the first step of revision 3 (quiet,
+self-starting bias, I/Q-symmetric core, wider tuning capacitors, 0.988 nH
+windings). The schematic column is from a `signoff run signoff/mudqvco.toml`
+of the schematic first cut at the same four corners, before the core was drawn
+and re-centred (1.22 nH windings, the former tail bias). A corner names where
+the worst value lies. Note that signoff's own table labels every row "met on
+the schematic", because the buffers and bias blocks stay schematic, while the
+core it simulates is the netlist that Magic extracted
+(`build/signoff/mudqvco/netlists/qvco_core.spice`).
 
 | Row | Bench | Limit | Schematic first cut | Extracted core |
 |---|---|---|---|---|
-| tuning_low | tune | at most 7.8 GHz | 7.39 GHz, ss_hot | 7.62 GHz, ss_hot |
-| tuning_high | tune | at least 8.2 GHz | 8.35 GHz, ff_cold | 8.42 GHz, ff_cold |
-| function_typical | function | 7.8 to 8.2 GHz | 8.06 GHz, tt | 8.09 GHz, tt |
-| function_corners | function | lead 0 to 180 deg | 89.97 to 89.99 deg | 89.45 to 89.51 deg |
-| sequence | sequence | lead 0 to 180 deg | 89.96 to 90.01 deg | 89.44 to 89.62 deg |
-| quadrature_typical | sequence | at most 3 deg | 0.013 deg, tt | 0.52 deg, tt |
-| quadrature_mismatch | function | at most 6 deg | 2.29 deg, worst of 20 samples | 2.96 deg, worst of 20 samples |
-| startup | startup | at most 20 ns | 18.4 ns, ss_hot, kick 3, top step | 13.7 ns, ss_hot, kick 3, top step |
-| swing | function | at least 300 mVpp | 358 mVpp, ss_hot | 434 mVpp, ss_hot |
-| power | function | at most 28 mW | 14.1 mW, tt | 16.2 mW, tt |
-| model_agreement | model | at most 2 % | not built | 0.73 %, ss_cold (model 8.220, extracted 8.280 GHz) |
-| phase_noise (stretch) | pnoise | at most -100 dBc/Hz | -89.3 dBc/Hz, missed | -91.5 dBc/Hz, an estimate, missed |
+| tuning_low | tune | at most 7.8 GHz | 7.39 GHz, ss_hot | 7.585 GHz, ss_hot (2.76 % below the band) |
+| tuning_high | tune | at least 8.2 GHz | 8.35 GHz, ff_cold | 8.426 GHz, ff_cold (2.76 % above the band) |
+| function_typical | function | 7.8 to 8.2 GHz | 8.06 GHz, tt | 8.053 GHz, tt |
+| function_corners | function | lead 0 to 180 deg | 89.97 to 89.99 deg | 89.87 to 89.88 deg |
+| sequence | sequence | lead 0 to 180 deg | 89.96 to 90.01 deg | 89.77 to 90.01 deg |
+| quadrature_typical | sequence | at most 3 deg | 0.013 deg, tt | 0.14 deg, tt |
+| quadrature_mismatch | function | at most 6 deg | 2.29 deg, worst of 20 samples | 1.71 deg, worst of 20 samples |
+| startup | startup | at most 20 ns | 18.4 ns, ss_hot, kick 3, top step | 14.76 ns, ss_hot, kick 3, top step |
+| swing | function | at least 300 mVpp | 358 mVpp, ss_hot | 425 mVpp, ss_hot |
+| power | function | at most 28 mW | 14.1 mW, tt | 16.08 mW, tt |
+| model_agreement | model | at most 2 % | not built | 0.56 %, ss_cold |
+| phase_noise (stretch) | pnoise | at most -100 dBc/Hz | -89.3 dBc/Hz, missed | -95.66 dBc/Hz, an estimate, missed |
 | amplitude_mismatch (stretch) | function | at most 0.5 dB | 0.19 dB | 0.13 dB |
 
 The model row compares the Verilog-A model (`model/mudqvco.va`), fitted at
 each corner from block runs of the extracted core, with the whole circuit at
 mid-tune, in the model bench of the same sign-off run.
 
-The project adds rows of its own: the C-V of one tuning capacitor moves
-against its main direction by at most 5 % (`cv_monotonic`), a 10 mV seed of the
-wanted rotation grows by at least 0.3 /ns (`rotation_forward_grows`) and one of
-the reverse rotation decays (`rotation_reverse_decays`), at every corner and
-both Vtune ends. `signoff/qvco_core.toml` signs off the drawn core on its own,
-with DRC, LVS and the forward rotation growth (`core_rotation_forward_grows`).
-The C-V row, on one kit device, reads 2.9 % (ff_cold). On the extracted core
-the forward rotation grows by at least 0.57 /ns (ss_hot, top step) and the reverse one decays by at
-least 0.087 /ns (ff_cold, top step).
+The project adds rows of its own, in the same run:
 
-The frequency benches read the tuning gates' bias against its operating point
-and fail a run whose offset moves the frequency by more than 10 MHz. The
-design notes explain the preset that lets a short run read a settled
-frequency.
+| Row | Bench | Limit | Extracted core |
+|---|---|---|---|
+| cv_monotonic | cv | C-V against its main direction at most 5 % | 2.9 %, ff_cold (one kit device) |
+| rotation_forward_grows | rotation | at least 0.3 /ns, both Vtune ends | 0.54 /ns, ss_hot, top step |
+| rotation_reverse_decays | rotation | at most 0 /ns, both Vtune ends | -0.072 /ns, ff_cold, top step |
+| rotation_reverse_margin | rotation | at most -0.3 /ns | -0.072 /ns, ff_cold, top step, missed and listed |
+| rotation_reverse_decays_mismatch | rotation | at most 0 /ns, 20 samples, ff_cold, top step | +0.136 /ns, 5 of 20 samples grow, missed and listed |
+| sequence_mismatch | sequence | lead 0 to 180 deg, kick 3, 20 samples, ff_cold, top step | 88.83 to 91.67 deg |
+| pushing | pushing | at most 780 MHz/V at tt | 650 MHz/V |
+| powerup | powerup | at most 30 us, every corner, iref with vdd or 2 us later | 18.4 us, ff_cold |
+| oxide_stress (`signoff/stress.toml`) | oxide | at most 1.65 V, ff_cold, both Vtune ends | OXIDE V, schematic core |
+| link_junction (`signoff/stress.toml`) | oxide | at most 0.4 V, ff_cold, both Vtune ends | JUNCTION V, schematic core |
+
+`signoff/qvco_core.toml` signs off the drawn core on its own, with DRC, LVS and
+the forward rotation growth (`core_rotation_forward_grows`), and
+`signoff/stress.toml` holds the oxide and junction stress on the schematic
+core, whose inner nets the extracted core renames.
+
+The frequency benches read the tuning gates' bias on a kit replica of one
+tuning capacitor of each side and fail a run whose offset moves the frequency
+by more than 10 MHz. The design notes explain the preset that lets a short
+run read a settled frequency.
 
 What is not built or not met yet stands in `signoff/pending`, which CI prints
 on every run.
