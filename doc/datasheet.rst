@@ -24,7 +24,7 @@ biased at vgb = 0.144 vdd through 22 kohm each, tune the frequency. vgb comes
 from a 1.4 Mohm rhigh string with 10 pF to vss, so its noise is filtered above
 about 90 kHz. The frequency falls as vtune
 rises, steeply between 0.45 and 0.8 V and flat near the ends. Kvco peaks at
--2.2 to -2.9 GHz/V near mid-tune and falls below -0.3 GHz/V within about
+-2.1 to -2.5 GHz/V near mid-tune and falls below -0.3 GHz/V within about
 0.25 V of either end, so your loop must allow for a gain that changes tenfold
 across the range. Mid-tune (vtune = vdd/2) is 8.05 GHz at tt.
 
@@ -40,7 +40,7 @@ swing 425 to 672 mVpp differential.
 
    Frequency against Vtune at the four sign-off corners, extracted core, from
    the tune bench of the CI run (``signoff run signoff/mudqvco.toml``, commit
-   CIHASH). Made by ``make plots``.
+   3ecccc5). Made by ``make plots``.
 
 .. figure:: kvco.png
 
@@ -128,7 +128,9 @@ Supply pushing
 
 With Vtune held at its mid-tune level, the frequency rises with the supply.
 ``make pushing`` (``signoff sim signoff/mudqvco.toml pushing -j 4 --corner
-tt,ss_hot,ss_cold,ff_cold``) read, from vdd - 30 mV to vdd + 30 mV:
+tt,ss_hot,ss_cold,ff_cold``, before the gate replicas took the wider
+capacitor) read, from vdd - 30 mV to vdd + 30 mV, and the CI run of commit
+3ecccc5 read +655 MHz/V at tt:
 
 .. list-table::
    :header-rows: 1
@@ -216,8 +218,9 @@ passives; ss at 1.08 V and -20 C; ff at 1.32 V and -20 C with slow passives).
 The source column says which netlist or model made the figure. "Extracted"
 means the core as Magic extracted it from ``layout/qvco_core.py`` with the
 bias blocks and buffers as schematics. The CI run is ``.ci/run`` on a clean
-clone of commit 3d911cf, which also runs the model bench. The curves come from
-the CI run of commit 0c230b9, whose transistor figures are the same.
+clone of commit 3ecccc5, which also runs the model bench. The 300-sample
+mismatch run and the model records are from the signed-off design before
+revision 3 and were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -227,78 +230,95 @@ the CI run of commit 0c230b9, whose transistor figures are the same.
      - Limit
      - Source, run
    * - Lowest frequency, Vtune 0.1 V to vdd - 0.1 V
-     - 7.62 GHz (ss_hot)
+     - 7.585 GHz (ss_hot)
      - at most 7.8 GHz
      - extracted, tune bench, CI
    * - Highest frequency
-     - 8.42 GHz (ff_cold)
+     - 8.426 GHz (ff_cold)
      - at least 8.2 GHz
      - extracted, tune bench, CI
    * - Mid-tune frequency
-     - 8.09 GHz (tt), 7.90 to 8.28 GHz at the corners
+     - 8.053 GHz (tt)
      - 7.8 to 8.2 GHz at tt
      - extracted, function bench, CI
    * - I leads Q
-     - 89.44 to 89.62 deg, five Vtune steps, three kicks
+     - 89.76 to 90.01 deg, five Vtune steps, three kicks
      - 0 to 180 deg
      - extracted, sequence bench, CI
    * - Quadrature error
-     - 0.52 deg (tt)
+     - 0.14 deg (tt)
      - at most 3 deg
      - extracted, sequence bench, CI
    * - Quadrature error under mismatch
-     - 2.96 deg worst of 20 samples
+     - 1.71 deg worst of 20 samples
      - at most 6 deg
      - extracted, function bench, CI
    * - Start-up to 90 %
-     - 13.7 ns (ss_hot, kick 3, top step)
+     - 14.76 ns (ss_hot, kick 3, top step)
      - at most 20 ns
      - extracted, startup bench, CI
    * - Output swing
-     - 434 mVpp (ss_hot), 599 mVpp (tt)
+     - 425 mVpp (ss_hot)
      - at least 300 mVpp
      - extracted, function bench, CI
    * - Supply power
-     - 16.2 mW (tt), 13.5 to 19.1 mW at the corners
+     - 16.08 mW (tt)
      - at most 28 mW at tt
      - extracted, function bench, CI
-   * - Core current while oscillating
-     - 7.1 mA (tt)
-     -
-     - extracted, function bench, CI
    * - Model against transistors, mid-tune frequency
-     - 0.73 % worst (ss_cold)
+     - 0.57 % worst (ss_cold)
      - at most 2 %
-     - model and extracted, model bench
+     - model and extracted, model bench, CI
    * - I/Q amplitude mismatch (stretch)
      - 0.13 dB worst of 20 samples
      - at most 0.5 dB
      - extracted, function bench, CI
    * - Phase noise at 1 MHz (stretch)
-     - -91.5 dBc/Hz, an estimate from .noise and Leeson, missed
+     - -95.6 dBc/Hz, an estimate from .noise and Leeson, missed
      - at most -100 dBc/Hz
      - extracted, pnoise bench, tt, CI
+   * - Supply pushing at mid-tune
+     - 655 MHz/V (tt), 269 to 651 MHz/V at the corners
+     - at most 780 MHz/V at tt (project row)
+     - extracted, pushing bench, CI and ``make pushing``
+   * - Power-up of the bias
+     - 18.4 us worst (ff_cold)
+     - at most 30 us (project row)
+     - bias blocks, powerup bench, CI
+   * - Oxide, gate to channel and gate to well
+     - 1.46 V peak (ff_cold)
+     - at most 1.65 V (project row)
+     - schematic core, oxide bench, ``signoff/stress.toml``, CI
+   * - Link middles' forward bias on their wells
+     - 0.28 V peak (ff_cold)
+     - at most 0.4 V (project row)
+     - schematic core, oxide bench, ``signoff/stress.toml``, CI
    * - C-V move against its main direction
      - 2.9 % (ff_cold)
      - at most 5 %
      - one kit device, cv bench, CI
    * - Rotation growth, forward and reverse
-     - at least 0.57 /ns, at most -0.087 /ns
+     - at least 0.54 /ns, at most -0.072 /ns
      - above 0.3 /ns, below 0
      - extracted, rotation bench, CI
+   * - Reverse rotation under 20 mismatch samples, ff_cold, top step
+     - up to +0.136 /ns, growing in 5 of 20 samples; I still leads Q after
+       kick 3 in every sample, by 88.83 to 91.67 deg
+     - below 0 (project row, missed and listed)
+     - extracted, rotation and sequence benches, CI
    * - Quadrature error, 300 samples
-     - mean 1.08 deg, sigma 0.58 deg, worst 2.96 deg
+     - mean 1.08 deg, sigma 0.58 deg, worst 2.96 deg, before revision 3
      -
      - extracted, ``make mismatch``, tt
    * - Quadrature error per % of Q tank L
-     - 4.5 deg/% (model), about 6 deg/% (transistors, tt)
+     - 4.5 deg/% (model), about 6 deg/% (transistors, tt), before revision 3
      -
      - model and extracted, ``make record-mismatch``
 
 .. figure:: mismatch.png
 
-   Quadrature error of 300 mismatch samples at tt, extracted core, from
-   ``make mismatch`` (``signoff sim signoff/mudqvco.toml function --corner tt
+   Quadrature error of 300 mismatch samples at tt, extracted core of the
+   signed-off design before revision 3, from ``make mismatch`` (``signoff sim signoff/mudqvco.toml function --corner tt
    --samples 300``).
 
 Behavioural model
@@ -306,7 +326,7 @@ Behavioural model
 
 ``model/mudqvco.va`` is a Verilog-A model for OpenVAF with the macro's own
 ports. Each oscillator is a van der Pol resonator at its winding loop (the two
-windings of one transformer in series): the windings' 3.2 nH and 13.4 ohm, the
+windings of one transformer in series): the windings' 3.16 nH and 13.2 ohm, the
 core's capacitance with the tuning step, a negative conductance with a cubic
 limit, and a link from the other oscillator whose phase sets the rotation. The
 tuning capacitors' step is evaluated at their own instantaneous voltage, so
@@ -329,21 +349,23 @@ The fitted model then runs at mid-tune, and the bench prints both frequencies.
      - Extracted transistors
      - Error
    * - tt
-     - 8.084 GHz
-     - 8.085 GHz
-     - 0.01 %
+     - 8.053 GHz
+     - 8.053 GHz
+     - 0.00 %
    * - ss_hot
-     - 8.242 GHz
-     - 8.266 GHz
-     - 0.28 %
+     - 8.228 GHz
+     - 8.245 GHz
+     - 0.21 %
    * - ss_cold
-     - 8.220 GHz
-     - 8.280 GHz
-     - 0.73 %
+     - 8.207 GHz
+     - 8.254 GHz
+     - 0.57 %
    * - ff_cold
-     - 7.933 GHz
-     - 7.897 GHz
-     - 0.46 %
+     - 7.891 GHz
+     - 7.848 GHz
+     - 0.55 %
+
+The table is the model bench of the CI run of commit 3ecccc5.
 
 You use the model in a PLL bench by compiling it and loading one corner's
 card. ``make model`` compiles it to ``build/model/mudqvco.osdi``, and
@@ -366,13 +388,14 @@ circuit. Note these limits:
 - The model's limit is set to the loop amplitude of the transistor run, and
   its start-up rate is that of the tank at its oscillating bias, so it gives
   no start-up time.
-- The outputs swing 460 mVpp at tt against 599 mVpp for the transistors.
+- The outputs swing 460 mVpp at tt against 599 mVpp for the transistors
+  (before revision 3).
 - The model's I and Q are exactly symmetric, so it reads 0 deg of quadrature
-  error where the extracted core reads 0.5 deg.
+  error where the extracted core reads 0.14 deg.
 - It has no noise. Add the phase noise estimate as an excess phase if your
   loop needs it.
-- Away from mid-tune its frequency stays within 1.4 % of the extracted tune
-  bench (ff_cold, 0.1 V).
+- Away from mid-tune its frequency stayed within 1.4 % of the extracted tune
+  bench (ff_cold, 0.1 V) before revision 3; the long records were not rerun.
 
 Model records
 -------------

@@ -190,7 +190,14 @@ corners were not rerun.
 The tune bench's largest gate error in that run was 9.7 MHz (ss_cold,
 Vtune 0.76 V, where the slope is -1.9 GHz/V), against its 10 MHz limit: each
 level's preset comes from the level before, and the start-up shift changes
-fastest on the steep part of the curve.
+fastest on the steep part of the curve. At ss_cold the shift ran 41.1, 39.7,
+34.4 and 36.7 mV over the levels from 0.54 to 0.87 V, so the 0.76 V level
+started 5 mV off. Once the replicas copied the wider capacitors, the same
+level read a gate error of -10.4 MHz and the run failed (CI run of commit
+032c6b3, stopped there). A level whose replica now ends more than 2 mV from
+vgb's operating point runs a second time from its own shift, which brought a
+test level's offset from 53 uV to 1 uV on a shortened copy of the deck. That
+adds one or two 12.5 ns runs at each corner.
 
 Loop gain on the extracted core
 -------------------------------
@@ -346,8 +353,8 @@ kick-3 sequence bench under the same 20 samples at the same corner and step.
 Every sample settled with I leading Q, by 87.53 to 90.88 deg, with an envelope
 trend within -0.16 % over the window.
 
-As built (quiet bias, wider tuning capacitors, 0.988 nH windings) the CI run of
-commit aab83d3 read -0.072 /ns without mismatch, -0.259 to +0.136 /ns under the
+As built (quiet bias, wider tuning capacitors, 0.988 nH windings) the CI runs of
+commits aab83d3 and 3ecccc5 read -0.072 /ns without mismatch, -0.259 to +0.136 /ns under the
 20 samples, growing again in 5, and the kick-3 sequence under the same samples
 read I leading Q by 88.83 to 91.67 deg in every sample. The per-sample records
 of the last CI run are in ``doc/records/sequence_mismatch.csv``
@@ -472,10 +479,15 @@ reference device's flicker reached the tails unfiltered, and vgb came from a
 10 pF of cap_cmim to vss, and vgb comes from a 0.8 uA rhigh string of about
 170 kohm Thevenin with 10 pF to vss. Both poles are near 100 kHz, and vgb stays
 at 0.144 vdd. Both capacitors are on vss, since one on vdd would put supply
-noise on the bias above the pole. They are linear cap_cmim, so no C-V check at
-their DC level is needed. Each 10 pF is two 5 pF devices of 57.7 um square,
-since the kit's DRC allows at most 5625 um2 in one MIM device. The string and the start-up branch draw 1.4 uA
-against the divider's 7.7 uA, and power at tt fell from 16.16 to 16.08 mW.
+noise on the bias above the pole. Each 10 pF is two 5 pF devices of 57.7 um square,
+since the kit's DRC allows at most 5625 um2 in one MIM device. The kit's
+cap_cmim model has no voltage term, so at nbias' DC level (0.71 to 0.83 V in
+the power-up runs) and vgb's (0.16 to 0.19 V) each filter holds its area
+value at every corner: 9 pF with the bcs passives of ss_hot and 11 pF with
+the wcs passives of ff_cold, read from the kit's corner file. With rhigh's
+sheet at its corners (1020 and 1700 ohm per square against about 1360 at tt)
+the poles stay between about 65 and 150 kHz. The string and the start-up
+branch draw 1.4 uA against the divider's 7.7 uA, and power at tt fell from 16.16 to 16.08 mW.
 
 The tail gate resistors stay at 22 kohm. Their own line in the phase-noise
 estimate is about -115 dBc/Hz, under the -112 dBc/Hz budget, and the tail gate
@@ -937,7 +949,9 @@ in CI and 119 s alone.
 The tune run sets the length of one sign-off run, since its nine levels must
 stay in one run. The CI run of commit 3d911cf, before revision 3, took
 46.9 min on 8 cores (353 min of CPU). The CI run of commit aab83d3 took
-70 min: its sign-off phase ran 63 min with every core busy, and it added the
+70 min, and that of commit 3ecccc5, whose tune bench reruns its steep levels
+(1280 to 1667 s a corner), 75 min. The sign-off phase of commit aab83d3 ran
+63 min with every core busy, and it added the
 20 mismatch samples of the sequence and rotation rows (about 60 min of CPU),
 the pushing and power-up rows, the whole phase-noise estimate (13 jobs against
 5) and 18 ns kick-3 runs at the 1.08 V corners. That misses the 60 minutes of

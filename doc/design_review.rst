@@ -108,7 +108,7 @@ fix is the three-level tuning are open until the second step.
      - risks schedule
      - Fixed stop times. Every bench but tune stays under 30 s of CPU.
      - CPU times in the design notes.
-     - open, the tune run takes about 750 s on the extracted core (see DR-15)
+     - open, the tune run takes 1280 to 1667 s on the extracted core (see DR-15)
    * - DR-11
      - The bench's 1 kohm vtune feed alone gives about -108 dBc/Hz.
      - minor, stretch
@@ -155,8 +155,8 @@ fix is the three-level tuning are open until the second step.
        current to win back the loop gain that the extracted capacitance took.
      - Function and tune benches at tt on each step, listed in the design
        notes (Re-centring on the extracted core).
-     - met, 7.54 to 8.45 GHz at tt, worst edges 7.62 GHz (ss_hot) and
-       8.42 GHz (ff_cold)
+     - met, 7.50 to 8.46 GHz at tt, worst edges 7.585 GHz (ss_hot) and
+       8.426 GHz (ff_cold), 2.76 % beyond the band, CI run of commit 3ecccc5
    * - DR-13
      - Benches and scripts read inner nets and devices of the schematic core,
        which the flat extracted core does not have.
@@ -183,7 +183,8 @@ fix is the three-level tuning are open until the second step.
        point).
      - Function and tune benches at every corner in CI. ``make settle`` at tt.
        Model bench at every corner in CI.
-     - met, largest gate error 7.7 MHz (tune, ss_cold), model within 0.73 %
+     - met, largest tune gate error 3.1 MHz (ss_cold), model within 0.57 %,
+       CI run of commit 3ecccc5
    * - DR-15
      - Magic writes one device per finger, so the extracted core simulates
        several times slower than the schematic.
@@ -191,7 +192,7 @@ fix is the three-level tuning are open until the second step.
      - CPU of each bench measured on the extracted core (design notes, CPU
        time).
      - Sign-off run on a clean clone.
-     - open, the tune run takes about 750 s and sets the run's length
+     - open, the tune run takes up to 1667 s and the whole CI 75 min
    * - DR-16
      - The locked corners paired slow devices with slow passives only.
      - risks tuning_high, swing, sequence
@@ -199,7 +200,7 @@ fix is the three-level tuning are open until the second step.
        The crossings add the sf and fs skews and mid supply.
      - Every row at the new corners in CI. ``make crossings`` on the
        extracted core.
-     - met in CI, crossings listed in the design notes
+     - met in CI; the crossings were not rerun after revision 3
    * - DR-17
      - The start-up row ran kick 1 at mid-tune only, and kick 3 at the top
        Vtune step is the slowest start.
@@ -207,7 +208,7 @@ fix is the three-level tuning are open until the second step.
      - The start-up bench runs 30 ns at Vtune steps 0, 2 and 4 under all three
        kicks.
      - startup row at ss_hot and ss_cold in CI.
-     - met, 13.7 ns worst (ss_hot, kick 3, step 4) on the extracted core
+     - met, 14.76 ns worst (ss_hot, kick 3, step 4) on the extracted core
    * - DR-18
      - The tail mirror's pMOS turnaround is a loop with a state of almost no
        current. At ss_cold vbb stayed low for 3.0 ms after power-up, so the
@@ -250,7 +251,8 @@ fix is the three-level tuning are open until the second step.
        share moves with the rhigh corner by more than the tuning margin allows
        (design notes, Supply pushing).
      - Row ``pushing`` at tt in CI; ``make pushing`` at every locked corner.
-     - met at tt; the vdd share of the gate level not lowered
+     - met, 655 MHz/V at tt against 780 MHz/V; the vdd share of the gate
+       level not lowered
    * - DR-22
      - The I and Q winding loops had unequal drawn lengths, which
        capacitance-only extraction cannot show.
@@ -319,7 +321,7 @@ fix is the three-level tuning are open until the second step.
        Vtune ends. R2-3 corrected.
      - Rows ``oxide_stress`` and ``link_junction`` of ``signoff/stress.toml``
        in CI.
-     - met, see the row's figures in the README
+     - met, 1.46 V peak and 0.28 V forward bias, CI run of commit 3ecccc5
    * - DR-29
      - DRC ran the main deck with its extra rules only, density and antenna
        never ran, and fill beside the tank buses would add capacitance.

@@ -48,8 +48,8 @@ checked either. Active and GatPoly fill are not blocked over the core yet
 (`signoff/pending`). Every row of
 the sign-off simulates the extracted core with the other blocks as
 schematics. The extracted column is from the sign-off run of
-`signoff run signoff/mudqvco.toml` on a clean clone of commit CIHASH
-(`.ci/run`, CIMIN min on 8 cores), after the first step of revision 3 (quiet,
+`signoff run signoff/mudqvco.toml` on a clean clone of commit 3ecccc5
+(`.ci/run`, 75 min on 8 cores), after the first step of revision 3 (quiet,
 self-starting bias, I/Q-symmetric core, wider tuning capacitors, 0.988 nH
 windings). The schematic column is from a `signoff run signoff/mudqvco.toml`
 of the schematic first cut at the same four corners, before the core was drawn
@@ -65,14 +65,14 @@ core it simulates is the netlist that Magic extracted
 | tuning_high | tune | at least 8.2 GHz | 8.35 GHz, ff_cold | 8.426 GHz, ff_cold (2.76 % above the band) |
 | function_typical | function | 7.8 to 8.2 GHz | 8.06 GHz, tt | 8.053 GHz, tt |
 | function_corners | function | lead 0 to 180 deg | 89.97 to 89.99 deg | 89.87 to 89.88 deg |
-| sequence | sequence | lead 0 to 180 deg | 89.96 to 90.01 deg | 89.77 to 90.01 deg |
+| sequence | sequence | lead 0 to 180 deg | 89.96 to 90.01 deg | 89.76 to 90.01 deg |
 | quadrature_typical | sequence | at most 3 deg | 0.013 deg, tt | 0.14 deg, tt |
 | quadrature_mismatch | function | at most 6 deg | 2.29 deg, worst of 20 samples | 1.71 deg, worst of 20 samples |
 | startup | startup | at most 20 ns | 18.4 ns, ss_hot, kick 3, top step | 14.76 ns, ss_hot, kick 3, top step |
 | swing | function | at least 300 mVpp | 358 mVpp, ss_hot | 425 mVpp, ss_hot |
 | power | function | at most 28 mW | 14.1 mW, tt | 16.08 mW, tt |
-| model_agreement | model | at most 2 % | not built | 0.56 %, ss_cold |
-| phase_noise (stretch) | pnoise | at most -100 dBc/Hz | -89.3 dBc/Hz, missed | -95.66 dBc/Hz, an estimate, missed |
+| model_agreement | model | at most 2 % | not built | 0.57 %, ss_cold (model 8.207, extracted 8.254 GHz) |
+| phase_noise (stretch) | pnoise | at most -100 dBc/Hz | -89.3 dBc/Hz, missed | -95.63 dBc/Hz, an estimate, missed |
 | amplitude_mismatch (stretch) | function | at most 0.5 dB | 0.19 dB | 0.13 dB |
 
 The model row compares the Verilog-A model (`model/mudqvco.va`), fitted at
@@ -89,10 +89,10 @@ The project adds rows of its own, in the same run:
 | rotation_reverse_margin | rotation | at most -0.3 /ns | -0.072 /ns, ff_cold, top step, missed and listed |
 | rotation_reverse_decays_mismatch | rotation | at most 0 /ns, 20 samples, ff_cold, top step | +0.136 /ns, 5 of 20 samples grow, missed and listed |
 | sequence_mismatch | sequence | lead 0 to 180 deg, kick 3, 20 samples, ff_cold, top step | 88.83 to 91.67 deg |
-| pushing | pushing | at most 780 MHz/V at tt | 650 MHz/V |
+| pushing | pushing | at most 780 MHz/V at tt | 655 MHz/V |
 | powerup | powerup | at most 30 us, every corner, iref with vdd or 2 us later | 18.4 us, ff_cold |
-| oxide_stress (`signoff/stress.toml`) | oxide | at most 1.65 V, ff_cold, both Vtune ends | OXIDE V, schematic core |
-| link_junction (`signoff/stress.toml`) | oxide | at most 0.4 V, ff_cold, both Vtune ends | JUNCTION V, schematic core |
+| oxide_stress (`signoff/stress.toml`) | oxide | at most 1.65 V, ff_cold, both Vtune ends | 1.46 V, schematic core |
+| link_junction (`signoff/stress.toml`) | oxide | at most 0.4 V, ff_cold, both Vtune ends | 0.28 V, schematic core |
 
 `signoff/qvco_core.toml` signs off the drawn core on its own, with DRC, LVS and
 the forward rotation growth (`core_rotation_forward_grows`), and
