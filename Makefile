@@ -7,12 +7,12 @@ RUN ?= build/signoff/mudqvco/spec
 MISMATCH ?= build/signoff/mudqvco.sim.function/spec
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim deps test pytest signoff layout layout-plot wiring cv rotation rest oxide pushing powerup settle mismatch crossings asymmetry plots model fit cards record-sequence record-mismatch record-samples clean
+.PHONY: all sim deps test pytest signoff layout merged layout-plot wiring cv rotation rest oxide pushing powerup settle mismatch crossings asymmetry plots model fit cards record-sequence record-mismatch record-samples clean
 
 all: sim
 
 # Function bench at one corner
-sim: deps layout
+sim: deps merged
 	signoff sim $(CONFIG) function --corner $(CORNER) --samples 0
 
 # Python packages that the tests and plots import
@@ -25,7 +25,7 @@ test: deps pytest signoff
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: merged
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
@@ -39,26 +39,34 @@ build/gds/qvco_core.gds: layout/qvco_core.py
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/qvco_core.py
 
+# Magic's netlist with each schematic instance as one device
+# Never a prerequisite of layout: the planted layout fault rebuilds the GDS
+# alone, so that lvs, not the merge, meets the faulted layout.
+merged: build/merged/qvco_core.spice
+
+build/merged/qvco_core.spice: build/gds/qvco_core.gds scripts/merge_fingers.py design/qvco_core.spice layout/extract.toml
+	signoff extract layout/extract.toml qvco_core
+	$(PYTHON) scripts/merge_fingers.py design/qvco_core.spice build/extracted/qvco_core.spice $@
+
 layout-plot: deps layout
 	$(PYTHON) scripts/plot_layout.py build/gds/qvco_core.gds doc/layout.png
 
 # Tank net wiring from the extracted core
-wiring: deps layout
-	signoff extract signoff/qvco_core.toml qvco_core
-	$(PYTHON) scripts/wiring.py build/extracted/qvco_core.spice
+wiring: deps merged
+	$(PYTHON) scripts/wiring.py build/merged/qvco_core.spice
 
 # C-V of one tuning capacitor at tt, ss and ff
-cv: deps layout
+cv: deps merged
 	@for corner in tt ss_cold ff_cold; do \
 	  signoff sim $(CONFIG) cv --corner $$corner || exit 1; \
 	done
 
 # Small-signal growth of each rotation
-rotation: deps layout
+rotation: deps merged
 	signoff sim $(CONFIG) rotation --corner $(CORNER)
 
 # Tank swing with no kick and with each kick
-rest: deps layout
+rest: deps merged
 	signoff sim $(CONFIG) rest --corner $(CORNER) --at kick=0,1,2,3
 
 # Oxide and junction stress at both Vtune ends, fast corner, on the schematic core
@@ -66,23 +74,23 @@ oxide: deps
 	signoff sim signoff/stress.toml oxide --corner ff_cold --at vtune_v=0.1,1.22
 
 # Bias power-up from zero at every locked corner, both iref arrivals
-powerup: deps
+powerup: deps merged
 	signoff sim $(CONFIG) powerup --corner tt,ss_hot,ss_cold,ff_cold --at iref_delay_us=0,2
 
 # Supply pushing at fixed Vtune at every locked corner
-pushing: deps layout
+pushing: deps merged
 	signoff sim $(CONFIG) pushing -j 4 --corner tt,ss_hot,ss_cold,ff_cold
 
 # Settled frequency against the function bench's reading, outside CI
-settle: deps layout
+settle: deps merged
 	signoff sim $(CONFIG) settle --corner tt
 
 # Long mismatch run of the function bench, outside CI
-mismatch: deps layout
+mismatch: deps merged
 	signoff sim $(CONFIG) function --corner tt --samples 300
 
 # Shortest benches at the crossing corners, outside CI
-crossings: deps layout
+crossings: deps merged
 	signoff sim benches/crossings.toml function
 	signoff sim benches/crossings.toml tune
 	signoff sim benches/crossings.toml rotation --at rotation=1,-1 --at vtune_step=0,4
@@ -102,7 +110,7 @@ build/model/mudqvco.osdi: model/mudqvco.va
 # Model fit at every corner, outside CI
 MODEL_RUN ?= build/signoff/mudqvco.sim.model/spec/model
 
-fit: deps layout
+fit: deps merged
 	signoff sim $(CONFIG) model
 
 cards: deps
@@ -113,7 +121,7 @@ record-sequence: deps
 	$(PYTHON) scripts/records.py sequence --model $(MODEL_RUN) --run $(RUN)
 	$(PYTHON) scripts/plots.py sequence doc/records/sequence_model.csv doc/records/sequence_comparison.csv doc/sequence.png
 
-record-mismatch: deps layout
+record-mismatch: deps merged
 	$(PYTHON) scripts/records.py mismatch --model $(MODEL_RUN)
 	$(PYTHON) scripts/records.py transistors
 	$(PYTHON) scripts/plots.py quadrature doc/records/mismatch_model.csv doc/records/mismatch_transistors.csv doc/quadrature.png
