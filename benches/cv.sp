@@ -4,7 +4,7 @@ mudqvco tuning capacitor C-V
 vwell well 0 {vdd}
 vgate gate 0 dc 0 ac 1
 vtune tune 0 dc 0
-xcap tune gate tune well sg13_lv_pmos w=36u l=0.5u ng=18
+xcap tune gate tune well sg13_lv_pmos w=39.6u l=0.5u ng=18
 
 .control
 

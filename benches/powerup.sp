@@ -22,78 +22,91 @@ rtune vtune_drive vtune 1k
 xbias vdd 0 iref nbias nbuf vbb tail_mirror
 xvbias vdd 0 vtune m1 m2 m3 m4 tune vgb varactor_bias
 
-* buffers on nbuf and vbb
-xbuf_i0 vdd 0 tank tank out_i0_p out_i0_n nbuf vbb cml_buffer
-xbuf_i1 vdd 0 tank tank out_i1_p out_i1_n nbuf vbb cml_buffer
-xbuf_q0 vdd 0 tank tank out_q0_p out_q0_n nbuf vbb cml_buffer
-xbuf_q1 vdd 0 tank tank out_q1_p out_q1_n nbuf vbb cml_buffer
+* buffers on nbuf and vbb, inputs on vss
+* The buffer inputs stay off the tank, whose rise couples charge onto vbb that
+* starts the turnaround by accident. At ss_cold with the inputs on the tank, the
+* bias came up with its start-up branch removed. That charge shrinks with a slower
+* ramp, so the bench gives vbb none.
+xbuf_i0 vdd 0 0 0 out_i0_p out_i0_n nbuf vbb cml_buffer
+xbuf_i1 vdd 0 0 0 out_i1_p out_i1_n nbuf vbb cml_buffer
+xbuf_q0 vdd 0 0 0 out_q0_p out_q0_n nbuf vbb cml_buffer
+xbuf_q1 vdd 0 0 0 out_q1_p out_q1_n nbuf vbb cml_buffer
 
-* tank side of every coupling capacitor, held on vss
-* A tank level that rises with the supply couples charge onto vbb (0.4 V at
-* ss_cold before iref arrives), and under uic even a fixed level steps at t = 0.
-* That charge starts the turnaround by accident and shrinks with a slower ramp,
-* so the bench gives the bias none. Only the tail drains lose their Vds.
-vtank tank 0 0
+* core at its DC level
+* At DC each winding shorts a cell's gate to its drain, so each cell copy has both
+* on one tank node. The windings are left out, so nothing here can oscillate.
+xcell_ip vdd 0 d_ip d_ip d_in tune nbias vgb cell_copy
+xcell_in vdd 0 d_in d_in d_ip tune nbias vgb cell_copy
+xcell_qp vdd 0 d_qp d_qp d_qn tune nbias vgb cell_copy
+xcell_qn vdd 0 d_qn d_qn d_qp tune nbias vgb cell_copy
 
-* core loads, one set for each Colpitts cell
-xload_ip vdd 0 tank tune nbias vgb cell_load
-xload_in vdd 0 tank tune nbias vgb cell_load
-xload_qp vdd 0 tank tune nbias vgb cell_load
-xload_qn vdd 0 tank tune nbias vgb cell_load
+* ring links, I+ to Q- to I- to Q+
+xlink1 vdd 0 d_ip d_qn m1 link_copy
+xlink2 vdd 0 d_qn d_in m2 link_copy
+xlink3 vdd 0 d_in d_qp m3 link_copy
+xlink4 vdd 0 d_qp d_ip m4 link_copy
 
-* link pairs on the link middles
-xca1 m1 tank m1 vdd sg13_lv_pmos w=56u l=1u ng=28
-xcb1 m1 tank m1 vdd sg13_lv_pmos w=56u l=1u ng=28
-xca2 m2 tank m2 vdd sg13_lv_pmos w=56u l=1u ng=28
-xcb2 m2 tank m2 vdd sg13_lv_pmos w=56u l=1u ng=28
-xca3 m3 tank m3 vdd sg13_lv_pmos w=56u l=1u ng=28
-xcb3 m3 tank m3 vdd sg13_lv_pmos w=56u l=1u ng=28
-xca4 m4 tank m4 vdd sg13_lv_pmos w=56u l=1u ng=28
-xcb4 m4 tank m4 vdd sg13_lv_pmos w=56u l=1u ng=28
+* copy of qvco_cell in design/qvco_core.spice, held to it by tests/test_replica.py
+.subckt cell_copy vdd vss gate drain partner tune nbias vgb
 
-.subckt cell_load vdd vss tank tune nbias vgb
+* pMOS slices
+xmp1 drain gate vdd vdd sg13_lv_pmos w=15.2u l=0.13u ng=8
+xmp2 drain gate vdd vdd sg13_lv_pmos w=15.2u l=0.13u ng=8
+xmp3 drain gate vdd vdd sg13_lv_pmos w=15.2u l=0.13u ng=8
+xmp4 drain gate vdd vdd sg13_lv_pmos w=15.2u l=0.13u ng=8
+xmp5 drain gate vdd vdd sg13_lv_pmos w=15.2u l=0.13u ng=8
+xmp6 drain gate vdd vdd sg13_lv_pmos w=15.2u l=0.13u ng=8
+xmp7 drain gate vdd vdd sg13_lv_pmos w=15.2u l=0.13u ng=8
+xmp8 drain gate vdd vdd sg13_lv_pmos w=15.2u l=0.13u ng=8
 
-* tail gate behind its rhigh, with the cross-coupling divider
+* thirteen tail units
+xmn1 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn2 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn3 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn4 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn5 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn6 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn7 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn8 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn9 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn10 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn11 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn12 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmn13 drain tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 xrtail nbias tail_gate vss rhigh w=0.5u l=6.5u
-xcross tank tail_gate cap_cmim w=5.3u l=5.3u
+
+* cross-coupling divider
+xcross partner tail_gate cap_cmim w=5.3u l=5.3u
 xdivider tail_gate vss cap_cmim w=10.5u l=10.5u
 
-* thirteen tail units, drains on the tank level
-xmn1 tank tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xmn2 tank tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xmn3 tank tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xmn4 tank tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xmn5 tank tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xmn6 tank tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xmn7 tank tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xmn8 tank tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xmn9 tank tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xmn10 tank tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xmn11 tank tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xmn12 tank tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xmn13 tank tail_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-
-* two tuning capacitors behind their gate resistors
-xcg tank gate_var cap_cmim w=22.7u l=22.7u
+* tuning capacitors behind their gate resistors
+xcg gate gate_var cap_cmim w=22.7u l=22.7u
 xrg vgb gate_var vss rhigh w=0.5u l=6.5u
-xvg tune gate_var tune vdd sg13_lv_pmos w=36u l=0.5u ng=18
-xcd tank drain_var cap_cmim w=22.7u l=22.7u
+xvg tune gate_var tune vdd sg13_lv_pmos w=39.6u l=0.5u ng=18
+xcd drain drain_var cap_cmim w=22.7u l=22.7u
 xrd vgb drain_var vss rhigh w=0.5u l=6.5u
-xvd tune drain_var tune vdd sg13_lv_pmos w=36u l=0.5u ng=18
+xvd tune drain_var tune vdd sg13_lv_pmos w=39.6u l=0.5u ng=18
 
-.ends cell_load
+.ends cell_copy
+
+* copy of qvco_link, held to it the same way
+.subckt link_copy vdd vss drain gate middle
+xrloss drain drain_side vss rppd w=6u l=4.5u
+xca middle drain_side middle vdd sg13_lv_pmos w=56u l=1u ng=28
+xcb middle gate middle vdd sg13_lv_pmos w=56u l=1u ng=28
+.ends link_copy
 
 .options method=gear reltol=1e-4
 
 .control
-save v(supply) v(vdd) v(nbias) v(nbuf) v(vbb) v(vgb) v(iref) v(xbias.pmos_gate) v(xbias.start_gate)
+save v(supply) v(vdd) v(nbias) v(nbuf) v(vbb) v(vgb) v(d_ip) v(iref) v(xbias.pmos_gate) v(xbias.start_gate)
 + @n.xbias.xstart_load.nsg13_lv_pmos[ids] @n.xbias.xstart.nsg13_lv_nmos[ids]
 tran 10n 200u 0 100n uic
 
 * write waves for the post script
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(supply) v(vdd) v(nbias) v(nbuf) v(vbb) v(vgb) v(iref) v(xbias.pmos_gate) v(xbias.start_gate)
+wrdata waves.txt v(supply) v(vdd) v(nbias) v(nbuf) v(vbb) v(vgb) v(d_ip) v(iref) v(xbias.pmos_gate) v(xbias.start_gate)
 + @n.xbias.xstart_load.nsg13_lv_pmos[ids] @n.xbias.xstart.nsg13_lv_nmos[ids]
 rusage totalcputime
 .endc
