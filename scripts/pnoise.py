@@ -37,6 +37,15 @@ IMPEDANCE_HZ = 10
 PHASES = {"ip": 0, "qp": -90, "in": 180, "qn": 90}
 TANK_NETS = [f"{side}_{cell}" for side in "dg" for cell in PHASES]
 
+# Tuning gates of the extracted core under the merged netlist's net names
+# The merged netlist keeps Magic's names for the cells' inner nets, so the gate resistors' line takes
+# its pushes and transimpedances on the extracted core itself. That needs no scaling from the
+# schematic core, and its push runs share the start-up preset of the other extracted runs.
+SIDES = {"gate": "gate_var", "drain": "drain_var"}
+TUNING_GATES = {f"{cell}_{side}": f"xdut.xcore.xcell_{cell}_{net}" for cell in PHASES for side, net in SIDES.items()}
+EXTRACTED_PUSHES = {f"extracted_{side}": (TUNING_GATES[f"ip_{side}"], "xdut.vgb", 40e-3) for side in SIDES}
+PUSH_AGREEMENT = 0.1
+
 ERRORS = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                     r"timestep too small|too many iterations|no such command|is not a valid|"
                     r"^undefined parameter|unable to open|too (few|many) parameters", re.I | re.M)
@@ -202,6 +211,25 @@ def inner_small_signal(environment, vtune):
     return deck("mudqvco phase noise, inner gates", environment, body, control)
 
 
+def gate_small_signal(environment, vtune):
+    # Noise at each tuning gate, and each gate resistor's noise current put across it as 1 A at 1 MHz,
+    # on the extracted core with its ring closed. The current leaves vgb and enters the gate, as the
+    # resistor's own noise current does, so it returns through vgb and moves the other gates too.
+    probes, impedances = impedance_runs(EXTRACTED_PUSHES)
+    sources = [f"itransfer_{name} xdut.vgb {node} dc 0 ac 0" for name, node in TUNING_GATES.items()]
+    body = "\n".join([f"vtune_src vtune_drive 0 {vtune:.6f}", *sources, *probes,
+                      "vnoise_ref noise_ref 0 dc 0 ac 1", ".options itl1=500"])
+    outputs = [(name, f"v({node})", None) for name, node in TUNING_GATES.items()]
+    nodes = " ".join(f"v({node})" for node in [*TUNING_GATES.values(), "xdut.vgb", "xdut.tune"])
+    transfers = []
+    for name in TUNING_GATES:
+        transfers += [f"alter @itransfer_{name}[acmag] = 1", f"ac lin 3 {OFFSET * 0.99:g} {OFFSET * 1.01:g}",
+                      f"wrdata transfer_{name}.txt {nodes}", f"alter @itransfer_{name}[acmag] = 0"]
+    control = "\n".join(["set filetype=ascii", "set wr_singlescale", "set wr_vecnames",
+                         *noise_runs(outputs), *impedances, *transfers])
+    return deck("mudqvco phase noise, tuning gates", environment, body, control)
+
+
 # Running ngspice
 
 def spice_init(folder):
@@ -299,6 +327,47 @@ def within(name, place):
 
 def flicker(components, name):
     return sum(value for component, value in components.get(name, {}).items() if FLICKER.search(component))
+
+
+def gate_resistors(netlist):
+    """Instance name of each tuning gate's resistor to vgb in the extracted core, by gate."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text()).lower()
+    body = re.search(r"^\.subckt qvco_core\b.*?^\.ends\b", text, flags=re.M | re.S)
+    if not body:
+        raise measure.MeasureError(f"{netlist}: no qvco_core subcircuit")
+    found = {}
+    for line in body[0].splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) == 5 and words[0].startswith("x") and words[-1] == "rhigh":
+            found.setdefault(frozenset(words[1:3]), []).append(words[0])
+
+    # Find exactly one resistor between vgb and each gate
+    resistors = {}
+    for name, node in TUNING_GATES.items():
+        instances = found.get(frozenset(["vgb", node.split(".")[-1]]), [])
+        if len(instances) != 1:
+            raise measure.MeasureError(f"{netlist}: {len(instances)} rhigh between vgb and {node}, expected one")
+        resistors[name] = instances[0]
+    return resistors
+
+
+def transfers(folder):
+    """Transimpedance in ohm at OFFSET from each gate resistor's noise current to every tuning gate, vgb and tune."""
+    nodes = [*TUNING_GATES.values(), "xdut.vgb", "xdut.tune"]
+    table = {}
+    for name in TUNING_GATES:
+        path = folder / f"transfer_{name}.txt"
+        waves = measure.load_waves(path)
+        sweep = np.real(column(waves, "frequency", path))
+        if len(sweep) < 2 or np.any(np.diff(sweep) <= 0) or not sweep[0] <= OFFSET <= sweep[-1]:
+            raise measure.MeasureError(f"{path}: {OFFSET:.4g} Hz lies outside the sweep")
+        table[name] = {}
+        for node in nodes:
+            values = column(waves, f"v({node})", path)
+            if not np.iscomplexobj(values):
+                raise measure.MeasureError(f"{path}: v({node}) is not an .ac vector")
+            table[name][node] = complex(np.interp(OFFSET, sweep, values.real), np.interp(OFFSET, sweep, values.imag))
+    return table
 
 
 def column(waves, name, path):
@@ -429,12 +498,12 @@ def oscillation(folder):
     return nominal
 
 
-def inner_pushes(folder):
-    """Push of one cell's inner gate on f in Hz/V, each from the schematic core."""
-    base_path = folder / "schematic_nominal.txt"
+def inner_pushes(folder, chosen=INNER_PUSHES, base_name="schematic_nominal"):
+    """Push of one cell's inner gate on f in Hz/V, each run against the base run of its own core."""
+    base_path = folder / f"{base_name}.txt"
     base = settled(base_path)
     pushes = {}
-    for name, (node, back, _) in INNER_PUSHES.items():
+    for name, (node, back, _) in chosen.items():
         path = folder / f"{name}_push.txt"
         run = settled(path)
         moved = level(run, node, path) - level(base, node, base_path)
@@ -443,6 +512,20 @@ def inner_pushes(folder):
         print(f"{name}_push: {node} moved by {moved * 1e3:.2f} mV ({back} by {held * 1e3:.2f} mV),"
               f" f by {(run['f0'] - base['f0']) / 1e6:.2f} MHz")
     return pushes
+
+
+def side_pushes(measured, k_vgb):
+    """Gate and drain side push in Hz/V from the extracted core's cell ip, checked against vgb's push."""
+    side = {name: measured[f"extracted_{name}"] for name in SIDES}
+    total = 4 * (side["gate"] + side["drain"])
+    print(f"extracted pushes: eight gates {total / 1e9:.3f} GHz/V against vgb's {k_vgb / 1e9:.3f}")
+
+    # Fail when vgb's push is not the sum of the eight gates' pushes, since at DC vgb reaches the
+    # tank through those gates alone. A gap means that a one-gate run moved more than its own gate.
+    if k_vgb == 0 or not abs(total - k_vgb) <= PUSH_AGREEMENT * abs(k_vgb):
+        raise measure.MeasureError(f"the eight gates push {total / 1e9:.4g} GHz/V against vgb's"
+                                   f" {k_vgb / 1e9:.4g} GHz/V, more than {PUSH_AGREEMENT:.0%} apart")
+    return side
 
 
 def tank_figures(folder, nominal):
@@ -479,8 +562,12 @@ def leeson(f0, q_port, noise_factor, winding_loss, port_power, kelvin):
     return measure.leeson_dbc(f0, q_port, noise_factor * share, port_power, OFFSET, kelvin)
 
 
-def fm_figures(folder, kvco, k_vgb, k_nbias):
-    """Lines of FM noise in dBc/Hz from the extracted run, each source grouped by its place."""
+def fm_figures(folder, kvco, k_vgb, k_nbias, apart=()):
+    """Lines of FM noise in dBc/Hz from the extracted run, each source grouped by its place.
+
+    apart names core instances whose noise has a line of its own, and which the rest leaves out.
+    With apart, pn_rest_old_dbc is the rest with them still in.
+    """
     read = {node: noise_parts(folder / f"noise_{node}.raw", OFFSET)[1:] for node in ("tune", "vgb", "nbias")}
     push = {"tune": kvco, "vgb": k_vgb, "nbias": k_nbias}
     names = sorted({name for densities, _ in read.values() for name in densities if within(name, "xdut")})
@@ -506,16 +593,25 @@ def fm_figures(folder, kvco, k_vgb, k_nbias):
     if not all(found):
         raise measure.MeasureError("noise_vgb.raw: no noise from the string, the bias or the core")
 
+    # Leave the instances with a line of their own out of the rest
+    missing = [instance for instance in apart if not any(within(name, f"xdut.xcore.{instance}") for name in names)]
+    if missing:
+        raise measure.MeasureError(f"noise_tune, vgb and nbias runs: no noise from {', '.join(missing)}")
+    kept = [name for name in names if not any(within(name, f"xdut.xcore.{instance}") for instance in apart)]
+
     # Device flicker is every 1/f part of the core's own devices where it reaches tune, vgb and nbias.
     # Its upconversion through the tank nets' level is not in .noise and is left out.
     # A source's nodes add in amplitude, since .noise gives no sign, and sources add in power.
     # The rest is what no other line holds, mostly the core's own thermal share on vgb.
-    rest = [name for name in names if name not in bias and name not in string]
+    everything = [name for name in names if name not in bias and name not in string]
+    rest = [name for name in everything if name in kept]
     lines = {"pn_levels_dbc": sources(string, ["vgb"]),
              "pn_nbias_dbc": sources(bias, ["nbias", "vgb"]),
              "pn_tune_dbc": sources(names, ["tune"]),
              "pn_flicker_dbc": sources(core, ["tune", "vgb", "nbias"], "flicker"),
              "pn_rest_dbc": sources(rest, ["vgb", "nbias"])}
+    if apart:
+        lines["pn_rest_old_dbc"] = sources(everything, ["vgb", "nbias"])
     feed = part(read["tune"][0], "rtune")
     print("1 MHz densities in nV/rtHz: " + ", ".join(
         f"{node} {math.sqrt(sum(density(node, name) for name in names)) * 1e9:.2f}" for node in read)
@@ -528,9 +624,10 @@ def fm_figures(folder, kvco, k_vgb, k_nbias):
 
 
 def inner_figures(folder, pushes):
-    """Lines of the gate and tail resistors, each on its own gate, from the schematic core's cell ip.
+    """Former gate resistor line and the tail resistor line, each resistor on its own gate alone.
 
-    The four cells are alike, so each resistor counts four times, every one a source of its own.
+    Noise and pushes are the schematic core's cell ip. The four cells are alike, so each
+    resistor counts four times, every one a source of its own.
     """
     own = {}
     for name, (node, _, _) in INNER_PUSHES.items():
@@ -543,8 +640,45 @@ def inner_figures(folder, pushes):
               f" {math.sqrt(own[name]) * 1e9:.2f} from its own resistor")
     gates = [[(pushes[name], own[name])] for name in ("gate", "drain") for _ in PHASES]
     tails = [[(pushes["tail"], own["tail"])] for _ in PHASES]
-    return {"pn_gate_r_dbc": measure.coherent_fm_dbc(gates, OFFSET),
+    return {"pn_gate_r_old_dbc": measure.coherent_fm_dbc(gates, OFFSET),
             "pn_tail_r_dbc": measure.coherent_fm_dbc(tails, OFFSET)}
+
+
+def gate_figures(folder, resistors, pushes):
+    """Line of the eight gate resistors on the extracted core, each one's noise taken to every gate with sign.
+
+    resistors maps each gate to its resistor's instance, and pushes holds the gate and drain
+    side's push in Hz/V. vgb reaches the tank only through these resistors, so it carries no
+    push of its own. Their small share on tune stays in the tune line.
+    """
+    table = transfers(folder)
+    sources = []
+    for name, instance in resistors.items():
+        # Take the noise current from the resistor's share at its own gate
+        path = folder / f"noise_{name}.raw"
+        _, devices = noise_densities(path, OFFSET)
+        own = part(devices, rf"\w+\.xdut\.xcore\.{re.escape(instance)}\..*")
+        reach = table[name]
+        own_ohms = reach[TUNING_GATES[name]]
+        if own <= 0:
+            raise measure.MeasureError(f"{path}: no noise at {TUNING_GATES[name]} from its resistor {instance}")
+        if own_ohms.real <= 0:
+            raise measure.MeasureError(f"transfer_{name}.txt: 1 A into {TUNING_GATES[name]} moves it by {own_ohms:.4g} ohm")
+        density = own / abs(own_ohms) ** 2
+        paths = [(reach[node], pushes[gate.split("_")[1]]) for gate, node in TUNING_GATES.items()]
+        sources.append((density, paths))
+
+        # Report the return path as same side, other side and vgb
+        side = name.split("_")[1]
+        alike = sum(reach[node] for gate, node in TUNING_GATES.items() if gate != name and gate.endswith(side))
+        across = sum(reach[node] for gate, node in TUNING_GATES.items() if not gate.endswith(side))
+        shift = sum(ohms * k for ohms, k in paths)
+        print(f"{instance} on {name}: {math.sqrt(density) * 1e12:.4f} pA/rtHz; 1 A at 1 MHz moves its own gate"
+              f" {own_ohms.real / 1e3:.2f}{own_ohms.imag / 1e3:+.2f}j, the other three on its side"
+              f" {alike.real / 1e3:.2f}{alike.imag / 1e3:+.2f}j, the four on the other side"
+              f" {across.real / 1e3:.2f}{across.imag / 1e3:+.2f}j, vgb {reach['xdut.vgb'].real / 1e3:.2f} kohm;"
+              f" f by {abs(shift) / 1e12:.3f} MHz/uA against {abs(own_ohms) * pushes[side] / 1e12:.3f} on its own gate")
+    return measure.signed_fm_dbc(sources, OFFSET)
 
 
 def main():
@@ -552,23 +686,30 @@ def main():
     extracted, schematic = environments(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     middle = float(os.environ["SIGNOFF_VDD"]) / 2
+    resistors = gate_resistors(os.environ["SIGNOFF_NETLIST"])
+    print("gate resistors of the extracted core: " + ", ".join(f"{name} {instance}" for name, instance in resistors.items()))
     spice_init(folder)
 
     # First runs, the small-signal decks and the start-up move of vgb on each core
     run_jobs(folder, {"small_signal": small_signal(extracted, middle), "start": transient(extracted, "start", middle),
+                      "gate_small_signal": gate_small_signal(extracted, middle),
                       "schematic_small_signal": inner_small_signal(schematic, middle),
                       "schematic_start": transient(schematic, "schematic_start", middle)})
     move, inner_move = start_move(folder / "start.txt"), start_move(folder / "schematic_start.txt")
     print(f"gate start-up move {move * 1e3:.2f} mV on the extracted core, {inner_move * 1e3:.2f} mV on the schematic")
-    pushes, inner = push_currents(folder, PUSHES), push_currents(folder, INNER_PUSHES)
+    pushes, gates = push_currents(folder, PUSHES), push_currents(folder, EXTRACTED_PUSHES)
+    inner = push_currents(folder, INNER_PUSHES)
 
     # Preset runs
-    jobs = {"nominal": transient(extracted, "nominal", middle, move, power=True),
+    jobs = {"nominal": transient(extracted, "nominal", middle, move, power=True,
+                                 probes=[node for node, _, _ in gates.values()]),
             "tune_up": transient(extracted, "tune_up", middle + TUNE_STEP, move),
             "tune_down": transient(extracted, "tune_down", middle - TUNE_STEP, move),
             **{name: transient(extracted, name, middle, move, push) for name, push in pushes.items()},
             "schematic_nominal": transient(schematic, "schematic_nominal", middle, inner_move,
                                            probes=[node for node, _, _ in inner.values()])}
+    for name, push in gates.items():
+        jobs[f"{name}_push"] = transient(extracted, f"{name}_push", middle, move, push, probes=push[:1])
     for name, push in inner.items():
         jobs[f"{name}_push"] = transient(schematic, f"{name}_push", middle, inner_move, push, probes=push[:1])
     run_jobs(folder, jobs)
@@ -578,29 +719,48 @@ def main():
     f0 = nominal["f0"]
     q_loop, q_port, noise_factor = tank_figures(folder, nominal)
     tank = leeson(f0, q_port, noise_factor, nominal["winding_loss"], nominal["port_power"], kelvin)
-    fm = fm_figures(folder, nominal["kvco"], nominal["k_vgb"], nominal["k_nbias"])
+    fm = fm_figures(folder, nominal["kvco"], nominal["k_vgb"], nominal["k_nbias"], list(resistors.values()))
     one_gate = inner_pushes(folder)
+    side = side_pushes(inner_pushes(folder, EXTRACTED_PUSHES, "nominal"), nominal["k_vgb"])
     print(f"schematic pushes: eight gates {4 * (one_gate['gate'] + one_gate['drain']) / 1e9:.3f} GHz/V"
           f" against vgb's {nominal['k_vgb'] / 1e9:.3f}, four tails {4 * one_gate['tail'] / 1e9:.3f} GHz/V"
           f" against nbias's {nominal['k_nbias'] / 1e9:.3f} on the extracted core")
     fm.update(inner_figures(folder, one_gate))
+    fm["pn_gate_r_dbc"] = gate_figures(folder, resistors, side)
+
+    # Total with the former gate resistor and rest lines, for the record
     order = ["pn_levels_dbc", "pn_gate_r_dbc", "pn_nbias_dbc", "pn_tail_r_dbc", "pn_tune_dbc", "pn_flicker_dbc",
              "pn_rest_dbc"]
     own = [tank] + [fm[name] for name in order]
-    note = {"pn_gate_r_dbc": "  (noise and push of one cell's gates from the schematic core)",
-            "pn_tail_r_dbc": "  (noise and push of one cell's tail gate from the schematic core)"}
+    old = [tank] + [fm[name.replace("_dbc", "_old_dbc") if name in ("pn_gate_r_dbc", "pn_rest_dbc") else name]
+                    for name in order]
+    fm["pn_1mhz_old_dbc"] = measure.combine_dbc(old)
+    note = {"pn_gate_r_dbc": "  (each resistor's noise on all eight gates with sign, noise and pushes from the extracted core)",
+            "pn_gate_r_old_dbc": "  (former line: each resistor on its own gate alone, from the schematic core)",
+            "pn_tail_r_dbc": "  (noise and push of one cell's tail gate from the schematic core)",
+            "pn_rest_old_dbc": "  (former line, which counts the gate resistors again at vgb)",
+            "pn_1mhz_old_dbc": "  (former total)",
+            "kgate_schematic_ghz_per_v": "  (schematic core)", "kdrain_gate_schematic_ghz_per_v": "  (schematic core)",
+            "ktail_ghz_per_v": "  (schematic core)"}
+    figures = [("f0_ghz", f0 / 1e9), ("kvco_ghz_per_v", nominal["kvco"] / 1e9),
+               ("kvgb_ghz_per_v", nominal["k_vgb"] / 1e9), ("knbias_ghz_per_v", nominal["k_nbias"] / 1e9),
+               ("kgate_ghz_per_v", side["gate"] / 1e9), ("kdrain_gate_ghz_per_v", side["drain"] / 1e9),
+               ("kgate_schematic_ghz_per_v", one_gate["gate"] / 1e9),
+               ("kdrain_gate_schematic_ghz_per_v", one_gate["drain"] / 1e9), ("ktail_ghz_per_v", one_gate["tail"] / 1e9),
+               ("q_loop", q_loop), ("q_loaded", q_port),
+               ("noise_factor", noise_factor * nominal["winding_loss"] / nominal["port_power"]),
+               ("ps_mw", nominal["port_power"] * 1e3), ("winding_loss_mw", nominal["winding_loss"] * 1e3),
+               ("pn_leeson_dbc", tank)]
+    for name in order:
+        figures.append((name, fm[name]))
+        if name in ("pn_gate_r_dbc", "pn_rest_dbc"):
+            figures.append((name.replace("_dbc", "_old_dbc"), fm[name.replace("_dbc", "_old_dbc")]))
+    figures += [("pn_1mhz_dbc", measure.combine_dbc(own)), ("pn_1mhz_old_dbc", fm["pn_1mhz_old_dbc"]),
+                ("pn_vtune_feed_dbc", fm["pn_vtune_feed_dbc"]),
+                ("pn_with_feed_dbc", measure.combine_dbc(own, fm["pn_vtune_feed_dbc"]))]
 
     print("estimates from .noise at the operating point and Leeson's formula, not a periodic noise analysis")
-    for name, value in [("f0_ghz", f0 / 1e9), ("kvco_ghz_per_v", nominal["kvco"] / 1e9),
-                        ("kvgb_ghz_per_v", nominal["k_vgb"] / 1e9), ("knbias_ghz_per_v", nominal["k_nbias"] / 1e9),
-                        ("kgate_ghz_per_v", one_gate["gate"] / 1e9), ("kdrain_gate_ghz_per_v", one_gate["drain"] / 1e9),
-                        ("ktail_ghz_per_v", one_gate["tail"] / 1e9),
-                        ("q_loop", q_loop), ("q_loaded", q_port),
-                        ("noise_factor", noise_factor * nominal["winding_loss"] / nominal["port_power"]),
-                        ("ps_mw", nominal["port_power"] * 1e3), ("winding_loss_mw", nominal["winding_loss"] * 1e3),
-                        ("pn_leeson_dbc", tank), *((name, fm[name]) for name in order),
-                        ("pn_1mhz_dbc", measure.combine_dbc(own)), ("pn_vtune_feed_dbc", fm["pn_vtune_feed_dbc"]),
-                        ("pn_with_feed_dbc", measure.combine_dbc(own, fm["pn_vtune_feed_dbc"]))]:
+    for name, value in figures:
         print(f"{name} = {value:.4g}{note.get(name, '')}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice CPU time {used.ru_utime + used.ru_stime:.1f} s")

@@ -248,8 +248,8 @@ def write_waves(path, columns):
     np.savetxt(path, np.column_stack(list(columns.values())), header=" ".join(columns), comments="")
 
 
-def cell_waves(t, drain_current=2e-3, gate_current=-1.5e-3):
-    phase = 2 * np.pi * F0 * t
+def cell_waves(t, drain_current=2e-3, gate_current=-1.5e-3, frequency=F0):
+    phase = 2 * np.pi * frequency * t
     columns = {"time": t, "v(xdut.vgb)": np.full_like(t, 0.18), "v(xdut.tune)": np.full_like(t, 0.6),
                "v(xdut.nbias)": np.full_like(t, 0.45)}
     for cell, shift in pnoise.PHASES.items():
@@ -502,7 +502,7 @@ def test_inner_figures_take_each_resistor_on_its_own_gate(tmp_path):
         report(name, value)
 
     # 19 nV from cell ip's own resistor; cell in's share and the string are left out
-    assert lines["pn_gate_r_dbc"] == pytest.approx(dbc(4 * (0.2e9 ** 2 + 0.4e9 ** 2) * 361e-18))
+    assert lines["pn_gate_r_old_dbc"] == pytest.approx(dbc(4 * (0.2e9 ** 2 + 0.4e9 ** 2) * 361e-18))
     assert lines["pn_tail_r_dbc"] == pytest.approx(dbc(4 * 0.1e9 ** 2 * 361e-18))
 
 
@@ -553,3 +553,196 @@ def test_start_move_reads_the_window(tmp_path):
     write_waves(tmp_path / "start.txt", columns)
     with pytest.raises(MeasureError, match="replica_gate"):
         pnoise.start_move(tmp_path / "start.txt")
+
+
+# Gate resistors with sign
+
+RESISTORS = {"ip_gate": "x172", "ip_drain": "x522", "qp_gate": "x735", "qp_drain": "x471",
+             "in_gate": "x425", "in_drain": "x676", "qn_gate": "x151", "qn_drain": "x329"}
+SIDE_PUSHES = {"gate": 0.25e9, "drain": 0.5e9}
+
+
+def test_gate_resistors_from_the_netlist(tmp_path):
+    assert pnoise.gate_resistors(CASES / "noise_core_netlist.txt") == RESISTORS
+    text = (CASES / "noise_core_netlist.txt").read_text()
+    line = re.search(r"^X172 .*$", text, flags=re.M)[0]
+    cases = {"missing": (text.replace(line, ""), "0 rhigh"), "twice": (text.replace(line, f"{line}\n{line}"), "2 rhigh"),
+             "no core": (text.replace("subckt qvco_core", "subckt other_core"), "no qvco_core")}
+    for name, (garbled, message) in cases.items():
+        path = tmp_path / f"{name}.spice"
+        path.write_text(garbled)
+        with pytest.raises(MeasureError, match=message):
+            pnoise.gate_resistors(path)
+        print(f"{name}: rejected")
+    with pytest.raises(OSError):
+        pnoise.gate_resistors(tmp_path / "none.spice")
+
+
+def test_gate_deck_drives_each_resistor_alone():
+    text = pnoise.gate_small_signal(ENVIRONMENT, 0.6)
+    assert ".include /cases/cells.spice" in text and "design/qvco_core.spice" not in text
+    nodes = list(pnoise.TUNING_GATES.values())
+    assert len(set(nodes)) == 8 and all(re.fullmatch(r"xdut\.xcore\.xcell_(ip|in|qp|qn)_(gate|drain)_var", node)
+                                        for node in nodes)
+    assert re.findall(r"^noise (v\(.*?\)) ", text, flags=re.M) == [f"v({node})" for node in nodes]
+    assert re.findall(r"^write (\S+)", text, flags=re.M) == [f"noise_{name}.raw" for name in pnoise.TUNING_GATES]
+    assert "itransfer_qn_drain xdut.vgb xdut.xcore.xcell_qn_drain_var dc 0 ac 0" in text
+    assert "iprobe_extracted_gate xdut.vgb xdut.xcore.xcell_ip_gate_var dc 0 ac 0" in text
+
+    # Each transfer run drives one source and writes every gate, vgb and tune
+    control = text[text.index(".control"):].splitlines()
+    for name in pnoise.TUNING_GATES:
+        on = control.index(f"alter @itransfer_{name}[acmag] = 1")
+        assert control[on + 1].startswith("ac lin 3 990000 1.01e+06")
+        assert control[on + 2].startswith(f"wrdata transfer_{name}.txt ") and control[on + 2].endswith("v(xdut.tune)")
+        assert control[on + 3] == f"alter @itransfer_{name}[acmag] = 0"
+    print(f"{len(pnoise.TUNING_GATES)} transfer runs, one source each")
+
+
+def write_transfers(folder, reach):
+    frequencies = np.array([0.99e6, 1e6, 1.01e6])
+    nodes = [*pnoise.TUNING_GATES.values(), "xdut.vgb", "xdut.tune"]
+    for name in pnoise.TUNING_GATES:
+        header = ["frequency"] + [f"v({node})" for node in nodes for _ in "ri"]
+        data = [frequencies]
+        for node in nodes:
+            value = complex(reach(name, node))
+            data += [np.full(3, value.real), np.full(3, value.imag)]
+        np.savetxt(folder / f"transfer_{name}.txt", np.column_stack(data), header=" ".join(header), comments="")
+
+
+def alike(own=20e3, others=-1e3, across=None):
+    """Own gate, the other gates of the same side and those of the other side, in ohm."""
+    def reach(name, node):
+        if node == pnoise.TUNING_GATES[name]:
+            return own
+        if node == "xdut.vgb":
+            return -1.1e3
+        if node == "xdut.tune":
+            return 8j
+        same = node.endswith(f"_{name.split('_')[1]}_var")
+        return others if same or across is None else across(name)
+    return reach
+
+
+def copy_gate_noise(folder, resistors=RESISTORS):
+    text = (CASES / "noise_tuning_gate.txt").read_text()
+    for name, instance in resistors.items():
+        (folder / f"noise_{name}.raw").write_text(text.replace(".x172.", f".{instance}."))
+
+
+def test_gate_figures_signed_sum(tmp_path):
+    # 20 nV of each resistor at its own gate through 20 kohm is 1e-24 A^2/Hz. 1 A moves the
+    # other seven gates by -1 kohm each: 5 - 0.75 - 2 = 2.25e12 Hz/A from a gate-side
+    # resistor and 10 - 1.5 - 1 = 7.5e12 from a drain-side one, four of each.
+    copy_gate_noise(tmp_path)
+    write_transfers(tmp_path, alike())
+    line = pnoise.gate_figures(tmp_path, RESISTORS, SIDE_PUSHES)
+    report("pn_gate_r_dbc", line)
+    assert line == pytest.approx(10 * math.log10(4e-24 * (2.25e12 ** 2 + 7.5e12 ** 2) / 2e12), abs=1e-6)
+    assert line == pytest.approx(-99.1142, abs=1e-4)
+
+    # Each resistor on its own gate alone reads 3.1 dB higher
+    own_only = measure.coherent_fm_dbc([[(SIDE_PUSHES[name.split("_")[1]], 4e-16)] for name in RESISTORS], 1e6)
+    assert own_only - line == pytest.approx(3.0936, abs=1e-3)
+
+    # The other gates moving with their own gate add instead
+    write_transfers(tmp_path, alike(others=1e3))
+    swapped = pnoise.gate_figures(tmp_path, RESISTORS, SIDE_PUSHES)
+    report("pn_gate_r_swapped_dbc", swapped)
+    assert swapped == pytest.approx(10 * math.log10(4e-24 * (7.75e12 ** 2 + 12.5e12 ** 2) / 2e12), abs=1e-6)
+
+    # A drain side that pushes the other way: 5 - 0.75 + 2 and -10 + 1.5 - 1
+    write_transfers(tmp_path, alike())
+    flipped = pnoise.gate_figures(tmp_path, RESISTORS, {"gate": 0.25e9, "drain": -0.5e9})
+    assert flipped == pytest.approx(10 * math.log10(4e-24 * (6.25e12 ** 2 + 9.5e12 ** 2) / 2e12), abs=1e-6)
+
+
+def test_gate_figures_cancel_a_balanced_resistor(tmp_path):
+    # -2.125 kohm on each drain-side gate cancels a gate-side resistor: 5 - 0.75 - 4 x 1.0625
+    copy_gate_noise(tmp_path)
+    write_transfers(tmp_path, alike(across=lambda name: -2.125e3 if name.endswith("gate") else -1e3))
+    line = pnoise.gate_figures(tmp_path, RESISTORS, SIDE_PUSHES)
+    assert line == pytest.approx(10 * math.log10(4e-24 * 7.5e12 ** 2 / 2e12), abs=1e-6)
+    print(f"gate-side resistors cancelled, drain side alone {line:.4f} dBc/Hz")
+
+
+def test_gate_figures_reject_bad_inputs(tmp_path):
+    copy_gate_noise(tmp_path, {**RESISTORS, "qn_gate": "x999"})
+    write_transfers(tmp_path, alike())
+    with pytest.raises(MeasureError, match="no noise"):
+        pnoise.gate_figures(tmp_path, RESISTORS, SIDE_PUSHES)
+
+    copy_gate_noise(tmp_path)
+    write_transfers(tmp_path, alike(own=-20e3))
+    with pytest.raises(MeasureError, match="moves it by"):
+        pnoise.gate_figures(tmp_path, RESISTORS, SIDE_PUSHES)
+
+    # A transfer file with a gate missing, one of a transient, one outside 1 MHz and none
+    write_transfers(tmp_path, alike())
+    path = tmp_path / "transfer_in_drain.txt"
+    text = path.read_text()
+    header = text.splitlines()[0]
+    cases = {"no vector": text.replace("v(xdut.xcore.xcell_qp_gate_var)", "v(xdut.xcore.xcell_qp_other)"),
+             "not an .ac vector": "\n".join([header.replace(" v(xdut.vgb) v(xdut.vgb)", " v(xdut.vgb) v(xdut.vgb_)")]
+                                            + text.splitlines()[1:]),
+             "outside": text.replace("1.000000000000000000e+06", "1.005000000000000000e+06")
+                            .replace("9.900000000000000000e+05", "1.002000000000000000e+06")}
+    for message, garbled in cases.items():
+        path.write_text(garbled)
+        with pytest.raises(MeasureError, match=message):
+            pnoise.gate_figures(tmp_path, RESISTORS, SIDE_PUSHES)
+        print(f"{message}: rejected")
+    path.unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        pnoise.gate_figures(tmp_path, RESISTORS, SIDE_PUSHES)
+
+
+def test_fm_figures_leave_the_gate_resistors_out_of_the_rest(tmp_path):
+    copy_noise(tmp_path)
+    both = pnoise.fm_figures(tmp_path, -3e9, 2.5e9, 1e9)
+    apart = pnoise.fm_figures(tmp_path, -3e9, 2.5e9, 1e9, ["x4"])
+    assert apart["pn_rest_dbc"] == pytest.approx(dbc((2.5e9 * 1.8e-9) ** 2))
+    assert apart["pn_rest_dbc"] < both["pn_rest_dbc"]
+    assert apart["pn_rest_old_dbc"] == pytest.approx(both["pn_rest_dbc"])
+    assert "pn_rest_old_dbc" not in both
+    assert {name: value for name, value in apart.items() if not name.startswith("pn_rest")} == pytest.approx(
+        {name: value for name, value in both.items() if name != "pn_rest_dbc"})
+    with pytest.raises(MeasureError, match="no noise from x44"):
+        pnoise.fm_figures(tmp_path, -3e9, 2.5e9, 1e9, ["x4", "x44"])
+
+
+def test_inner_pushes_on_the_extracted_core(tmp_path):
+    t = np.arange(0, 8e-9, 2e-12)
+    gate, drain = (node for node, _, _ in pnoise.EXTRACTED_PUSHES.values())
+    runs = {"nominal": (F0, 0.0, 0.0), "extracted_gate_push": (F0 + 10e6, 0.04, 0.0),
+            "extracted_drain_push": (F0 + 20e6, 0.0, 0.04)}
+    for name, (frequency, gate_move, drain_move) in runs.items():
+        columns = cell_waves(t, frequency=frequency)
+        columns[f"v({gate})"] = np.full_like(t, 0.18 + gate_move)
+        columns[f"v({drain})"] = np.full_like(t, 0.18 + drain_move)
+        write_waves(tmp_path / f"{name}.txt", columns)
+    pushes = pnoise.inner_pushes(tmp_path, pnoise.EXTRACTED_PUSHES, "nominal")
+    assert pushes["extracted_gate"] == pytest.approx(0.25e9, rel=0.01)
+    assert pushes["extracted_drain"] == pytest.approx(0.5e9, rel=0.01)
+
+    del columns[f"v({drain})"]
+    write_waves(tmp_path / "extracted_drain_push.txt", columns)
+    with pytest.raises(MeasureError, match="no vector"):
+        pnoise.inner_pushes(tmp_path, pnoise.EXTRACTED_PUSHES, "nominal")
+
+
+def test_side_pushes_must_add_up_to_vgb():
+    measured = {"extracted_gate": 0.2e9, "extracted_drain": 0.3e9}
+    assert pnoise.side_pushes(measured, 2.1e9) == {"gate": 0.2e9, "drain": 0.3e9}
+    assert pnoise.side_pushes(measured, 1.85e9) == {"gate": 0.2e9, "drain": 0.3e9}
+
+    # Twice vgb's push, the opposite sign, no push and a NaN
+    for k_vgb in (1e9, 4e9, -2e9, 0.0, math.nan):
+        with pytest.raises(MeasureError, match="apart"):
+            pnoise.side_pushes(measured, k_vgb)
+        print(f"vgb push {k_vgb:.3g} Hz/V: rejected")
+    with pytest.raises(MeasureError, match="apart"):
+        pnoise.side_pushes({"extracted_gate": math.nan, "extracted_drain": 0.3e9}, 2e9)
+    with pytest.raises(KeyError):
+        pnoise.side_pushes({"extracted_gate": 0.2e9}, 2e9)
