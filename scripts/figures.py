@@ -200,6 +200,11 @@ def function(waves, first=None):
             report("lead_deg", lead)
         report("quad_error_deg", measure.quad_error_deg(leads))
         report("amp_mismatch_db", max(mismatches))
+
+        # Lead of the fundamentals, free of each buffer's own offset
+        fundamentals = [measure.fundamental_lead_deg(t, differential(waves, i_name), differential(waves, q_name), start)
+                        for i_name, q_name in PAIRS]
+        report("lead_fundamental_deg", fundamentals[int(np.argmax(np.abs(np.array(fundamentals) - 90)))])
     check_gate_error(error)
 
 

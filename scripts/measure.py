@@ -258,6 +258,30 @@ def offset_from_start(t, v, start, end=None):
     return float(np.trapezoid(values, times) / (end - start) - v[0])
 
 
+def fundamental_lead_deg(t, i_diff, q_diff, start=0.0):
+    """Phase in degrees, in (-180, 180], by which I's fundamental leads Q's.
+
+    Both are projected on I's own frequency over the whole I cycles after start,
+    so an offset or a harmonic, which moves a zero crossing, leaves it alone.
+    """
+    t, i_diff = _trace(t, i_diff, "I")
+    t, q_diff = _trace(t, q_diff, "Q")
+    edges = _edges(t, i_diff, start, "I")
+    rate = _rate(edges)
+
+    # Project both on one uniform grid over whole cycles
+    grid = np.linspace(edges[0], edges[-1], 64 * (len(edges) - 1), endpoint=False)
+    carrier = np.exp(-2j * np.pi * rate * grid)
+    i_phasor = np.mean(np.interp(grid, t, i_diff) * carrier)
+    q_phasor = np.mean(np.interp(grid, t, q_diff) * carrier)
+    if abs(q_phasor) < 0.1 * abs(i_phasor):
+        raise MeasureError("Q has no fundamental at I's frequency")
+    lead = math.degrees(np.angle(i_phasor * np.conj(q_phasor)))
+    if lead <= -180:
+        lead += 360
+    return lead
+
+
 def quad_error_deg(leads):
     """Worst |lead - 90| over the given leads in degrees."""
     leads = _finite_list("leads", leads)
@@ -564,6 +588,43 @@ def coherent_fm_dbc(sources, offset):
                 raise MeasureError(f"a node needs a finite sensitivity and a density of 0 or more, got {k}, {density}")
             amplitude += abs(k) * math.sqrt(density)
         total += amplitude ** 2
+    if total <= 0:
+        raise MeasureError("no FM noise from the sources")
+    return 10 * math.log10(total / (2 * offset ** 2))
+
+
+def signed_fm_dbc(sources, offset):
+    """Phase noise in dBc/Hz of independent noise currents whose paths to f are known with sign.
+
+    Each source is (density in A^2/Hz, [(transimpedance in ohm, k in Hz/V), ...]) over
+    the nodes it reaches. A transimpedance may be complex or a signed real. A source's
+    nodes add as sum(Z k), so opposite moves cancel, and the sources add in power.
+    """
+    offset = _positive("offset", offset)
+    if not sources:
+        raise MeasureError("no noise sources")
+    total = 0.0
+    for source in sources:
+        try:
+            density, paths = source
+            density = float(density)
+        except (TypeError, ValueError):
+            raise MeasureError(f"not a density and its paths: {source!r}") from None
+        density = _positive("current density", density)
+        if not paths:
+            raise MeasureError("a noise source reaches no node")
+        shift = 0j
+        for path in paths:
+            try:
+                transimpedance, k = complex(path[0]), float(path[1])
+                if len(path) != 2:
+                    raise ValueError
+            except (TypeError, ValueError, IndexError):
+                raise MeasureError(f"not a transimpedance and sensitivity: {path!r}") from None
+            if not (math.isfinite(abs(transimpedance)) and math.isfinite(k)):
+                raise MeasureError(f"a node needs a finite transimpedance and sensitivity, got {transimpedance}, {k}")
+            shift += transimpedance * k
+        total += abs(shift) ** 2 * density
     if total <= 0:
         raise MeasureError("no FM noise from the sources")
     return 10 * math.log10(total / (2 * offset ** 2))

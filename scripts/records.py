@@ -189,19 +189,22 @@ def transistors(args):
         if count != 1:
             raise RecordError("design/mudqvco.spice: expected one xtank_q line")
         top.write_text(text)
-        subprocess.run(["make", "-s", "layout"], cwd=folder, check=True, capture_output=True)
+        subprocess.run(["make", "-s", "merged"], cwd=folder, check=True, capture_output=True)
         done = subprocess.run(["signoff", "sim", "signoff/mudqvco.toml", "function", "--corner", "tt", "--samples", "0"],
                               cwd=folder, capture_output=True, text=True)
         (folder / "function.log").write_text(done.stdout + done.stderr)
-        found = {key: re.findall(rf"{key}=([-\d.eE+]+)", done.stdout) for key in ("quad_error_deg", "f_ghz")}
-        if not found["quad_error_deg"] or not found["f_ghz"]:
-            raise RecordError(f"{folder}: the function bench printed no quadrature error; see function.log")
-        print(f"Q winding {percent:+d}%: quadrature error {found['quad_error_deg'][0]} deg, f {found['f_ghz'][0]} GHz")
-        return [percent, found["quad_error_deg"][0], found["f_ghz"][0]]
+        keys = ("quad_error_deg", "lead_fundamental_deg", "f_ghz")
+        found = {key: re.findall(rf"\b{key}=([-\d.eE+]+)", done.stdout) for key in keys}
+        if not all(found.values()):
+            raise RecordError(f"{folder}: the function bench printed no quadrature error, fundamental lead"
+                              f" or frequency; see function.log")
+        print(f"Q winding {percent:+d}%: quadrature error {found['quad_error_deg'][0]} deg,"
+              f" fundamentals' lead {found['lead_fundamental_deg'][0]} deg, f {found['f_ghz'][0]} GHz")
+        return [percent] + [found[key][0] for key in keys]
 
     with ThreadPoolExecutor(2) as pool:
         rows = list(pool.map(one, TRANSISTOR_PERCENT))
-    write_csv(args.out / "mismatch_transistors.csv", ["l_percent", "quad_error_deg", "f_ghz"], rows)
+    write_csv(args.out / "mismatch_transistors.csv", ["l_percent", "quad_error_deg", "lead_fundamental_deg", "f_ghz"], rows)
 
 
 def cards(args):

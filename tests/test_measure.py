@@ -57,6 +57,37 @@ def test_lead_rejects_bad_pairs():
         measure.lead_deg(t, i, np.zeros_like(t))
 
 
+@pytest.mark.parametrize("lead", [90, 80, -90, 30, 170])
+def test_fundamental_lead_known(lead):
+    t, i = sine()
+    _, q = sine(phase_deg=-lead)
+    measured = measure.fundamental_lead_deg(t, i, q, start=1e-9)
+    report("lead_fundamental_deg", measured)
+    assert measured == pytest.approx(lead, abs=0.1)
+    assert measure.fundamental_lead_deg(t, q, i, start=1e-9) == pytest.approx(-lead, abs=0.1)
+
+
+def test_fundamental_lead_ignores_offset_and_harmonic():
+    # An offset of a third of the amplitude moves Q's rising crossing by about 19 deg
+    t, i = sine()
+    _, q = sine(phase_deg=-90, offset=0.1)
+    _, third = sine(frequency=3 * F0, phase_deg=40, amplitude=0.05)
+    crossing = measure.lead_deg(t, i, q, start=1e-9)
+    fundamental = measure.fundamental_lead_deg(t, i, q + third, start=1e-9)
+    report("lead_deg", crossing)
+    report("lead_fundamental_deg", fundamental)
+    assert abs(crossing - 90) > 10
+    assert fundamental == pytest.approx(90, abs=0.1)
+
+
+def test_fundamental_lead_rejects_bad_input():
+    t, i = sine()
+    with pytest.raises(MeasureError, match="fundamental"):
+        measure.fundamental_lead_deg(t, i, np.zeros_like(t))
+    with pytest.raises(MeasureError, match="cycles"):
+        measure.fundamental_lead_deg(t, np.zeros_like(t), i)
+
+
 # Frequency and swing
 
 @pytest.mark.parametrize("frequency", [8.1234e9, 4e9])
@@ -310,3 +341,59 @@ def test_growth_sign_and_size():
     assert measure.growth_per_second(math.e, 1.0, 1e-9) == pytest.approx(-1e9)
     with pytest.raises(MeasureError):
         measure.growth_per_second(0.0, 1.0, 1e-9)
+
+
+# Signed FM sum
+
+def test_signed_fm_known_source():
+    # 1e-24 A^2/Hz through 20 kohm onto a gate of 0.25 GHz/V: 25 Hz^2/Hz, 1.25e-11 at 1 MHz
+    one = measure.signed_fm_dbc([(1e-24, [(20e3, 0.25e9)])], 1e6)
+    report("one_source_dbc", one)
+    assert one == pytest.approx(10 * math.log10(1.25e-11), abs=1e-9)
+    assert one == pytest.approx(-109.0309, abs=1e-4)
+    assert measure.signed_fm_dbc([(1e-24, [(-20e3, 0.25e9)])], 1e6) == pytest.approx(one)
+    assert measure.signed_fm_dbc([(4e-24, [(20e3, 0.25e9)])], 1e6) - one == pytest.approx(6.0206, abs=1e-4)
+    assert measure.signed_fm_dbc([(1e-24, [(20e3, 0.25e9)])], 2e6) - one == pytest.approx(-6.0206, abs=1e-4)
+
+
+def test_signed_fm_opposite_paths_cancel():
+    known = (1e-24, [(20e3, 0.25e9)])
+    cancelled = (1e-24, [(20e3, 0.25e9), (-10e3, 0.5e9)])
+    with pytest.raises(MeasureError, match="no FM noise"):
+        measure.signed_fm_dbc([cancelled], 1e6)
+    assert measure.signed_fm_dbc([cancelled, known], 1e6) == pytest.approx(-109.0309, abs=1e-4)
+
+    # Independent sources add in power
+    assert measure.signed_fm_dbc([known, known], 1e6) == pytest.approx(-109.0309 + 3.0103, abs=1e-4)
+    print("opposite paths of one source cancel, two sources add in power")
+
+
+def test_signed_fm_sign_and_phase_matter():
+    # 5e12 - 2e12 Hz/A against 5e12 + 2e12 Hz/A
+    against = measure.signed_fm_dbc([(1e-24, [(20e3, 0.25e9), (-4e3, 0.5e9)])], 1e6)
+    along = measure.signed_fm_dbc([(1e-24, [(20e3, 0.25e9), (4e3, 0.5e9)])], 1e6)
+    report("against_dbc", against)
+    report("along_dbc", along)
+    assert against == pytest.approx(-109.0309 + 20 * math.log10(3 / 5), abs=1e-4)
+    assert along == pytest.approx(-109.0309 + 20 * math.log10(7 / 5), abs=1e-4)
+    assert measure.signed_fm_dbc([(1e-24, [(20e3, -0.25e9), (4e3, 0.5e9)])], 1e6) == pytest.approx(against)
+
+    # Paths in quadrature add in power, and a complex transimpedance counts by its magnitude
+    quadrature = measure.signed_fm_dbc([(1e-24, [(20e3, 0.25e9), (20e3j, 0.25e9)])], 1e6)
+    assert quadrature == pytest.approx(-109.0309 + 3.0103, abs=1e-4)
+    assert measure.signed_fm_dbc([(1e-24, [(20e3 + 20e3j, 0.25e9)])], 1e6) == pytest.approx(quadrature)
+
+
+def test_signed_fm_rejects_bad_inputs():
+    path = (20e3, 0.25e9)
+    cases = {"no sources": [], "no paths": [(1e-24, [])], "zero density": [(0.0, [path])],
+             "negative density": [(-1e-24, [path])], "NaN density": [(math.nan, [path])],
+             "NaN transimpedance": [(1e-24, [(math.nan, 0.25e9)])], "infinite push": [(1e-24, [(20e3, math.inf)])],
+             "text": [(1e-24, [("twenty", 0.25e9)])], "short path": [(1e-24, [(20e3,)])],
+             "long path": [(1e-24, [(20e3, 0.25e9, 1.0)])], "no density": [([path],)]}
+    for name, sources in cases.items():
+        with pytest.raises(MeasureError):
+            measure.signed_fm_dbc(sources, 1e6)
+        print(f"{name}: rejected")
+    with pytest.raises(MeasureError):
+        measure.signed_fm_dbc([(1e-24, [path])], 0)
