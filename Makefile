@@ -7,7 +7,7 @@ RUN ?= build/signoff/mudqvco/spec
 MISMATCH ?= build/signoff/mudqvco.sim.function/spec
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim deps test pytest signoff layout merged layout-plot wiring cv rotation rest oxide pushing powerup settle mismatch crossings asymmetry plots model fit cards record-sequence record-mismatch record-samples clean
+.PHONY: all sim deps test pytest signoff layout merged layout-plot wiring cv rotation rest oxide pushing powerup settle iref mismatch crossings asymmetry views plots model fit cards record-sequence record-mismatch record-samples clean
 
 all: sim
 
@@ -81,6 +81,14 @@ powerup: deps merged
 pushing: deps merged
 	signoff sim $(CONFIG) pushing -j 4 --corner tt,ss_hot,ss_cold,ff_cold
 
+# Start-up at ss_hot and the sequence at ff_cold with iref 10 % low and high, outside CI
+# The rotation line may miss its rows (reverse growth at 110 uA); make carries on so that
+# the sequence, which decides whether I still leads Q, runs too.
+iref: deps merged
+	signoff sim $(CONFIG) startup --corner ss_hot --at kick=3 --at vtune_step=4 --at iref_ua=90,110
+	-signoff sim $(CONFIG) rotation --corner ff_cold --at rotation=-1 --at vtune_step=4 --at iref_ua=90,110 --samples 0
+	signoff sim $(CONFIG) sequence --corner ff_cold --at kick=3 --at vtune_step=4 --at iref_ua=90,110 --samples 0
+
 # Settled frequency against the function bench's reading, outside CI
 settle: deps merged
 	signoff sim $(CONFIG) settle --corner tt
@@ -99,6 +107,10 @@ crossings: deps merged
 # Rotation growth with the link pairs and resistors swapped, schematic core, outside CI
 asymmetry: deps
 	$(PYTHON) scripts/asymmetry.py
+
+# Function and tune benches on four netlists of the drawn core, outside CI
+views: deps merged
+	$(PYTHON) scripts/views.py
 
 # Behavioural model for your own benches
 model: build/model/mudqvco.osdi

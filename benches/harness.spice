@@ -7,7 +7,9 @@ vsupply supply 0 {vdd + supply_offset}
 rsupply supply vdd 0.2
 
 * reference current, drawn from the same supply
-iref vdd iref 100u
+* iref_ua moves it for the reference-current runs (make iref).
+.param iref_ua = 100
+iref vdd iref {iref_ua * 1u}
 rref vdd iref 1meg
 
 * tuning voltage through 1 kohm, source in each deck
