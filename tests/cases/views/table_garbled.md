@@ -1,0 +1,2 @@
+Row,Status
+swing,met
