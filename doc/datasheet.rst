@@ -16,7 +16,7 @@ oscillator, sinks its current in class C. Each drain reaches the next cell's
 gate through a 206 ohm rppd and a back-to-back pair of sg13_lv MOS capacitors.
 The ring closes with one crossover, so the four cells settle 90 deg apart, and
 the link resistors make the Q-leading rotation lossy, so I leads Q from any
-start. The two windings of each transformer are 0.988 nH with k = 0.6 and
+start. The two windings of each transformer are 1.004 nH with k = 0.6 and
 Q = 12 at 8 GHz, and sit outside the drawn core.
 
 Eight MOS capacitors, coupled to the tank nets through 0.78 pF cap_cmim and
@@ -24,9 +24,10 @@ biased at vgb = 0.144 vdd through 22 kohm each, tune the frequency. vgb comes
 from a 1.4 Mohm rhigh string with 10 pF to vss, so its noise is filtered above
 about 90 kHz. The frequency falls as vtune
 rises, steeply between 0.45 and 0.8 V and flat near the ends. Kvco peaks at
--2.1 to -2.5 GHz/V near mid-tune and falls below -0.3 GHz/V within about
-0.25 V of either end, so your loop must allow for a gain that changes tenfold
-across the range. Mid-tune (vtune = vdd/2) is 8.05 GHz at tt.
+-2.3 to -2.8 GHz/V near 0.6 V and falls below -0.3 GHz/V within about
+0.25 V of either end (below -0.6 GHz/V at the top at ss_cold), so your loop
+must allow for a gain that changes tenfold across the range. Mid-tune
+(vtune = vdd/2) is 8.05 GHz at tt.
 
 The bias mirror takes 100 uA at iref and sets the core tails and the buffers.
 Its nbias reaches the tails through 160 kohm with 10 pF to vss, a pole near
@@ -34,13 +35,13 @@ Its nbias reaches the tails through 160 kohm with 10 pF to vss, a pole near
 start-up branch keeps its pMOS turnaround from resting with no current.
 Four CML buffers, two on each phase, each drive 50 fF per side, which stands
 for the next stage's mixer switches. The outputs sit near vdd - 0.13 V and
-swing 425 to 672 mVpp differential.
+swing 469 to 673 mVpp differential.
 
 .. figure:: tuning.png
 
    Frequency against Vtune at the four sign-off corners, extracted core, from
    the tune bench of the CI run (``signoff run signoff/mudqvco.toml``, commit
-   3ecccc5). Made by ``make plots``.
+   5d07c75). Made by ``make plots``.
 
 .. figure:: kvco.png
 
@@ -72,32 +73,60 @@ Ports
      - output
      - Q, two buffered copies, CML, 50 fF per side
 
+Quadrature
+----------
+
+The lead of I over Q is read at the buffer outputs. Each differential output
+(``out_i0_p`` less ``out_i0_n``, and so on) gives its rising zero crossings,
+and the lead is the mean delay from an I crossing to the next Q crossing of
+the same copy, in degrees of the period. The quadrature error is the lead's
+distance from 90 deg, the worse of the two copies. A buffer's own offset moves
+its crossings, so it counts in the error, as it does for a switching mixer
+that the outputs drive. The mismatch record also gives the lead of the
+outputs' fundamentals, which leaves the buffers' offsets out.
+
 Start-up
 --------
 
 The oscillator starts from its operating point. The start-up bench kicks it in
 three ways: a charge into the I gate (kick 1), one into the Q gate (kick 2),
 and a 2.5 ns burst that drives the reverse rotation onto the drains (kick 3).
-At ss_hot the envelope reaches 90 % of its final value within 14.8 ns in the
+At ss_hot the envelope reaches 90 % of its final value within 11.8 ns in the
 worst case (kick 3, top of the Vtune range), and kick 3's forced Q-leading
 start always turns into I leading Q.
 
 .. figure:: startup.png
 
    Differential tank envelope at ss_hot under each kick, at Vtune steps 0, 2
-   and 4, extracted core, from the start-up bench of the CI run. The dot marks
+   and 4, extracted core, from the start-up bench of the CI run of commit
+   5d07c75. The dot marks
    90 % of the final swing.
+
+Reference current
+-----------------
+
+The core's loop gain follows iref. With iref from 90 to 110 uA, kick 3 at
+ss_hot reaches 90 % within 15.9 ns (90 uA) and 9.9 ns (110 uA), and after
+kick 3 at ff_cold, top step, I leads Q by 89.93 and 89.91 deg (``make
+iref``). Start-up and the sequence therefore hold over 100 uA +-10 %. The
+reverse rotation on its own decays only up to about 105 uA at ff_cold, top
+step (+0.096 /ns at 110 uA), so above that the sequence rests on the forward
+rotation outgrowing it, as it does under mismatch. Keep iref within -10 % and
++5 % of 100 uA to hold that decay too.
 
 Power-up
 --------
 
 The bias blocks start by themselves. The power-up bench ramps vdd from 0 to
 its corner value in 1 us from a zero state, on ``tail_mirror`` and
-``varactor_bias`` with the four buffers and kit instances of the core's gate
-loads, and reads the time from vdd reaching 1.08 V until nbias, nbuf, vbb and
-vgb stay within 2 % of their final values (row ``powerup``, at most 30 us).
-``make powerup`` (``signoff sim signoff/mudqvco.toml powerup --corner
-tt,ss_hot,ss_cold,ff_cold --at iref_delay_us=0,2``) read:
+``varactor_bias`` with the four buffers and kit copies of the core's cells and
+links at their DC level (each winding shorts a cell's gate to its drain, so the
+tank nodes sit at vdd - Vsg as they do before the core starts). It reads the
+time from vdd reaching 1.08 V until nbias, nbuf, vbb and vgb stay within 2 % of
+their final values (row ``powerup``, at most 30 us). ``make powerup``
+(``signoff sim signoff/mudqvco.toml powerup --corner
+tt,ss_hot,ss_cold,ff_cold --at iref_delay_us=0,2``, on the bench of this
+design) read:
 
 .. list-table::
    :header-rows: 1
@@ -106,22 +135,23 @@ tt,ss_hot,ss_cold,ff_cold --at iref_delay_us=0,2``) read:
      - iref with vdd
      - iref 2 us later
    * - tt
-     - 11.7 us
-     - 11.7 us
+     - 12.8 us
+     - 15.7 us
    * - ss_hot
-     - 6.6 us
-     - 6.6 us
+     - 8.3 us
+     - 10.7 us
    * - ss_cold
-     - 17.7 us
-     - 17.7 us
+     - 21.3 us
+     - 23.6 us
    * - ff_cold
-     - 18.4 us
-     - 18.4 us
+     - 15.8 us
+     - 20.4 us
 
-vgb, behind its 10 pF, is the last to settle. Before the start-up branch the
-mirror's turnaround stayed off for 3.0 ms at ss_cold. Allow 20 us after the
-supply is up before you use the LO; the core itself then starts within the
-start-up time above.
+vgb, behind its 10 pF, is the last to settle. As the tank nodes rise with the
+supply, the tuning capacitors' coupling pulls vgb up (+134 mV at 1.3 us at
+ss_cold, +235 mV at ff_cold), and it undershoots by about 30 mV before it
+settles through the string. Allow 25 us after the supply is up before you use
+the LO. The core itself then starts within the start-up time above.
 
 Supply pushing
 --------------
@@ -129,8 +159,9 @@ Supply pushing
 With Vtune held at its mid-tune level, the frequency rises with the supply.
 ``make pushing`` (``signoff sim signoff/mudqvco.toml pushing -j 4 --corner
 tt,ss_hot,ss_cold,ff_cold``, before the gate replicas took the wider
-capacitor) read, from vdd - 30 mV to vdd + 30 mV, and the CI run of commit
-3ecccc5 read +655 MHz/V at tt:
+capacitor and before the merged netlist, not rerun since) read, from
+vdd - 30 mV to vdd + 30 mV, and the CI run of commit 5d07c75 read +650 MHz/V
+at tt:
 
 .. list-table::
    :header-rows: 1
@@ -216,11 +247,18 @@ Every figure is held to the specification by ``signoff run
 signoff/mudqvco.toml`` at the four corners (tt; ss at 1.08 V and 85 C with fast
 passives; ss at 1.08 V and -20 C; ff at 1.32 V and -20 C with slow passives).
 The source column says which netlist or model made the figure. "Extracted"
-means the core as Magic extracted it from ``layout/qvco_core.py`` with the
-bias blocks and buffers as schematics. The CI run is ``.ci/run`` on a clean
-clone of commit 3ecccc5, which also runs the model bench. The 300-sample
-mismatch run and the model records are from the signed-off design before
-revision 3 and were not rerun.
+means the merged netlist of the core as Magic extracted it from
+``layout/qvco_core.py`` (``make merged``) with the bias blocks and buffers as
+schematics. The CI run is ``.ci/run`` on a clean clone of commit 5d07c75,
+which also runs the model bench. The 300-sample mismatch run is from the
+signed-off design before revision 3, on Magic's per-finger netlist, and was
+not rerun.
+
+The extracted view has a model spread of its own. Written as one device with
+the schematic's ng instead of m copies of its finger, the same layout reads
+3.0 to 3.9 % higher in frequency, because the PDK divides a device's outer
+fringe capacitance by its ng. Both readings are given below, and the sign-off
+uses the m view, which agrees with Magic's per-finger netlist.
 
 .. list-table::
    :header-rows: 1
@@ -230,19 +268,23 @@ revision 3 and were not rerun.
      - Limit
      - Source, run
    * - Lowest frequency, Vtune 0.1 V to vdd - 0.1 V
-     - 7.585 GHz (ss_hot)
+     - 7.588 GHz (ss_hot), 2.72 % below the band
      - at most 7.8 GHz
      - extracted, tune bench, CI
    * - Highest frequency
-     - 8.426 GHz (ff_cold)
+     - 8.431 GHz (ff_cold), 2.82 % above the band
      - at least 8.2 GHz
      - extracted, tune bench, CI
+   * - Band edges with the ng view (D)
+     - 7.812 GHz (ss_hot) and 8.760 GHz (ff_cold)
+     - none, a model spread
+     - ng view, tune bench, ``make views``
    * - Mid-tune frequency
-     - 8.053 GHz (tt)
+     - 8.051 GHz (tt)
      - 7.8 to 8.2 GHz at tt
      - extracted, function bench, CI
    * - I leads Q
-     - 89.76 to 90.01 deg, five Vtune steps, three kicks
+     - 89.75 to 90.04 deg, five Vtune steps, three kicks
      - 0 to 180 deg
      - extracted, sequence bench, CI
    * - Quadrature error
@@ -250,19 +292,19 @@ revision 3 and were not rerun.
      - at most 3 deg
      - extracted, sequence bench, CI
    * - Quadrature error under mismatch
-     - 1.71 deg worst of 20 samples
+     - 2.96 deg worst of 20 samples (mean 1.14 deg)
      - at most 6 deg
      - extracted, function bench, CI
    * - Start-up to 90 %
-     - 14.76 ns (ss_hot, kick 3, top step)
+     - 11.75 ns (ss_hot, kick 3, top step)
      - at most 20 ns
      - extracted, startup bench, CI
    * - Output swing
-     - 425 mVpp (ss_hot)
+     - 469 mVpp (ss_hot)
      - at least 300 mVpp
      - extracted, function bench, CI
    * - Supply power
-     - 16.08 mW (tt)
+     - 16.12 mW (tt)
      - at most 28 mW at tt
      - extracted, function bench, CI
    * - Model against transistors, mid-tune frequency
@@ -270,21 +312,21 @@ revision 3 and were not rerun.
      - at most 2 %
      - model and extracted, model bench, CI
    * - I/Q amplitude mismatch (stretch)
-     - 0.13 dB worst of 20 samples
+     - 0.20 dB worst of 20 samples
      - at most 0.5 dB
      - extracted, function bench, CI
    * - Phase noise at 1 MHz (stretch)
-     - -95.6 dBc/Hz, an estimate from .noise and Leeson, missed
+     - -99.66 dBc/Hz, an estimate from .noise and Leeson, missed
      - at most -100 dBc/Hz
      - extracted, pnoise bench, tt, CI
    * - Supply pushing at mid-tune
-     - 655 MHz/V (tt), 269 to 651 MHz/V at the corners
+     - 650 MHz/V (tt)
      - at most 780 MHz/V at tt (project row)
-     - extracted, pushing bench, CI and ``make pushing``
+     - extracted, pushing bench, CI
    * - Power-up of the bias
-     - 18.4 us worst (ff_cold)
+     - 23.6 us worst (ss_cold, iref 2 us late)
      - at most 30 us (project row)
-     - bias blocks, powerup bench, CI
+     - bias blocks and core copies at DC, powerup bench, CI
    * - Oxide, gate to channel and gate to well
      - 1.46 V peak (ff_cold)
      - at most 1.65 V (project row)
@@ -298,21 +340,21 @@ revision 3 and were not rerun.
      - at most 5 %
      - one kit device, cv bench, CI
    * - Rotation growth, forward and reverse
-     - at least 0.54 /ns, at most -0.072 /ns
+     - at least 0.73 /ns, at most -0.095 /ns
      - above 0.3 /ns, below 0
      - extracted, rotation bench, CI
    * - Reverse rotation under 20 mismatch samples, ff_cold, top step
-     - up to +0.136 /ns, growing in 5 of 20 samples; I still leads Q after
-       kick 3 in every sample, by 88.83 to 91.67 deg
+     - up to +0.228 /ns, growing in 5 of 20 samples. I still leads Q after
+       kick 3 in every sample, by 87.22 to 91.83 deg
      - below 0 (project row, missed and listed)
      - extracted, rotation and sequence benches, CI
    * - Quadrature error, 300 samples
      - mean 1.08 deg, sigma 0.58 deg, worst 2.96 deg, before revision 3
-     -
-     - extracted, ``make mismatch``, tt
+     - 
+     - per-finger extracted core, ``make mismatch``, tt, not rerun
    * - Quadrature error per % of Q tank L
-     - 4.5 deg/% (model), about 6 deg/% (transistors, tt), before revision 3
-     -
+     - 4.3 deg/% (model, tt), 6.1 deg/% (transistors, tt)
+     - 
      - model and extracted, ``make record-mismatch``
 
 .. figure:: mismatch.png
@@ -326,7 +368,7 @@ Behavioural model
 
 ``model/mudqvco.va`` is a Verilog-A model for OpenVAF with the macro's own
 ports. Each oscillator is a van der Pol resonator at its winding loop (the two
-windings of one transformer in series): the windings' 3.16 nH and 13.2 ohm, the
+windings of one transformer in series): the windings' 3.21 nH and 13.5 ohm, the
 core's capacitance with the tuning step, a negative conductance with a cubic
 limit, and a link from the other oscillator whose phase sets the rotation. The
 tuning capacitors' step is evaluated at their own instantaneous voltage, so
@@ -349,23 +391,23 @@ The fitted model then runs at mid-tune, and the bench prints both frequencies.
      - Extracted transistors
      - Error
    * - tt
-     - 8.053 GHz
-     - 8.053 GHz
-     - 0.00 %
+     - 8.058 GHz
+     - 8.051 GHz
+     - 0.09 %
    * - ss_hot
-     - 8.228 GHz
-     - 8.245 GHz
-     - 0.21 %
+     - 8.216 GHz
+     - 8.232 GHz
+     - 0.19 %
    * - ss_cold
-     - 8.207 GHz
-     - 8.254 GHz
+     - 8.204 GHz
+     - 8.251 GHz
      - 0.57 %
    * - ff_cold
-     - 7.891 GHz
-     - 7.848 GHz
-     - 0.55 %
+     - 7.890 GHz
+     - 7.846 GHz
+     - 0.56 %
 
-The table is the model bench of the CI run of commit 3ecccc5.
+The table is the model bench of the CI run of commit 5d07c75.
 
 You use the model in a PLL bench by compiling it and loading one corner's
 card. ``make model`` compiles it to ``build/model/mudqvco.osdi``, and
@@ -418,10 +460,14 @@ into the reverse rotation. I leads Q at every point from either start, by
    L, or of the link from Q into I, at every corner, with whole-circuit runs
    on the extracted core at tt (dots).
 
-The quadrature error grows by 3.3 to 5.6 deg for every percent of tank C or L
+The quadrature error grows by 3.2 to 5.5 deg for every percent of tank C or L
 mismatch, and by under 0.1 deg per percent of link mismatch, so it is the
 transformers' matching that your floor plan must protect. The model reads
-about 27 % less than the extracted circuit at 5 % of L. The records and their
+about 29 % less than the extracted circuit at 5 % of L. On the transistors the
+lead of the outputs' fundamentals is 57.81, 89.91 and 119.5 deg at -5, 0 and
++5 % of Q tank L, against a quadrature error at the crossings of 32.21, 0.12
+and 29.41 deg, so the buffers add little of their own (merged netlist, tt,
+``make record-mismatch``). The records and their
 comparisons are in the design notes.
 
 What changed and why

@@ -470,6 +470,28 @@ device turns off once vbb is up, and its weak pull-up then draws 0.30 to
 reaching 1.08 V at every locked corner, with iref arriving with vdd or 2 us
 later, and the slowest node is vgb.
 
+That bench still tied the tank side of every tuning coupling capacitor, tail
+drain and link gate to vss, and its copies of the tuning capacitors were 36 um
+wide against the core's 39.6 um (``benches/cv.sp`` too). Before the core
+starts, each winding shorts a cell's gate to its drain, so the tank nodes sit
+at vdd - Vsg and rise with the supply. The bench now carries kit copies of the
+four cells and four links with gate and drain joined on one tank node each and
+no windings, so nothing in it can oscillate. ``tests/test_replica.py`` holds
+every bench copy of a core device (power-up, C-V and the gate replica) to
+``design/qvco_core.spice``. The buffer inputs stay on vss, because the tank's
+rise couples enough charge onto vbb to start the turnaround by accident, and
+the bench must not give the start-up branch that help.
+
+With the tank at its DC level, vgb is pulled up as the supply ramps (+134 mV
+at 1.33 us at ss_cold, +235 mV at ff_cold) and undershoots by 31.8 mV at
+9.15 us at ss_cold before it settles through the string. Settling to 2 % now
+takes 8.3 to 21.3 us with iref arriving with vdd and 10.7 to 23.6 us with iref
+2 us later (ss_cold the slowest), against 6.6 to 18.4 us before, at 7 to 12 s
+of CPU a run (``make powerup``). The datasheet now asks for 25 us instead of
+20 us. The model of the tank's DC level leaves out the 22 to 55 mV by which
+class-C operation lifts it once the core runs, which does not matter here
+because the core is not running yet.
+
 Bias noise filters
 ------------------
 
@@ -544,11 +566,13 @@ Its transients hold the gate bias at the replicas' preset.
 The table gives each line at tt. The first two columns are the signed-off
 design, with the former estimate and with the whole one. The third is the
 quiet bias (filters on nbias and vgb, start-up branch) before the tuning
-capacitors were widened, and the fourth the design as it stands, 10 % wider
-tuning capacitors and 0.988 nH windings. Every column is ``signoff sim
-signoff/mudqvco.toml pnoise --corner tt`` on the extracted core; the last one
-took 573 s of CPU in 13 ngspice jobs, three at a time. The budget is revision
-3's.
+capacitors were widened, and the fourth that design with 10 % wider tuning
+capacitors and 0.988 nH windings, on Magic's netlist. The last is the design as
+it stands, 1.004 nH windings on the merged netlist, with the gate resistor
+line taken as described below. Every column is ``signoff sim
+signoff/mudqvco.toml pnoise --corner tt`` on the extracted core, and the last
+one took 418 s of CPU in 16 ngspice jobs, three at a time. The budget is
+revision 3's.
 
 .. list-table::
    :header-rows: 1
@@ -557,6 +581,7 @@ took 573 s of CPU in 13 ngspice jobs, three at a time. The budget is revision
      - signed off, former estimate
      - signed off, whole estimate
      - quiet bias
+     - wider capacitors
      - as built
      - budget
    * - ``pn_leeson_dbc``, tank
@@ -564,41 +589,48 @@ took 573 s of CPU in 13 ngspice jobs, three at a time. The budget is revision
      - -106.3
      - -106.3
      - -106.3
+     - -106.6
      - -105
    * - ``pn_levels_dbc``, gate level string
      - -95.7 (divider)
      - -95.2
      - -108.3
      - -107.8
+     - -107.9
      - -112
-   * - ``pn_gate_r_dbc``, gate resistors on their own gates (schematic)
+   * - ``pn_gate_r_dbc``, gate resistors
      - not estimated
      - -98.1
      - -97.7
      - -97.4
+     - -104.3
      - -112
    * - ``pn_nbias_dbc``, nbias direct and on vgb
      - not estimated
      - -95.3
      - -114.1
      - -113.9
+     - -112.5
      - -112
    * - ``pn_tail_r_dbc``, tail resistors (schematic)
      - not estimated
      - -115.0
      - -115.0
      - -115.8
+     - -115.3
      - -112
    * - ``pn_tune_dbc``, tune on chip
      - not estimated
      - -110.4
      - -110.2
      - -109.5
+     - -109.6
      - -112
    * - ``pn_flicker_dbc``, device flicker
      - not estimated
      - -111.3
      - -114.7
+     - -114.2
      - -114.2
      - -112
    * - ``pn_rest_dbc``, the core's own thermal share on vgb
@@ -606,25 +638,73 @@ took 573 s of CPU in 13 ngspice jobs, three at a time. The budget is revision
      - -102.7
      - -106.3
      - -105.8
+     - -110.2
      -
    * - ``pn_1mhz_dbc``, total
      - -91.5
      - -90.7
      - -96.0
      - -95.7
+     - -99.66
      - -101
 
-The bench's 1 kohm vtune feed adds -102.8 dBc/Hz as built and is printed
+The bench's 1 kohm vtune feed adds -102.9 dBc/Hz as built and is printed
 apart (``pn_vtune_feed_dbc``). The filters took the gate level and nbias lines
-down by 13 and 19 dB, and the total now rests on the eight 22 kohm gate
-resistors. Each one's thermal noise reaches its own gate almost unfiltered at
-1 MHz, since the gate's pole lies near 7 MHz. A lower resistor loads the tank
-and slows the start at ss_hot (design notes, Tuning gate bias after start-up),
-and a much higher one would put the pole below 1 MHz but leave the gates to
-settle over microseconds. The resistor is therefore chosen with the slices of
-the three-level tuning, from the ss_hot start-up margin first. The total misses
-the -97 dBc/Hz aim of this step by 1.3 dB and the -100 dBc/Hz stretch row,
-and both stay listed in ``signoff/pending``.
+down by 13 and 19 dB, and the total rests on the eight 22 kohm gate resistors
+of the tuning capacitors, the tank and the gate level string.
+
+Gate resistor noise returning through vgb
+-----------------------------------------
+
+Up to the wider capacitors, ``pn_gate_r_dbc`` put each gate resistor's noise on
+its own gate with a one-gate push from the schematic core, and
+``pn_rest_dbc`` counted the same noise again at vgb, in power. The noise
+current of one resistor returns through vgb, whose 10 pF is only about 1.5
+times the other seven gates, so those gates move the other way. Injected as
+1 A at 1 MHz into cell ip's gate-side gate, the merged core at tt moves that
+gate by 19.96 - 2.41j kohm, the other three gate-side gates by -3.27 kohm,
+the four drain-side gates by -4.36 kohm and vgb by -1.11 kohm.
+
+The line now takes each resistor's noise current (0.881 pA/rtHz, 4kT/R of the
+21.4 kohm that the run reads) to all eight gates, weights each gate by its own
+push and adds the paths with sign. The pushes are measured on the extracted
+core itself, with the same replica preset (37.8 mV) as the other runs: 0.206
+GHz/V for a gate-side gate and 0.320 GHz/V for a drain-side one, against
+0.249 and 0.478 GHz/V on the schematic core. Their sum over the eight gates,
+2.103 GHz/V, must agree with vgb's own push (2.085 GHz/V) within 10 %, since at
+DC vgb reaches the tank only through those gates, and the bench fails
+otherwise. The eight resistors leave ``pn_rest_dbc``. The bench prints the
+former lines beside the new ones (``pn_gate_r_old_dbc``, ``pn_rest_old_dbc``,
+``pn_1mhz_old_dbc``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line, dBc/Hz at 1 MHz, tt
+     - former
+     - as built
+   * - ``pn_gate_r_dbc``
+     - -97.39
+     - -104.3
+   * - ``pn_rest_dbc``
+     - -105.8
+     - -110.2
+   * - ``pn_1mhz_dbc``
+     - -95.69
+     - -99.66
+
+About half of the 6.9 dB fall of the gate line is the signs (with the
+schematic pushes the signed sum gives -100.9 dBc/Hz), and the other half is
+the smaller pushes of the extracted core. The tail resistors' line still takes
+each resistor on its own gate with a schematic push, while ``pn_rest_dbc``
+holds their share at nbias and vgb too. That line is -115.3 dBc/Hz, so the
+double count moves the total by less than 0.1 dB, and it stays listed in
+``signoff/pending``.
+
+The total meets the -97 dBc/Hz aim of the quiet bias and misses the
+-100 dBc/Hz stretch row by 0.34 dB, which stays listed. The gate resistor is
+chosen again with the slices of the three-level tuning, from the ss_hot
+start-up margin first.
 
 Crossing runs
 -------------
@@ -885,6 +965,235 @@ TopMetal fillers exclude and Magic ignores, so extraction and LVS are
 unchanged. Active and GatPoly fill are not blocked, and by the kit's exclusion
 rules about 20,400 of the core's 26,432 um2 could still take them. That item is
 listed in ``signoff/pending``.
+
+Junctions counted twice on the extracted core
+---------------------------------------------
+
+Magic writes one device per finger, and where two fingers share a diffusion it
+gives the area to one of them and writes as=0 and ad=0 on the other. The kit's
+model wrapper tests ``as`` alone and gives a finger with as=0 its own default
+areas, so the netlist that sign-off simulated counted those junctions twice.
+Every frequency read about 0.8 % low, and the margins of 2.76 % quoted above
+were about 1.95 % at the bottom of the band at ss_hot. The 760 devices also
+made the tune run at ff_cold take up to 1667 s of CPU.
+
+``scripts/merge_fingers.py`` now reads Magic's netlist (``make merged``, from
+``layout/extract.toml``, in which the core has no extracted netlist) and
+writes each schematic instance as one device of m copies of its finger. It
+groups fingers by gate, bulk, the unordered drain and source pair, model,
+finger width and length, swaps as with ad and ps with pd on a finger drawn
+the other way round, sums the areas of each instance and shares them among its
+copies with none below 1e-18. It stops on a finger that no instance takes and
+on a count other than the schematic's instances times their ng. The kit
+divides a device's outer fringe capacitance by its ng, so the merged devices
+are written with m, which keeps the per-finger fringe, and not with ng. The
+wiring that sign-off reports for the merged netlist is Magic's, 1198.4 fF
+(``signoff run signoff/qvco_core.toml --only pex`` and the same on
+``layout/extract.toml``).
+
+``make views`` runs the function and tune benches on four netlists of the same
+layout: A, Magic's as signoff writes it; B, A with every as=0 and ad=0
+written as 1e-18; C, the merged netlist; D, one device per instance written
+with the schematic's ng. It writes ``doc/records/views.csv`` (runs started
+08:47 UTC on commit 5d07c75's design, three at a time). The CPU is the tune
+run's, as ngspice reported it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View, corner
+     - Mid-tune
+     - Band
+     - Swing
+     - Core current
+     - Tune CPU
+   * - A, tt
+     - 7.988 GHz
+     - 7.442 to 8.390 GHz
+     - 594.0 mVpp
+     - 7.047 mA
+     - 1739 s
+   * - B, tt
+     - 8.048 GHz
+     - 7.496 to 8.461 GHz
+     - 599.1 mVpp
+     - 7.077 mA
+     - 1670 s
+   * - C, tt
+     - 8.051 GHz
+     - 7.498 to 8.463 GHz
+     - 599.2 mVpp
+     - 7.083 mA
+     - 285 s
+   * - D, tt
+     - 8.325 GHz
+     - 7.715 to 8.795 GHz
+     - 608.4 mVpp
+     - 7.102 mA
+     - 298 s
+   * - A, ss_hot
+     - 8.180 GHz
+     - 7.526 to 8.414 GHz
+     - 427.4 mVpp
+     - 6.412 mA
+     - 1517 s
+   * - B, ss_hot
+     - 8.230 GHz
+     - 7.586 to 8.489 GHz
+     - 468.1 mVpp
+     - 6.434 mA
+     - 1695 s
+   * - C, ss_hot
+     - 8.232 GHz
+     - 7.588 to 8.492 GHz
+     - 469.1 mVpp
+     - 6.434 mA
+     - 302 s
+   * - D, ss_hot
+     - 8.520 GHz
+     - 7.812 to 8.826 GHz
+     - 498.0 mVpp
+     - 6.429 mA
+     - 272 s
+   * - A, ff_cold
+     - 7.788 GHz
+     - 7.366 to 8.361 GHz
+     - 673.0 mVpp
+     - 7.617 mA
+     - 1814 s
+   * - B, ff_cold
+     - 7.842 GHz
+     - 7.417 to 8.428 GHz
+     - 673.5 mVpp
+     - 7.650 mA
+     - 1653 s
+   * - C, ff_cold
+     - 7.846 GHz
+     - 7.418 to 8.431 GHz
+     - 673.0 mVpp
+     - 7.702 mA
+     - 309 s
+   * - D, ff_cold
+     - 8.101 GHz
+     - 7.628 to 8.760 GHz
+     - 676.0 mVpp
+     - 7.739 mA
+     - 332 s
+
+C agrees with B within 0.06 % in frequency, 0.2 % in swing, 0.01 deg in lead
+and 0.7 % in core current (ff_cold, the closest to its 1 % budget). The lead
+is 89.86 to 89.89 deg in every view. A reads 0.6 to 0.8 % low, the junctions
+counted twice. D reads 2.8 to 3.9 % high, because the kit divides the outer
+fringe capacitance by ng, and its bottom edge at ss_hot, 7.812 GHz, misses
+the band. C runs the tune bench in about a sixth of A's CPU.
+
+The windings went from 0.988 to 1.004 nH, which puts the band edges 2.72 %
+(ss_hot) and 2.82 % (ff_cold) beyond 7.8 and 8.2 GHz, from 2.0 % and 3.6 % on
+the merged netlist before. In the CI run of commit 5d07c75 the function bench
+read 8.051 GHz and 16.12 mW at tt, and kick 3 at ss_hot, top step, reached
+90 % in 11.75 ns (14.76 ns before, on Magic's netlist). The 20 mismatch
+samples read a worst quadrature error of 2.96 deg (mean 1.14 deg) against
+1.71 deg with Magic's per-finger draws. Each merged device draws its threshold
+once with m in the area, as the schematic does, but it also shares one draw
+of its finger length among its fingers. For the 0.13 um slices that length
+draw (2 nm) is about as large as the threshold draw, so the merged draws are
+somewhat wider than per finger, and the record errs on the safe side. The
+samples are also different ones, and 20 of them do not separate the two.
+
+Tune bench reruns
+-----------------
+
+The tune bench ran a level a second time whenever its gate replica ended more
+than 2 mV from vgb's operating point. In the CI run of commit 3ecccc5 that
+added seven runs, of which only ss_cold at 0.76 V (10.4 MHz) needed one, and
+ff_cold took 1534 s of CPU. Level 0 was never judged. Each level's preset is
+now extrapolated from the start-up shifts of the two levels before it (level 1
+takes level 0's shift, level 0 none). A level runs again from its own shift
+only where its offset times the slope from the level before moves the
+frequency by more than 5 MHz, and level 0 is judged at the slope to level 1
+once that has run. The bench prints ``tune_reruns``.
+
+On the re-centred core (``signoff sim signoff/mudqvco.toml tune -j 4 --corner
+tt,ss_hot,ss_cold,ff_cold``, four runs at once) the reruns were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reruns
+     - Levels rerun, error before and after
+     - CPU
+   * - tt
+     - 1
+     - 0.725 V, 7.3 to 1.4 MHz
+     - 340 s
+   * - ss_hot
+     - 2
+     - 0.65 V, 7.0 to 1.0 MHz; 0.76 V, 6.6 to 0.2 MHz
+     - 369 s
+   * - ss_cold
+     - 2
+     - 0.76 V, 11.4 to 1.7 MHz; 0.87 V, 11.2 to 0.1 MHz
+     - 408 s
+   * - ff_cold
+     - 1
+     - 0.8 V, 14.9 to 1.1 MHz
+     - 355 s
+
+Level 0 ran once at every corner, its 19 to 48 mV offset giving at most
+1.3 MHz at the flat slope there. The post still fails a run whose gate
+error exceeds 10 MHz, and the largest left was 2.8 MHz.
+
+Reference current window
+------------------------
+
+The core's loop gain follows the tail current, so iref moves both the start at
+ss_hot and the reverse decay at ff_cold (DR-44). ``make iref`` runs kick 3 at
+ss_hot and the reverse rotation and kick-3 sequence at ff_cold, top Vtune step,
+at iref 90 and 110 uA through the harness parameter ``iref_ua``. The reverse
+rotation was also run at 102 to 108 uA to find its edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - iref
+     - Kick 3 to 90 %, ss_hot
+     - Reverse growth, ff_cold
+     - Lead after kick 3, ff_cold
+   * - 90 uA
+     - 15.94 ns
+     - -0.303 /ns
+     - 89.93 deg
+   * - 100 uA
+     - 11.75 ns
+     - -0.095 /ns
+     - not run here
+   * - 102 uA
+     - not run
+     - -0.055 /ns
+     - not run
+   * - 104 uA
+     - not run
+     - -0.017 /ns
+     - not run
+   * - 106 uA
+     - not run
+     - +0.022 /ns
+     - not run
+   * - 108 uA
+     - not run
+     - +0.059 /ns
+     - not run
+   * - 110 uA
+     - 9.85 ns
+     - +0.096 /ns
+     - 89.91 deg
+
+Start-up stays within 17 ns and I still leads Q after kick 3 over 90 to
+110 uA, because the forward rotation outgrows the reverse one. The reverse
+rotation itself grows from about 105 uA, so the row that asks it to decay
+holds for iref only from -10 % to +4.9 %. That window stays listed in
+``signoff/pending``, and it goes into the gain budget of the next core change.
 
 CPU time
 --------

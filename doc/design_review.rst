@@ -5,12 +5,16 @@ The plan was reviewed twice before the first circuit, by reading and hand
 arithmetic. The table below keeps each failing case that the reviews found, the
 fix that the design carries now and the run that covers it. A status of *met*
 means the named run shows the fix working, on the schematic for DR-1 to DR-11
-and R2-1 to R2-3 and on the extracted core for DR-12 to DR-29. The rows DR-1 to
+and R2-1 to R2-3 and on the extracted core for DR-12 to DR-44. The rows DR-1 to
 DR-11 are from the first review, R2-1 to R2-3 from the second review of the
 plan, DR-12 to DR-17 from the review of the built circuit, the drawn core
 and the model plan, and DR-18 to DR-29 from the review of the signed-off macro
-and of revision 3 of the plan. Revision 3 is built in two steps; the rows whose
-fix is the three-level tuning are open until the second step.
+and of revision 3 of the plan. Revision 3 is built in two steps, and the rows
+whose fix is the three-level tuning are open until the second step. DR-30 to
+DR-38 are from the review of the quiet bias and of revision 4 (the merged
+netlist of the drawn core), and DR-44 from runs on the merged netlist with the
+reference current moved. DR-39 to DR-43 belong to revision 5, the coarse band,
+which is not built, and become rows when it is.
 
 .. list-table::
    :header-rows: 1
@@ -331,3 +335,113 @@ fix is the three-level tuning are open until the second step.
      - README and design notes (Fill block on the drawn core).
      - metal fill met; Active and GatPoly fill not blocked
        (``signoff/pending``)
+   * - DR-30
+     - The kit's model wrapper tests ``as`` alone, so a finger that Magic
+       writes with as=0 (its shared diffusion counted on its neighbour) gets
+       the default as and ad. The netlist that sign-off simulated counted those
+       junctions twice, and every frequency read about 0.8 % low.
+     - tuning margin, every frequency figure
+     - Merged netlist with each instance's areas summed, none below 1e-18,
+       and the band re-centred on it with 1.004 nH windings.
+     - Comparison record (``make views``) at tt, ss_hot and ff_cold; tune rows
+       at every locked corner in CI.
+     - met, C within 0.06 % of B in frequency; margins 2.72 % (ss_hot) and
+       2.82 % (ff_cold), CI run of commit 5d07c75
+   * - DR-31
+     - Magic writes one device per finger (760 MOS against 132). CI took
+       75 min on 8 cores, and the tune run at ff_cold took 1534 to 1667 s of
+       CPU against signoff's 30-minute run limit.
+     - CI; every later step
+     - One device per schematic instance, m copies of its finger
+       (``scripts/merge_fingers.py``, ``make merged``).
+     - CPU of each bench recorded (design notes, CPU time); whole CI timed on a
+       clean clone.
+     - run limit met (tune 695 to 791 s of CPU a corner in CI under full
+       load, 290 to 310 s alone); CI time in the design notes (CPU time)
+   * - DR-32
+     - The kit divides a device's outer fringe capacitance by its ng, so a
+       merged device written with ng carries 1/ng of the fringe of its
+       fingers, and reads 3 to 3.5 % higher than the per-finger netlist.
+     - tuning margin; the extracted view's meaning
+     - Merged netlist as m copies of the finger. The ng view (D) is recorded
+       beside it at every band edge and stated in the datasheet.
+     - Comparison record (``make views``); datasheet, Results.
+     - met, D 2.8 to 3.9 % above C (``doc/records/views.csv``)
+   * - DR-33
+     - With ``extracted`` set, ``signoff extract`` hands back the given
+       netlist, so the merge would read its own output, and on a clean clone
+       the extraction fails.
+     - CI on a clean clone
+     - Magic's netlist comes from ``layout/extract.toml``, in which qvco_core
+       has its layout and no ``extracted`` key.
+     - ``make test`` from a clean clone (``.ci/run``).
+     - met, CI run of commit 5d07c75
+   * - DR-34
+     - Magic alternates drain and source finger by finger, so grouping by
+       ordered nets cannot match a 2-finger tail unit, and ignoring the order
+       without swapping areas puts the supply-side junctions on the tank node.
+     - build; junction areas
+     - Fingers grouped by the unordered drain and source pair, with as and
+       ad, ps and pd swapped for a reversed finger.
+     - ``tests/test_merge_fingers.py`` with a reversed finger, a leftover
+       finger, a count mismatch and a garbled line.
+     - met
+   * - DR-35
+     - Built inside ``make layout``, the merge runs on the faulted layout of
+       ``layout_crossing``, so the fault's build fails, which is no catch.
+       Built only before ``signoff run``, the sim targets have no netlist on a
+       clean clone.
+     - planted fault; make targets
+     - The merged netlist has its own rule on the GDS and the script, a
+       prerequisite of ``signoff`` and every sim target on the drawn core,
+       never of ``layout``.
+     - Faults check of ``signoff/qvco_core.toml`` in CI.
+     - met, CI run of commit 5d07c75
+   * - DR-36
+     - ``pn_gate_r_dbc`` took each gate resistor on its own gate with a
+       one-gate schematic push, and ``pn_rest_dbc`` counted the same noise
+       again at vgb. The noise current returns through vgb and moves the
+       other gates the other way.
+     - phase-noise estimate; the slice resistor choice
+     - Each resistor's 1 MHz transimpedance to all eight gates, weighted by
+       pushes measured on the extracted core with the replica preset and
+       added with sign. Those resistors leave ``pn_rest_dbc``.
+     - Known-answer tests in ``tests/test_pnoise.py``; pnoise bench at tt in
+       CI, old and new lines side by side (design notes, Gate resistor noise
+       returning through vgb).
+     - met, gate line -97.4 to -104.3 dBc/Hz and total -95.7 to
+       -99.66 dBc/Hz; the stretch row stays missed (``signoff/pending``)
+   * - DR-37
+     - The power-up bench tied the core's gate, tail and link loads to vss,
+       and its tuning capacitor copies were stale, so it read 17.7 us at
+       ss_cold against 23.6 us with the tank at its DC level.
+     - power-up figure; datasheet
+     - Kit copies of the four cells and links at their DC level, without
+       windings. Every bench copy of a core device is held to the core by a
+       test. The datasheet asks for 25 us.
+     - Row ``powerup`` in CI; ``tests/test_replica.py``.
+     - met, 8.3 to 23.6 us, slowest ss_cold with iref 2 us late, CI run of
+       commit 5d07c75
+   * - DR-38
+     - The tune bench reran a level whenever its replica ended 2 mV off, not
+       when the frequency error was large, and never judged level 0.
+     - tune run time-out
+     - Each level's preset extrapolated from the two levels before, a rerun
+       only where the offset times the local slope exceeds 5 MHz, level 0
+       judged at the slope to level 1, and the rerun count printed.
+     - Tune bench's ``tune_reruns`` and CPU per corner (design notes, Tune
+       bench reruns).
+     - met, 1 to 2 reruns a corner, tune CPU 290 to 310 s alone, largest
+       gate error 2.8 MHz
+   * - DR-44
+     - Every row ran at exactly 100 uA of iref, and the gain window is narrow
+       in iref too.
+     - start-up and sequence for a real reference
+     - The harness takes ``iref_ua``, and ``make iref`` runs kick 3 at ss_hot
+       and the reverse rotation and kick-3 sequence at ff_cold, top step, at
+       90 and 110 uA. The datasheet states the range.
+     - ``make iref``, with the reverse rotation also at 102 to 108 uA (design
+       notes, Reference current window).
+     - start-up (15.94 ns at 90 uA) and the sequence (89.91 deg at 110 uA)
+       hold over 90 to 110 uA; the reverse rotation grows above about
+       105 uA, listed (``signoff/pending``)

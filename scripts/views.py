@@ -223,9 +223,9 @@ def write_configs():
 
 # Runs
 
-def run_folder(view, bench, corner, root=RUNS):
+def run_folder(view, bench, corner, root=None):
     """Each signoff sim call gets a folder of its own, so that parallel calls share nothing."""
-    return Path(root) / f"{config_name(view)}.sim.{bench}.{corner}"
+    return Path(root or RUNS) / f"{config_name(view)}.sim.{bench}.{corner}"
 
 
 def sim_command(config, bench, corner, folder):
@@ -452,7 +452,7 @@ def read_run(folder, bench, corner, netlist):
     return figures
 
 
-def read_views(views, benches, corners, netlists, root=RUNS):
+def read_views(views, benches, corners, netlists, root=None):
     """Every run's figures as runs[view][bench][corner], and every run that could not be read."""
     runs, errors = {}, []
     for view in views:

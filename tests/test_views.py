@@ -137,7 +137,7 @@ def test_every_run_has_its_own_folder():
 def fake_signoff(tmp_path, monkeypatch):
     """A stand-in for signoff that exits with the code, or sleeps for the time, named in its config."""
     script = tmp_path / "signoff"
-    script.write_text('#!/bin/sh\ncase "$2" in *sleep*) sleep 30;; esac\nexit "$(cat "$2")"\n')
+    script.write_text('#!/bin/sh\nmkdir -p "$9"\ncase "$2" in *sleep*) sleep 30;; esac\nexit "$(cat "$2")"\n')
     script.chmod(0o755)
     monkeypatch.setattr(views, "SIGNOFF", str(script))
     monkeypatch.setattr(views, "RUNS", tmp_path / "runs")
@@ -156,6 +156,10 @@ def test_failed_run_listed(fake_signoff):
     cpu, failures = views.run_all(tasks, fake_signoff, jobs=2)
     print(failures)
     assert set(cpu) == set(tasks)
+
+    # Runs land in the test's own folder, never in the project's build
+    assert sorted(path.name for path in views.RUNS.iterdir()) == [f"views_{view}.sim.function.tt" for view in "abc"]
+    assert views.run_folder("A", "function", "tt").is_relative_to(views.RUNS)
     assert len(failures) == 1 and failures[0].startswith("C function tt: signoff sim exited with 2")
 
 

@@ -22,7 +22,7 @@ AC-coupled MOS capacitors on the tank nodes.
              |               | 8 tuning capacitors, cap_cmim coupled, gates biased at vgb        |
              |               +---+--------+------------------+--------+----------------------------+
              |              g_ip,d_ip  g_in,d_in         g_qp,d_qp  g_qn,d_qn
-             |              [ transformer I ]            [ transformer Q ]    L = 1.0 nH, k = 0.6, Q = 12
+             |              [ transformer I ]            [ transformer Q ]    L = 1.004 nH, k = 0.6, Q = 12
              |                   d_ip, d_in                   d_qp, d_qn
              +------------> 2 x cml_buffer (I0, I1)      2 x cml_buffer (Q0, Q1) --> 50 fF per side
 ```
@@ -45,35 +45,47 @@ kit's main KLayout deck with its extra rules, LU.a and LU.b among them, as
 run, since the macro carries no fill of its own and metal fill is blocked over
 the core (NoMetFiller), and signoff runs no antenna check, so antenna was not
 checked either. Active and GatPoly fill are not blocked over the core yet
-(`signoff/pending`). Every row of
-the sign-off simulates the extracted core with the other blocks as
-schematics. The extracted column is from the sign-off run of
-`signoff run signoff/mudqvco.toml` on a clean clone of commit 3ecccc5
-(`.ci/run`, 75 min on 8 cores), after the first step of revision 3 (quiet,
-self-starting bias, I/Q-symmetric core, wider tuning capacitors, 0.988 nH
-windings). The schematic column is from a `signoff run signoff/mudqvco.toml`
-of the schematic first cut at the same four corners, before the core was drawn
-and re-centred (1.22 nH windings, the former tail bias). A corner names where
-the worst value lies. Note that signoff's own table labels every row "met on
-the schematic", because the buffers and bias blocks stay schematic, while the
-core it simulates is the netlist that Magic extracted
-(`build/signoff/mudqvco/netlists/qvco_core.spice`).
+(`signoff/pending`). Every row of the sign-off simulates the extracted core
+with the other blocks as schematics. The extracted core is the merged netlist
+(`make merged`): Magic's extraction with each schematic instance written as
+one device of m fingers and its junction areas summed. Signoff's own netlist
+of the drawn core counts shared junctions twice, so the merged one stands in
+for it (a `tool:` row in `signoff/pending`). The extracted column is from the
+sign-off run of `.ci/run` on a clean clone of commit 5d07c75, after revision 4
+(merged netlist, 1.004 nH windings). The schematic column is from a
+`signoff run signoff/mudqvco.toml` of the schematic first cut at the same four
+corners, before the core was drawn and re-centred (1.22 nH windings, the
+former tail bias). A corner names where the worst value lies. Note that
+signoff's own table labels every row "met on the schematic", because the
+buffers and bias blocks stay schematic, while the core it simulates is the
+merged netlist (`build/merged/qvco_core.spice`).
+
+The three configurations ended with these verdicts in that run:
+
+| Configuration | Last line |
+|---|---|
+| `signoff/mudqvco.toml` | SIGNOFF OPEN mudqvco (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals |
+| `signoff/qvco_core.toml` | SIGNOFF PASS qvco_core: 6 passed; not applicable: lef, rebuilt, goals |
+| `signoff/stress.toml` | SIGNOFF PASS stress: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
+
+The spec rows open in `signoff/mudqvco.toml` are `rotation_reverse_margin`
+and `rotation_reverse_decays_mismatch`, both listed in `signoff/pending`.
 
 | Row | Bench | Limit | Schematic first cut | Extracted core |
 |---|---|---|---|---|
-| tuning_low | tune | at most 7.8 GHz | 7.39 GHz, ss_hot | 7.585 GHz, ss_hot (2.76 % below the band) |
-| tuning_high | tune | at least 8.2 GHz | 8.35 GHz, ff_cold | 8.426 GHz, ff_cold (2.76 % above the band) |
-| function_typical | function | 7.8 to 8.2 GHz | 8.06 GHz, tt | 8.053 GHz, tt |
-| function_corners | function | lead 0 to 180 deg | 89.97 to 89.99 deg | 89.87 to 89.88 deg |
-| sequence | sequence | lead 0 to 180 deg | 89.96 to 90.01 deg | 89.76 to 90.01 deg |
+| tuning_low | tune | at most 7.8 GHz | 7.39 GHz, ss_hot | 7.588 GHz, ss_hot (2.72 % below the band) |
+| tuning_high | tune | at least 8.2 GHz | 8.35 GHz, ff_cold | 8.431 GHz, ff_cold (2.82 % above the band) |
+| function_typical | function | 7.8 to 8.2 GHz | 8.06 GHz, tt | 8.051 GHz, tt |
+| function_corners | function | lead 0 to 180 deg | 89.97 to 89.99 deg | 89.87 to 89.89 deg |
+| sequence | sequence | lead 0 to 180 deg | 89.96 to 90.01 deg | 89.75 to 90.04 deg |
 | quadrature_typical | sequence | at most 3 deg | 0.013 deg, tt | 0.14 deg, tt |
-| quadrature_mismatch | function | at most 6 deg | 2.29 deg, worst of 20 samples | 1.71 deg, worst of 20 samples |
-| startup | startup | at most 20 ns | 18.4 ns, ss_hot, kick 3, top step | 14.76 ns, ss_hot, kick 3, top step |
-| swing | function | at least 300 mVpp | 358 mVpp, ss_hot | 425 mVpp, ss_hot |
-| power | function | at most 28 mW | 14.1 mW, tt | 16.08 mW, tt |
-| model_agreement | model | at most 2 % | not built | 0.57 %, ss_cold (model 8.207, extracted 8.254 GHz) |
-| phase_noise (stretch) | pnoise | at most -100 dBc/Hz | -89.3 dBc/Hz, missed | -95.63 dBc/Hz, an estimate, missed |
-| amplitude_mismatch (stretch) | function | at most 0.5 dB | 0.19 dB | 0.13 dB |
+| quadrature_mismatch | function | at most 6 deg | 2.29 deg, worst of 20 samples | 2.96 deg, worst of 20 samples |
+| startup | startup | at most 20 ns | 18.4 ns, ss_hot, kick 3, top step | 11.75 ns, ss_hot, kick 3, top step |
+| swing | function | at least 300 mVpp | 358 mVpp, ss_hot | 469 mVpp, ss_hot |
+| power | function | at most 28 mW | 14.1 mW, tt | 16.12 mW, tt |
+| model_agreement | model | at most 2 % | not built | 0.57 %, ss_cold (model 8.204, extracted 8.251 GHz) |
+| phase_noise (stretch) | pnoise | at most -100 dBc/Hz | -89.3 dBc/Hz, missed | -99.66 dBc/Hz, an estimate, missed |
+| amplitude_mismatch (stretch) | function | at most 0.5 dB | 0.19 dB | 0.20 dB |
 
 The model row compares the Verilog-A model (`model/mudqvco.va`), fitted at
 each corner from block runs of the extracted core, with the whole circuit at
@@ -84,13 +96,13 @@ The project adds rows of its own, in the same run:
 | Row | Bench | Limit | Extracted core |
 |---|---|---|---|
 | cv_monotonic | cv | C-V against its main direction at most 5 % | 2.9 %, ff_cold (one kit device) |
-| rotation_forward_grows | rotation | at least 0.3 /ns, both Vtune ends | 0.54 /ns, ss_hot, top step |
-| rotation_reverse_decays | rotation | at most 0 /ns, both Vtune ends | -0.072 /ns, ff_cold, top step |
-| rotation_reverse_margin | rotation | at most -0.3 /ns | -0.072 /ns, ff_cold, top step, missed and listed |
-| rotation_reverse_decays_mismatch | rotation | at most 0 /ns, 20 samples, ff_cold, top step | +0.136 /ns, 5 of 20 samples grow, missed and listed |
-| sequence_mismatch | sequence | lead 0 to 180 deg, kick 3, 20 samples, ff_cold, top step | 88.83 to 91.67 deg |
-| pushing | pushing | at most 780 MHz/V at tt | 655 MHz/V |
-| powerup | powerup | at most 30 us, every corner, iref with vdd or 2 us later | 18.4 us, ff_cold |
+| rotation_forward_grows | rotation | at least 0.3 /ns, both Vtune ends | 0.73 /ns, ss_hot, top step |
+| rotation_reverse_decays | rotation | at most 0 /ns, both Vtune ends | -0.095 /ns, ff_cold, top step |
+| rotation_reverse_margin | rotation | at most -0.3 /ns | -0.095 /ns, ff_cold, top step, missed and listed |
+| rotation_reverse_decays_mismatch | rotation | at most 0 /ns, 20 samples, ff_cold, top step | +0.228 /ns, 5 of 20 samples grow, missed and listed |
+| sequence_mismatch | sequence | lead 0 to 180 deg, kick 3, 20 samples, ff_cold, top step | 87.22 to 91.83 deg |
+| pushing | pushing | at most 780 MHz/V at tt | 650 MHz/V |
+| powerup | powerup | at most 30 us, every corner, iref with vdd or 2 us later | 23.6 us, ss_cold, iref 2 us later |
 | oxide_stress (`signoff/stress.toml`) | oxide | at most 1.65 V, ff_cold, both Vtune ends | 1.46 V, schematic core |
 | link_junction (`signoff/stress.toml`) | oxide | at most 0.4 V, ff_cold, both Vtune ends | 0.28 V, schematic core |
 
@@ -116,8 +128,14 @@ pip. `make sim`, `make test` and the other targets that run Python install
 NumPy, pytest and Matplotlib first. The last line of a `signoff run` is its
 verdict, and only SIGNOFF PASS is signed off.
 
-`make layout` draws the core into `build/gds/qvco_core.gds`, and `make sim`
-and `make test` draw it first. You run the function bench at the typical corner with
+`make layout` draws the core into `build/gds/qvco_core.gds`. `make merged`
+extracts it with Magic (`signoff extract layout/extract.toml qvco_core`, a
+configuration in which the core has its layout and no extracted netlist) and
+writes `build/merged/qvco_core.spice`, where `scripts/merge_fingers.py` gathers
+Magic's fingers into one device of m fingers per schematic instance, with its
+junction areas summed. That merged netlist is the core that every sign-off
+configuration simulates, and `make sim`, `make test` and every bench target
+on the drawn core build it first. You run the function bench at the typical corner with
 
     make sim
 
@@ -133,7 +151,11 @@ locked corner with iref arriving with vdd and 2 us later, `make pushing` the
 supply pushing at every locked corner, `make record-samples` the per-sample
 record of the kick-3 sequence under mismatch from the last sign-off run,
 `make settle` a 400 ns run that compares the function bench's frequency with
-the settled one, `make mismatch` a 300-sample mismatch run, `make crossings`
+the settled one, `make iref` kick 3 at ss_hot and the reverse rotation and
+kick-3 sequence at ff_cold with iref at 90 and 110 uA, `make views` the
+function and tune benches on four netlists of the drawn core (Magic's as is,
+Magic's with zero junction areas floored, merged, merged with ng) at tt,
+ss_hot and ff_cold, writing `doc/records/views.csv`, `make mismatch` a 300-sample mismatch run, `make crossings`
 the benches at the crossing corners, `make wiring` the extracted wiring of the
 tank nets, `make asymmetry` the link asymmetry record on the schematic core,
 `make layout-plot` the layout picture and `make plots` the
