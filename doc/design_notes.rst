@@ -974,7 +974,8 @@ gives the area to one of them and writes as=0 and ad=0 on the other. The kit's
 model wrapper tests ``as`` alone and gives a finger with as=0 its own default
 areas, so the netlist that sign-off simulated counted those junctions twice.
 Every frequency read about 0.8 % low, and the margins of 2.76 % quoted above
-were about 1.95 % at the bottom of the band at ss_hot. The 760 devices also
+were about 1.95 % at the bottom of the band at ss_hot. Its 728 MOS fingers, against
+100 MOS instances in the schematic, also
 made the tune run at ff_cold take up to 1667 s of CPU.
 
 ``scripts/merge_fingers.py`` now reads Magic's netlist (``make merged``, from
@@ -1197,6 +1198,20 @@ holds for iref only from -10 % to +4.9 %. That window stays listed in
 
 CPU time
 --------
+
+On the merged netlist (revision 4) the CI run of commit 4dcc3a8 (``.ci/run``
+on a clean clone) took 29.3 min on 8 cores and 203 min of CPU (201.7 min user,
+1.2 min system), 1.5 % over the 200-minute aim, which stays listed in
+``signoff/pending``. The benches' own CPU in that run, with every core busy:
+sequence 3389 s over 80 runs (27 to 73 s each), startup 2129 s over 18 runs
+(86 to 174 s), function 1869 s over 24 runs (66 to 108 s), tune 1770 s over
+4 runs (425 to 476 s, the longest run of CI), rotation 642 s over 36 runs,
+pushing 143 s, powerup 94 s over 8 runs and cv 2 s. Alone, a tune run takes
+290 to 315 s and a function run 60 to 72 s (``make views``, view C), against
+1525 to 1823 s and 230 to 287 s on Magic's per-finger netlist. The function
+bench is 3.5 to 3.9 times faster than per finger, under the factor of 4 that
+revision 4 expected. The figures below are the per-finger history.
+
 
 Magic writes one device per finger, so the extracted core holds about 760
 devices against the schematic's 132. The table gives the CPU of each bench's

@@ -348,7 +348,8 @@ which is not built, and become rows when it is.
      - met, C within 0.06 % of B in frequency; margins 2.72 % (ss_hot) and
        2.82 % (ff_cold), CI run of commit 5d07c75
    * - DR-31
-     - Magic writes one device per finger (760 MOS against 132). CI took
+     - Magic writes one device per finger (728 MOS fingers against 100 MOS
+       instances). CI took
        75 min on 8 cores, and the tune run at ff_cold took 1534 to 1667 s of
        CPU against signoff's 30-minute run limit.
      - CI; every later step
@@ -356,8 +357,9 @@ which is not built, and become rows when it is.
        (``scripts/merge_fingers.py``, ``make merged``).
      - CPU of each bench recorded (design notes, CPU time); whole CI timed on a
        clean clone.
-     - run limit met (tune 695 to 791 s of CPU a corner in CI under full
-       load, 290 to 310 s alone); CI time in the design notes (CPU time)
+     - met for wall time and runs (29.3 min on 8 cores, longest run 476 s,
+       CI run of commit 4dcc3a8); 203 min of CPU, 1.5 % over the 200-minute
+       aim, listed (``signoff/pending``)
    * - DR-32
      - The kit divides a device's outer fringe capacitance by its ng, so a
        merged device written with ng carries 1/ng of the fringe of its

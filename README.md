@@ -60,7 +60,9 @@ signoff's own table labels every row "met on the schematic", because the
 buffers and bias blocks stay schematic, while the core it simulates is the
 merged netlist (`build/merged/qvco_core.spice`).
 
-The three configurations ended with these verdicts in that run:
+The figures are the same in the later CI run of commit 4dcc3a8, which took
+29.3 min on 8 cores and 203 min of CPU. The three configurations ended with
+these verdicts in both runs:
 
 | Configuration | Last line |
 |---|---|
