@@ -5,9 +5,10 @@ CORNER ?= tt
 PYTHON ?= python3
 RUN ?= build/signoff/mudqvco/spec
 MISMATCH ?= build/signoff/mudqvco.sim.function/spec
+SWEEP ?= build/signoff/mudqvco.sim.tune/spec/tune
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim deps test pytest signoff layout merged layout-plot wiring cv rotation rest oxide pushing powerup settle iref mismatch crossings asymmetry views plots model fit cards record-sequence record-mismatch record-samples clean
+.PHONY: all sim deps test pytest signoff layout merged layout-plot wiring cv rotation rest oxide pushing powerup sweep settle iref mismatch crossings asymmetry views plots model fit cards record-sequence record-mismatch record-samples clean
 
 all: sim
 
@@ -89,6 +90,10 @@ iref: deps merged
 	-signoff sim $(CONFIG) rotation --corner ff_cold --at rotation=-1 --at vtune_step=4 --at iref_ua=90,110 --samples 0
 	signoff sim $(CONFIG) sequence --corner ff_cold --at kick=3 --at vtune_step=4 --at iref_ua=90,110 --samples 0
 
+# Tune bench with 25 Vtune levels at every locked corner, outside CI
+sweep: deps merged
+	signoff sim $(CONFIG) tune -j 4 --corner tt,ss_hot,ss_cold,ff_cold --at tune_levels=25
+
 # Settled frequency against the function bench's reading, outside CI
 settle: deps merged
 	signoff sim $(CONFIG) settle --corner tt
@@ -145,7 +150,7 @@ record-samples:
 # Datasheet curves from a sign-off run and a mismatch run
 plots: deps
 	$(PYTHON) scripts/plots.py tuning $(RUN)/tune doc/tuning.png
-	$(PYTHON) scripts/plots.py kvco $(RUN)/tune doc/kvco.png
+	$(PYTHON) scripts/plots.py kvco $(SWEEP) doc/kvco.png --suffix _tune_levels_25.0
 	$(PYTHON) scripts/plots.py startup $(RUN)/startup doc/startup.png --corner ss_hot --steps 0 2 4
 	$(PYTHON) scripts/plots.py mismatch $(MISMATCH)/values.csv doc/mismatch.png
 

@@ -1,10 +1,10 @@
 mudqvco tuning capacitor C-V
 
-* one tuning capacitor as placed in the core, well on vdd
+* one tuning slice as placed in the core, well on vdd
 vwell well 0 {vdd}
 vgate gate 0 dc 0 ac 1
 vtune tune 0 dc 0
-xcap tune gate tune well sg13_lv_pmos w=39.6u l=0.5u ng=18
+xcap tune gate tune well sg13_lv_pmos w=17.6u l=0.5u ng=8
 
 .control
 

@@ -21,33 +21,40 @@ set block_currents = ( @n.xdut.xbias.xpmos_diode.nsg13_lv_pmos[ids] @n.xdut.xbia
 + @iref[current] @rref[i] )
 
 * find the gate bias shift that start-up brings
-* The tuning gates settle towards vgb with a time constant near 20 ns after the tank
-* level moves at start-up. A first run measures that move on the gate replica, and the
-* second starts from vgb held below its operating point by the same amount, so its
-* gates reach about their settled bias when the tank level has moved.
-save v(xdut.vgb) v(replica_gate) v(out_i0_p) v(out_i0_n)
+* The tuning gates settle towards their level with a time constant near 20 ns after the
+* tank level moves at start-up. A first run measures that move on each level's gate
+* replica, and the second starts from each level held below its operating point by the
+* same amount, so its gates reach about their settled bias when the tank level has moved.
+save v(xdut.vgb1) v(xdut.vgb2) v(xdut.vgb3) v(replica_gate1) v(replica_gate2) v(replica_gate3) v(out_i0_p) v(out_i0_n)
 tran 2p 10n 0 2p
 set wr_singlescale
 set wr_vecnames
-wrdata first.txt v(xdut.vgb) v(replica_gate) v(out_i0_p) v(out_i0_n)
-meas tran vgb_start find v(xdut.vgb) at=0
-meas tran gate_window avg v(replica_gate) from=6n to=10n
-set vgb_reference = "$&vgb_start"
-let preset = 2 * vgb_start - gate_window
-alterparam vgb_preset = $&preset
+wrdata first.txt v(xdut.vgb1) v(xdut.vgb2) v(xdut.vgb3) v(replica_gate1) v(replica_gate2) v(replica_gate3)
++ v(out_i0_p) v(out_i0_n)
+foreach level 1 2 3
+  meas tran level_start find v(xdut.vgb{$level}) at=0
+  meas tran gate_window avg v(replica_gate{$level}) from=6n to=10n
+  set reference{$level} = "$&level_start"
+  let preset = 2 * level_start - gate_window
+  alterparam vgb{$level}_preset = $&preset
+end
 alterparam preset_on = 1
 reset
 
 * run again from the preset
 save v(out_i0_p) v(out_i0_n) v(out_i1_p) v(out_i1_n) v(out_q0_p) v(out_q0_n) v(out_q1_p) v(out_q1_n)
-+ i(vsupply) v(supply) v(xdut.d_ip) v(xdut.vgb) v(replica_gate) $block_currents
++ i(vsupply) v(supply) v(xdut.d_ip) v(xdut.vgb1) v(xdut.vgb2) v(xdut.vgb3) v(replica_gate1) v(replica_gate2)
++ v(replica_gate3) $block_currents
 tran 2p 10n 0 2p
-let vgb_reference = 0 * time + $vgb_reference
+let vgb_reference1 = 0 * time + $reference1
+let vgb_reference2 = 0 * time + $reference2
+let vgb_reference3 = 0 * time + $reference3
 
 * write waves for the post script
 let supply_current = -i(vsupply)
 wrdata waves.txt v(supply) v(out_i0_p) v(out_i0_n) v(out_i1_p) v(out_i1_n) v(out_q0_p) v(out_q0_n) v(out_q1_p) v(out_q1_n)
-+ supply_current v(xdut.d_ip) v(xdut.vgb) v(replica_gate) vgb_reference $block_currents
++ supply_current v(xdut.d_ip) v(xdut.vgb1) v(xdut.vgb2) v(xdut.vgb3) v(replica_gate1) v(replica_gate2) v(replica_gate3)
++ vgb_reference1 vgb_reference2 vgb_reference3 $block_currents
 rusage totalcputime
 .endc
 

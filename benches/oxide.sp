@@ -12,8 +12,10 @@ vtune_src vtune_drive 0 {vtune_v}
 .control
 set nets = ( v(vdd) v(xdut.tune) )
 foreach cell ip in qp qn
-  set nets = ( $nets v(xdut.g_{$cell}) v(xdut.d_{$cell}) v(xdut.xcore.xcell_{$cell}.gate_var)
-+ v(xdut.xcore.xcell_{$cell}.drain_var) v(xdut.xcore.xcell_{$cell}.tail_gate) )
+  set nets = ( $nets v(xdut.g_{$cell}) v(xdut.d_{$cell}) v(xdut.xcore.xcell_{$cell}.tail_gate) )
+  foreach level 1 2 3
+    set nets = ( $nets v(xdut.xcore.xcell_{$cell}.gate_var{$level}) v(xdut.xcore.xcell_{$cell}.drain_var{$level}) )
+  end
 end
 foreach link 1 2 3 4
   set nets = ( $nets v(xdut.m{$link}) v(xdut.xcore.xlink{$link}.drain_side) )

@@ -16,13 +16,15 @@ vtune_src vtune_drive 0 {vtune_v}
 .csparam sequence_stop = {kick == 3 && vdd < 1.2 ? 18e-9 : 12e-9}
 
 .control
-save v(out_i0_p) v(out_i0_n) v(out_q0_p) v(out_q0_n) v(out_i1_p) v(out_i1_n) v(out_q1_p) v(out_q1_n) v(replica_gate)
+save v(out_i0_p) v(out_i0_n) v(out_q0_p) v(out_q0_n) v(out_i1_p) v(out_i1_n) v(out_q1_p) v(out_q1_n) v(replica_gate1) v(replica_gate2)
++ v(replica_gate3)
 tran 2p $&sequence_stop 0 2p
 
 * write waves for the post script
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(out_i0_p) v(out_i0_n) v(out_q0_p) v(out_q0_n) v(out_i1_p) v(out_i1_n) v(out_q1_p) v(out_q1_n) v(replica_gate)
+wrdata waves.txt v(out_i0_p) v(out_i0_n) v(out_q0_p) v(out_q0_n) v(out_i1_p) v(out_i1_n) v(out_q1_p) v(out_q1_n) v(replica_gate1) v(replica_gate2)
++ v(replica_gate3)
 rusage totalcputime
 .endc
 

@@ -10,7 +10,7 @@
 + out_i0_p out_i0_n out_i1_p out_i1_n out_q0_p out_q0_n out_q1_p out_q1_n
 
 * core, tank nets kept at this level for the benches
-xcore vdd vss g_ip g_in g_qp g_qn d_ip d_in d_qp d_qn m1 m2 m3 m4 tune nbias vgb qvco_core
+xcore vdd vss g_ip g_in g_qp g_qn d_ip d_in d_qp d_qn m1 m2 m3 m4 tune nbias vgb1 vgb2 vgb3 qvco_core
 
 * windings, dots on g_ip and d_in
 xtank_i g_ip d_ip d_in g_in transformer
@@ -18,7 +18,7 @@ xtank_q g_qp d_qp d_qn g_qn transformer
 
 * bias
 xbias vdd vss iref nbias nbuf vbb tail_mirror
-xvbias vdd vss vtune m1 m2 m3 m4 tune vgb varactor_bias
+xvbias vdd vss vtune m1 m2 m3 m4 tune vgb1 vgb2 vgb3 varactor_bias
 
 * buffers, two on each phase
 xbuf_i0 vdd vss buf_ip buf_in out_i0_p out_i0_n nbuf vbb cml_buffer

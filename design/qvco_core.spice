@@ -1,12 +1,12 @@
 * mudqvco quadrature core
 
-.subckt qvco_core vdd vss g_ip g_in g_qp g_qn d_ip d_in d_qp d_qn m1 m2 m3 m4 tune nbias vgb
+.subckt qvco_core vdd vss g_ip g_in g_qp g_qn d_ip d_in d_qp d_qn m1 m2 m3 m4 tune nbias vgb1 vgb2 vgb3
 
 * colpitts cells
-xcell_ip vdd vss g_ip d_ip d_in tune nbias vgb qvco_cell
-xcell_in vdd vss g_in d_in d_ip tune nbias vgb qvco_cell
-xcell_qp vdd vss g_qp d_qp d_qn tune nbias vgb qvco_cell
-xcell_qn vdd vss g_qn d_qn d_qp tune nbias vgb qvco_cell
+xcell_ip vdd vss g_ip d_ip d_in tune nbias vgb1 vgb2 vgb3 qvco_cell
+xcell_in vdd vss g_in d_in d_ip tune nbias vgb1 vgb2 vgb3 qvco_cell
+xcell_qp vdd vss g_qp d_qp d_qn tune nbias vgb1 vgb2 vgb3 qvco_cell
+xcell_qn vdd vss g_qn d_qn d_qp tune nbias vgb1 vgb2 vgb3 qvco_cell
 
 * ring links, I+ to Q- to I- to Q+
 * This order makes I lead Q. Reversing it reverses the sequence.
@@ -17,7 +17,7 @@ xlink4 vdd vss d_qp g_ip m4 qvco_link
 
 .ends qvco_core
 
-.subckt qvco_cell vdd vss gate drain partner tune nbias vgb
+.subckt qvco_cell vdd vss gate drain partner tune nbias vgb1 vgb2 vgb3
 
 * colpitts device, eight slices of 15.2 um, wide for gm/Id at the 1.3 mA rest current
 * Its gain is the only one that favours the I-leading rotation, so it is kept large
@@ -53,14 +53,31 @@ xrtail nbias tail_gate vss rhigh w=0.5u l=6.5u ; 22 kohm, keeps nbias off the ta
 xcross partner tail_gate cap_cmim w=5.3u l=5.3u
 xdivider tail_gate vss cap_cmim w=10.5u l=10.5u
 
-* tuning capacitors, 0.78 pF coupling, 60 to 240 fF MOS
-* The MOS gate sits at vgb, not at the tank level, so the C-V step falls mid-Vtune.
-xcg gate gate_var cap_cmim w=22.7u l=22.7u
-xrg vgb gate_var vss rhigh w=0.5u l=6.5u ; 22 kohm, Q above 100 against the capacitor
-xvg tune gate_var tune vdd sg13_lv_pmos w=39.6u l=0.5u ng=18 ; 2.2u fingers, range for 2.5 % beyond each band edge
-xcd drain drain_var cap_cmim w=22.7u l=22.7u
-xrd vgb drain_var vss rhigh w=0.5u l=6.5u ; matches xrg
-xvd tune drain_var tune vdd sg13_lv_pmos w=39.6u l=0.5u ng=18 ; matches xvg
+* tuning capacitors, three slices on each side, one on each gate level
+* A slice's C-V step sits about 0.45 V above its level in Vtune, so the three levels
+* spread the step over the range. The slices add a third more MOS width than the
+* former capacitor, which leaves 3 % beyond each band edge with the steps spread.
+* Each slice resistor is twice the former 22 kohm, so a tank node sees 1.5 times the
+* former gate loss. Kick 3 at ss_hot still starts within 17 ns, and the lower
+* resistance takes the slices' noise down.
+xcg1 gate gate_var1 cap_cmim w=15.1u l=15.1u ; keeps the former coupling ratio, so the gate swing stays
+xcg2 gate gate_var2 cap_cmim w=15.1u l=15.1u
+xcg3 gate gate_var3 cap_cmim w=15.1u l=15.1u
+xrg1 vgb1 gate_var1 vss rhigh w=0.5u l=13u ; 44 kohm
+xrg2 vgb2 gate_var2 vss rhigh w=0.5u l=13u
+xrg3 vgb3 gate_var3 vss rhigh w=0.5u l=13u
+xvg1 tune gate_var1 tune vdd sg13_lv_pmos w=17.6u l=0.5u ng=8 ; 2.2u fingers, range for 2.5 % beyond each band edge
+xvg2 tune gate_var2 tune vdd sg13_lv_pmos w=17.6u l=0.5u ng=8
+xvg3 tune gate_var3 tune vdd sg13_lv_pmos w=17.6u l=0.5u ng=8
+xcd1 drain drain_var1 cap_cmim w=15.1u l=15.1u ; matches the gate side
+xcd2 drain drain_var2 cap_cmim w=15.1u l=15.1u
+xcd3 drain drain_var3 cap_cmim w=15.1u l=15.1u
+xrd1 vgb1 drain_var1 vss rhigh w=0.5u l=13u
+xrd2 vgb2 drain_var2 vss rhigh w=0.5u l=13u
+xrd3 vgb3 drain_var3 vss rhigh w=0.5u l=13u
+xvd1 tune drain_var1 tune vdd sg13_lv_pmos w=17.6u l=0.5u ng=8
+xvd2 tune drain_var2 tune vdd sg13_lv_pmos w=17.6u l=0.5u ng=8
+xvd3 tune drain_var3 tune vdd sg13_lv_pmos w=17.6u l=0.5u ng=8
 
 .ends qvco_cell
 

@@ -1,6 +1,6 @@
 * mudqvco varactor bias
 
-.subckt varactor_bias vdd vss vtune m1 m2 m3 m4 tune vgb
+.subckt varactor_bias vdd vss vtune m1 m2 m3 m4 tune vgb1 vgb2 vgb3
 
 * tune node feed
 * The four phases cancel on tune, so a small resistor keeps the FM noise down.
@@ -12,12 +12,22 @@ xrm2 vdd m2 vss rhigh w=0.5u l=6.5u ; 22 kohm, far above the pair's reactance
 xrm3 vdd m3 vss rhigh w=0.5u l=6.5u ; 22 kohm, far above the pair's reactance
 xrm4 vdd m4 vss rhigh w=0.5u l=6.5u ; 22 kohm, far above the pair's reactance
 
-* tuning gate bias, 0.144 vdd
-* The string runs under 1 uA, so rhigh flicker stays small, and its 170 kohm
-* Thevenin resistance with xcgb puts the pole near 90 kHz.
-xrtop vdd vgb vss rhigh w=0.5u l=405u ; 1.2 Mohm
-xrbottom vgb vss vss rhigh w=0.5u l=68.2u ; 0.2 Mohm, puts the C-V step at mid-Vtune
-xcgb_a vgb vss cap_cmim w=57.7u l=57.7u ; 5 pF, two halves since one MIM device may not exceed 5625 um2
-xcgb_b vgb vss cap_cmim w=57.7u l=57.7u ; 5 pF, with xcgb_a 10 pF
+* tuning gate levels, 0.05, 0.30 and 0.51 of vdd
+* The string runs under 1 uA, so rhigh flicker stays small. The lowest level keeps
+* the lowest slice's gate to well within the oxide limit at ff_cold. Its Thevenin
+* resistance is only 66 kohm, so its noise current is the largest, and it gets 20 pF
+* where the upper levels, at about 300 kohm, get 10 pF.
+xrtop vdd vgb3 vss rhigh w=0.5u l=231.9u ; 0.69 Mohm
+xrupper vgb3 vgb2 vss rhigh w=0.5u l=99.4u ; 0.29 Mohm
+xrlower vgb2 vgb1 vss rhigh w=0.5u l=118.3u ; 0.35 Mohm
+xrbottom vgb1 vss vss rhigh w=0.5u l=23.7u ; 0.07 Mohm
+xcgb1_a vgb1 vss cap_cmim w=57.7u l=57.7u ; 5 pF, since one MIM device may not exceed 5625 um2
+xcgb1_b vgb1 vss cap_cmim w=57.7u l=57.7u
+xcgb1_c vgb1 vss cap_cmim w=57.7u l=57.7u
+xcgb1_d vgb1 vss cap_cmim w=57.7u l=57.7u
+xcgb2_a vgb2 vss cap_cmim w=57.7u l=57.7u
+xcgb2_b vgb2 vss cap_cmim w=57.7u l=57.7u
+xcgb3_a vgb3 vss cap_cmim w=57.7u l=57.7u
+xcgb3_b vgb3 vss cap_cmim w=57.7u l=57.7u
 
 .ends varactor_bias

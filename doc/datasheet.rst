@@ -16,18 +16,21 @@ oscillator, sinks its current in class C. Each drain reaches the next cell's
 gate through a 206 ohm rppd and a back-to-back pair of sg13_lv MOS capacitors.
 The ring closes with one crossover, so the four cells settle 90 deg apart, and
 the link resistors make the Q-leading rotation lossy, so I leads Q from any
-start. The two windings of each transformer are 1.004 nH with k = 0.6 and
+start. The two windings of each transformer are 0.922 nH with k = 0.6 and
 Q = 12 at 8 GHz, and sit outside the drawn core.
 
-Eight MOS capacitors, coupled to the tank nets through 0.78 pF cap_cmim and
-biased at vgb = 0.144 vdd through 22 kohm each, tune the frequency. vgb comes
-from a 1.4 Mohm rhigh string with 10 pF to vss, so its noise is filtered above
-about 90 kHz. The frequency falls as vtune
-rises, steeply between 0.45 and 0.8 V and flat near the ends. Kvco peaks at
--2.3 to -2.8 GHz/V near 0.6 V and falls below -0.3 GHz/V within about
-0.25 V of either end (below -0.6 GHz/V at the top at ss_cold), so your loop
-must allow for a gain that changes tenfold across the range. Mid-tune
-(vtune = vdd/2) is 8.05 GHz at tt.
+Eight MOS capacitors tune the frequency, each split into three slices. A slice
+is coupled to its tank net through a 15.1 um square cap_cmim and biased through
+44 kohm of rhigh at one of three gate levels, vgb1 to vgb3 at 0.05, 0.30 and
+0.51 vdd. The levels come from one 1.4 Mohm rhigh string with 20 pF on vgb1 and
+10 pF on each of the others, which puts their poles between about 45 and
+120 kHz.
+Each slice's C-V step lies about 0.45 V above its level in Vtune, so the three
+steps spread over the range and the frequency falls evenly as vtune rises.
+Kvco peaks at 1.49 times its mean at tt and at most 1.67 times at the other
+corners, about -1.4 to -1.8 GHz/V, and falls to about -0.1 GHz/V near
+vtune = 0.1 V, where no slice has started its step. Mid-tune
+(vtune = vdd/2) is 8.15 GHz at tt.
 
 The bias mirror takes 100 uA at iref and sets the core tails and the buffers.
 Its nbias reaches the tails through 160 kohm with 10 pF to vss, a pole near
@@ -105,14 +108,14 @@ start always turns into I leading Q.
 Reference current
 -----------------
 
-The core's loop gain follows iref. With iref from 90 to 110 uA, kick 3 at
-ss_hot reaches 90 % within 15.9 ns (90 uA) and 9.9 ns (110 uA), and after
-kick 3 at ff_cold, top step, I leads Q by 89.93 and 89.91 deg (``make
-iref``). Start-up and the sequence therefore hold over 100 uA +-10 %. The
-reverse rotation on its own decays only up to about 105 uA at ff_cold, top
-step (+0.096 /ns at 110 uA), so above that the sequence rests on the forward
-rotation outgrowing it, as it does under mismatch. Keep iref within -10 % and
-+5 % of 100 uA to hold that decay too.
+The core's loop gain follows iref. At ss_hot, kick 3 at the top of the Vtune
+range reaches 90 % within 19.2 ns with iref at 95 uA and 12.2 ns at 110 uA,
+and at 90 uA it has not settled within 30 ns. After kick 3 at ff_cold, top
+step, I leads Q by 89.92 deg at 90 uA and 89.86 deg at 110 uA. The reverse
+rotation on its own decays at 90 and 95 uA but grows at +0.10 /ns at 110 uA,
+so somewhere between 100 and 110 uA the sequence starts to rest on the forward rotation outgrowing
+it, as it does under mismatch (``make iref`` and a run at 95 uA). Keep iref
+within -5 % and +5 % of 100 uA.
 
 Power-up
 --------
@@ -369,19 +372,23 @@ Behavioural model
 ``model/mudqvco.va`` is a Verilog-A model for OpenVAF with the macro's own
 ports. Each oscillator is a van der Pol resonator at its winding loop (the two
 windings of one transformer in series): the windings' 3.21 nH and 13.5 ohm, the
-core's capacitance with the tuning step, a negative conductance with a cubic
-limit, and a link from the other oscillator whose phase sets the rotation. The
-tuning capacitors' step is evaluated at their own instantaneous voltage, so
+core's capacitance with three tuning steps, one for each gate level, a
+negative conductance with a cubic limit, and a link from the other oscillator
+whose phase sets the rotation. Each step has its own size, centre and width.
+The tuning capacitors' steps are evaluated at their own instantaneous voltage, so
 the model's tuning curve is averaged over the tank swing as the circuit's is.
 The buffers are stiff limiting outputs whose gain already includes the 50 fF
 loads.
 
 The model bench fits the model at each corner. It first runs the whole circuit
-at mid-tune and reads the tank nets' mean levels, the gate bias and the loop
-amplitude. It then cuts the windings in its own copy of the top level, holds
-each tank net at its level, and reads the core's admittance at 8 GHz at 14
-Vtune levels. The windings' L and loss come from the transformer's defaults.
-The fitted model then runs at mid-tune, and the bench prints both frequencies.
+at mid-tune and reads the tank nets' mean levels, each gate level's bias and
+the loop amplitude. It then cuts the windings in its own copy of the top level,
+holds each tank net and each gate level at its level, and reads the core's
+admittance at 8 GHz at 35 Vtune levels. It also reads the core's gain at rest,
+so that the model's excess gain at start is the core's. The windings' L and
+loss come from the transformer's defaults. The fitted model then starts in the
+forward rotation, runs at mid-tune until it has settled, and the bench prints
+both frequencies.
 
 .. list-table::
    :header-rows: 1
@@ -428,7 +435,7 @@ under a second, against about 75 s of CPU for 10 ns of the extracted
 circuit. Note these limits:
 
 - The model's limit is set to the loop amplitude of the transistor run, and
-  its start-up rate is that of the tank at its oscillating bias, so it gives
+  its gain at start is the core's at rest only in small signal, so it gives
   no start-up time.
 - The outputs swing 460 mVpp at tt against 599 mVpp for the transistors
   (before revision 3).

@@ -799,6 +799,76 @@ has among the locked corners. The kick-3 sequence bench at every crossing and
 all five Vtune steps read I leading Q by 89.41 to 89.64 deg, with a
 quadrature error of at most 0.59 deg.
 
+With the three-level tuning (0.922 nH windings, 44 kohm slice resistors),
+``make crossings`` gave the figures below, 23 min on 8 cores and 137 min of
+CPU. The narrowest band edges are 7.46 GHz (sf, 4.3 % below the band) and
+8.45 GHz (ff at 1.08 V, 3.0 % above it), every Kvco ratio is within 1.6, and
+the reverse rotation decays at every crossing, most weakly at the fs skew
+(-0.17 /ns at the top step). The kick-3 sequence read I leading Q by 89.84 to
+89.97 deg at every crossing and Vtune step, with a quadrature error of at most
+0.16 deg. No crossing is worse than a locked corner in a way that would call
+for a fifth corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Mid-tune
+     - Swing
+     - Tuning range
+     - Kvco peak ratio
+     - Forward growth, least
+     - Reverse growth, most
+   * - ss, 1.32 V, 85 C, wcs passives
+     - 8.12 GHz
+     - 636 mVpp
+     - 7.42 to 8.47 GHz
+     - 1.50
+     - 1.17 /ns
+     - -0.64 /ns
+   * - ss, 1.32 V, -20 C, wcs passives
+     - 8.19 GHz
+     - 691 mVpp
+     - 7.45 to 8.49 GHz
+     - 1.54
+     - 1.89 /ns
+     - -0.20 /ns
+   * - ff, 1.08 V, 85 C, bcs passives
+     - 8.07 GHz
+     - 481 mVpp
+     - 7.43 to 8.45 GHz
+     - 1.41
+     - 0.79 /ns
+     - -1.35 /ns
+   * - sf, 1.08 V, 85 C, bcs passives
+     - 8.13 GHz
+     - 468 mVpp
+     - 7.46 to 8.47 GHz
+     - 1.45
+     - 0.69 /ns
+     - -1.42 /ns
+   * - fs, 1.32 V, -20 C, wcs passives
+     - 8.15 GHz
+     - 694 mVpp
+     - 7.42 to 8.47 GHz
+     - 1.51
+     - 1.92 /ns
+     - -0.17 /ns
+   * - tt, 1.2 V, 85 C
+     - 8.10 GHz
+     - 562 mVpp
+     - 7.42 to 8.46 GHz
+     - 1.44
+     - 0.98 /ns
+     - -0.98 /ns
+   * - tt, 1.2 V, -20 C
+     - 8.18 GHz
+     - 619 mVpp
+     - 7.46 to 8.48 GHz
+     - 1.52
+     - 1.65 /ns
+     - -0.60 /ns
+
 Model fit at the operating point
 --------------------------------
 
@@ -1195,6 +1265,131 @@ Start-up stays within 17 ns and I still leads Q after kick 3 over 90 to
 rotation itself grows from about 105 uA, so the row that asks it to decay
 holds for iref only from -10 % to +4.9 %. That window stays listed in
 ``signoff/pending``, and it goes into the gain budget of the next core change.
+
+With the three-level tuning the same runs (``make iref``, and 95 uA by hand)
+read kick 3 at ss_hot, top step, at 19.19 ns with 95 uA and 12.19 ns with
+110 uA, and at 90 uA the swing was still growing at the end of the 30 ns
+window. The reverse rotation at ff_cold, top step, read -0.284, -0.182 and
++0.101 /ns at 90, 95 and 110 uA, and the kick-3 sequence there ended with I
+leading Q by 89.92 and 89.86 deg at 90 and 110 uA. The slices' added tank
+capacitance and gate loss moved the start-up edge of the window up, so
+start-up within the 20 ns row now needs iref of at least about 95 uA. The
+window stays listed.
+
+Three-level tuning
+------------------
+
+With one gate level the C-V step of every tuning capacitor fell in the same
+fifth of the Vtune range, so Kvco peaked at 2.4 times its mean at tt (DR-20).
+Each of the eight tuning capacitors is now three slices, one on each of three
+gate levels, vgb1 < vgb2 < vgb3. A slice has its own cap_cmim coupling
+(15.1 um square), its own rhigh gate resistor and a pMOS capacitor of eight
+2.2 um fingers, so a capacitor carries a third more MOS width than before. The
+levels come from one rhigh string in ``varactor_bias`` at 0.05, 0.30 and 0.51
+of vdd, with 20 pF on vgb1 and 10 pF on each of the others.
+
+A slice's step sits about 0.45 V above its level in Vtune, so the levels
+cannot spread the steps below about 0.5 V. The lowest level is held at 0.05 vdd
+by the oxide row: its slice's gate swings about 0.38 V below its level, and the
+well is on vdd. Each step must also be mostly complete by 0.98 V at ss_hot, or
+the bottom of the band is lost. Runs of the tune bench's circuit at fixed
+Vtune, on the merged netlist with its tuning capacitors split by hand into
+slices (nine 12.5 ns transients per corner with one preset shift for all
+levels), placed the levels:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Levels (of vdd)
+     - Fingers a slice
+     - Kvco peak ratio, tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - f_max at ff_cold over f_min at ss_hot
+   * - 0.06, 0.28, 0.52
+     - 6
+     - 1.58
+     - 1.63
+     - 1.70
+     - 1.50
+     - 1.092
+   * - 0.04, 0.22, 0.40
+     - 6
+     - 1.74
+     - 1.74
+     - not run
+     - 1.73
+     - 1.104
+   * - 0.04, 0.20, 0.36
+     - 8
+     - 1.89
+     - 1.87
+     - not run
+     - 1.85
+     - 1.137
+   * - 0.05, 0.26, 0.47
+     - 8
+     - 1.59
+     - 1.64
+     - not run
+     - 1.55
+     - 1.127
+   * - 0.05, 0.30, 0.51
+     - 8
+     - 1.49
+     - 1.60
+     - 1.69
+     - 1.43
+     - 1.121
+
+Both band edges with 2.5 % beyond them need a ratio of at least 1.105.
+Levels close together keep the range but peak Kvco where the steps overlap,
+and levels spread apart flatten Kvco but leave the top slice unfinished at
+ss_hot. The third more MOS width pays for the spread. The winding inductance
+was then cut from 1.004 to 0.922 nH to centre the band on the drawn core.
+
+Each slice resistor loads the tank through its coupling capacitor, and a tank
+node now has three. Kick 3 at ss_hot, top step, on the drawn core with
+0.952 nH windings (``signoff sim signoff/mudqvco.toml startup --corner ss_hot
+--at kick=3 --at vtune_step=4``, one schematic and extracted netlist for each
+resistor) reached 90 % in 14.94 ns with 66 kohm (the former loss), 15.30 ns
+with 44 kohm and 15.71 ns with 33 kohm. The noise of a slice resistor below
+its gate pole grows with its resistance, and 44 kohm was taken as the lowest
+value that keeps a margin to 17 ns once the windings are re-centred. With
+0.922 nH the same run reads 15.70 ns.
+
+Every frequency bench presets each level on its own. The gate replica now
+copies one slice of each side on each level, driven from the tank nets through
+the kit's own coupling capacitor, MOS capacitor and resistor, so each replica
+is the tank's mean level times the coupling ratio, filtered by the gate time
+constant, with the MOS capacitor's rectification included. The time constant is
+about 20 ns, as before. The function, pushing and settle benches hold each
+level at twice its operating point less its replica's window mean. The tune
+bench extrapolates each level's shift from the two Vtune levels before and
+reruns a level whose largest replica offset, times the slope from the level
+before, moves it by more than 5 MHz. Every slice pushes the frequency the same
+way, so the largest offset times the whole slope bounds what the three do
+together.
+
+The model's C(Vtune) is now three steps, one per level, each with its own
+size, centre and width, fitted from the core's admittance at 35 Vtune levels
+with each level held at its own gates' mean. On the merged netlist the steps
+sat 0.37 to 0.51 V above their gates, the top one lower because of the body
+effect, and the top step was always the widest. With the 44 kohm slices the
+core at ss_cold had almost no excess gain left at its oscillating bias
+(+0.002 mS), so the fitted card would not start. The fit now also reads the
+core at its DC operating point and sets the model's gain at start to the
+core's at rest (-0.72 to -1.25 mS over the corners), and the model bench
+starts the model in the forward rotation and fails unless its frequency and
+swing have settled to 0.05 % over its last two 4 ns windows. Fault B now
+gives the I winding 1.106 nH, 20 % above the 0.922 nH default. On a patched
+copy the model bench read errors of 2.08 % at tt (I leading Q by only 14 deg),
+2.56 % at ss_hot and 9.94 % at ff_cold, so the row fails.
+
+The oxide bench (``make oxide``, schematic core, ff_cold) read the lowest
+slice's gate to well at 1.565 V at Vtune = 0.1 V and 1.462 V at 1.22 V, the
+middle slice 1.236 V and the top slice 1.018 V.
 
 CPU time
 --------

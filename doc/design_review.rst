@@ -9,8 +9,8 @@ and R2-1 to R2-3 and on the extracted core for DR-12 to DR-44. The rows DR-1 to
 DR-11 are from the first review, R2-1 to R2-3 from the second review of the
 plan, DR-12 to DR-17 from the review of the built circuit, the drawn core
 and the model plan, and DR-18 to DR-29 from the review of the signed-off macro
-and of revision 3 of the plan. Revision 3 is built in two steps, and the rows
-whose fix is the three-level tuning are open until the second step. DR-30 to
+and of revision 3 of the plan. Revision 3 was built in two steps, the second
+being the three-level tuning. DR-30 to
 DR-38 are from the review of the quiet bias and of revision 4 (the merged
 netlist of the drawn core), and DR-44 from runs on the merged netlist with the
 reference current moved. DR-39 to DR-43 belong to revision 5, the coarse band,
@@ -244,9 +244,13 @@ which is not built, and become rows when it is.
      - The band is held by a fifth of the Vtune range, and the largest slope is
        2.4 times the mean.
      - quality of the tuning; FM noise
-     - Three gate levels, each a slice of every tuning capacitor.
-     - Row on the tune bench, next step of revision 3.
-     - open, not built (``signoff/pending``)
+     - Three gate levels at 0.05, 0.30 and 0.51 vdd, each a slice of every
+       tuning capacitor, with a third more MOS width (design notes,
+       Three-level tuning).
+     - Rows ``kvco_peak_ratio_typical`` and ``kvco_peak_ratio_corners`` on the
+       tune bench in CI; ``make crossings``; ``make sweep`` for the Kvco curve.
+     - met, 1.49 at tt and at most 1.67 at the other locked corners, 1.54 at
+       the crossings
    * - DR-21
      - No bench moved the supply, and pushing was about +0.5 GHz/V, unguarded.
      - supply sensitivity of the LO
@@ -275,37 +279,42 @@ which is not built, and become rows when it is.
      - Revision 3's budget: tank at most -105 dBc/Hz and each of six bias lines
        at most -112 dBc/Hz, in the design notes (Targets of revision 3).
      - pnoise bench prints every line and the total, at tt in CI.
-     - open, the gate resistors, tune and gate levels miss their lines
-       (``signoff/pending``)
+     - total met, -101.23 dBc/Hz at tt; the slice resistors (-104.8) and the
+       tail resistors (-109.9) miss their lines (``signoff/pending``)
    * - DR-24
      - Three slices at 22 kohm triple the gate loss, and with a stiff vgb the
        offset check no longer sees the gates.
      - startup, phase_noise, the tune and model readings
      - Replicas of one tuning gate on each side read the gates' start-up shift
        in every frequency bench, the model and the pnoise bench (design notes,
-       Gate bias with a stiff vgb). The slice resistor comes with the
-       three-level tuning.
-     - Gate offset on every frequency bench in CI; ``make settle`` at tt.
-     - replica built; slices open (``signoff/pending``)
+       Gate bias with a stiff vgb), now one per level and side. The slice
+       resistor is 44 kohm, chosen from kick 3 at ss_hot first (design notes,
+       Three-level tuning).
+     - Gate offset on every frequency bench in CI; row ``startup``; kick 3 at
+       ss_hot with 66, 44 and 33 kohm.
+     - met, kick 3 at ss_hot 15.7 ns; ``make settle`` not rerun
    * - DR-25
      - The levels' placement leaves little tuning margin, a ground-referenced
        level moves with the rhigh corner, and the lowest slice's gate to well
        nears 1.65 V at ff_cold.
      - tuning margin, Kvco budget, oxide
      - Oxide and junction stress as rows of ``signoff/stress.toml`` at ff_cold
-       at both Vtune ends. The levels come with the three-level tuning.
+       at both Vtune ends, every slice read. The levels stay fractions of vdd,
+       placed from fixed-Vtune runs at every locked corner, and the MOS width
+       grew by a third (design notes, Three-level tuning).
      - Rows ``oxide_stress`` and ``link_junction`` in CI. Tune bench at every
-       locked corner in CI.
-     - oxide met; levels open (``signoff/pending``)
+       locked corner in CI and ``make crossings``.
+     - met, lowest slice 1.565 V at ff_cold; margins 2.86 % and 2.91 %
    * - DR-26
      - A 15 kohm string carrying 80 uA has loud rhigh flicker, and 100 pF a
        level would be needed to filter it.
      - phase_noise, area, pushing
-     - A 1.4 Mohm rhigh string (0.8 uA, 170 kohm Thevenin) with 10 pF of
-       cap_cmim to vss on vgb, and 160 kohm with 10 pF on nbias, poles near
-       100 kHz; the benches keep their preset.
+     - A 1.4 Mohm rhigh string (0.8 uA, 66 to 350 kohm Thevenin at its three
+       taps) with cap_cmim to vss on each level, and 160 kohm with 10 pF on
+       nbias; the benches keep their preset, one per level.
      - The estimate's ``pn_levels_dbc`` and ``pn_nbias_dbc``; row ``powerup``.
-     - met for one level; the three levels open
+     - met, one string with 20 pF on vgb1 and 10 pF on vgb2 and vgb3;
+       ``pn_levels_dbc`` -112.3 dBc/Hz
    * - DR-27
      - A power-up row on the oscillating extracted core would cost 50 to
        77 hours a corner, and the plan's CPU line was below the measured CI.

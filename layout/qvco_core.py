@@ -28,6 +28,12 @@ TEXT = 25
 # that cut the extracted tank capacitance, and Activ.nofill also loses every gate.
 NO_METAL_FILL = (160, 0)
 
+# Size the tuning slices, which the PCells follow
+MIM_SIDE = 15.1
+FINGERS = 8
+FINGER_WIDTH = 2.2
+RESISTOR_LENGTH = 13.0
+
 
 def nm(value):
     return int(round(value * 1000))
@@ -56,6 +62,12 @@ class Frame:
         if self.sign > 0:
             return side
         return "top" if side == "bottom" else "bottom"
+
+    def lifted(self, rise):
+        return Frame(self.x0, self.y(rise), self.sign)
+
+    def flipped(self, at):
+        return Frame(self.x0, self.y(at), -self.sign)
 
 
 FLAT = Frame()
@@ -189,11 +201,30 @@ class Mos:
         return centre
 
 
+# Set the tuning block
+# Six slices stand in two rows of three, the upper row drawn as the lower one
+# mirrored. The middle column holds a gate slice below and a drain slice above,
+# each joined across to the column under its bus, so the gate side is the drain
+# side turned end for end. A gate resistor is longer than a row, so it runs from
+# its gate bar past the mid-line, and its far end drops to its level rail there.
+SLICE_GAP = 2.2
+SLICE_PITCH = round(MIM_SIDE + SLICE_GAP, 3)
+BLOCK = round(2.0 + MIM_SIDE + SLICE_PITCH, 3)
+VARACTOR_X = 2.0
+VARACTOR_Y = 1.6
+VARACTOR_WIDTH = round(0.68 + (FINGERS - 1) * 0.88 + 0.5, 3)
+RESISTOR_X = round(VARACTOR_X + VARACTOR_WIDTH + 1.66, 3)
+# Column, row and gate level of each slice, gate side first
+SLICES = [(0, 0, 1), (1, 0, 2), (0, 1, 3), (2, 1, 1), (1, 1, 2), (2, 0, 3)]
+
 # Set the floorplan
-WIDTH = 56.0
-HEIGHT = 62.22
 GATE_X = 4.5
 DRAIN_X = 47.5
+# Column origins of the slices, the drain column reaching at least 2 um past the drain bus
+SLICE_X = (0.0, SLICE_PITCH, max(2 * SLICE_PITCH, round(DRAIN_X + 0.4 - MIM_SIDE, 3)))
+# The drain column keeps the gate column's 2.06 um from the shield beside it.
+WIDTH = max(56.0, round(SLICE_X[2] + 1.6 + MIM_SIDE + 2.06 + 0.95 + 1.41, 3))
+HEIGHT = round(BLOCK + 37.52, 3)
 BUS = 1.5
 COLUMNS = 1 if unit else 2
 TIER = 18.2
@@ -203,32 +234,41 @@ STRIP = 14.2
 Q_ROW = HEIGHT + 2 * (GAP + TIER) + STRIP
 CORE_TOP = Q_ROW + HEIGHT
 LEFT = -13.0
-RIGHT = COLUMNS * WIDTH + 22.0
+RIGHT = COLUMNS * WIDTH + 28.0
 
-# Cross-coupling wires run in band A from a west cell and in band B from an east
-# one, 4 um clear of the divider's top plate, which is on the tail gate.
-BAND_B = (36.74, 38.64)
-PLATE = (45.24, 50.28)
-BAND_A = (56.88, 58.78)
-NBIAS = (50.96, 51.56)
+# The Colpitts device, tail and divider are drawn above the tuning block, from
+# its top edge. Cross-coupling wires run in band A from a west cell and in band B
+# from an east one, 4 um clear of the divider's top plate, which is on the tail gate.
+BAND_B = (12.04, 13.94)
+PLATE = (20.54, 25.58)
+BAND_A = (32.18, 34.08)
+NBIAS = (26.26, 26.86)
 
-# Horizontal rails of one cell: net, level, y1, y2
+# Horizontal rails of the lower slice row: net, level, y1, y2
+FAR = round(VARACTOR_Y + FINGER_WIDTH, 3)
+ROW_RAILS = [
+    ("tune", M2, FAR + 0.2, FAR + 1.0),
+    ("tune", M3, FAR, FAR + 1.4),
+    ("vdd", M2, FAR + 1.5, FAR + 2.7),
+]
+# Gate level rails, one pitch apart about the block's mid-line
+LEVEL_RAILS = [("vgb%d" % level, M2, BLOCK / 2 + offset - 0.275, BLOCK / 2 + offset + 0.275)
+               for level, offset in ((1, -1.0), (2, 0.0), (3, 1.0))]
+TUNING_RAILS = (ROW_RAILS + [(net, level, BLOCK - y2, BLOCK - y1) for net, level, y1, y2 in ROW_RAILS]
+                + LEVEL_RAILS)
+# Horizontal rails above the tuning block
 CELL_RAILS = [
-    ("vgb", M2, 5.95, 6.5),
-    ("vdd", M2, 9.3, 10.5),
-    ("tune", M2, 11.0, 11.8),
-    ("tune", M3, 10.6, 12.0),
-    ("vdd", M1, 30.0, 31.5),
-    ("vdd", M2, 30.0, 31.5),
-    ("vss", M1, 34.7, 36.2),
-    ("vss", M2, 34.7, 36.2),
+    ("vdd", M1, 5.3, 6.8),
+    ("vdd", M2, 5.3, 6.8),
+    ("vss", M1, 10.0, 11.5),
+    ("vss", M2, 10.0, 11.5),
     ("nbias", M2) + NBIAS,
 ]
 # Horizontal rails of one tier, in its own frame
 TIER_RAILS = [("vss", M2, 4.3, 5.7), ("vdd", M1, 16.4, 17.8)]
 # Bus landings of the gate and drain, from the pad below the bus to TopMetal2
-GATE_TOWER = (2.5, 23.0, 6.5, 27.28)
-DRAIN_TOWER = (45.1, 27.6, 49.9, 33.0)
+GATE_TOWER = (2.5, -1.7, 6.5, 2.58)
+DRAIN_TOWER = (45.1, 2.9, 49.9, 8.3)
 
 # Vertical straps: net, level, x1, x2
 EAST = COLUMNS * WIDTH
@@ -237,109 +277,148 @@ STRAPS = [
     ("vss", M4, LEFT + 5.5, LEFT + 9.5),
     ("vss", M4, EAST + 3.5, EAST + 7.5),
     ("tune", M3, EAST + 8.5, EAST + 10.5),
-    ("vgb", M4, EAST + 11.5, EAST + 13.5),
-    ("nbias", M3, EAST + 14.5, EAST + 16.5),
-    ("vdd", M3, EAST + 17.5, EAST + 21.5),
+    ("vgb1", M4, EAST + 11.5, EAST + 13.5),
+    ("vgb2", M4, EAST + 14.5, EAST + 16.5),
+    ("vgb3", M4, EAST + 17.5, EAST + 19.5),
+    ("nbias", M3, EAST + 20.5, EAST + 22.5),
+    ("vdd", M3, EAST + 23.5, EAST + 27.5),
 ]
 
 
-def tuning_pair(x0, frame):
-    # Stack the MIM over its MOS capacitor, with the bias resistor beside
-    put("cmim", {"w": "22.7u", "l": "22.7u"}, x0 + 1.6, 1.0, 22.7, frame)
-    capacitor = Mos("pmos", 39.6, 0.5, 18, x0 + 4.0, 12.0, "top", frame)
-    vias(M1, *capacitor.join(0.3, 0.5, list(range(19))))
+def rails(frame):
+    """Every horizontal rail of a cell drawn in frame: net, level, y1, y2."""
+    upper = frame.lifted(BLOCK)
+    return ([(net, level) + frame.span(y1, y2) for net, level, y1, y2 in TUNING_RAILS]
+            + [(net, level) + upper.span(y1, y2) for net, level, y1, y2 in CELL_RAILS])
+
+
+def tuning_pair(x0, row, level, frame):
+    # Find the slice's gate level rail before leaving the cell's frame
+    rail = frame.span(*LEVEL_RAILS[level - 1][2:])
+    if row:
+        frame = frame.flipped(BLOCK)
+
+    # Stack the MIM over its MOS capacitor, gate towards the block's edge
+    put("cmim", {"w": "%gu" % MIM_SIDE, "l": "%gu" % MIM_SIDE}, x0 + 1.6, 1.0, MIM_SIDE, frame)
+    # Cover the whole MIM with TopMetal1, since at some sizes the PCell's plate
+    # shrinks to its Vmim grid and would miss the bus vias and the joins
+    metal(TM1, x0 + 1.59, 0.99, x0 + 1.61 + MIM_SIDE, 1.01 + MIM_SIDE, frame)
+    capacitor = Mos("pmos", round(FINGERS * FINGER_WIDTH, 3), 0.5, FINGERS,
+                    x0 + VARACTOR_X, VARACTOR_Y, "bottom", frame)
+    vias(M1, *capacitor.join(0.3, 0.5, list(range(FINGERS + 1))))
     stack(*capacitor.gate_box(), M1, M5)
-    ntap(x0 + 5.0, 9.4, x0 + 19.0, frame)
-    vias(M1, x0 + 5.0, 9.4, x0 + 19.0, 10.4, frame)
-    box(NWELL, x0 + 3.69, 9.16, x0 + 20.45, 14.51, frame)
-    put("rhigh", {"w": "0.5u", "l": "6.5u"}, x0 + 21.8, 6.5, 6.5, frame)
-    metal(M1, x0 + 21.82, 13.15, x0 + 22.28, frame.back(capacitor.gate_outer), frame)
-    metal(M1, capacitor.gate_x[1], capacitor.gate_y[0], frame.x0 + x0 + 22.28, capacitor.gate_y[1])
-    array(VIAS[M1][0], 0.19, 0.29, x0 + 21.82, 6.09, x0 + 22.28, 6.35, frame)
+    tap = (x0 + VARACTOR_X + 1.0, FAR + 1.6, x0 + VARACTOR_X + VARACTOR_WIDTH - 1.0)
+    ntap(*tap, frame)
+    vias(M1, tap[0], tap[1], tap[2], tap[1] + 1.0, frame)
+    box(NWELL, x0 + VARACTOR_X - 0.31, VARACTOR_Y - 0.31,
+        x0 + VARACTOR_X + VARACTOR_WIDTH + 0.31, FAR + 2.84, frame)
+
+    # Run the gate resistor inwards from the gate bar, its near contact centred on the bar
+    # and the upper row's resistor beside the lower's
+    x = x0 + RESISTOR_X + 2.0 * row
+    bottom = VARACTOR_Y - 0.145
+    put("rhigh", {"w": "0.5u", "l": "%gu" % RESISTOR_LENGTH}, x, bottom, RESISTOR_LENGTH, frame)
+    metal(M1, capacitor.gate_x[1], capacitor.gate_y[0], frame.x0 + x + 0.48, capacitor.gate_y[1])
+
+    # Drop the far contact onto the level rail
+    head = frame.span(bottom + RESISTOR_LENGTH + 0.05, bottom + RESISTOR_LENGTH + 0.41)
+    x += frame.x0
+    metal(M1, x + 0.02, min(head[0], rail[0]), x + 0.48, max(head[1], rail[1]))
+    vias(M1, x + 0.02, rail[0], x + 0.48, rail[1])
 
 
 def draw_cell(frame):
-    # Draw the tuning capacitors of the gate and of the drain
-    tuning_pair(0.0, frame)
-    tuning_pair(26.1, frame)
+    # Draw the tuning slices
+    for column, row, level in SLICES:
+        tuning_pair(SLICE_X[column], row, level, frame)
+
+    # Join the middle column's plates to the gate slice beside them below and the drain slice above
+    rows = (1.0, 1.0 + SLICE_PITCH)
+    metal(TM1, SLICE_X[0] + 1.6 + MIM_SIDE, rows[0], SLICE_X[1] + 1.6, rows[0] + MIM_SIDE, frame)
+    metal(TM1, SLICE_X[1] + 1.6 + MIM_SIDE, rows[1], SLICE_X[2] + 1.6, rows[1] + MIM_SIDE, frame)
+    upper = frame.lifted(BLOCK)
 
     # Draw the pMOS slices, gate strap below and drain plate above
-    yp = 27.5
-    metal(M2, 3.5, 26.4, 47.8, 27.28, frame)
-    metal(M3, 3.5, 25.9, 47.8, 26.9, frame)
-    vias(M2, 3.5, 26.4, 47.8, 26.9, frame)
+    yp = 2.8
+    metal(M2, 3.5, 1.7, 47.8, 2.58, upper)
+    metal(M3, 3.5, 1.2, 47.8, 2.2, upper)
+    vias(M2, 3.5, 1.7, 47.8, 2.2, upper)
     for index in range(8):
         xs = 4.0 + 5.6 * index
-        device = Mos("pmos", 15.2, 0.13, 8, xs, yp, "bottom", frame)
+        device = Mos("pmos", 15.2, 0.13, 8, xs, yp, "bottom", upper)
         vias(M1, *device.gate_box())
         for k in (1, 3, 5, 7):
             device.pad(k, 0.3)
         for k in (0, 2, 4, 6, 8):
-            device.extend(k, 30.0 - frame.back(device.far))
-        metal(M2, xs + 0.53, yp + 0.24, xs + 3.85, yp + 1.8, frame)
-        vias(M2, xs + 0.53, yp + 0.24, xs + 3.85, yp + 1.8, frame)
-        vias(M3, xs + 0.53, yp + 0.24, xs + 3.85, yp + 1.8, frame)
-    ntap(4.0, 30.25, 48.0, frame)
-    box(NWELL, 3.5, 27.19, 48.5, 31.6, frame)
+            device.extend(k, 5.3 - upper.back(device.far))
+        metal(M2, xs + 0.53, yp + 0.24, xs + 3.85, yp + 1.8, upper)
+        vias(M2, xs + 0.53, yp + 0.24, xs + 3.85, yp + 1.8, upper)
+        vias(M3, xs + 0.53, yp + 0.24, xs + 3.85, yp + 1.8, upper)
+    ntap(4.0, 5.55, 48.0, upper)
+    box(NWELL, 3.5, 2.49, 48.5, 6.9, upper)
 
     # Draw the nMOS tail units under the same drain plate
-    yn = 33.2
-    metal(M2, 15.6, 32.1, 44.0, 32.98, frame)
+    yn = 8.5
+    metal(M2, 15.6, 7.4, 44.0, 8.28, upper)
     for index in range(13):
         xs = 18.0 + 2.0 * index
-        device = Mos("nmos", 2, 0.13, 2, xs, yn, "bottom", frame)
+        device = Mos("nmos", 2, 0.13, 2, xs, yn, "bottom", upper)
         vias(M1, *device.gate_box())
         centre = device.pad(1, 0.16)
         for k in (0, 2):
-            device.extend(k, 34.7 - frame.back(device.far))
-        metal(M2, centre - 0.4, yn + 0.1, centre + 0.4, yn + 0.9, frame)
-        vias(M2, centre - 0.4, yn + 0.1, centre + 0.4, yn + 0.9, frame)
-        vias(M3, centre - 0.4, yn + 0.1, centre + 0.4, yn + 0.9, frame)
-    ptap(18.0, 34.95, 44.0, frame)
+            device.extend(k, 10.0 - upper.back(device.far))
+        metal(M2, centre - 0.4, yn + 0.1, centre + 0.4, yn + 0.9, upper)
+        vias(M2, centre - 0.4, yn + 0.1, centre + 0.4, yn + 0.9, upper)
+        vias(M3, centre - 0.4, yn + 0.1, centre + 0.4, yn + 0.9, upper)
+    ptap(18.0, 10.25, 44.0, upper)
     for level in (M3, M4):
-        metal(level, 4.3, 27.6, 48.7, 29.3, frame)
-        metal(level, 18.3, 27.6, 43.5, 34.1, frame)
+        metal(level, 4.3, 2.9, 48.7, 4.6, upper)
+        metal(level, 18.3, 2.9, 43.5, 9.4, upper)
 
     # Raise the gate and the drain to the buses
-    stack(GATE_TOWER[0], 24.9, GATE_TOWER[2], GATE_TOWER[3], M3, TM1, frame)
-    metal(TM1, *GATE_TOWER, frame)
-    stack(*DRAIN_TOWER, M4, TM1, frame)
+    stack(GATE_TOWER[0], 0.2, GATE_TOWER[2], GATE_TOWER[3], M3, TM1, upper)
+    metal(TM1, *GATE_TOWER, upper)
+    stack(*DRAIN_TOWER, M4, TM1, upper)
     for x1, y1, x2, y2 in (GATE_TOWER, DRAIN_TOWER):
-        metal(TM2, x1, y1, x2, y2, frame)
-        array(VIAS[TM1][0], 0.9, 1.06, x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5, frame)
+        metal(TM2, x1, y1, x2, y2, upper)
+        array(VIAS[TM1][0], 0.9, 1.06, x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5, upper)
 
     # Run the rails across the cell
-    for net, level, y1, y2 in CELL_RAILS:
-        metal(level, 0.0, y1, WIDTH, y2, frame)
-    for y1, y2 in ((30.0, 31.5), (34.7, 36.2)):
-        vias(M1, 0.5, y1, WIDTH - 0.5, y2, frame)
-    vias(M2, 0.5, 11.0, WIDTH - 0.5, 11.8, frame)
+    for net, level, y1, y2 in rails(frame):
+        metal(level, 0.0, y1, WIDTH, y2)
+    for y1, y2 in ((5.3, 6.8), (10.0, 11.5)):
+        vias(M1, 0.5, y1, WIDTH - 0.5, y2, upper)
+    for net, level, y1, y2 in TUNING_RAILS:
+        if net == "tune" and level == M2:
+            vias(M2, 0.5, y1, WIDTH - 0.5, y2, frame)
 
     # Draw the tail bias, divider and cross-coupling capacitor
-    lift = PLATE[0] - 42.88
-    put("cmim", {"w": "10.5u", "l": "10.5u"}, 20.0, 40.15 + lift, 10.5, frame)
-    vias(M2, 23.0, 34.7, 27.0, 36.2, frame)
-    metal(M3, 23.0, 34.7, 27.0, 41.6 + lift, frame)
-    stack(23.0, 39.8 + lift, 27.0, 41.6 + lift, M3, M5, frame)
-    put("cmim", {"w": "5.3u", "l": "5.3u"}, DRAIN_X - 2.65, PLATE[0] - 0.13, 5.3, frame)
-    metal(M3, 15.6, 32.1, 16.4, 46.4 + lift, frame)
-    vias(M2, 15.6, 32.1, 16.4, 32.98, frame)
-    stack(15.0, 44.4 + lift, 17.0, 46.4 + lift, M3, TM1, frame)
-    metal(TM1, 15.0, 44.4 + lift, 20.3, 46.4 + lift, frame)
-    metal(M4, 15.0, 44.6 + lift, 46.0, 45.4 + lift, frame)
-    vias(M4, 44.44, 44.6 + lift, 46.0, 45.4 + lift, frame)
-    put("rhigh", {"w": "0.5u", "l": "6.5u"}, 9.0, 41.0 + lift, 6.5, frame)
-    metal(M2, 9.02, 40.5 + lift, 16.4, 40.95 + lift, frame)
-    array(VIAS[M1][0], 0.19, 0.29, 9.02, 40.59 + lift, 9.48, 40.85 + lift, frame)
-    vias(M2, 15.6, 40.5 + lift, 16.4, 40.95 + lift, frame)
-    metal(M2, 9.02, 47.55 + lift, 9.48, NBIAS[1], frame)
-    array(VIAS[M1][0], 0.19, 0.29, 9.02, 47.65 + lift, 9.48, 47.91 + lift, frame)
+    lift = PLATE[0] - 18.18
+    put("cmim", {"w": "10.5u", "l": "10.5u"}, 20.0, 15.45 + lift, 10.5, upper)
+    vias(M2, 23.0, 10.0, 27.0, 11.5, upper)
+    metal(M3, 23.0, 10.0, 27.0, 16.9 + lift, upper)
+    stack(23.0, 15.1 + lift, 27.0, 16.9 + lift, M3, M5, upper)
+    put("cmim", {"w": "5.3u", "l": "5.3u"}, DRAIN_X - 2.65, PLATE[0] - 0.13, 5.3, upper)
+    metal(M3, 15.6, 7.4, 16.4, 21.7 + lift, upper)
+    vias(M2, 15.6, 7.4, 16.4, 8.28, upper)
+    stack(15.0, 19.7 + lift, 17.0, 21.7 + lift, M3, TM1, upper)
+    metal(TM1, 15.0, 19.7 + lift, 20.3, 21.7 + lift, upper)
+    metal(M4, 15.0, 19.9 + lift, 46.0, 20.7 + lift, upper)
+    vias(M4, 44.44, 19.9 + lift, 46.0, 20.7 + lift, upper)
+    put("rhigh", {"w": "0.5u", "l": "6.5u"}, 9.0, 16.3 + lift, 6.5, upper)
+    metal(M2, 9.02, 15.8 + lift, 16.4, 16.25 + lift, upper)
+    array(VIAS[M1][0], 0.19, 0.29, 9.02, 15.89 + lift, 9.48, 16.15 + lift, upper)
+    vias(M2, 15.6, 15.8 + lift, 16.4, 16.25 + lift, upper)
+    metal(M2, 9.02, 22.85 + lift, 9.48, NBIAS[1], upper)
+    array(VIAS[M1][0], 0.19, 0.29, 9.02, 22.95 + lift, 9.48, 23.21 + lift, upper)
 
     # Run the tank buses full height, so that either end can meet a winding
     for centre in (GATE_X, DRAIN_X):
         metal(TM2, centre - BUS, 0.0, centre + BUS, HEIGHT, frame)
+    # Stop the plates' vias a via space short of the top, where the upper row meets the gate tower's
     for centre in (GATE_X, DRAIN_X):
-        array(VIAS[TM1][0], 0.9, 1.06, centre - 1.0, 1.6, centre + 1.0, 23.1, frame)
+        for y in rows:
+            array(VIAS[TM1][0], 0.9, 1.06, centre - 1.0, y + 0.6, centre + 1.0, y + MIM_SIDE - 1.6, frame)
 
 
 def draw_tier(frame, drain_half, gate_half):
@@ -431,7 +510,8 @@ for offset in (-6.0, 6.0):
     metal(M3, LEFT + 0.5, centre + offset - 0.3, span[1], centre + offset + 0.3)
 
 # Reach each cross-coupling capacitor to its partner's drain bus
-for cells, frame, _ in rows:
+for cells, row_frame, _ in rows:
+    frame = row_frame.lifted(BLOCK)
     for index, (name, x0) in enumerate(cells):
         plate_x = x0 + DRAIN_X
         partner_x = (WIDTH - x0) + DRAIN_X
@@ -462,9 +542,10 @@ if not unit:
         for frame in tiers:
             stack(x - 1.0, 4.0, x + 1.0, 6.0, M2, TM2, Frame(0.0, frame.base, frame.sign))
         for cells, frame, _ in rows:
-            metal(TM1, x - 0.95, 1.01, x + 0.95, 23.69, frame)
-            array(VIAS[TM1][0], 0.9, 1.06, x - 0.45, 1.6, x + 0.45, 23.1, frame)
-    for cells, frame, _ in rows:
+            metal(TM1, x - 0.95, 1.01, x + 0.95, BLOCK - 1.01, frame)
+            array(VIAS[TM1][0], 0.9, 1.06, x - 0.45, 1.6, x + 0.45, BLOCK - 1.6, frame)
+    for cells, row_frame, _ in rows:
+        frame = row_frame.lifted(BLOCK)
         for band in (BAND_A, BAND_B):
             metal(TM1, -2.36, band[0], 13.0, band[1], frame)
             array(VIAS[TM1][0], 0.9, 1.06, -1.86, band[0] + 0.5, -0.96, band[1] - 0.5, frame)
@@ -472,13 +553,13 @@ if not unit:
 # Run the rails out to the straps
 print("drawing the supply and bias straps")
 for cells, frame, _ in rows:
-    for net, level, y1, y2 in CELL_RAILS:
+    for net, level, y1, y2 in rails(frame):
         if net in ("vdd", "vss"):
-            metal(level, LEFT + 0.5, y1, 0.0, y2, frame)
-            metal(level, COLUMNS * WIDTH, y1, RIGHT - 0.5, y2, frame)
+            metal(level, LEFT + 0.5, y1, 0.0, y2)
+            metal(level, COLUMNS * WIDTH, y1, RIGHT - 0.5, y2)
         else:
             reach = max(x2 for strap_net, _, _, x2 in STRAPS if strap_net == net)
-            metal(level, COLUMNS * WIDTH, y1, reach, y2, frame)
+            metal(level, COLUMNS * WIDTH, y1, reach, y2)
 for frame in tiers:
     for net, level, y1, y2 in TIER_RAILS:
         metal(level, LEFT + 0.5, y1, RIGHT - 0.5, y2, frame=Frame(0.0, frame.base, frame.sign))
@@ -488,8 +569,8 @@ top_y = Q_ROW if unit else CORE_TOP
 for net, level, x1, x2 in STRAPS:
     metal(level, x1, 0.0, x2, top_y)
     label(level, net, (x1 + x2) / 2, top_y / 2)
-    crossings = [frame.span(y1, y2) + (rail_level,) for cells, frame, _ in rows
-                 for rail_net, rail_level, y1, y2 in CELL_RAILS if rail_net == net]
+    crossings = [(y1, y2, rail_level) for cells, frame, _ in rows
+                 for rail_net, rail_level, y1, y2 in rails(frame) if rail_net == net]
     crossings += [frame.span(y1, y2) + (rail_level,) for frame in tiers
                   for rail_net, rail_level, y1, y2 in TIER_RAILS if rail_net == net]
     for y1, y2, rail_level in crossings:
@@ -541,7 +622,7 @@ for cells, frame, _ in rows:
         total = 0.0
         for port, tower in (("g_" + name, GATE_TOWER), ("d_" + name, DRAIN_TOWER)):
             x, y = ports[port]
-            total += bus_run(pya.Point(nm(x), nm(y + 1.0)), landing(x0, frame, tower), bus)
+            total += bus_run(pya.Point(nm(x), nm(y + 1.0)), landing(x0, frame.lifted(BLOCK), tower), bus)
         print("loop d_%s: %.1f um" % (name, total))
 
 # Block the kit's metal fill over the whole core

@@ -17,11 +17,18 @@ module mudqvco(vdd, vss, iref, vtune, out_i0_p, out_i0_n, out_i1_p, out_i1_n,
     parameter real r = 13.4 from [0:inf);
 
     // Core capacitance at the winding port against the tuning capacitors' own voltage
+    // Each gate bias level gives the tuning capacitors a step of its own.
     parameter real c_fixed = 109e-15 from (0:inf);
     parameter real c_slope = 0 from (-inf:inf);
-    parameter real c_step = 27e-15 from [0:inf);
-    parameter real v_step = 0.62 from (-inf:inf);
-    parameter real w_step = 0.08 from (0:inf);
+    parameter real c_step1 = 12e-15 from (0:inf);
+    parameter real v_step1 = 0.52 from (-inf:inf);
+    parameter real w_step1 = 0.07 from (0:inf);
+    parameter real c_step2 = 11e-15 from (0:inf);
+    parameter real v_step2 = 0.76 from (-inf:inf);
+    parameter real w_step2 = 0.07 from (0:inf);
+    parameter real c_step3 = 16e-15 from (0:inf);
+    parameter real v_step3 = 0.99 from (-inf:inf);
+    parameter real w_step3 = 0.1 from (0:inf);
 
     // Tuning capacitor swing per volt of loop swing, gate and drain side
     parameter real swing_gate = 0.18 from [0:inf);
@@ -60,9 +67,9 @@ module mudqvco(vdd, vss, iref, vtune, out_i0_p, out_i0_n, out_i1_p, out_i1_n,
     parameter real kick_q_delay = 0 from (-inf:inf);
     parameter real kick_time = 10e-12 from (0:inf);
 
-    real vt, step, c_i, c_q, g, gc, cc, drive_i, drive_q;
+    real vt, fraction, c_i, c_q, g, gc, cc, drive_i, drive_q;
 
-    // Filled fraction of the tuning capacitor step at its own voltage
+    // Filled fraction of one tuning step at the capacitors' own voltage
     analog function real filled;
         input x, centre, width;
         real x, centre, width;
@@ -71,7 +78,7 @@ module mudqvco(vdd, vss, iref, vtune, out_i0_p, out_i0_n, out_i1_p, out_i1_n,
         end
     endfunction
 
-    // Step fraction of one oscillator, both halves and both sides swinging
+    // Filled fraction of one step in one oscillator, both halves and both sides swinging
     analog function real swung;
         input x, u, gate, drain, share, centre, width;
         real x, u, gate, drain, share, centre, width;
@@ -83,16 +90,23 @@ module mudqvco(vdd, vss, iref, vtune, out_i0_p, out_i0_n, out_i1_p, out_i1_n,
 
     analog begin
         vt = V(vtune, vss);
-        step = filled(vt, v_step, w_step);
-        g = g_low + (g_high - g_low) * step;
-        gc = gc_low + (gc_high - gc_low) * step;
-        cc = cc_low + (cc_high - cc_low) * step;
+
+        // Conductance and link against the filled fraction of the whole step, small signal
+        fraction = (c_step1 * filled(vt, v_step1, w_step1) + c_step2 * filled(vt, v_step2, w_step2)
+                    + c_step3 * filled(vt, v_step3, w_step3)) / (c_step1 + c_step2 + c_step3);
+        g = g_low + (g_high - g_low) * fraction;
+        gc = gc_low + (gc_high - gc_low) * fraction;
+        cc = cc_low + (cc_high - cc_low) * fraction;
 
         // Tank capacitance, large signal
         c_i = c_fixed + c_slope * vt
-            + c_step * swung(vt, V(tank_i, vss), swing_gate, swing_drain, share_gate, v_step, w_step);
+            + c_step1 * swung(vt, V(tank_i, vss), swing_gate, swing_drain, share_gate, v_step1, w_step1)
+            + c_step2 * swung(vt, V(tank_i, vss), swing_gate, swing_drain, share_gate, v_step2, w_step2)
+            + c_step3 * swung(vt, V(tank_i, vss), swing_gate, swing_drain, share_gate, v_step3, w_step3);
         c_q = (1 + mismatch_c) * (c_fixed + c_slope * vt
-            + c_step * swung(vt, V(tank_q, vss), swing_gate, swing_drain, share_gate, v_step, w_step));
+            + c_step1 * swung(vt, V(tank_q, vss), swing_gate, swing_drain, share_gate, v_step1, w_step1)
+            + c_step2 * swung(vt, V(tank_q, vss), swing_gate, swing_drain, share_gate, v_step2, w_step2)
+            + c_step3 * swung(vt, V(tank_q, vss), swing_gate, swing_drain, share_gate, v_step3, w_step3));
 
         // I oscillator: tank, core, winding and the link from Q
         I(tank_i, vss) <+ c_i * ddt(V(tank_i, vss)) + g * V(tank_i, vss) + g3 * pow(V(tank_i, vss), 3);

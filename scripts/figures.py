@@ -25,8 +25,10 @@ ENVELOPE_SPAN = 0.6e-9
 PUSHING_GATE_SHARE = 0.1
 
 # Gate bias check
-# The replica of a tuning gate on each side, whose mean the benches write
-GATE = "v(replica_gate)"
+# Replicas of a tuning slice on each side and level, whose means per level the benches write
+LEVELS = (1, 2, 3)
+GATES = tuple(f"v(replica_gate{level})" for level in LEVELS)
+REFERENCES = tuple(f"vgb_reference{level}" for level in LEVELS)
 # Largest |Kvco| between neighbouring levels of the tune bench at tt, ss_hot, ss_cold
 # and ff_cold on the schematic core (4.47 GHz/V at ss_hot, 0.54 to 0.65 V), rounded up.
 KVCO_BOUND_GHZ_PER_V = 4.5
@@ -96,17 +98,29 @@ def ngspice_seconds(log_path):
 
 # Gate bias offset
 
-def gate_offset_mv(waves, start, end=None, preset=False):
-    """Mean of the gate replica over the window less its operating point, in mV.
+def gate_offsets_mv(waves, start, end=None, preset=False):
+    """Mean of each level's gate replica over the window less its operating point, in mV.
 
-    A run that holds vgb at a preset through its operating point carries the
-    string's own level as vgb_reference, and the offset is taken from that.
+    A run that holds the levels at a preset through its operating point carries each
+    string level as vgb_reference1 to 3, and the offsets are taken from those.
     """
-    gate = vector(waves, GATE)
-    offset = measure.offset_from_start(waves["time"], gate, start, end)
-    if preset:
-        offset += float(gate[0]) - float(vector(waves, "vgb_reference")[0])
-    return offset * 1e3
+    offsets = []
+    for gate_name, reference_name in zip(GATES, REFERENCES):
+        gate = vector(waves, gate_name)
+        offset = measure.offset_from_start(waves["time"], gate, start, end)
+        if preset:
+            offset += float(gate[0]) - float(vector(waves, reference_name)[0])
+        offsets.append(offset * 1e3)
+    return np.array(offsets)
+
+
+def gate_offset_mv(waves, start, end=None, preset=False):
+    """The levels' gate offset of largest magnitude, in mV.
+
+    Every slice pushes the frequency the same way, so the largest offset times the
+    whole slope bounds what the three offsets do together.
+    """
+    return largest(gate_offsets_mv(waves, start, end, preset))
 
 
 def gate_error_mhz(offset_mv, kvco_ghz_per_v):
@@ -155,7 +169,7 @@ def gate_sensitivity(first, waves, start):
         frequencies = [measure.frequency(run["time"], differential(run, "i0"), start) / 1e9 for run in (first, waves)]
     except measure.MeasureError:
         return None
-    moved = (gate_offset_mv(waves, start, preset=True) - gate_offset_mv(first, start)) * 1e-3
+    moved = float(np.mean(gate_offsets_mv(waves, start, preset=True) - gate_offsets_mv(first, start))) * 1e-3
     if abs(moved) < 5e-3:
         return None
     sensitivity = (frequencies[1] - frequencies[0]) / moved
@@ -224,15 +238,20 @@ def oxide(waves):
 
     vdd, tune = node("vdd"), node("xdut.tune")
     groups = {"core": [], "tuning": [], "link": []}
+    slices = {level: [] for level in LEVELS}
     for cell in CELLS:
         gate, drain = node(f"xdut.g_{cell}"), node(f"xdut.d_{cell}")
         tail = node(f"xdut.xcore.xcell_{cell}.tail_gate")
         groups["core"] += [vdd - gate, gate - drain, tail - drain, tail]
 
-        # Tuning capacitors: gate to channel (tune) and gate to well (vdd)
+        # Tuning slices: gate to channel (tune) and gate to well (vdd)
         for side in ("gate_var", "drain_var"):
-            capacitor = node(f"xdut.xcore.xcell_{cell}.{side}")
-            groups["tuning"] += [tune - capacitor, vdd - capacitor]
+            for level in LEVELS:
+                capacitor = node(f"xdut.xcore.xcell_{cell}.{side}{level}")
+                slices[level] += [tune - capacitor, vdd - capacitor]
+    groups["tuning"] = [stress for level in LEVELS for stress in slices[level]]
+    for level in LEVELS:
+        report(f"oxide_level{level}_v", max(float(np.max(np.abs(stress))) for stress in slices[level]))
 
     # Link pairs: each device's gate against its channel (the middle) and its well (vdd)
     forward = []
@@ -256,7 +275,8 @@ def oxide(waves):
 def tune_steps(folder):
     """Vtune level, frequency in GHz, both pairs' leads and the gate offset in mV of each run."""
     levels, frequencies, leads, offsets = [], [], [], []
-    for index in range(TUNE_STEPS):
+    count = max(TUNE_STEPS, len(list(Path(folder).glob("waves_*.txt"))))
+    for index in range(count):
         waves = measure.load_waves(Path(folder) / f"waves_{index}.txt")
         t = waves["time"]
         drive = vector(waves, "v(vtune_drive)")
@@ -296,7 +316,15 @@ def tune(folder):
     report("f_min_ghz", float(frequencies.min()))
     report("f_max_ghz", float(frequencies.max()))
     report("slope_reversals", measure.slope_reversals(frequencies))
-    report("kvco_ghz_per_v", (frequencies[-1] - frequencies[0]) / (levels[-1] - levels[0]))
+    mean_slope = (frequencies[-1] - frequencies[0]) / (levels[-1] - levels[0])
+    report("kvco_ghz_per_v", mean_slope)
+
+    # Judge the steepest step between neighbouring levels against the mean slope
+    steps = np.diff(frequencies) / np.diff(levels)
+    if mean_slope == 0:
+        raise measure.MeasureError("the frequency does not move over the Vtune range")
+    report("kvco_peak_ghz_per_v", largest(steps))
+    report("kvco_peak_ratio", float(np.max(np.abs(steps)) / abs(mean_slope)))
     for lead in leads[0] + leads[-1]:
         report("lead_deg", lead)
     report("gate_offset_mv", largest(offsets))

@@ -19,13 +19,17 @@ import pnoise  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 PARALLEL = 3
 
-# Fit levels of Vtune as fractions of vdd, close together across the tuning capacitor step
-FIT_LEVELS = (-0.33, -0.08, 0.17, 0.33, 0.42, 0.46, 0.5, 0.54, 0.58, 0.625, 0.71, 0.83, 1.08, 1.42)
+# Fit levels of Vtune as fractions of vdd, 1/32 of vdd apart across the three tuning steps
+FIT_LEVELS = (-0.33, -0.08, 0.1, 0.2, *(0.25 + step / 32 for step in range(29)), 1.25, 1.42)
 MIDDLE = FIT_LEVELS.index(0.5)
 
 # Tuning capacitor swing per volt on its tank net
-# The 0.78 pF coupling capacitor meets the MOS capacitor at mid-step (55 to 220 fF).
+# A slice's 0.35 pF coupling capacitor meets its MOS capacitor at mid-step (24 to 98 fF).
 TUNING_DIVIDER = 0.85
+
+# Gate bias nets and their replicas in the benches
+GATE_NETS = tuple(f"v(xdut.vgb{level})" for level in modelfit.GATE_LEVELS)
+REPLICAS = tuple(f"v(replica_gate{level})" for level in modelfit.GATE_LEVELS)
 
 # Transistor run, as the function bench
 RUN_STOP = 10e-9
@@ -35,6 +39,7 @@ WINDOW = (6e-9, 10e-9)
 MODEL_STOP = 40e-9
 MODEL_WINDOW = 4e-9
 OUTPUT_OHM = 10
+SETTLED_PCT = 0.05
 
 
 # Decks
@@ -63,22 +68,26 @@ def transistor_deck(environment, vtune):
     # Run twice, the second from the gate bias preset of the function bench
     nets = " ".join(f"v(xdut.{port})" for port in modelfit.PORTS)
     outputs = "v(out_i0_p) v(out_i0_n) v(out_q0_p) v(out_q0_n)"
+    gates = " ".join(GATE_NETS + REPLICAS)
     body = f".include {ROOT / 'benches/kicks.spice'}\n.param kick = 1\nvtune_src vtune_drive 0 {vtune:.6f}"
-    control = "\n".join([
-        "save v(xdut.vgb) v(replica_gate) v(iref) i(vsupply)",
-        f"tran 2p {RUN_STOP:g} 0 2p",
-        "wrdata first.txt v(xdut.vgb) v(replica_gate) v(iref) i(vsupply)",
-        "meas tran vgb_start find v(xdut.vgb) at=0",
-        f"meas tran gate_window avg v(replica_gate) from={WINDOW[0]:g} to={WINDOW[1]:g}",
-        "let preset = 2 * vgb_start - gate_window",
-        "alterparam vgb_preset = $&preset", "alterparam preset_on = 1", "reset",
-        f"save {outputs} {nets} v(xdut.vgb) v(replica_gate)",
-        f"tran 2p {RUN_STOP:g} 0 2p",
-        f"wrdata transistor.txt {outputs} {nets} v(xdut.vgb) v(replica_gate)"])
-    return deck("mudqvco model agreement, transistors", environment, top_level(), body, control)
+    control = [f"save {nets} {gates} v(iref) i(vsupply)",
+               f"tran 2p {RUN_STOP:g} 0 2p",
+               f"wrdata first.txt {nets} {gates} v(iref) i(vsupply)"]
+
+    # Hold each level below its string level by its own gates' start-up move
+    for level, net, replica in zip(modelfit.GATE_LEVELS, GATE_NETS, REPLICAS):
+        control += [f"meas tran level_start{level} find {net} at=0",
+                    f"meas tran gate_window{level} avg {replica} from={WINDOW[0]:g} to={WINDOW[1]:g}",
+                    f"let preset{level} = 2 * level_start{level} - gate_window{level}",
+                    f"alterparam vgb{level}_preset = $&preset{level}"]
+    control += ["alterparam preset_on = 1", "reset",
+                f"save {outputs} {nets} {gates}",
+                f"tran 2p {RUN_STOP:g} 0 2p",
+                f"wrdata transistor.txt {outputs} {nets} {gates}"]
+    return deck("mudqvco model agreement, transistors", environment, top_level(), body, "\n".join(control))
 
 
-def fit_deck(environment, number, vtune, bias, buffer=False):
+def fit_deck(environment, label, vtune, bias, buffer=False):
     # Cut the windings, hold each tank net at its level in the transistor run
     # through 1 mH, and drive it through 1 mF, so that the drives see the core alone
     lines = [f"vtune_src vtune_drive 0 {vtune:.6f}", ".options itl1=500"]
@@ -89,11 +98,12 @@ def fit_deck(environment, number, vtune, bias, buffer=False):
                   f"cdrive_{port} xdut.{port} drive_{port} 1m",
                   f"vdrive_{port} drive_{port} 0 dc 0 ac 0"]
     probe = " ".join(f"i(vdrive_{port})" for port in modelfit.PORTS)
-    control = [f"alterparam vgb_preset = {bias['vgb']:.6f}", "alterparam preset_on = 1", "reset"]
+    control = [f"alterparam vgb{level}_preset = {bias[f'vgb{level}']:.6f}" for level in modelfit.GATE_LEVELS]
+    control += ["alterparam preset_on = 1", "reset"]
     for column, port in enumerate(modelfit.PORTS):
         control += [f"alter vdrive_{port} acmag = 1",
                     f"ac lin 3 {modelfit.FIT_FREQUENCY * 0.95:g} {modelfit.FIT_FREQUENCY * 1.05:g}",
-                    f"wrdata fit_{number}_{column}.txt {probe}", f"alter vdrive_{port} acmag = 0"]
+                    f"wrdata fit_{label}_{column}.txt {probe}", f"alter vdrive_{port} acmag = 0"]
     if buffer:
         # Read the buffer's operating point and its gain from the drain nets
         control += [f"dc vtune_src {vtune:.6f} {vtune + 1e-4:.6f} 1e-4",
@@ -128,25 +138,36 @@ def transistor_figures(folder):
         print(f"I and Q not locked ({problem}): f from the mean rate of I's rising crossings, no lead")
         result = {"f": mean_rate(t, i_diff, WINDOW[0]), "lead": None}
 
-    # Mean levels of the tank nets and of the tuning gates over the window
-    # The fit holds vgb at the gates' mean level, since its gates sit at vgb in small signal.
+    # Mean levels of the tank nets and of each level's tuning gates over the window
+    # The fit holds each level at its gates' mean, since its gates sit at their level in small signal.
     span = t[window][-1] - t[window][0]
     for port in modelfit.PORTS:
         trace = figures.vector(waves, f"v(xdut.{port})")
         result[port] = float(np.trapezoid(trace[window], t[window]) / span)
-    gate = figures.vector(waves, figures.GATE)
-    result["vgb"] = float(np.trapezoid(gate[window], t[window]) / span)
+    for level, replica in zip(modelfit.GATE_LEVELS, REPLICAS):
+        gate = figures.vector(waves, replica)
+        result[f"vgb{level}"] = float(np.trapezoid(gate[window], t[window]) / span)
 
     # Loop amplitude across the I windings
+    # I and Q that fail to lock can leave the loop with no regular cycles, and its RMS then stands in.
     net = {port: figures.vector(waves, f"v(xdut.{port})") for port in modelfit.PORTS}
     loop = net["d_ip"] - net["g_ip"] + net["g_in"] - net["d_in"]
-    result["amplitude"] = measure.peak_to_peak(t, loop, WINDOW[0]) / 2
+    try:
+        result["amplitude"] = measure.peak_to_peak(t, loop, WINDOW[0]) / 2
+    except measure.MeasureError as problem:
+        if result["lead"] is not None:
+            raise
+        result["amplitude"] = float(np.sqrt(2) * np.std(loop[window]))
+        print(f"loop cycles irregular ({problem}): amplitude from the loop's RMS")
 
-    # Operating point of the first run
+    # Operating point of the first run, which is the core at rest
     first = measure.load_waves(folder / "first.txt")
     result["idd"] = -float(figures.vector(first, "i(vsupply)")[0])
     result["v_iref"] = float(figures.vector(first, "v(iref)")[0])
-    result["gate_offset"] = result["vgb"] - float(figures.vector(first, "v(xdut.vgb)")[0])
+    result["rest"] = {port: float(figures.vector(first, f"v(xdut.{port})")[0]) for port in modelfit.PORTS}
+    for level, net in zip(modelfit.GATE_LEVELS, GATE_NETS):
+        result["rest"][f"vgb{level}"] = float(figures.vector(first, net)[0])
+        result[f"gate_offset{level}"] = result[f"vgb{level}"] - result["rest"][f"vgb{level}"]
     return result
 
 
@@ -180,17 +201,42 @@ def model_figures(path):
     return {"f": measure.frequency(t, i_diff, start), "lead": measure.lead_deg(t, i_diff, q_diff, start)}
 
 
+def check_settled(path):
+    """Fail when the model's frequency or output swing still moves between its last two windows."""
+    waves = measure.load_waves(path)
+    t = waves["time"]
+    i_diff = figures.vector(waves, "v(out_i0_p)") - figures.vector(waves, "v(out_i0_n)")
+    readings = []
+    for start in (t[-1] - 2 * MODEL_WINDOW, t[-1] - MODEL_WINDOW):
+        keep = t <= start + MODEL_WINDOW
+        readings.append((measure.frequency(t[keep], i_diff[keep], start),
+                         measure.peak_to_peak(t[keep], i_diff[keep], start)))
+    (f_before, swing_before), (f_after, swing_after) = readings
+    drift = max(abs(f_after / f_before - 1), abs(swing_after / swing_before - 1)) * 100
+    print(f"model: {f_before / 1e9:.4f} then {f_after / 1e9:.4f} GHz, swing {swing_before:.4f} then {swing_after:.4f} V")
+    if drift > SETTLED_PCT:
+        raise measure.MeasureError(f"{path}: the model still moves by {drift:.2g}% between its last two windows")
+
+
 # Fit
+
+def loop_terms(loop):
+    """Own admittance of the I and Q loops and the link between them, each the mean of the two.
+
+    The forward rotation sees own + link times -j, so its conductance is own.real + link.imag.
+    """
+    return (loop[0, 0] + loop[1, 1]) / 2, (loop[0, 1] - loop[1, 0]) / 2
+
 
 def fit(folder, bias, tank, vdd):
     levels = np.array(FIT_LEVELS) * vdd
-    loops, capacitance, terms = [], [], {"g": [], "gc": [], "cc": []}
+    loops, capacitance, terms, forward = [], [], {"g": [], "gc": [], "cc": []}, []
     omega = 2 * np.pi * modelfit.FIT_FREQUENCY
     for number in range(len(levels)):
         loop, voltages = modelfit.loop_admittance(modelfit.load_admittance(folder, f"fit_{number}_"))
         loops.append(voltages)
-        own = (loop[0, 0] + loop[1, 1]) / 2
-        link = (loop[0, 1] - loop[1, 0]) / 2
+        own, link = loop_terms(loop)
+        forward.append(own.real + link.imag)
         capacitance.append(own.imag / omega)
         terms["g"].append(own.real)
         terms["gc"].append(link.real)
@@ -198,17 +244,35 @@ def fit(folder, bias, tank, vdd):
         print(f"Vtune {levels[number]:6.3f} V: C {own.imag / omega * 1e15:7.2f} fF, G {own.real * 1e3:7.3f} mS, "
               f"link {link.real * 1e3:7.3f} mS {link.imag / omega * 1e15:7.2f} fF")
 
-    parameters, error = modelfit.fit_step(levels, capacitance)
-    print(f"tuning step fit within {error * 100:.2f}% of the mean capacitance")
+    gates = [bias[f"vgb{level}"] for level in modelfit.GATE_LEVELS]
+    parameters, error = modelfit.fit_steps(levels, capacitance, gates)
+    for level, gate in zip(modelfit.GATE_LEVELS, gates):
+        print(f"step {level}: {parameters[f'c_step{level}'] * 1e15:.2f} fF at {parameters[f'v_step{level}']:.3f} V,"
+              f" width {parameters[f'w_step{level}'] * 1e3:.1f} mV, {parameters[f'v_step{level}'] - gate:.3f} V"
+              f" above its gates")
+    print(f"tuning steps fit within {error * 100:.2f}% of the mean capacitance")
     if error > modelfit.STEP_TOLERANCE:
         raise measure.MeasureError(f"the tuning step fit is off by {error * 100:.1f}%")
 
-    # Conductance and link against the step's filled fraction
-    fraction = modelfit.filled(levels, parameters["v_step"], parameters["w_step"])
+    # Conductance and link against the filled fraction of the whole step
+    fraction = modelfit.tuning_fraction(parameters, levels)
     basis = np.stack([1 - fraction, fraction], axis=1)
     for name, values in terms.items():
         (low, high), *_ = np.linalg.lstsq(basis, np.array(values), rcond=None)
         parameters[f"{name}_low"], parameters[f"{name}_high"] = low, high
+
+    # Move the conductance to the core's excess gain at rest
+    # The class-C core limits through its bias shift, which at some corners (ss_cold) leaves
+    # the core at its oscillating bias with no small-signal excess gain. The cubic limit then
+    # takes the model from the gain at rest to none at the loop amplitude.
+    loop, _ = modelfit.loop_admittance(modelfit.load_admittance(folder, "fit_rest_"))
+    own, link = loop_terms(loop)
+    rest = own.real + link.imag
+    shift = rest - forward[MIDDLE]
+    parameters["g_low"] += shift
+    parameters["g_high"] += shift
+    print(f"forward conductance of the core at mid-tune: {forward[MIDDLE] * 1e3:.3f} mS oscillating,"
+          f" {rest * 1e3:.3f} mS at rest")
 
     # Swing of the tuning capacitors per volt of loop swing, at mid-tune
     voltages = loops[MIDDLE]
@@ -256,12 +320,14 @@ def main():
     pnoise.simulate(folder, "transistor", transistor_deck(environment, vdd / 2))
     bias = transistor_figures(folder)
     print("tank levels " + ", ".join(f"{port} {bias[port]:.4f}" for port in modelfit.PORTS)
-          + f" V, vgb {bias['vgb']:.4f} V, loop amplitude {bias['amplitude']:.3f} V")
+          + " V, gates " + ", ".join(f"{bias[f'vgb{level}']:.4f}" for level in modelfit.GATE_LEVELS)
+          + f" V, loop amplitude {bias['amplitude']:.3f} V")
 
     # Fit the blocks at the transistor run's bias
     levels = np.array(FIT_LEVELS) * vdd
     jobs = [(f"fit_{number}", fit_deck(environment, number, level, bias, number == MIDDLE))
             for number, level in enumerate(levels)]
+    jobs.append(("fit_rest", fit_deck(environment, "rest", vdd / 2, bias["rest"])))
     print(f"running {len(jobs)} fit decks, {PARALLEL} at a time")
     with ThreadPoolExecutor(PARALLEL) as pool:
         list(pool.map(lambda job: pnoise.simulate(folder, *job), jobs))
@@ -269,16 +335,23 @@ def main():
     card = modelfit.model_card("fitted", parameters)
     (folder / "model_card.spice").write_text(card + "\n")
 
+    # Start the model in the forward rotation at the transistor run's amplitude
+    # The run then settles within its 40 ns at every corner, whatever the excess gain.
+    kick = modelfit.start_kick(parameters, vdd / 2, bias["amplitude"])
+    start = (f" kick={kick:.6g} kick_q={kick:.6g} kick_q_delay={0.25 / predicted:.6g}"
+             f" kick_time={modelfit.KICK_TIME:g}")
+
     # Run the model at mid-tune
-    pnoise.simulate(folder, "model", model_deck(osdi, card, vdd, vdd / 2))
+    pnoise.simulate(folder, "model", model_deck(osdi, card + start, vdd, vdd / 2))
+    check_settled(folder / "model.txt")
     model = model_figures(folder / "model.txt")
 
-    # The fit holds vgb where the transistor run has it, so its offset is printed, not judged
-    for name, value in [("gate_offset_mv", bias["gate_offset"] * 1e3),
-                        ("f_transistor_ghz", bias["f"] / 1e9), ("f_model_ghz", model["f"] / 1e9),
-                        ("f_predicted_ghz", predicted / 1e9),
-                        ("f_error_pct", abs(model["f"] / bias["f"] - 1) * 100),
-                        ("lead_transistor_deg", bias["lead"]), ("lead_model_deg", model["lead"])]:
+    # The fit holds each level where the transistor run has its gates, so their offsets are printed, not judged
+    printed = [(f"gate_offset{level}_mv", bias[f"gate_offset{level}"] * 1e3) for level in modelfit.GATE_LEVELS]
+    printed += [("f_transistor_ghz", bias["f"] / 1e9), ("f_model_ghz", model["f"] / 1e9),
+                ("f_predicted_ghz", predicted / 1e9), ("f_error_pct", abs(model["f"] / bias["f"] - 1) * 100),
+                ("lead_transistor_deg", bias["lead"]), ("lead_model_deg", model["lead"])]
+    for name, value in printed:
         if value is not None:
             print(f"{name} = {value:.4g}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

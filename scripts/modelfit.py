@@ -15,13 +15,24 @@ INDEX = {port: number for number, port in enumerate(PORTS)}
 # Windings as the core sees them, first and second half of each transformer
 WINDINGS = (("g_ip", "d_ip", "d_in", "g_in"), ("g_qp", "d_qp", "d_qn", "g_qn"))
 
-# Step of the tuning capacitors, searched on a grid, in V
-STEP_CENTRES = np.arange(-0.5, 2.0, 0.0025)
-STEP_WIDTHS = np.arange(0.01, 0.3, 0.0025)
+# Gate bias levels of the tuning capacitors, one C-V step each
+GATE_LEVELS = (1, 2, 3)
+
+# Tuning steps, first a common offset from the gate levels and a common width on a
+# grid, in V, then each step's own centre and width by least squares
+STEP_OFFSETS = np.arange(-0.5, 1.5, 0.01)
+STEP_WIDTHS = np.arange(0.01, 0.3, 0.01)
 STEP_TOLERANCE = 0.02
+REFINE_ITERATIONS = 200
+
+# Widths that still make a step, in V
+WIDTH_LIMITS = (0.005, 0.5)
 
 # Describing function samples over half a cycle
 PHASE_POINTS = 181
+
+# Width of the model's start-up pulses, its kick_time, in s
+KICK_TIME = 10e-12
 
 
 def loop_pattern():
@@ -84,53 +95,138 @@ def loop_admittance(admittance):
     return loop, voltages / (pattern.T @ voltages)[0]
 
 
-def fit_step(levels, capacitance):
-    """Fit c_fixed + c_slope v + c_step (1 + tanh((v - v_step) / w_step)) / 2.
+def fit_steps(levels, capacitance, gates):
+    """Fit c_fixed + c_slope v + the sum over k of c_stepk (1 + tanh((v - v_stepk) / w_stepk)) / 2.
 
-    Returns the parameters and the largest error as a fraction of the mean.
+    Step k belongs to gate level k (gates in V, ascending). Returns the parameters and
+    the largest error as a fraction of the mean.
     """
-    levels, capacitance = np.asarray(levels, float), np.asarray(capacitance, float)
-    if len(levels) < 6 or len(levels) != len(capacitance) or np.any(np.diff(levels) <= 0):
-        raise measure.MeasureError("the step fit needs at least six ascending levels")
+    levels, capacitance, gates = (np.asarray(values, float) for values in (levels, capacitance, gates))
+    if len(levels) < 4 * len(GATE_LEVELS) or len(levels) != len(capacitance) or np.any(np.diff(levels) <= 0):
+        raise measure.MeasureError(f"the step fit needs at least {4 * len(GATE_LEVELS)} ascending levels")
     if not np.all(np.isfinite(capacitance)) or np.any(capacitance <= 0):
         raise measure.MeasureError("the step fit needs positive finite capacitances")
+    if len(gates) != len(GATE_LEVELS) or not np.all(np.isfinite(gates)) or np.any(np.diff(gates) <= 0):
+        raise measure.MeasureError(f"the step fit needs {len(GATE_LEVELS)} ascending gate levels")
+    scale = np.mean(capacitance)
+    target = capacitance / scale
+
+    # Start from every step a common offset above its gate level, with a common width
     best = None
-    for centre in STEP_CENTRES[(STEP_CENTRES > levels[0]) & (STEP_CENTRES < levels[-1])]:
+    for offset in STEP_OFFSETS:
+        centres = gates + offset
+        if centres[0] <= levels[0] or centres[-1] >= levels[-1]:
+            continue
         for width in STEP_WIDTHS:
-            basis = np.stack([np.ones_like(levels), levels, filled(levels, centre, width)], axis=1)
-            weights, *_ = np.linalg.lstsq(basis, capacitance, rcond=None)
-            error = np.max(np.abs(basis @ weights - capacitance))
+            widths = np.full(len(gates), width)
+            error = np.sum(step_residual(levels, target, centres, widths) ** 2)
             if best is None or error < best[0]:
-                best = (error, centre, width, weights)
-    error, centre, width, (fixed, slope, step) = best
-    if step <= 0:
-        raise measure.MeasureError("the tuning capacitance does not rise across the sweep")
-    return ({"c_fixed": fixed, "c_slope": slope, "c_step": step, "v_step": centre, "w_step": width},
-            error / np.mean(capacitance))
+                best = (error, centres, widths)
+    if best is None:
+        raise measure.MeasureError("the gate levels leave no room for the steps inside the sweep")
+
+    # Free each step's centre and width
+    centres, widths = refine_steps(levels, target, best[1], best[2])
+    if np.any(np.diff(centres) <= 0) or centres[0] <= levels[0] or centres[-1] >= levels[-1]:
+        raise measure.MeasureError("the fitted steps leave the sweep or their gate levels' order")
+    if np.any(widths < WIDTH_LIMITS[0]) or np.any(widths > WIDTH_LIMITS[1]):
+        listed = ", ".join(f"{1e3 * width:.1f}" for width in widths)
+        raise measure.MeasureError(f"the fitted steps are {listed} mV wide, outside {1e3 * WIDTH_LIMITS[0]:.0f}"
+                                   f" to {1e3 * WIDTH_LIMITS[1]:.0f} mV")
+    weights = step_weights(levels, target, centres, widths) * scale
+    if np.any(weights[2:] <= 0):
+        raise measure.MeasureError("the tuning capacitance does not rise across each step")
+    parameters = {"c_fixed": float(weights[0]), "c_slope": float(weights[1])}
+    for level, step, centre, width in zip(GATE_LEVELS, weights[2:], centres, widths):
+        parameters.update({f"c_step{level}": float(step), f"v_step{level}": float(centre),
+                           f"w_step{level}": float(width)})
+    error = np.max(np.abs(step_residual(levels, target, centres, widths))) / np.mean(target)
+    return parameters, float(error)
+
+
+def step_basis(levels, centres, widths):
+    return np.stack([np.ones_like(levels), levels] + [filled(levels, centre, width)
+                                                     for centre, width in zip(centres, widths)], axis=1)
+
+
+def step_weights(levels, target, centres, widths):
+    weights, *_ = np.linalg.lstsq(step_basis(levels, centres, widths), target, rcond=None)
+    return weights
+
+
+def step_residual(levels, target, centres, widths):
+    """Misfit of the best linear weights for given step centres and widths."""
+    basis = step_basis(levels, centres, widths)
+    return basis @ step_weights(levels, target, centres, widths) - target
+
+
+def refine_steps(levels, target, centres, widths):
+    """Levenberg-Marquardt on the centres and the logarithms of the widths."""
+    count = len(centres)
+
+    def residual(point):
+        return step_residual(levels, target, point[:count], np.exp(point[count:]))
+
+    point = np.concatenate([centres, np.log(widths)])
+    value = residual(point)
+    damping, delta = 1e-3, 1e-7
+    for _ in range(REFINE_ITERATIONS):
+        jacobian = np.empty((len(value), len(point)))
+        for column in range(len(point)):
+            moved = point.copy()
+            moved[column] += delta
+            jacobian[:, column] = (residual(moved) - value) / delta
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ value
+        improved = False
+        while damping < 1e12:
+            change = -np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), gradient)
+            trial = point + change
+            trial_value = residual(trial)
+            if np.sum(trial_value ** 2) < np.sum(value ** 2):
+                point, value, damping, improved = trial, trial_value, damping / 3, True
+                break
+            damping *= 3
+        if not improved or np.max(np.abs(change)) < 1e-9:
+            break
+    return point[:count], np.exp(point[count:])
 
 
 def filled(x, centre, width):
     return 0.5 * (1 + np.tanh((np.asarray(x) - centre) / width))
 
 
+def tuning_capacitance(parameters, x):
+    """Capacitance of the tuning steps at the capacitors' own voltage x, in F."""
+    return sum(parameters[f"c_step{level}"] * filled(x, parameters[f"v_step{level}"], parameters[f"w_step{level}"])
+               for level in GATE_LEVELS)
+
+
+def tuning_fraction(parameters, x):
+    """Filled fraction of the whole tuning step, small signal."""
+    total = sum(parameters[f"c_step{level}"] for level in GATE_LEVELS)
+    if not total > 0:
+        raise measure.MeasureError("the tuning steps add up to no capacitance")
+    return tuning_capacitance(parameters, x) / total
+
+
 def describing_capacitance(parameters, vtune, amplitude):
     """Fundamental capacitance of the model's tank at a loop amplitude, in F."""
     theta = np.linspace(0, math.pi, PHASE_POINTS)
     weight = np.sin(theta) ** 2
-    fraction = 0.0
+    tuned = 0.0
     for swing, share in ((parameters["swing_gate"], parameters["share_gate"]),
                          (parameters["swing_drain"], 1 - parameters["share_gate"])):
         # Both halves of the oscillator swing in opposite directions
         x = swing * amplitude * np.cos(theta)
-        halves = 0.5 * (filled(vtune - x, parameters["v_step"], parameters["w_step"])
-                        + filled(vtune + x, parameters["v_step"], parameters["w_step"]))
-        fraction += share * np.trapezoid(halves * weight, theta) * 2 / math.pi
-    return parameters["c_fixed"] + parameters["c_slope"] * vtune + parameters["c_step"] * fraction
+        halves = 0.5 * (tuning_capacitance(parameters, vtune - x) + tuning_capacitance(parameters, vtune + x))
+        tuned += share * np.trapezoid(halves * weight, theta) * 2 / math.pi
+    return parameters["c_fixed"] + parameters["c_slope"] * vtune + tuned
 
 
 def linear_terms(parameters, vtune):
-    step = filled(vtune, parameters["v_step"], parameters["w_step"])
-    return {name: parameters[f"{name}_low"] + (parameters[f"{name}_high"] - parameters[f"{name}_low"]) * step
+    fraction = tuning_fraction(parameters, vtune)
+    return {name: parameters[f"{name}_low"] + (parameters[f"{name}_high"] - parameters[f"{name}_low"]) * fraction
             for name in ("g", "gc", "cc")}
 
 
@@ -170,6 +266,16 @@ def limiting(conductance, amplitude):
     if conductance >= 0:
         raise measure.MeasureError(f"the forward rotation has no excess gain ({conductance * 1e3:.3g} mS)")
     return -4 * conductance / (3 * amplitude ** 2)
+
+
+def start_kick(parameters, vtune, amplitude):
+    """Peak of the Gaussian current pulse that leaves the model's tank at a loop amplitude, in A.
+
+    The pulse is short against a period, so its whole charge lands on the tank capacitance.
+    """
+    if amplitude <= 0:
+        raise measure.MeasureError("the loop amplitude must be positive")
+    return amplitude * describing_capacitance(parameters, vtune, amplitude) / (KICK_TIME * math.sqrt(math.pi))
 
 
 def model_card(name, parameters):

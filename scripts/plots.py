@@ -99,17 +99,17 @@ def kvco(levels, frequencies):
     return 0.5 * (levels[:-1] + levels[1:]), np.diff(frequencies) / steps
 
 
-def tune_corners(folder, corners):
+def tune_corners(folder, corners, suffix=""):
     curves = {}
     for corner in corners:
-        print(f"reading {Path(folder) / corner}")
-        levels, frequencies, _, _ = figures.tune_steps(Path(folder) / corner)
+        print(f"reading {Path(folder) / (corner + suffix)}")
+        levels, frequencies, _, _ = figures.tune_steps(Path(folder) / (corner + suffix))
         curves[corner] = (levels, frequencies)
-    return curves, netlist(Path(folder) / corner for corner in corners)
+    return curves, netlist(Path(folder) / (corner + suffix) for corner in corners)
 
 
 def plot_tuning(arguments):
-    curves, core = tune_corners(arguments.folder, arguments.corners)
+    curves, core = tune_corners(arguments.folder, arguments.corners, arguments.suffix)
     figure, axes = new_figure()
 
     # Draw each corner on the tuning band
@@ -127,10 +127,10 @@ def plot_tuning(arguments):
 
 
 def plot_kvco(arguments):
-    curves, core = tune_corners(arguments.folder, arguments.corners)
+    curves, core = tune_corners(arguments.folder, arguments.corners, arguments.suffix)
     figure, axes = new_figure()
 
-    # Difference the nine runs of each corner
+    # Difference neighbouring runs of each corner
     for corner, (levels, frequencies) in curves.items():
         middles, slopes = kvco(levels, frequencies)
         steepest = int(np.argmax(np.abs(slopes)))
@@ -140,7 +140,7 @@ def plot_kvco(arguments):
     axes.axhline(0, color="0.5", linewidth=0.5)
     axes.set_xlabel("Vtune (V), midpoint of neighbouring runs")
     axes.set_ylabel("Kvco (GHz/V)")
-    axes.set_title(f"mudqvco Kvco, {core}, tune bench", fontsize=10)
+    axes.set_title(f"mudqvco Kvco, {core}, tune bench, {len(levels)} levels", fontsize=10)
     axes.legend(fontsize=8)
     save(figure, arguments.output)
 
@@ -348,6 +348,7 @@ def main():
         command.add_argument("folder", help="tune bench folder, one subfolder a corner")
         command.add_argument("output")
         command.add_argument("--corners", nargs="+", default=list(CORNERS))
+        command.add_argument("--suffix", default="", help="run folder suffix, as in tt_tune_levels_25.0")
         command.set_defaults(action=action)
 
     command = commands.add_parser("startup", help="start-up envelope under each kick")

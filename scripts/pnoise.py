@@ -22,14 +22,18 @@ WINDOW = 3e-9
 TUNE_STEP = 25e-3
 PARALLEL = 3
 
+# Gate bias levels of the string, lowest first
+LEVELS = (1, 2, 3)
+LEVEL_NODES = {level: f"xdut.vgb{level}" for level in LEVELS}
+LEVEL_PUSHES = {f"vgb{level}_push": node for level, node in LEVEL_NODES.items()}
+LEVEL_TARGET = 20e-3
+
 # Pushes as node, return node and wanted move in V, the current sized from the node's DC resistance.
 # An inner push draws its current back out of the resistor's far end, so that only its own gate moves.
-PUSHES = {"vgb_push": ("xdut.vgb", "0", 20e-3), "nbias_push": ("xdut.nbias", "0", 20e-3)}
+PUSHES = {"nbias_push": ("xdut.nbias", "0", 20e-3)}
 CELL = "xdut.xcore.xcell_ip"
-INNER_PUSHES = {"gate": (f"{CELL}.gate_var", "xdut.vgb", 40e-3),
-                "drain": (f"{CELL}.drain_var", "xdut.vgb", 40e-3),
-                "tail": (f"{CELL}.tail_gate", "xdut.nbias", 40e-3)}
-INNER_RESISTORS = {"gate": "xrg", "drain": "xrd", "tail": "xrtail"}
+INNER_PUSHES = {"tail": (f"{CELL}.tail_gate", "xdut.nbias", 40e-3)}
+INNER_RESISTORS = {"tail": "xrtail"}
 SCHEMATIC_CELLS = ["qvco_core", "tail_mirror", "varactor_bias", "cml_buffer"]
 IMPEDANCE_HZ = 10
 
@@ -37,13 +41,17 @@ IMPEDANCE_HZ = 10
 PHASES = {"ip": 0, "qp": -90, "in": 180, "qn": 90}
 TANK_NETS = [f"{side}_{cell}" for side in "dg" for cell in PHASES]
 
-# Tuning gates of the extracted core under the merged netlist's net names
-# The merged netlist keeps Magic's names for the cells' inner nets, so the gate resistors' line takes
-# its pushes and transimpedances on the extracted core itself. That needs no scaling from the
-# schematic core, and its push runs share the start-up preset of the other extracted runs.
+# Tuning capacitor slices of the extracted core under the merged netlist's net names
+# Each cell has a gate-side and a drain-side slice on every level, so 24 slice gates in all.
+# The merged netlist keeps Magic's names for the cells' inner nets, so the slice resistors' line takes
+# its pushes and transimpedances on the extracted core itself, with the start-up preset of the other
+# extracted runs. Cell ip's six slices stand for all four cells.
 SIDES = {"gate": "gate_var", "drain": "drain_var"}
-TUNING_GATES = {f"{cell}_{side}": f"xdut.xcore.xcell_{cell}_{net}" for cell in PHASES for side, net in SIDES.items()}
-EXTRACTED_PUSHES = {f"extracted_{side}": (TUNING_GATES[f"ip_{side}"], "xdut.vgb", 40e-3) for side in SIDES}
+SLICES = {f"{side}{level}": (side, level) for level in LEVELS for side in SIDES}
+TUNING_GATES = {f"{cell}_{name}": f"xdut.xcore.xcell_{cell}_{SIDES[side]}{level}"
+                for cell in PHASES for name, (side, level) in SLICES.items()}
+EXTRACTED_PUSHES = {f"extracted_{name}": (TUNING_GATES[f"ip_{name}"], LEVEL_NODES[level], 40e-3)
+                    for name, (_, level) in SLICES.items()}
 PUSH_AGREEMENT = 0.1
 
 ERRORS = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
@@ -126,27 +134,32 @@ def deck(title, environment, body, control, sides=""):
             f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
 
 
-def transient(environment, name, vtune, move=None, push=None, probes=(), power=False):
-    """One run at vtune, with an optional DC push given as (node, return node, A).
+def transient(environment, name, vtune, moves=None, pushes=(), probes=(), power=False):
+    """One run at vtune, with optional DC pushes, each given as (node, return node, A).
 
-    Without move it is the first run, which shows vgb's start-up move. With it, vgb is
-    held that much below its own operating point until t = 0, as in the function bench.
+    Without moves it is the first run, which shows each level's start-up move. With moves
+    (V by level), every level is held that much below its own operating point until t = 0,
+    as in the function bench.
     """
     # Give only the power run its port sources, since they slow the operating point up to tenfold
     sides = "dg" if power else ""
     nodes = " ".join(f"v(xdut.g_{cell}) v(xdut.d_{cell})" for cell in PHASES)
-    nodes += " v(xdut.vgb) v(replica_gate) v(xdut.tune) v(xdut.nbias)" + "".join(f" v({probe})" for probe in probes)
+    nodes += "".join(f" v({node})" for node in LEVEL_NODES.values())
+    nodes += "".join(f" v(replica_gate{level})" for level in LEVELS)
+    nodes += " v(xdut.tune) v(xdut.nbias)" + "".join(f" v({probe})" for probe in probes)
     nodes += "".join(f" i(vport_{side}_{cell})" for cell in PHASES for side in sides)
     body = [f"vtune_src vtune_drive 0 {vtune:.6f}", port_sources(sides)]
-    if push:
-        node, back, amps = push
-        body.append(f"ipush {back} {node} dc {amps:.6g}")
+    for number, (node, back, amps) in enumerate(pushes, 1):
+        body.append(f"ipush{number} {back} {node} dc {amps:.6g}")
 
-    # Preset from this run's own operating point
+    # Preset each level from this run's own operating point
     control = []
-    if move is not None:
-        control += ["op", f"let preset = v(xdut.vgb) - {move:.6g}", "alterparam vgb_preset = $&preset",
-                    "alterparam preset_on = 1", "reset"]
+    if moves is not None:
+        control.append("op")
+        for level in LEVELS:
+            control += [f"let preset{level} = v({LEVEL_NODES[level]}) - {moves[level]:.6g}",
+                        f"alterparam vgb{level}_preset = $&preset{level}"]
+        control += ["alterparam preset_on = 1", "reset"]
     control += [f"save {nodes}", f"tran 2p {STOP:g} 0 2p", "set wr_singlescale", "set wr_vecnames",
                 f"wrdata {name}.txt {nodes}"]
     return deck(f"mudqvco phase noise, {name}", environment, "\n".join(body), "\n".join(control), sides)
@@ -161,6 +174,17 @@ def impedance_runs(pushes):
         control += [f"alter @iprobe_{name}[acmag] = 1", f"ac dec 2 {IMPEDANCE_HZ:g} {10 * IMPEDANCE_HZ:g}",
                     f"let across_{name} = {across}", f"wrdata impedance_{name}.txt across_{name}",
                     f"alter @iprobe_{name}[acmag] = 0"]
+    return sources, control
+
+
+def level_impedance_runs():
+    # DC impedance matrix of the levels, one column from 1 A into each level at IMPEDANCE_HZ
+    sources, control = [], []
+    reads = " ".join(f"v({node})" for node in LEVEL_NODES.values())
+    for name, node in LEVEL_PUSHES.items():
+        sources.append(f"iprobe_{name} 0 {node} dc 0 ac 0")
+        control += [f"alter @iprobe_{name}[acmag] = 1", f"ac dec 2 {IMPEDANCE_HZ:g} {10 * IMPEDANCE_HZ:g}",
+                    f"wrdata impedance_{name}.txt {reads}", f"alter @iprobe_{name}[acmag] = 0"]
     return sources, control
 
 
@@ -181,27 +205,29 @@ def small_signal(environment, vtune):
     # return ratio is that of the ring closing through its windings.
     sources = port_sources("d", injected=True)
     probes, impedances = impedance_runs(PUSHES)
+    level_probes, level_impedances = level_impedance_runs()
 
     # Allow 500 DC iterations because the symmetric core's operating point often needs more than 100.
     # The noise runs need a source with an AC value, and vnoise_ref drives nothing.
-    body = "\n".join([f"vtune_src vtune_drive 0 {vtune:.6f}", sources, *probes,
+    body = "\n".join([f"vtune_src vtune_drive 0 {vtune:.6f}", sources, *probes, *level_probes,
                       "vnoise_ref noise_ref 0 dc 0 ac 1", ".options itl1=500"])
 
     def switch(source, value):
         return "\n".join(f"alter @{source}_{cell}[acmag] = {value}" for cell in PHASES)
 
     probe = "v(xdut.d_ip_core) v(xdut.d_ip) i(vinject_ip)"
-    outputs = [("tune", "v(xdut.tune)", None), ("vgb", "v(xdut.vgb)", None), ("nbias", "v(xdut.nbias)", None),
-               ("tank", "v(xdut.d_ip, xdut.d_in)", "lin 31 6.5e9 9.5e9 1")]
+    outputs = [("tune", "v(xdut.tune)", None),
+               *[(f"vgb{level}", f"v({node})", None) for level, node in LEVEL_NODES.items()],
+               ("nbias", "v(xdut.nbias)", None), ("tank", "v(xdut.d_ip, xdut.d_in)", "lin 31 6.5e9 9.5e9 1")]
     control = "\n".join([
         "set filetype=ascii", "set wr_singlescale", "set wr_vecnames", *noise_runs(outputs), *impedances,
-        switch("vinject", 1), "ac lin 801 6e9 10e9", f"wrdata loop_voltage.txt {probe}",
+        *level_impedances, switch("vinject", 1), "ac lin 801 6e9 10e9", f"wrdata loop_voltage.txt {probe}",
         switch("vinject", 0), switch("iinject", 1), "ac lin 801 6e9 10e9", f"wrdata loop_current.txt {probe}"])
     return deck("mudqvco phase noise, small signal", environment, body, control, "d")
 
 
 def inner_small_signal(environment, vtune):
-    # Noise and DC resistance of one cell's inner gates, on the schematic core with its ring closed
+    # Noise and DC resistance of one cell's tail gate, on the schematic core with its ring closed
     probes, impedances = impedance_runs(INNER_PUSHES)
     body = "\n".join([f"vtune_src vtune_drive 0 {vtune:.6f}", *probes,
                       "vnoise_ref noise_ref 0 dc 0 ac 1", ".options itl1=500"])
@@ -211,22 +237,24 @@ def inner_small_signal(environment, vtune):
     return deck("mudqvco phase noise, inner gates", environment, body, control)
 
 
+def transfer_nodes():
+    return [*TUNING_GATES.values(), *LEVEL_NODES.values(), "xdut.tune"]
+
+
 def gate_small_signal(environment, vtune):
-    # Noise at each tuning gate, and each gate resistor's noise current put across it as 1 A at 1 MHz,
-    # on the extracted core with its ring closed. The current leaves vgb and enters the gate, as the
-    # resistor's own noise current does, so it returns through vgb and moves the other gates too.
+    # Put each of cell ip's slice resistors' noise current across it as 1 A at 1 MHz, on the extracted
+    # core with its ring closed. The current leaves the slice's level and enters its gate, as the
+    # resistor's own noise current does, so it returns through the level and moves the other gates too.
     probes, impedances = impedance_runs(EXTRACTED_PUSHES)
-    sources = [f"itransfer_{name} xdut.vgb {node} dc 0 ac 0" for name, node in TUNING_GATES.items()]
-    body = "\n".join([f"vtune_src vtune_drive 0 {vtune:.6f}", *sources, *probes,
-                      "vnoise_ref noise_ref 0 dc 0 ac 1", ".options itl1=500"])
-    outputs = [(name, f"v({node})", None) for name, node in TUNING_GATES.items()]
-    nodes = " ".join(f"v({node})" for node in [*TUNING_GATES.values(), "xdut.vgb", "xdut.tune"])
+    sources = [f"itransfer_{name} {LEVEL_NODES[level]} {TUNING_GATES[f'ip_{name}']} dc 0 ac 0"
+               for name, (_, level) in SLICES.items()]
+    body = "\n".join([f"vtune_src vtune_drive 0 {vtune:.6f}", *sources, *probes, ".options itl1=500"])
+    nodes = " ".join(f"v({node})" for node in transfer_nodes())
     transfers = []
-    for name in TUNING_GATES:
+    for name in SLICES:
         transfers += [f"alter @itransfer_{name}[acmag] = 1", f"ac lin 3 {OFFSET * 0.99:g} {OFFSET * 1.01:g}",
                       f"wrdata transfer_{name}.txt {nodes}", f"alter @itransfer_{name}[acmag] = 0"]
-    control = "\n".join(["set filetype=ascii", "set wr_singlescale", "set wr_vecnames",
-                         *noise_runs(outputs), *impedances, *transfers])
+    control = "\n".join(["set filetype=ascii", "set wr_singlescale", "set wr_vecnames", *impedances, *transfers])
     return deck("mudqvco phase noise, tuning gates", environment, body, control)
 
 
@@ -241,15 +269,19 @@ def spice_init(folder):
 def simulate(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+
+    # Wait on the job itself to read its own CPU time, since the jobs run side by side
+    with open(folder / f"{name}.log", "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                                   stdout=log_file, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log = (folder / f"{name}.log").read_text()
     found = [line.strip() for line in log.splitlines() if ERRORS.search(line)]
-    if done.returncode != 0 or found:
-        reason = found[0] if found else f"exit code {done.returncode}"
+    if process.returncode != 0 or found:
+        reason = found[0] if found else f"exit code {process.returncode}"
         raise measure.MeasureError(f"ngspice failed in {name}: {reason}; see {folder / name}.log")
-    print(f"{name}: done")
+    print(f"{name}: done in {usage.ru_utime + usage.ru_stime:.1f} s of CPU")
     return name
 
 
@@ -330,7 +362,7 @@ def flicker(components, name):
 
 
 def gate_resistors(netlist):
-    """Instance name of each tuning gate's resistor to vgb in the extracted core, by gate."""
+    """Instance name of each slice gate's resistor to its level in the extracted core, by slice gate."""
     text = re.sub(r"\n\+", " ", Path(netlist).read_text()).lower()
     body = re.search(r"^\.subckt qvco_core\b.*?^\.ends\b", text, flags=re.M | re.S)
     if not body:
@@ -341,28 +373,29 @@ def gate_resistors(netlist):
         if len(words) == 5 and words[0].startswith("x") and words[-1] == "rhigh":
             found.setdefault(frozenset(words[1:3]), []).append(words[0])
 
-    # Find exactly one resistor between vgb and each gate
+    # Find exactly one resistor between each slice gate and its own level
     resistors = {}
     for name, node in TUNING_GATES.items():
-        instances = found.get(frozenset(["vgb", node.split(".")[-1]]), [])
+        level = LEVEL_NODES[SLICES[name.split("_")[1]][1]].split(".")[-1]
+        instances = found.get(frozenset([level, node.split(".")[-1]]), [])
         if len(instances) != 1:
-            raise measure.MeasureError(f"{netlist}: {len(instances)} rhigh between vgb and {node}, expected one")
+            raise measure.MeasureError(f"{netlist}: {len(instances)} rhigh between {level} and {node}, expected one")
         resistors[name] = instances[0]
     return resistors
 
 
 def transfers(folder):
-    """Transimpedance in ohm at OFFSET from each gate resistor's noise current to every tuning gate, vgb and tune."""
-    nodes = [*TUNING_GATES.values(), "xdut.vgb", "xdut.tune"]
+    """Transimpedance in ohm at OFFSET from each of cell ip's slice resistor currents to every slice gate,
+    level and tune, by slice."""
     table = {}
-    for name in TUNING_GATES:
+    for name in SLICES:
         path = folder / f"transfer_{name}.txt"
         waves = measure.load_waves(path)
         sweep = np.real(column(waves, "frequency", path))
         if len(sweep) < 2 or np.any(np.diff(sweep) <= 0) or not sweep[0] <= OFFSET <= sweep[-1]:
             raise measure.MeasureError(f"{path}: {OFFSET:.4g} Hz lies outside the sweep")
         table[name] = {}
-        for node in nodes:
+        for node in transfer_nodes():
             values = column(waves, f"v({node})", path)
             if not np.iscomplexobj(values):
                 raise measure.MeasureError(f"{path}: v({node}) is not an .ac vector")
@@ -389,19 +422,23 @@ def settled(path, series_loss=None):
     tank = column(waves, "v(xdut.d_ip)", path) - column(waves, "v(xdut.d_in)", path)
     f0 = measure.frequency(t, tank, start)
 
-    # Average over whole cycles only
+    # Average over whole cycles only, with the ends interpolated to the crossings.
+    # Cutting at samples instead leaves an error of about 0.1 % of a node's level that changes with f0,
+    # as large as a held level's move in a push run.
     edges = measure.crossings(t, tank, start)
-    whole = (t >= edges[0]) & (t <= edges[-1])
+    inside = (t > edges[0]) & (t < edges[-1])
+    times = np.concatenate(([edges[0]], t[inside], [edges[-1]]))
 
     def mean(v):
-        return np.trapezoid(v[whole], t[whole]) / (edges[-1] - edges[0])
+        return np.trapezoid(np.interp(times, t, v), times) / (edges[-1] - edges[0])
 
     def covariance(a, b):
         return mean(a * b) - mean(a) * mean(b)
 
-    result = {"f0": f0, "vgb": mean(column(waves, "v(xdut.vgb)", path)),
-              "tune": mean(column(waves, "v(xdut.tune)", path)), "amplitudes": [], "drain_amplitudes": [],
+    result = {"path": Path(path), "f0": f0, "amplitudes": [], "drain_amplitudes": [],
               "levels": {name: mean(values) for name, values in waves.items() if name.startswith("v(")}}
+    for node in [*LEVEL_NODES.values(), "xdut.tune"]:
+        level(result, node)
     for cell in PHASES:
         gate, drain = (column(waves, f"v(xdut.{side}_{cell})", path) for side in "gd")
         result["amplitudes"].append(measure.peak_to_peak(t, gate - drain, start) / 2)
@@ -421,33 +458,76 @@ def settled(path, series_loss=None):
     return result
 
 
-def level(run, node, path):
+def level(run, node):
     name = f"v({node})"
     if name not in run["levels"]:
-        raise measure.MeasureError(f"{path}: no vector {name}")
+        raise measure.MeasureError(f"{run['path']}: no vector {name}")
     return run["levels"][name]
 
 
 def start_move(path):
-    """How far the tuning gates' mean over the window lies above their operating point in a first run.
+    """How far each level's tuning gates' mean over the window lies above their operating point in a
+    first run, by level.
 
-    vgb is stiff, so the gates are read on the bench's gate replica.
+    The levels are stiff, so the gates are read on the bench's gate replica of each level.
     """
     waves = measure.load_waves(path)
     t = waves["time"]
-    return measure.offset_from_start(t, column(waves, "v(replica_gate)", path), t[-1] - WINDOW)
+    return {level: measure.offset_from_start(t, column(waves, f"v(replica_gate{level})", path), t[-1] - WINDOW)
+            for level in LEVELS}
+
+
+def dc_resistances(folder, pushes):
+    """DC resistance in ohm of each pushed node against its return node."""
+    found = {}
+    for name, (node, _, _) in pushes.items():
+        path = folder / f"impedance_{name}.txt"
+        ohms = float(np.real(column(measure.load_waves(path), f"across_{name}", path)[0]))
+        if not (math.isfinite(ohms) and ohms > 0):
+            raise measure.MeasureError(f"{path}: DC resistance {ohms:.4g} ohm at {node}")
+        found[name] = ohms
+    return found
 
 
 def push_currents(folder, pushes):
     """Each push with its current sized from the node's DC resistance."""
     sized = {}
-    for name, (node, back, target) in pushes.items():
-        path = folder / f"impedance_{name}.txt"
-        ohms = float(np.real(column(measure.load_waves(path), f"across_{name}", path)[0]))
-        if not (math.isfinite(ohms) and ohms > 0):
-            raise measure.MeasureError(f"{path}: DC resistance {ohms:.4g} ohm at {node}")
+    for name, ohms in dc_resistances(folder, pushes).items():
+        node, back, target = pushes[name]
         sized[name] = (node, back, target / ohms)
         print(f"{name}: {node} {ohms / 1e3:.2f} kohm to {back}, push {target / ohms * 1e6:.3f} uA")
+    return sized
+
+
+def level_matrix(folder):
+    """DC impedance matrix of the levels in ohm, row the level read and column the level driven."""
+    matrix = np.zeros((len(LEVELS), len(LEVELS)))
+    for column_number, name in enumerate(LEVEL_PUSHES):
+        path = folder / f"impedance_{name}.txt"
+        waves = measure.load_waves(path)
+        for row, node in enumerate(LEVEL_NODES.values()):
+            matrix[row, column_number] = float(np.real(column(waves, f"v({node})", path)[0]))
+    if not np.all(np.isfinite(matrix)) or np.any(np.diag(matrix) <= 0):
+        raise measure.MeasureError(f"impedance_vgb*_push.txt: level impedances {matrix.tolist()} ohm")
+    return matrix
+
+
+def level_push_currents(folder, target=LEVEL_TARGET):
+    """Currents into the three levels that move one level by target and hold the others, by push.
+
+    The string is one divider, so a current into one level alone would move a neighbour by more than
+    half as much. The currents are the levels' conductance matrix times the wanted moves.
+    """
+    matrix = level_matrix(folder)
+    if np.linalg.cond(matrix) > 1e6:
+        raise measure.MeasureError(f"impedance_vgb*_push.txt: singular level impedances {matrix.tolist()} ohm")
+    conductance = np.linalg.inv(matrix)
+    sized = {}
+    for number, (name, node) in enumerate(LEVEL_PUSHES.items()):
+        amps = conductance[:, number] * target
+        sized[name] = [(other, "0", current) for other, current in zip(LEVEL_NODES.values(), amps)]
+        print(f"{name}: {node} {matrix[number, number] / 1e3:.2f} kohm to 0, push "
+              + ", ".join(f"{current * 1e6:.4f}" for current in amps) + " uA into vgb1, vgb2, vgb3")
     return sized
 
 
@@ -474,58 +554,86 @@ def cut_admittance(folder):
 def oscillation(folder):
     tank = tank_parameters()
     nominal = settled(folder / "nominal.txt", tank["r"])
-    runs = {name: settled(folder / f"{name}.txt") for name in ("tune_up", "tune_down", "vgb_push", "nbias_push")}
+    runs = {name: settled(folder / f"{name}.txt") for name in ("tune_up", "tune_down", *LEVEL_PUSHES, "nbias_push")}
     print("winding amplitudes " + ", ".join(f"{value * 1e3:.0f}" for value in nominal["amplitudes"])
           + f" mV, winding loss {nominal['winding_loss'] * 1e3:.3f} mW"
           f" of {nominal['port_power'] * 1e3:.3f} mW out of the core's tank ports")
 
-    # Push of vgb first, then take out what a vgb difference between two runs did to the others
-    vgb = runs["vgb_push"]
-    nominal["k_vgb"] = (vgb["f0"] - nominal["f0"]) / (vgb["vgb"] - nominal["vgb"])
-
-    def sensitivity(high, low, moved):
-        shift = high["f0"] - low["f0"] - nominal["k_vgb"] * (high["vgb"] - low["vgb"])
-        return shift / moved
-
+    # Pushes of the levels first, then take out what level differences between two runs did to the others
+    nominal["k_levels"] = level_pushes(nominal, {level: runs[name] for level, name in zip(LEVELS, LEVEL_PUSHES)})
     up, down, nbias = runs["tune_up"], runs["tune_down"], runs["nbias_push"]
-    nominal["kvco"] = sensitivity(up, down, up["tune"] - down["tune"])
+    nominal["kvco"] = sensitivity(up, down, level(up, "xdut.tune") - level(down, "xdut.tune"), nominal["k_levels"])
+
     # The nbias push reaches the mirror's copy through the tie too, as the reference's own noise does
-    nbias_moved = (level(nbias, "xdut.nbias", folder / "nbias_push.txt")
-                   - level(nominal, "xdut.nbias", folder / "nominal.txt"))
-    nominal["k_nbias"] = sensitivity(nbias, nominal, nbias_moved)
-    for name, moved, net in [("vgb_push", vgb["vgb"] - nominal["vgb"], "vgb"), ("nbias_push", nbias_moved, "nbias")]:
-        print(f"{name}: {net} moved by {moved * 1e3:.2f} mV, f by {(runs[name]['f0'] - nominal['f0']) / 1e6:.2f} MHz")
+    nbias_moved = level(nbias, "xdut.nbias") - level(nominal, "xdut.nbias")
+    nominal["k_nbias"] = sensitivity(nbias, nominal, nbias_moved, nominal["k_levels"])
+    print(f"nbias_push: nbias moved by {nbias_moved * 1e3:.2f} mV, f by {(nbias['f0'] - nominal['f0']) / 1e6:.2f} MHz")
     return nominal
+
+
+def level_moves(run, base):
+    return np.array([level(run, node) - level(base, node) for node in LEVEL_NODES.values()])
+
+
+def level_pushes(base, runs):
+    """Push of each level on f in Hz/V, by level, from one push run of each level against the base run.
+
+    Each run's moves of all three levels are taken together, so what the held levels still moved
+    does not land on the pushed one.
+    """
+    moves = np.array([level_moves(runs[level], base) for level in LEVELS])
+    shifts = np.array([runs[level]["f0"] - base["f0"] for level in LEVELS])
+    for row, level_number in enumerate(LEVELS):
+        print(f"vgb{level_number}_push: levels moved by " + ", ".join(f"{move * 1e3:.2f}" for move in moves[row])
+              + f" mV, f by {shifts[row] / 1e6:.2f} MHz")
+
+    # Fail when a run moved the held levels as much as its own, since the solve would then lean on them
+    own = np.abs(np.diag(moves))
+    held = np.abs(moves).sum(axis=1) - own
+    weak = [f"vgb{level_number}" for level_number, mine, others in zip(LEVELS, own, held) if not mine > 2 * others]
+    if weak:
+        raise measure.MeasureError(f"the pushes of {', '.join(weak)} moved the held levels more than half as much")
+    return dict(zip(LEVELS, np.linalg.solve(moves, shifts)))
+
+
+def sensitivity(high, low, moved, k_levels):
+    """Push of a node in Hz/V from two runs, less what their level differences did."""
+    shift = high["f0"] - low["f0"] - sum(k_levels[number] * move
+                                         for number, move in zip(LEVELS, level_moves(high, low)))
+    return shift / moved
 
 
 def inner_pushes(folder, chosen=INNER_PUSHES, base_name="schematic_nominal"):
     """Push of one cell's inner gate on f in Hz/V, each run against the base run of its own core."""
-    base_path = folder / f"{base_name}.txt"
-    base = settled(base_path)
+    base = settled(folder / f"{base_name}.txt")
     pushes = {}
     for name, (node, back, _) in chosen.items():
-        path = folder / f"{name}_push.txt"
-        run = settled(path)
-        moved = level(run, node, path) - level(base, node, base_path)
-        held = level(run, back, path) - level(base, back, base_path)
+        run = settled(folder / f"{name}_push.txt")
+        moved = level(run, node) - level(base, node)
+        held = level(run, back) - level(base, back)
         pushes[name] = (run["f0"] - base["f0"]) / moved
         print(f"{name}_push: {node} moved by {moved * 1e3:.2f} mV ({back} by {held * 1e3:.2f} mV),"
               f" f by {(run['f0'] - base['f0']) / 1e6:.2f} MHz")
     return pushes
 
 
-def side_pushes(measured, k_vgb):
-    """Gate and drain side push in Hz/V from the extracted core's cell ip, checked against vgb's push."""
-    side = {name: measured[f"extracted_{name}"] for name in SIDES}
-    total = 4 * (side["gate"] + side["drain"])
-    print(f"extracted pushes: eight gates {total / 1e9:.3f} GHz/V against vgb's {k_vgb / 1e9:.3f}")
+def slice_pushes(measured, k_levels):
+    """Push of each of cell ip's slice gates in Hz/V from the extracted core, checked against its level's."""
+    pushes = {name: measured[f"extracted_{name}"] for name in SLICES}
+    apart = []
+    for number in LEVELS:
+        total = len(PHASES) * sum(pushes[name] for name, (_, level) in SLICES.items() if level == number)
+        k_level = k_levels[number]
+        print(f"vgb{number}: eight slice gates {total / 1e9:.4f} GHz/V against the level's {k_level / 1e9:.4f}")
+        if k_level == 0 or not abs(total - k_level) <= PUSH_AGREEMENT * abs(k_level):
+            apart.append(f"vgb{number} (gates {total / 1e9:.4g}, level {k_level / 1e9:.4g} GHz/V)")
 
-    # Fail when vgb's push is not the sum of the eight gates' pushes, since at DC vgb reaches the
+    # Fail when a level's push is not the sum of its eight gates' pushes, since at DC a level reaches the
     # tank through those gates alone. A gap means that a one-gate run moved more than its own gate.
-    if k_vgb == 0 or not abs(total - k_vgb) <= PUSH_AGREEMENT * abs(k_vgb):
-        raise measure.MeasureError(f"the eight gates push {total / 1e9:.4g} GHz/V against vgb's"
-                                   f" {k_vgb / 1e9:.4g} GHz/V, more than {PUSH_AGREEMENT:.0%} apart")
-    return side
+    if apart:
+        raise measure.MeasureError(f"slice gates and level pushes more than {PUSH_AGREEMENT:.0%} apart: "
+                                   + ", ".join(apart))
+    return pushes
 
 
 def tank_figures(folder, nominal):
@@ -562,14 +670,15 @@ def leeson(f0, q_port, noise_factor, winding_loss, port_power, kelvin):
     return measure.leeson_dbc(f0, q_port, noise_factor * share, port_power, OFFSET, kelvin)
 
 
-def fm_figures(folder, kvco, k_vgb, k_nbias, apart=()):
+def fm_figures(folder, kvco, k_levels, k_nbias, apart=()):
     """Lines of FM noise in dBc/Hz from the extracted run, each source grouped by its place.
 
-    apart names core instances whose noise has a line of its own, and which the rest leaves out.
-    With apart, pn_rest_old_dbc is the rest with them still in.
+    k_levels holds each level's push in Hz/V by level. apart names core instances whose noise has
+    a line of its own, with its share on tune, and which the tune and rest lines leave out.
     """
-    read = {node: noise_parts(folder / f"noise_{node}.raw", OFFSET)[1:] for node in ("tune", "vgb", "nbias")}
-    push = {"tune": kvco, "vgb": k_vgb, "nbias": k_nbias}
+    levels = [f"vgb{number}" for number in LEVELS]
+    read = {node: noise_parts(folder / f"noise_{node}.raw", OFFSET)[1:] for node in ("tune", *levels, "nbias")}
+    push = {"tune": kvco, **{f"vgb{number}": k_levels[number] for number in LEVELS}, "nbias": k_nbias}
     names = sorted({name for densities, _ in read.values() for name in densities if within(name, "xdut")})
 
     def density(node, name, share="all"):
@@ -588,45 +697,48 @@ def fm_figures(folder, kvco, k_vgb, k_nbias, apart=()):
     bias = [name for name in names if within(name, "xdut.xbias")]
     string = [name for name in names if within(name, "xdut.xvbias")]
     core = [name for name in names if within(name, "xdut.xcore")]
-    found = [any(density(node, name) for name in chosen) for node, chosen in
-             [("vgb", string), ("nbias", bias), ("vgb", core)]]
+    found = [any(density(node, name) for node in nodes for name in chosen) for nodes, chosen in
+             [(levels, string), (["nbias"], bias), (levels, core)]]
     if not all(found):
-        raise measure.MeasureError("noise_vgb.raw: no noise from the string, the bias or the core")
+        raise measure.MeasureError("noise_vgb1, 2, 3 and nbias runs: no noise from the string, the bias or the core")
 
-    # Leave the instances with a line of their own out of the rest
+    # Leave the instances with a line of their own out of the tune and rest lines
     missing = [instance for instance in apart if not any(within(name, f"xdut.xcore.{instance}") for name in names)]
     if missing:
-        raise measure.MeasureError(f"noise_tune, vgb and nbias runs: no noise from {', '.join(missing)}")
+        raise measure.MeasureError(f"noise_tune, vgb1, 2, 3 and nbias runs: no noise from {', '.join(missing)}")
     kept = [name for name in names if not any(within(name, f"xdut.xcore.{instance}") for instance in apart)]
 
-    # Device flicker is every 1/f part of the core's own devices where it reaches tune, vgb and nbias.
+    # Device flicker is every 1/f part of the core's own devices where it reaches tune, the levels and nbias.
     # Its upconversion through the tank nets' level is not in .noise and is left out.
     # A source's nodes add in amplitude, since .noise gives no sign, and sources add in power.
-    # The rest is what no other line holds, mostly the core's own thermal share on vgb.
-    everything = [name for name in names if name not in bias and name not in string]
-    rest = [name for name in everything if name in kept]
-    lines = {"pn_levels_dbc": sources(string, ["vgb"]),
-             "pn_nbias_dbc": sources(bias, ["nbias", "vgb"]),
-             "pn_tune_dbc": sources(names, ["tune"]),
-             "pn_flicker_dbc": sources(core, ["tune", "vgb", "nbias"], "flicker"),
-             "pn_rest_dbc": sources(rest, ["vgb", "nbias"])}
-    if apart:
-        lines["pn_rest_old_dbc"] = sources(everything, ["vgb", "nbias"])
+    # The rest is what no other line holds, mostly the core's own thermal share on the levels.
+    rest = [name for name in kept if name not in bias and name not in string]
+    lines = {**{f"pn_level{number}_dbc": sources(string, [f"vgb{number}"]) for number in LEVELS},
+             "pn_nbias_dbc": sources(bias, ["nbias", *levels]),
+             "pn_tune_dbc": sources(kept, ["tune"]),
+             "pn_flicker_dbc": sources(core, ["tune", *levels, "nbias"], "flicker"),
+             "pn_rest_dbc": sources(rest, [*levels, "nbias"])}
     feed = part(read["tune"][0], "rtune")
     print("1 MHz densities in nV/rtHz: " + ", ".join(
         f"{node} {math.sqrt(sum(density(node, name) for name in names)) * 1e9:.2f}" for node in read)
-        + f", vgb from the string {math.sqrt(sum(density('vgb', name) for name in string)) * 1e9:.2f}"
-        f", nbias from the bias {math.sqrt(sum(density('nbias', name) for name in bias)) * 1e9:.2f}"
+        + "; from the string " + ", ".join(
+        f"{node} {math.sqrt(sum(density(node, name) for name in string)) * 1e9:.2f}" for node in levels)
+        + f"; nbias from the bias {math.sqrt(sum(density('nbias', name) for name in bias)) * 1e9:.2f}"
         f", tune feed {math.sqrt(feed) * 1e9:.2f}")
-    figures = {name: measure.coherent_fm_dbc(found, OFFSET) for name, found in lines.items()}
+    figures = {name: measure.coherent_fm_dbc(chosen, OFFSET) for name, chosen in lines.items()}
+
+    # Add the levels in power, and show them coherently too since they share the string's resistors
+    figures["pn_levels_dbc"] = measure.combine_dbc([figures[f"pn_level{number}_dbc"] for number in LEVELS])
+    print(f"string on the three levels added coherently {measure.coherent_fm_dbc(sources(string, levels), OFFSET):.2f}"
+          f" dBc/Hz, in power {figures['pn_levels_dbc']:.2f}")
     figures["pn_vtune_feed_dbc"] = measure.fm_density_dbc(kvco, feed, OFFSET)
     return figures
 
 
 def inner_figures(folder, pushes):
-    """Former gate resistor line and the tail resistor line, each resistor on its own gate alone.
+    """Tail resistor line, each resistor on its own gate alone.
 
-    Noise and pushes are the schematic core's cell ip. The four cells are alike, so each
+    Noise and push are the schematic core's cell ip. The four cells are alike, so each
     resistor counts four times, every one a source of its own.
     """
     own = {}
@@ -638,47 +750,52 @@ def inner_figures(folder, pushes):
             raise measure.MeasureError(f"{path}: no noise at {node} from its own resistor")
         print(f"{node}: {math.sqrt(total) * 1e9:.2f} nV/rtHz at 1 MHz,"
               f" {math.sqrt(own[name]) * 1e9:.2f} from its own resistor")
-    gates = [[(pushes[name], own[name])] for name in ("gate", "drain") for _ in PHASES]
     tails = [[(pushes["tail"], own["tail"])] for _ in PHASES]
-    return {"pn_gate_r_old_dbc": measure.coherent_fm_dbc(gates, OFFSET),
-            "pn_tail_r_dbc": measure.coherent_fm_dbc(tails, OFFSET)}
+    return {"pn_tail_r_dbc": measure.coherent_fm_dbc(tails, OFFSET)}
 
 
-def gate_figures(folder, resistors, pushes):
-    """Line of the eight gate resistors on the extracted core, each one's noise taken to every gate with sign.
+def gate_figures(folder, resistances, pushes, kvco, kelvin):
+    """Line of the 24 slice resistors on the extracted core, each one's noise taken to every slice gate
+    and tune with sign.
 
-    resistors maps each gate to its resistor's instance, and pushes holds the gate and drain
-    side's push in Hz/V. vgb reaches the tank only through these resistors, so it carries no
-    push of its own. Their small share on tune stays in the tune line.
+    resistances holds the DC resistance in ohm of cell ip's slice resistors and pushes the push in Hz/V
+    of cell ip's slice gates, both by slice, and the four cells are taken as alike. A level reaches the
+    tank only through its slice gates, whose moves are already in the sum, so it carries no push of its
+    own. The resistors' share on tune is taken here with sign and left out of the tune line.
     """
     table = transfers(folder)
     sources = []
-    for name, instance in resistors.items():
-        # Take the noise current from the resistor's share at its own gate
-        path = folder / f"noise_{name}.raw"
-        _, devices = noise_densities(path, OFFSET)
-        own = part(devices, rf"\w+\.xdut\.xcore\.{re.escape(instance)}\..*")
+    for name, (_, number) in SLICES.items():
+        # Take the noise current as 4kT/R of the resistance that the run reads
+        ohms = float(resistances[name])
+        if not (math.isfinite(ohms) and ohms > 0):
+            raise measure.MeasureError(f"slice {name}: resistance {ohms:.4g} ohm")
+        density = 4 * measure.BOLTZMANN * kelvin / ohms
         reach = table[name]
-        own_ohms = reach[TUNING_GATES[name]]
-        if own <= 0:
-            raise measure.MeasureError(f"{path}: no noise at {TUNING_GATES[name]} from its resistor {instance}")
+        own_node = TUNING_GATES[f"ip_{name}"]
+        own_ohms = reach[own_node]
         if own_ohms.real <= 0:
-            raise measure.MeasureError(f"transfer_{name}.txt: 1 A into {TUNING_GATES[name]} moves it by {own_ohms:.4g} ohm")
-        density = own / abs(own_ohms) ** 2
+            raise measure.MeasureError(f"transfer_{name}.txt: 1 A into {own_node} moves it by {own_ohms:.4g} ohm")
         paths = [(reach[node], pushes[gate.split("_")[1]]) for gate, node in TUNING_GATES.items()]
+        paths.append((reach["xdut.tune"], kvco))
         sources.append((density, paths))
 
-        # Report the return path as same side, other side and vgb
-        side = name.split("_")[1]
-        alike = sum(reach[node] for gate, node in TUNING_GATES.items() if gate != name and gate.endswith(side))
-        across = sum(reach[node] for gate, node in TUNING_GATES.items() if not gate.endswith(side))
-        shift = sum(ohms * k for ohms, k in paths)
-        print(f"{instance} on {name}: {math.sqrt(density) * 1e12:.4f} pA/rtHz; 1 A at 1 MHz moves its own gate"
-              f" {own_ohms.real / 1e3:.2f}{own_ohms.imag / 1e3:+.2f}j, the other three on its side"
-              f" {alike.real / 1e3:.2f}{alike.imag / 1e3:+.2f}j, the four on the other side"
-              f" {across.real / 1e3:.2f}{across.imag / 1e3:+.2f}j, vgb {reach['xdut.vgb'].real / 1e3:.2f} kohm;"
-              f" f by {abs(shift) / 1e12:.3f} MHz/uA against {abs(own_ohms) * pushes[side] / 1e12:.3f} on its own gate")
-    return measure.signed_fm_dbc(sources, OFFSET)
+        # Report the return path as own level, other levels, the level itself and tune
+        alike = sum(reach[node] for gate, node in TUNING_GATES.items()
+                    if node != own_node and SLICES[gate.split("_")[1]][1] == number)
+        across = sum(reach[node] for gate, node in TUNING_GATES.items() if SLICES[gate.split("_")[1]][1] != number)
+        shift = sum(transimpedance * k for transimpedance, k in paths)
+        level_ohms, tune_ohms = reach[LEVEL_NODES[number]], reach["xdut.tune"]
+        print(f"ip slice {name}: {ohms / 1e3:.2f} kohm, {math.sqrt(density) * 1e12:.4f} pA/rtHz; 1 A at 1 MHz moves"
+              f" its own gate {own_ohms.real / 1e3:.2f}{own_ohms.imag / 1e3:+.2f}j, the other seven on vgb{number}"
+              f" {alike.real / 1e3:.2f}{alike.imag / 1e3:+.2f}j, the 16 on the other levels"
+              f" {across.real / 1e3:.2f}{across.imag / 1e3:+.2f}j, vgb{number}"
+              f" {level_ohms.real / 1e3:.2f}{level_ohms.imag / 1e3:+.2f}j kohm, tune {abs(tune_ohms):.2f} ohm;"
+              f" f by {abs(shift) / 1e12:.4f} MHz/uA against {abs(own_ohms) * abs(pushes[name]) / 1e12:.4f}"
+              " on its own gate")
+
+    # Count cell ip's six resistors once for each of the four cells
+    return measure.signed_fm_dbc(sources * len(PHASES), OFFSET)
 
 
 def main():
@@ -687,81 +804,78 @@ def main():
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     middle = float(os.environ["SIGNOFF_VDD"]) / 2
     resistors = gate_resistors(os.environ["SIGNOFF_NETLIST"])
-    print("gate resistors of the extracted core: " + ", ".join(f"{name} {instance}" for name, instance in resistors.items()))
+    print(f"{len(resistors)} slice resistors of the extracted core: "
+          + ", ".join(f"{name} {instance}" for name, instance in resistors.items()))
     spice_init(folder)
 
-    # First runs, the small-signal decks and the start-up move of vgb on each core
+    # First runs, the small-signal decks and the start-up moves of the levels on each core
     run_jobs(folder, {"small_signal": small_signal(extracted, middle), "start": transient(extracted, "start", middle),
                       "gate_small_signal": gate_small_signal(extracted, middle),
                       "schematic_small_signal": inner_small_signal(schematic, middle),
                       "schematic_start": transient(schematic, "schematic_start", middle)})
-    move, inner_move = start_move(folder / "start.txt"), start_move(folder / "schematic_start.txt")
-    print(f"gate start-up move {move * 1e3:.2f} mV on the extracted core, {inner_move * 1e3:.2f} mV on the schematic")
-    pushes, gates = push_currents(folder, PUSHES), push_currents(folder, EXTRACTED_PUSHES)
+    moves, inner_moves = start_move(folder / "start.txt"), start_move(folder / "schematic_start.txt")
+    for name, found in [("extracted", moves), ("schematic", inner_moves)]:
+        print(f"gate start-up moves on the {name} core: "
+              + ", ".join(f"vgb{number} {move * 1e3:.2f}" for number, move in found.items()) + " mV")
+    levels = level_push_currents(folder)
+    pushes, slices = push_currents(folder, PUSHES), push_currents(folder, EXTRACTED_PUSHES)
+    read = dc_resistances(folder, EXTRACTED_PUSHES)
+    resistances = {name: read[f"extracted_{name}"] for name in SLICES}
     inner = push_currents(folder, INNER_PUSHES)
 
     # Preset runs
-    jobs = {"nominal": transient(extracted, "nominal", middle, move, power=True,
-                                 probes=[node for node, _, _ in gates.values()]),
-            "tune_up": transient(extracted, "tune_up", middle + TUNE_STEP, move),
-            "tune_down": transient(extracted, "tune_down", middle - TUNE_STEP, move),
-            **{name: transient(extracted, name, middle, move, push) for name, push in pushes.items()},
-            "schematic_nominal": transient(schematic, "schematic_nominal", middle, inner_move,
+    jobs = {"nominal": transient(extracted, "nominal", middle, moves, power=True,
+                                 probes=[node for node, _, _ in slices.values()]),
+            "tune_up": transient(extracted, "tune_up", middle + TUNE_STEP, moves),
+            "tune_down": transient(extracted, "tune_down", middle - TUNE_STEP, moves),
+            **{name: transient(extracted, name, middle, moves, currents) for name, currents in levels.items()},
+            **{name: transient(extracted, name, middle, moves, [push]) for name, push in pushes.items()},
+            "schematic_nominal": transient(schematic, "schematic_nominal", middle, inner_moves,
                                            probes=[node for node, _, _ in inner.values()])}
-    for name, push in gates.items():
-        jobs[f"{name}_push"] = transient(extracted, f"{name}_push", middle, move, push, probes=push[:1])
+    for name, push in slices.items():
+        jobs[f"{name}_push"] = transient(extracted, f"{name}_push", middle, moves, [push], probes=push[:1])
     for name, push in inner.items():
-        jobs[f"{name}_push"] = transient(schematic, f"{name}_push", middle, inner_move, push, probes=push[:1])
+        jobs[f"{name}_push"] = transient(schematic, f"{name}_push", middle, inner_moves, [push], probes=push[:1])
     run_jobs(folder, jobs)
 
     # Measure
     nominal = oscillation(folder)
-    f0 = nominal["f0"]
+    f0, kvco, k_levels = nominal["f0"], nominal["kvco"], nominal["k_levels"]
     q_loop, q_port, noise_factor = tank_figures(folder, nominal)
     tank = leeson(f0, q_port, noise_factor, nominal["winding_loss"], nominal["port_power"], kelvin)
-    fm = fm_figures(folder, nominal["kvco"], nominal["k_vgb"], nominal["k_nbias"], list(resistors.values()))
-    one_gate = inner_pushes(folder)
-    side = side_pushes(inner_pushes(folder, EXTRACTED_PUSHES, "nominal"), nominal["k_vgb"])
-    print(f"schematic pushes: eight gates {4 * (one_gate['gate'] + one_gate['drain']) / 1e9:.3f} GHz/V"
-          f" against vgb's {nominal['k_vgb'] / 1e9:.3f}, four tails {4 * one_gate['tail'] / 1e9:.3f} GHz/V"
+    fm = fm_figures(folder, kvco, k_levels, nominal["k_nbias"], list(resistors.values()))
+    tail = inner_pushes(folder)
+    gates = slice_pushes(inner_pushes(folder, EXTRACTED_PUSHES, "nominal"), k_levels)
+    print(f"schematic pushes: four tails {4 * tail['tail'] / 1e9:.3f} GHz/V"
           f" against nbias's {nominal['k_nbias'] / 1e9:.3f} on the extracted core")
-    fm.update(inner_figures(folder, one_gate))
-    fm["pn_gate_r_dbc"] = gate_figures(folder, resistors, side)
+    fm.update(inner_figures(folder, tail))
+    fm["pn_gate_r_dbc"] = gate_figures(folder, resistances, gates, kvco, kelvin)
 
-    # Total with the former gate resistor and rest lines, for the record
+    # Total of the tank and the bias lines, the levels as their power sum
     order = ["pn_levels_dbc", "pn_gate_r_dbc", "pn_nbias_dbc", "pn_tail_r_dbc", "pn_tune_dbc", "pn_flicker_dbc",
              "pn_rest_dbc"]
     own = [tank] + [fm[name] for name in order]
-    old = [tank] + [fm[name.replace("_dbc", "_old_dbc") if name in ("pn_gate_r_dbc", "pn_rest_dbc") else name]
-                    for name in order]
-    fm["pn_1mhz_old_dbc"] = measure.combine_dbc(old)
-    note = {"pn_gate_r_dbc": "  (each resistor's noise on all eight gates with sign, noise and pushes from the extracted core)",
-            "pn_gate_r_old_dbc": "  (former line: each resistor on its own gate alone, from the schematic core)",
+    note = {"pn_levels_dbc": "  (power sum of the three levels)",
+            "pn_gate_r_dbc": "  (cell ip's six slice resistors, each one's noise on all 24 slice gates and tune"
+                             " with sign, counted for four cells; noise and pushes from the extracted core)",
             "pn_tail_r_dbc": "  (noise and push of one cell's tail gate from the schematic core)",
-            "pn_rest_old_dbc": "  (former line, which counts the gate resistors again at vgb)",
-            "pn_1mhz_old_dbc": "  (former total)",
-            "kgate_schematic_ghz_per_v": "  (schematic core)", "kdrain_gate_schematic_ghz_per_v": "  (schematic core)",
             "ktail_ghz_per_v": "  (schematic core)"}
-    figures = [("f0_ghz", f0 / 1e9), ("kvco_ghz_per_v", nominal["kvco"] / 1e9),
-               ("kvgb_ghz_per_v", nominal["k_vgb"] / 1e9), ("knbias_ghz_per_v", nominal["k_nbias"] / 1e9),
-               ("kgate_ghz_per_v", side["gate"] / 1e9), ("kdrain_gate_ghz_per_v", side["drain"] / 1e9),
-               ("kgate_schematic_ghz_per_v", one_gate["gate"] / 1e9),
-               ("kdrain_gate_schematic_ghz_per_v", one_gate["drain"] / 1e9), ("ktail_ghz_per_v", one_gate["tail"] / 1e9),
+    figures = [("f0_ghz", f0 / 1e9), ("kvco_ghz_per_v", kvco / 1e9),
+               *[(f"kvgb{number}_ghz_per_v", k_levels[number] / 1e9) for number in LEVELS],
+               ("knbias_ghz_per_v", nominal["k_nbias"] / 1e9),
+               *[(f"kslice_{name}_ghz_per_v", gates[name] / 1e9) for name in SLICES],
+               ("ktail_ghz_per_v", tail["tail"] / 1e9),
                ("q_loop", q_loop), ("q_loaded", q_port),
                ("noise_factor", noise_factor * nominal["winding_loss"] / nominal["port_power"]),
                ("ps_mw", nominal["port_power"] * 1e3), ("winding_loss_mw", nominal["winding_loss"] * 1e3),
-               ("pn_leeson_dbc", tank)]
-    for name in order:
-        figures.append((name, fm[name]))
-        if name in ("pn_gate_r_dbc", "pn_rest_dbc"):
-            figures.append((name.replace("_dbc", "_old_dbc"), fm[name.replace("_dbc", "_old_dbc")]))
-    figures += [("pn_1mhz_dbc", measure.combine_dbc(own)), ("pn_1mhz_old_dbc", fm["pn_1mhz_old_dbc"]),
-                ("pn_vtune_feed_dbc", fm["pn_vtune_feed_dbc"]),
-                ("pn_with_feed_dbc", measure.combine_dbc(own, fm["pn_vtune_feed_dbc"]))]
+               ("pn_leeson_dbc", tank), *[(f"pn_level{number}_dbc", fm[f"pn_level{number}_dbc"]) for number in LEVELS],
+               *[(name, fm[name]) for name in order],
+               ("pn_1mhz_dbc", measure.combine_dbc(own)), ("pn_vtune_feed_dbc", fm["pn_vtune_feed_dbc"]),
+               ("pn_with_feed_dbc", measure.combine_dbc(own, fm["pn_vtune_feed_dbc"]))]
 
     print("estimates from .noise at the operating point and Leeson's formula, not a periodic noise analysis")
     for name, value in figures:
-        print(f"{name} = {value:.4g}{note.get(name, '')}")
+        print(f"{name} = {value:.5g}{note.get(name, '')}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice CPU time {used.ru_utime + used.ru_stime:.1f} s")
 

@@ -11,13 +11,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from figures import ngspice_seconds, report, vector  # noqa: E402
 
-NODES = ("nbias", "nbuf", "vbb", "vgb")
+NODES = ("nbias", "nbuf", "vbb", "vgb1", "vgb2", "vgb3")
 STARTUP_DEVICES = ("@n.xbias.xstart_load.nsg13_lv_pmos[ids]", "@n.xbias.xstart.nsg13_lv_nmos[ids]")
 VDD_MIN = 1.08
 SETTLE_BAND = 0.02
 FINAL_FRACTION = 0.2
 DRIFT_LIMIT = SETTLE_BAND / 4
 DEAD_LEVEL = 0.05
+# The lowest gate level sits near 0.05 vdd, so a node with no bias is judged at 20 mV there
+DEAD_LEVELS = {"v(vgb1)": 0.02}
 
 # The ss corners ramp to exactly 1.08 V, so the supply counts as there 1 mV below it
 SUPPLY_TOLERANCE = 1e-3
@@ -50,7 +52,7 @@ def final_value(t, v, name):
     middle = (start + t[-1]) / 2
     early, late = window_mean(t, v, start, middle), window_mean(t, v, middle, t[-1])
     final = window_mean(t, v, start, t[-1])
-    if abs(final) < DEAD_LEVEL:
+    if abs(final) < DEAD_LEVELS.get(name, DEAD_LEVEL):
         raise measure.MeasureError(f"{name} ends at {final * 1e3:.1f} mV, so its bias never came up")
     if abs(late - early) > DRIFT_LIMIT * abs(final):
         raise measure.MeasureError(f"{name} still moves at the end of the run"

@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import figures  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
+import modelfit  # noqa: E402
 import pnoise  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -47,6 +48,13 @@ def fitted(folder):
     card = card_path.read_text().strip()
     if not card.startswith(".model fitted mudqvco "):
         raise RecordError(f"{card_path}: not a fitted mudqvco model card")
+
+    # Reject a card from before the three tuning steps, whose step the model would ignore
+    named = set(re.findall(r"(\w+)=", card))
+    missing = [f"{kind}_step{level}" for level in modelfit.GATE_LEVELS for kind in "cvw"
+               if f"{kind}_step{level}" not in named]
+    if missing:
+        raise RecordError(f"{card_path}: no {', '.join(missing)}; rerun the model bench")
     found = re.search(r"^\.param vdd\s*=\s*([\d.eE+-]+)", header_path.read_text(), re.M)
     if not found:
         raise RecordError(f"{header_path}: no vdd")

@@ -213,7 +213,7 @@ def test_variants_swap_the_right_parts():
 
     # Cells keep their own devices
     for variant in (no_resistor, cmim, both, pi):
-        assert instances(variant).count("xcg") == 1 and instances(variant).count("xmp8") == 1
+        assert instances(variant).count("xcg2") == 1 and instances(variant).count("xmp8") == 1
 
 
 def test_variant_faults():

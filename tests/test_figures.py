@@ -52,15 +52,37 @@ def vgb(t, offset_mv, after=0.5e-9, preset_mv=0.0):
     return 0.17 + np.where(t < after, -preset_mv * 1e-3, offset_mv * 1e-3)
 
 
+def levels(gate, references=True):
+    """The same gate trace on every level's replica, with each level's string reference."""
+    columns = {name: gate for name in figures.GATES}
+    if references:
+        columns.update({name: np.full_like(gate, 0.17) for name in figures.REFERENCES})
+    return columns
+
+
 def test_preset_offset_taken_from_reference():
     t = np.arange(0, 8e-9, STEP)
-    waves = {"time": t, figures.GATE: vgb(t, 1.0, preset_mv=20.0), "vgb_reference": np.full_like(t, 0.17)}
+    waves = {"time": t, **levels(vgb(t, 1.0, preset_mv=20.0))}
     assert figures.gate_offset_mv(waves, 4e-9, preset=True) == pytest.approx(1.0, abs=0.01)
     assert figures.gate_offset_mv(waves, 4e-9) == pytest.approx(21.0, abs=0.01)
-    waves[figures.GATE] = vgb(t, -3.0, preset_mv=-5.0)
+    waves.update(levels(vgb(t, -3.0, preset_mv=-5.0), references=False))
     assert figures.gate_offset_mv(waves, 4e-9, preset=True) == pytest.approx(-3.0, abs=0.01)
-    del waves["vgb_reference"]
-    with pytest.raises(MeasureError, match="vgb_reference"):
+    del waves["vgb_reference2"]
+    with pytest.raises(MeasureError, match="vgb_reference2"):
+        figures.gate_offset_mv(waves, 4e-9, preset=True)
+
+
+def test_largest_level_offset_in_either_order():
+    t = np.arange(0, 8e-9, STEP)
+    for order in ((1.0, -4.0, 2.0), (2.0, -4.0, 1.0), (-4.0, 2.0, 1.0)):
+        waves = {"time": t}
+        for name, reference, offset in zip(figures.GATES, figures.REFERENCES, order):
+            waves[name] = vgb(t, offset, preset_mv=20.0)
+            waves[reference] = np.full_like(t, 0.17)
+        assert figures.gate_offsets_mv(waves, 4e-9, preset=True) == pytest.approx(order, abs=0.01)
+        assert figures.gate_offset_mv(waves, 4e-9, preset=True) == pytest.approx(-4.0, abs=0.01)
+    del waves[figures.GATES[2]]
+    with pytest.raises(MeasureError, match="replica_gate3"):
         figures.gate_offset_mv(waves, 4e-9, preset=True)
 
 
@@ -101,8 +123,7 @@ def tune_runs(folder, frequencies, offsets_mv=None, stop=3e-9):
     for index, (level, frequency, offset) in enumerate(zip(LEVELS, frequencies, offsets_mv)):
         waves = outputs(t, np.full_like(t, frequency), 90)
         waves["v(vtune_drive)"] = np.full_like(t, level)
-        waves[figures.GATE] = vgb(t, offset, preset_mv=5.0 * index)
-        waves["vgb_reference"] = np.full_like(t, 0.17)
+        waves.update(levels(vgb(t, offset, preset_mv=5.0 * index)))
         write_waves(folder / f"waves_{index}.txt", waves)
     (folder / "run.log").write_text("Total elapsed time (seconds) = 81.250 \n")
     return folder
@@ -117,6 +138,8 @@ def test_tune_reads_nine_runs(tmp_path, capsys):
     assert found["f_min_ghz"][0] == pytest.approx(7.0, abs=0.005)
     assert found["slope_reversals"][0] == 2
     assert found["kvco_ghz_per_v"][0] == pytest.approx(-1.6, abs=0.01)
+    assert found["kvco_peak_ghz_per_v"][0] == pytest.approx(-4.0, abs=0.01)
+    assert found["kvco_peak_ratio"][0] == pytest.approx(2.5, abs=0.01)
     assert found["lead_deg"] == pytest.approx([90] * 4, abs=0.5)
     assert found["gate_offset_mv"] == [0]
 
@@ -125,6 +148,24 @@ def bent_tuning():
     """-0.5 GHz/V up to mid-tune, -2 GHz/V above it."""
     slopes = np.where(np.arange(8) < 4, -0.5e9, -2e9)
     return 8.6e9 + np.concatenate(([0], np.cumsum(slopes * 0.125)))
+
+
+def test_tune_kvco_peak_ratio(tmp_path, capsys):
+    # -0.5 GHz/V below mid-tune and -2 GHz/V above: mean 1.25 GHz/V, peak ratio 1.6
+    figures.tune(tune_runs(tmp_path, bent_tuning()))
+    found = figures_printed(capsys)
+    assert found["kvco_ghz_per_v"][0] == pytest.approx(-1.25, abs=0.01)
+    assert found["kvco_peak_ghz_per_v"][0] == pytest.approx(-2.0, abs=0.01)
+    assert found["kvco_peak_ratio"][0] == pytest.approx(1.6, abs=0.01)
+
+    # The same steps in the other order give the same ratio
+    figures.tune(tune_runs(tmp_path, 2 * bent_tuning()[0] - bent_tuning()[::-1]))
+    found = figures_printed(capsys)
+    assert found["kvco_peak_ratio"][0] == pytest.approx(1.6, abs=0.01)
+
+    # A flat curve has no ratio
+    with pytest.raises(MeasureError, match="does not move"):
+        figures.tune(tune_runs(tmp_path, np.full(9, 8e9)))
 
 
 def test_tune_judges_offset_by_local_slope(tmp_path, capsys):
@@ -185,12 +226,12 @@ def test_sequence_kick3_needs_reverse_start(capsys, monkeypatch):
         phase = 2 * np.pi * 8e9 * t - np.radians(lead)
         waves[f"v(out_{name}_p)"] = 1.0 + 0.125 * np.sin(phase)
         waves[f"v(out_{name}_n)"] = 1.0 - 0.125 * np.sin(phase)
-    waves[figures.GATE] = vgb(t, 0.0)
+    waves.update(levels(vgb(t, 0.0), references=False))
     figures.sequence(waves)
     assert figures_printed(capsys)["lead_deg"] == pytest.approx([90, 90], abs=0.5)
 
     forward_all_along = outputs(t, np.full_like(t, 8e9), 90)
-    forward_all_along[figures.GATE] = vgb(t, 0.0)
+    forward_all_along.update(levels(vgb(t, 0.0), references=False))
     with pytest.raises(MeasureError, match="kick 3"):
         figures.sequence(forward_all_along)
 
@@ -199,7 +240,7 @@ def test_sequence_gate_offset(capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_KICK", "1")
     t = np.arange(0, 12e-9, STEP)
     waves = outputs(t, np.full_like(t, 8e9), 90)
-    waves[figures.GATE] = vgb(t, -2.0, after=9e-9)
+    waves.update(levels(vgb(t, -2.0, after=9e-9), references=False))
     figures.sequence(waves)
     found = figures_printed(capsys)
     assert found["gate_offset_mv"][0] == pytest.approx(-2.0, abs=0.01)
@@ -210,7 +251,7 @@ def test_sequence_envelope_trend(capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_KICK", "1")
     t = np.arange(0, 12e-9, STEP)
     growing = outputs(t, np.full_like(t, 8e9), 90)
-    growing[figures.GATE] = vgb(t, 0.0)
+    growing.update(levels(vgb(t, 0.0), references=False))
 
     # Scale the outputs from 1 at 10 ns to 1.5 at 12 ns
     scale = np.clip(1 + 0.25 * (t - 10e-9) / 1e-9, 1, None)
@@ -254,8 +295,7 @@ def test_core_current_rejects_missing_and_unknown_probe():
 def function_waves(t, amplitude, offset_mv):
     waves = outputs(t, np.full_like(t, 8e9), 90, amplitude=amplitude)
     waves.update({"v(supply)": np.full_like(t, 1.2), "supply_current": np.full_like(t, 0.01),
-                  "v(xdut.d_ip)": np.full_like(t, 0.6), figures.GATE: vgb(t, offset_mv, preset_mv=30.0),
-                  "vgb_reference": np.full_like(t, 0.17)})
+                  "v(xdut.d_ip)": np.full_like(t, 0.6), **levels(vgb(t, offset_mv, preset_mv=30.0))})
     for name, _ in figures.BLOCK_CURRENTS:
         waves[name] = np.zeros_like(t)
     waves["@iref[current]"] = np.full_like(t, 1e-4)
@@ -294,8 +334,10 @@ def oxide_waves(t, capacitor=0.2, middle=1.2):
     for cell in figures.CELLS:
         for net, level in (("g", 0.6), ("d", 0.6)):
             waves[f"v(xdut.{net}_{cell})"] = np.full_like(t, level)
-        for net, level in (("gate_var", capacitor), ("drain_var", capacitor), ("tail_gate", 0.7)):
-            waves[f"v(xdut.xcore.xcell_{cell}.{net})"] = np.full_like(t, level)
+        waves[f"v(xdut.xcore.xcell_{cell}.tail_gate)"] = np.full_like(t, 0.7)
+        for net in ("gate_var", "drain_var"):
+            for level in figures.LEVELS:
+                waves[f"v(xdut.xcore.xcell_{cell}.{net}{level})"] = np.full_like(t, capacitor)
     for link in figures.LINKS:
         waves[f"v(xdut.m{link})"] = np.full_like(t, middle)
         waves[f"v(xdut.xcore.xlink{link}.drain_side)"] = np.full_like(t, 0.6)
@@ -312,12 +354,22 @@ def test_oxide_reads_every_cell_and_link(capsys):
 
     # One gate swinging low in one cell sets the peak through its well
     waves = oxide_waves(t)
-    waves["v(xdut.xcore.xcell_qn.drain_var)"] = 0.2 - 0.3 * np.sin(2 * np.pi * 8e9 * t)
+    waves["v(xdut.xcore.xcell_qn.drain_var1)"] = 0.2 - 0.3 * np.sin(2 * np.pi * 8e9 * t)
     waves["v(xdut.m3)"] = 1.2 + 0.25 * np.sin(2 * np.pi * 8e9 * t)
     figures.oxide(waves)
     found = figures_printed(capsys)
     assert found["oxide_peak_v"][0] == pytest.approx(1.3, abs=0.01)
+    assert found["oxide_level1_v"][0] == pytest.approx(1.3, abs=0.01)
+    assert found["oxide_level3_v"][0] == pytest.approx(1.0, abs=0.01)
     assert found["link_forward_v"][0] == pytest.approx(0.25, abs=0.01)
+
+    # The top level's slice swinging further is read on its own
+    waves["v(xdut.xcore.xcell_ip.gate_var3)"] = 0.2 - 0.4 * np.sin(2 * np.pi * 8e9 * t)
+    figures.oxide(waves)
+    found = figures_printed(capsys)
+    assert found["oxide_level3_v"][0] == pytest.approx(1.4, abs=0.01)
+    assert found["oxide_level1_v"][0] == pytest.approx(1.3, abs=0.01)
+    assert found["oxide_peak_v"][0] == pytest.approx(1.4, abs=0.01)
 
     # Wells below the gate count too, and a middle below vdd is no forward bias
     waves = oxide_waves(t, capacitor=-0.5, middle=1.0)
@@ -326,8 +378,8 @@ def test_oxide_reads_every_cell_and_link(capsys):
     assert found["oxide_peak_v"][0] == pytest.approx(1.7)
     assert found["link_forward_v"][0] == pytest.approx(-0.2)
 
-    del waves["v(xdut.xcore.xcell_in.drain_var)"]
-    with pytest.raises(MeasureError, match="xcell_in.drain_var"):
+    del waves["v(xdut.xcore.xcell_in.drain_var2)"]
+    with pytest.raises(MeasureError, match="xcell_in.drain_var2"):
         figures.oxide(waves)
 
 
@@ -339,13 +391,12 @@ def pushing_runs(folder, supplies, frequencies, offsets_mv=(0.0, 0.0), first_shi
     for index, (supply, frequency, offset) in enumerate(zip(supplies, frequencies, offsets_mv)):
         waves = outputs(t, np.full_like(t, frequency), 90)
         del waves["v(out_i1_p)"], waves["v(out_i1_n)"], waves["v(out_q1_p)"], waves["v(out_q1_n)"]
-        waves.update({"v(vdd)": np.full_like(t, supply), figures.GATE: vgb(t, offset, preset_mv=20.0),
-                      "vgb_reference": np.full_like(t, 0.17)})
+        waves.update({"v(vdd)": np.full_like(t, supply), **levels(vgb(t, offset, preset_mv=20.0))})
         write_waves(folder / f"waves_{index}.txt", waves)
         shift = 0.0 if first_shift_hz is None else first_shift_hz
         first = outputs(t, np.full_like(t, frequency + shift), 90)
         first = {name: first[name] for name in ("time", "v(out_i0_p)", "v(out_i0_n)")}
-        first[figures.GATE] = vgb(t, offset + (25.0 if first_shift_hz else 20.0))
+        first.update(levels(vgb(t, offset + (25.0 if first_shift_hz else 20.0)), references=False))
         write_waves(folder / f"first_{index}.txt", first)
 
 
@@ -405,8 +456,7 @@ def test_settle_compares_windows(capsys):
     t = np.arange(0, 20e-9, STEP)
     frequency = np.where(t < 12e-9, 8.0e9, 8.05e9)
     waves = outputs(t, frequency, 90)
-    waves[figures.GATE] = 0.17 + np.where(t < 1e-9, -0.01, np.where(t < 12e-9, 0.02, 0.002))
-    waves["vgb_reference"] = np.full_like(t, 0.17)
+    waves.update(levels(0.17 + np.where(t < 1e-9, -0.01, np.where(t < 12e-9, 0.02, 0.002))))
     figures.settle(waves)
     found = figures_printed(capsys)
     assert found["f_bench_ghz"][0] == pytest.approx(8.0, abs=0.001)
@@ -454,16 +504,16 @@ def test_cv_garbled(tmp_path):
 def test_gate_sensitivity_from_two_runs():
     t = np.arange(0, 10e-9, STEP)
     first = outputs(t, np.full_like(t, 8.1e9), 90)
-    first[figures.GATE] = vgb(t, 25.0)
+    first.update(levels(vgb(t, 25.0), references=False))
     preset = outputs(t, np.full_like(t, 8.02e9), 90)
-    preset.update({figures.GATE: vgb(t, 0.0, preset_mv=25.0), "vgb_reference": np.full_like(t, 0.17)})
+    preset.update({**levels(vgb(t, 0.0, preset_mv=25.0))})
     assert figures.gate_sensitivity(first, preset, 6e-9) == pytest.approx(3.2, rel=0.01)
 
     # A slope of the wrong sign, a move too small to tell and a stopped run give none
-    swapped_first = dict(preset, **{figures.GATE: vgb(t, 25.0)})
-    swapped_preset = dict(first, **{figures.GATE: vgb(t, 0.0, preset_mv=25.0), "vgb_reference": np.full_like(t, 0.17)})
+    swapped_first = dict(preset, **levels(vgb(t, 25.0), references=False))
+    swapped_preset = dict(first, **{**levels(vgb(t, 0.0, preset_mv=25.0))})
     assert figures.gate_sensitivity(swapped_first, swapped_preset, 6e-9) is None
-    first[figures.GATE] = vgb(t, 2.0)
+    first.update(levels(vgb(t, 2.0), references=False))
     assert figures.gate_sensitivity(first, preset, 6e-9) is None
     stopped = dict(first, **{f"v(out_i0_{side})": np.full_like(t, 1.0) for side in "pn"})
     assert figures.gate_sensitivity(stopped, preset, 6e-9) is None

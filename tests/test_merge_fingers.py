@@ -93,8 +93,8 @@ def test_bad_input_stops(case, message, tmp_path, capsys):
 def test_core_schematic_instances():
     instances = merge_fingers.schematic_instances(ROOT / "design/qvco_core.spice", "qvco_core")
     print("core instances:", len(instances), "fingers:", sum(instance.ng for instance in instances))
-    assert len(instances) == 100
-    assert sum(instance.ng for instance in instances) == 728
+    assert len(instances) == 116
+    assert sum(instance.ng for instance in instances) == 776
     names = {instance.name: instance for instance in instances}
     tail = names["xcell_ip_xmn1"]
     assert (tail.drain, tail.gate, tail.source) == ("d_ip", "xcell_ip_tail_gate", "vss")

@@ -101,6 +101,20 @@ def test_fm_density():
         measure.fm_density_dbc(1e9, -density, 1e6)
 
 
+# Running ngspice
+
+def test_simulate_reports_failures(tmp_path, capsys):
+    deck = "divider case\nr1 a b 1k\nr2 b 0 3k\nv1 a 0 4\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    assert pnoise.simulate(tmp_path, "divider", deck) == "divider"
+    assert re.search(r"v\(b\) = 3\.0+e\+00", (tmp_path / "divider.log").read_text())
+    assert re.search(r"^divider: done in [\d.]+ s of CPU$", capsys.readouterr().out, flags=re.M)
+    for name, text in {"command": deck.replace("print v(b)", "measure_all v(b)"),
+                       "open": deck.replace("op\n", "op\nsource /cases/none.sp\n")}.items():
+        with pytest.raises(MeasureError, match=f"ngspice failed in {name}"):
+            pnoise.simulate(tmp_path, name, text)
+        print(f"{name}: rejected")
+
+
 # Noise summaries
 
 def test_noise_densities_case():
@@ -195,9 +209,11 @@ def test_port_sources():
 
 
 def test_decks_reach_only_top_level_nets():
-    decks = {"nominal": pnoise.transient(ENVIRONMENT, "nominal", 0.6, 0.03, power=True),
-             "tune_up": pnoise.transient(ENVIRONMENT, "tune_up", 0.625, 0.03),
-             "vgb_push": pnoise.transient(ENVIRONMENT, "vgb_push", 0.6, 0.03, ("xdut.vgb", "0", 1e-6)),
+    level_push = [("xdut.vgb1", "0", -0.05e-6), ("xdut.vgb2", "0", 0.11e-6), ("xdut.vgb3", "0", -0.06e-6)]
+    moves = {1: 0.038, 2: 0.036, 3: 0.035}
+    decks = {"nominal": pnoise.transient(ENVIRONMENT, "nominal", 0.6, moves, power=True),
+             "tune_up": pnoise.transient(ENVIRONMENT, "tune_up", 0.625, moves),
+             "vgb2_push": pnoise.transient(ENVIRONMENT, "vgb2_push", 0.6, moves, level_push),
              "small_signal": pnoise.small_signal(ENVIRONMENT, 0.6)}
     for name, text in decks.items():
         assert "xcore." not in text and "qvco_cell" not in text, name
@@ -206,40 +222,62 @@ def test_decks_reach_only_top_level_nets():
         print(f"{name}: {len(re.findall(r'[dg]_..(?=_core )', core))} core ports moved")
     assert decks["nominal"].count("xdut.d_ip_core xdut.d_ip ") == 1
     assert "i(vport_g_qn)" in decks["nominal"] and not re.search(r"\b[dg]_\w+_core\b", decks["tune_up"])
-    assert "ipush 0 xdut.vgb dc 1e-06" in decks["vgb_push"]
+
+    # A level push drives all three levels, each from its own source
+    assert re.findall(r"^ipush.*$", decks["vgb2_push"], flags=re.M) == [
+        "ipush1 0 xdut.vgb1 dc -5e-08", "ipush2 0 xdut.vgb2 dc 1.1e-07", "ipush3 0 xdut.vgb3 dc -6e-08"]
+    assert "ipush" not in decks["tune_up"]
+    written = re.search(r"^wrdata .*$", decks["tune_up"], flags=re.M)[0]
+    for node in ("v(xdut.vgb1)", "v(xdut.vgb2)", "v(xdut.vgb3)", "v(replica_gate1)", "v(replica_gate3)", "v(xdut.tune)"):
+        assert node in written
+
     small = decks["small_signal"]
     assert small.count("xdut.d_ip_core xdut.d_ip ") == 1 and "g_ip_core" not in small
     probes = re.findall(r"^noise (v\(.*?\)) ", small, flags=re.M)
-    assert probes == ["v(xdut.tune)", "v(xdut.vgb)", "v(xdut.nbias)", "v(xdut.d_ip, xdut.d_in)"]
-    assert re.findall(r"^write (\S+)", small, flags=re.M) == [f"noise_{name}.raw" for name in ("tune", "vgb", "nbias", "tank")]
+    assert probes == ["v(xdut.tune)", "v(xdut.vgb1)", "v(xdut.vgb2)", "v(xdut.vgb3)", "v(xdut.nbias)",
+                      "v(xdut.d_ip, xdut.d_in)"]
+    assert re.findall(r"^write (\S+)", small, flags=re.M) == [
+        f"noise_{name}.raw" for name in ("tune", "vgb1", "vgb2", "vgb3", "nbias", "tank")]
     assert "iprobe_nbias_push 0 xdut.nbias dc 0 ac 0" in small
 
+    # Each level impedance run drives one level and reads all three
+    control = small[small.index(".control"):].splitlines()
+    for level in (1, 2, 3):
+        assert f"iprobe_vgb{level}_push 0 xdut.vgb{level} dc 0 ac 0" in small
+        on = control.index(f"alter @iprobe_vgb{level}_push[acmag] = 1")
+        assert control[on + 2] == f"wrdata impedance_vgb{level}_push.txt v(xdut.vgb1) v(xdut.vgb2) v(xdut.vgb3)"
+        assert control[on + 3] == f"alter @iprobe_vgb{level}_push[acmag] = 0"
 
-def test_transients_hold_the_gate_bias_preset():
+
+def test_transients_hold_each_level_at_its_own_preset():
     first = pnoise.transient(ENVIRONMENT, "start", 0.6)
-    preset = pnoise.transient(ENVIRONMENT, "nominal", 0.6, 0.0268)
+    preset = pnoise.transient(ENVIRONMENT, "nominal", 0.6, {1: 0.0381, 2: 0.0268, 3: 0.0152})
     assert "alterparam" not in first and "preset.spice" in first
     control = preset[preset.index(".control"):].splitlines()
-    steps = ["op", "let preset = v(xdut.vgb) - 0.0268", "alterparam vgb_preset = $&preset",
+    steps = ["op", "let preset1 = v(xdut.vgb1) - 0.0381", "alterparam vgb1_preset = $&preset1",
+             "let preset2 = v(xdut.vgb2) - 0.0268", "alterparam vgb2_preset = $&preset2",
+             "let preset3 = v(xdut.vgb3) - 0.0152", "alterparam vgb3_preset = $&preset3",
              "alterparam preset_on = 1", "reset"]
-    assert control[2:7] == steps
+    assert control[2:11] == steps
     assert control.index("reset") < next(number for number, line in enumerate(control) if line.startswith("tran "))
-    print("preset held below the run's own operating point by 26.8 mV")
+    with pytest.raises(KeyError):
+        pnoise.transient(ENVIRONMENT, "nominal", 0.6, {1: 0.0381, 2: 0.0268})
+    print("each level held below the run's own operating point by its own move")
 
 
-def test_schematic_decks_reach_the_inner_gates():
+def test_schematic_decks_reach_the_tail_gate():
     assert [path.name for path in SCHEMATIC["cells"]] == [f"{cell}.spice" for cell in pnoise.SCHEMATIC_CELLS]
     assert SCHEMATIC["header"] == ENVIRONMENT["header"]
     text = pnoise.inner_small_signal(SCHEMATIC, 0.6)
     assert "/cases/cells.spice" not in text and "design/qvco_core.spice" in text
-    probes = re.findall(r"^noise (v\(.*?\)) ", text, flags=re.M)
-    assert probes == [f"v(xdut.xcore.xcell_ip.{node})" for node in ("gate_var", "drain_var", "tail_gate")]
-    assert "iprobe_gate xdut.vgb xdut.xcore.xcell_ip.gate_var dc 0 ac 0" in text
+    assert re.findall(r"^noise (v\(.*?\)) ", text, flags=re.M) == ["v(xdut.xcore.xcell_ip.tail_gate)"]
+    assert "iprobe_tail xdut.nbias xdut.xcore.xcell_ip.tail_gate dc 0 ac 0" in text
     assert "let across_tail = v(xdut.xcore.xcell_ip.tail_gate) - v(xdut.nbias)" in text
-    push = pnoise.transient(SCHEMATIC, "gate_push", 0.6, 0.03, ("xdut.xcore.xcell_ip.gate_var", "xdut.vgb", 2e-6),
-                            probes=["xdut.xcore.xcell_ip.gate_var"])
-    assert "ipush xdut.vgb xdut.xcore.xcell_ip.gate_var dc 2e-06" in push
-    assert "v(xdut.xcore.xcell_ip.gate_var)" in re.search(r"^wrdata .*$", push, flags=re.M)[0]
+    push = pnoise.transient(SCHEMATIC, "tail_push", 0.6, {1: 0.03, 2: 0.03, 3: 0.03},
+                            [("xdut.xcore.xcell_ip.tail_gate", "xdut.nbias", 2e-6)],
+                            probes=["xdut.xcore.xcell_ip.tail_gate"])
+    assert "ipush1 xdut.nbias xdut.xcore.xcell_ip.tail_gate dc 2e-06" in push
+    assert "v(xdut.xcore.xcell_ip.tail_gate)" in re.search(r"^wrdata .*$", push, flags=re.M)[0]
 
 
 # Measurements
@@ -248,10 +286,14 @@ def write_waves(path, columns):
     np.savetxt(path, np.column_stack(list(columns.values())), header=" ".join(columns), comments="")
 
 
-def cell_waves(t, drain_current=2e-3, gate_current=-1.5e-3, frequency=F0):
+LEVEL_VOLTS = {1: 0.06, 2: 0.31, 3: 0.56}
+
+
+def cell_waves(t, drain_current=2e-3, gate_current=-1.5e-3, frequency=F0, levels=LEVEL_VOLTS, tune=0.6):
     phase = 2 * np.pi * frequency * t
-    columns = {"time": t, "v(xdut.vgb)": np.full_like(t, 0.18), "v(xdut.tune)": np.full_like(t, 0.6),
-               "v(xdut.nbias)": np.full_like(t, 0.45)}
+    columns = {"time": t, "v(xdut.tune)": np.full_like(t, tune), "v(xdut.nbias)": np.full_like(t, 0.45)}
+    for level, volts in levels.items():
+        columns[f"v(xdut.vgb{level})"] = np.full_like(t, volts)
     for cell, shift in pnoise.PHASES.items():
         angle = phase + math.radians(shift)
         columns[f"v(xdut.d_{cell})"] = 0.6 + 0.3 * np.sin(angle)
@@ -272,9 +314,22 @@ def test_settled_power_and_amplitude(tmp_path):
     assert result["amplitudes"] == pytest.approx([0.5] * 4, rel=0.01)
     assert result["drain_amplitudes"] == pytest.approx([0.3] * 4, rel=0.01)
     assert result["levels"]["v(xdut.nbias)"] == pytest.approx(0.45)
+    assert [pnoise.level(result, f"xdut.vgb{level}") for level in (1, 2, 3)] == pytest.approx([0.06, 0.31, 0.56])
     assert result["port_power"] == pytest.approx(4 * (0.3 * 2e-3 + 0.2 * 1.5e-3) / 2, rel=0.01)
     assert result["winding_loss"] == pytest.approx(4 * 10.0 * (1.5e-3 ** 2 + 0.4e-3 ** 2) / 2, rel=0.01)
     assert "port_power" not in pnoise.settled(path)
+
+
+def test_settled_levels_between_samples(tmp_path):
+    # Off the sample grid a constant level must still read exactly, whatever the frequency
+    t = np.arange(0, 8e-9, 2e-12)
+    for frequency in (8.0123e9, 7.9871e9):
+        path = tmp_path / "waves.txt"
+        write_waves(path, cell_waves(t, frequency=frequency))
+        result = pnoise.settled(path)
+        assert result["f0"] == pytest.approx(frequency, rel=1e-4)
+        assert pnoise.level(result, "xdut.vgb3") == pytest.approx(0.56, rel=1e-9)
+        assert pnoise.level(result, "xdut.d_ip") == pytest.approx(0.6, abs=1e-4)
 
 
 def test_settled_reverse_currents_give_negative_power(tmp_path):
@@ -296,6 +351,13 @@ def test_settled_rejects_missing_current(tmp_path):
     pnoise.settled(path)
     with pytest.raises(MeasureError, match="i\\(vport_g_in\\)"):
         pnoise.settled(path, 10.0)
+
+    # A run without one of the levels
+    columns = cell_waves(t)
+    del columns["v(xdut.vgb2)"]
+    write_waves(path, columns)
+    with pytest.raises(MeasureError, match="no vector v\\(xdut.vgb2\\)"):
+        pnoise.settled(path)
 
 
 def test_leeson_refers_to_port_power():
@@ -337,51 +399,136 @@ def test_loop_gain_reads_the_cut(tmp_path):
         pnoise.loop_gain(tmp_path)
 
 
-def copy_noise(folder, vgb_text=None, nbias_text=None):
-    (folder / "noise_tune.raw").write_text((CASES / "noise_tune_places.txt").read_text())
-    (folder / "noise_vgb.raw").write_text(vgb_text or (CASES / "noise_vgb_places.txt").read_text())
-    (folder / "noise_nbias.raw").write_text(nbias_text or (CASES / "noise_nbias_places.txt").read_text())
+def write_noise(path, devices):
+    """An ngspice noise rawfile, flat from 0.99 to 1.01 MHz, from each device's components in V/rtHz."""
+    names, values = ["frequency", "inoise_spectrum"], [None, 1e-12]
+    for device, components in devices.items():
+        names.append(f"onoise_{device}")
+        values.append(math.sqrt(sum(value ** 2 for value in components.values())))
+        for component, value in components.items():
+            names.append(f"onoise_{device}_{component}")
+            values.append(value)
+    total = math.sqrt(sum(value ** 2 for name, value in zip(names, values) if name[7:] in devices))
+    names.append("onoise_spectrum")
+    values.append(total)
+    lines = ["Title: noise case", "Date: none", "Command: ngspice-45", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(names)}", "No. Points: 3", "Variables:"]
+    lines += [f"\t{number}\t{name}\t{'frequency' if number == 0 else 'voltage-density'}"
+              for number, name in enumerate(names)]
+    lines.append("Values:")
+    for point, frequency in enumerate((0.99e6, 1e6, 1.01e6)):
+        lines.append(f" {point}\t{frequency:.15e}")
+        lines += [f"\t{value:.15e}" for value in values[1:]]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def thermal(nano):
+    return {"body thermal noise": nano * 1e-9}
+
+
+def level_places(level, x17_flicker, x17_channel, x4, x172, xmn1):
+    return {**{f"n.xdut.xvbias.{name}.nr1": thermal(value) for name, value in STRING[level].items()},
+            "n.xdut.xcore.x17.nsg13_lv_pmos": {"flicker noise": x17_flicker * 1e-9,
+                                                "channel thermal noise": x17_channel * 1e-9},
+            "n.xdut.xcore.x4.nr1": thermal(x4), "n.xdut.xcore.x172_1.nr1": thermal(x172),
+            "n.xdut.xbias.xmn1.nsg13_lv_nmos": {"flicker": xmn1 * 1e-9}}
+
+
+# Noise in nV/rtHz at each node the lines read, by device
+STRING = {1: {"xrbottom": 6, "xrlower": 3}, 2: {"xrlower": 4, "xrupper": 5}, 3: {"xrupper": 3, "xrtop": 7}}
+PLACES = {
+    "tune": {"rtune": {"thermal": 4e-9}, "n.xdut.xvbias.xrtune.nr1": thermal(2), "n.xdut.xcore.x4.nr1": thermal(0.1),
+             "n.xdut.xcore.x172_1.nr1": thermal(0.3)},
+    "vgb1": level_places(1, 1, 2, 1.5, 5, 0.5), "vgb2": level_places(2, 0.5, 0, 1, 2, 1),
+    "vgb3": level_places(3, 0, 0, 0.5, 0, 1.5),
+    "nbias": {"n.xdut.xbias.xmn1.nsg13_lv_nmos": {"flicker": 12e-9, "channel": 16e-9},
+              "n.xdut.xbias.xtie.nr1": thermal(10), "n.xdut.xcore.x17.nsg13_lv_pmos": {"flicker": 3e-9},
+              "rref": {"thermal": 0.1e-9}}}
+KVCO, K_LEVELS, K_NBIAS = -3e9, {1: 0.4e9, 2: 1.5e9, 3: 0.2e9}, 1e9
+
+
+def copy_noise(folder, places=PLACES):
+    for node, devices in places.items():
+        write_noise(folder / f"noise_{node}.raw", devices)
 
 
 def dbc(power):
     return 10 * math.log10(power / 2e12)
 
 
+def test_noise_writer_reads_back(tmp_path):
+    write_noise(tmp_path / "noise.raw", PLACES["nbias"])
+    total, devices, components = pnoise.noise_parts(tmp_path / "noise.raw", 1e6)
+    assert total == pytest.approx(509.01e-18)
+    assert devices["n.xdut.xbias.xmn1.nsg13_lv_nmos"] == pytest.approx(400e-18)
+    assert components["n.xdut.xcore.x17.nsg13_lv_pmos"] == pytest.approx({"flicker": 9e-18})
+
+
 def test_fm_figures_group_by_place(tmp_path):
     copy_noise(tmp_path)
-    kvco, k_vgb, k_nbias = -3e9, 2.5e9, 1e9
-    fm = pnoise.fm_figures(tmp_path, kvco, k_vgb, k_nbias)
+    fm = pnoise.fm_figures(tmp_path, KVCO, K_LEVELS, K_NBIAS)
     for name, value in fm.items():
         report(name, value)
 
-    # The string at vgb, the tune feed and the rest of tune, as the case files give them
-    assert fm["pn_levels_dbc"] == pytest.approx(measure.fm_density_dbc(k_vgb, 160e-18, 1e6))
-    assert fm["pn_vtune_feed_dbc"] == pytest.approx(measure.fm_density_dbc(kvco, 16e-18, 1e6))
-    assert fm["pn_tune_dbc"] == pytest.approx(measure.fm_density_dbc(kvco, 4.01e-18, 1e6))
+    # The string on each level with that level's push, and the three levels in power
+    levels = {1: 0.4e9 ** 2 * 45e-18, 2: 1.5e9 ** 2 * 41e-18, 3: 0.2e9 ** 2 * 58e-18}
+    for level, power in levels.items():
+        assert fm[f"pn_level{level}_dbc"] == pytest.approx(dbc(power))
+    assert fm["pn_levels_dbc"] == pytest.approx(dbc(sum(levels.values())))
+    assert fm["pn_levels_dbc"] == pytest.approx(-102.934, abs=1e-3)
 
-    # xmn1 reaches nbias (20 nV) and vgb (6 nV) coherently, xtie nbias alone (10 nV)
-    assert fm["pn_nbias_dbc"] == pytest.approx(dbc((1e9 * 20e-9 + 2.5e9 * 6e-9) ** 2 + (1e9 * 10e-9) ** 2))
+    # xmn1 reaches nbias (20 nV) and the levels (0.5, 1, 1.5 nV) coherently, xtie nbias alone (10 nV)
+    assert fm["pn_nbias_dbc"] == pytest.approx(dbc((1e9 * 20e-9 + 0.4e9 * 0.5e-9 + 1.5e9 * 1e-9 + 0.2e9 * 1.5e-9) ** 2
+                                                   + (1e9 * 10e-9) ** 2))
 
-    # x17's flicker reaches vgb (2.4 nV) and nbias (3 nV); its channel noise at vgb and x4 go to the rest
-    assert fm["pn_flicker_dbc"] == pytest.approx(dbc((2.5e9 * 2.4e-9 + 1e9 * 3e-9) ** 2))
-    assert fm["pn_rest_dbc"] == pytest.approx(dbc((2.5e9 * 1.8e-9) ** 2 + (2.5e9 * 4e-9) ** 2))
+    # The tune feed apart, and the rest of tune
+    assert fm["pn_vtune_feed_dbc"] == pytest.approx(measure.fm_density_dbc(KVCO, 16e-18, 1e6))
+    assert fm["pn_tune_dbc"] == pytest.approx(dbc(9e18 * (4 + 0.01 + 0.09) * 1e-18))
+
+    # x17's flicker on vgb1 (1 nV), vgb2 (0.5 nV) and nbias (3 nV); its channel noise and x4 go to the rest
+    assert fm["pn_flicker_dbc"] == pytest.approx(dbc((0.4e9 * 1e-9 + 1.5e9 * 0.5e-9 + 1e9 * 3e-9) ** 2))
+    x4 = 0.4e9 * 1.5e-9 + 1.5e9 * 1e-9 + 0.2e9 * 0.5e-9
+    x172 = 0.4e9 * 5e-9 + 1.5e9 * 2e-9
+    assert fm["pn_rest_dbc"] == pytest.approx(dbc((0.4e9 * 2e-9) ** 2 + x4 ** 2 + x172 ** 2))
+
+
+def test_fm_figures_keep_each_level_on_its_own_push(tmp_path):
+    # Unequal pushes in two orders, each level line on its own level's push alone
+    copy_noise(tmp_path)
+    string = {1: 45e-18, 2: 41e-18, 3: 58e-18}
+    for pushes in ({1: 0.2e9, 2: 1.5e9, 3: 0.4e9}, {1: 1.5e9, 2: 0.4e9, 3: 0.2e9}):
+        fm = pnoise.fm_figures(tmp_path, KVCO, pushes, K_NBIAS)
+        for level, power in string.items():
+            assert fm[f"pn_level{level}_dbc"] == pytest.approx(dbc(pushes[level] ** 2 * power))
+        print("levels line " + ", ".join(f"{fm[f'pn_level{level}_dbc']:.2f}" for level in string) + " dBc/Hz")
 
 
 def test_fm_figures_reject_missing_groups(tmp_path):
-    vgb = (CASES / "noise_vgb_places.txt").read_text()
-    nbias = (CASES / "noise_nbias_places.txt").read_text()
-    cases = {"core renamed": (vgb.replace("xdut.xcore.", "xdut.xother."), nbias.replace("xdut.xcore.", "xdut.xother.")),
-             "string renamed": (vgb.replace("xdut.xvbias.", "xdut.xother."), None),
-             "bias renamed": (vgb.replace("xdut.xbias.", "xdut.xother."), nbias.replace("xdut.xbias.", "xdut.xother."))}
-    for name, (vgb_text, nbias_text) in cases.items():
-        copy_noise(tmp_path, vgb_text, nbias_text)
+    def renamed(old, new, nodes):
+        return {node: {name.replace(old, new): value for name, value in devices.items()} if node in nodes else devices
+                for node, devices in PLACES.items()}
+
+    levels = ["vgb1", "vgb2", "vgb3"]
+    cases = {"core renamed": renamed("xdut.xcore.", "xdut.xother.", [*levels, "nbias"]),
+             "string renamed": renamed("xdut.xvbias.", "xdut.xother.", levels),
+             "bias renamed": renamed("xdut.xbias.", "xdut.xother.", ["nbias"])}
+    for name, places in cases.items():
+        copy_noise(tmp_path, places)
         with pytest.raises(MeasureError, match="string, the bias or the core"):
-            pnoise.fm_figures(tmp_path, -3e9, 2.5e9, 1e9)
+            pnoise.fm_figures(tmp_path, KVCO, K_LEVELS, K_NBIAS)
         print(f"{name}: rejected")
+    for node in ("noise_nbias.raw", "noise_vgb3.raw"):
+        copy_noise(tmp_path)
+        (tmp_path / node).unlink()
+        with pytest.raises((MeasureError, OSError)):
+            pnoise.fm_figures(tmp_path, KVCO, K_LEVELS, K_NBIAS)
     copy_noise(tmp_path)
-    (tmp_path / "noise_nbias.raw").unlink()
-    with pytest.raises((MeasureError, OSError)):
-        pnoise.fm_figures(tmp_path, -3e9, 2.5e9, 1e9)
+    (tmp_path / "noise_vgb2.raw").write_text((tmp_path / "noise_vgb2.raw").read_text()[:400])
+    with pytest.raises(MeasureError, match="garbled"):
+        pnoise.fm_figures(tmp_path, KVCO, K_LEVELS, K_NBIAS)
+    copy_noise(tmp_path)
+    with pytest.raises(KeyError):
+        pnoise.fm_figures(tmp_path, KVCO, {1: 0.4e9, 2: 1.5e9}, K_NBIAS)
 
 
 def test_noise_parts_sum_repeated_components():
@@ -487,34 +634,27 @@ def test_bias_line_rejects_bad_inputs():
         measure.coherent_fm_dbc([[(1e9, 1e-18)]], 0)
 
 
-def copy_inner(folder, text=None):
-    gate = text or (CASES / "noise_inner_gate.txt").read_text()
-    (folder / "noise_gate.raw").write_text(gate)
-    (folder / "noise_drain.raw").write_text(gate.replace(".xrg.", ".xrd."))
-    (folder / "noise_tail.raw").write_text(gate.replace(".xrg.", ".xrtail.").replace("xvbias.xrbottom", "xbias.xtie"))
+TAIL = {"n.xdut.xcore.xcell_ip.xrtail.nr1": thermal(19), "n.xdut.xcore.xcell_in.xrtail.nr1": thermal(2),
+        "n.xdut.xbias.xtie.nr1": thermal(12)}
 
 
-def test_inner_figures_take_each_resistor_on_its_own_gate(tmp_path):
-    copy_inner(tmp_path)
-    pushes = {"gate": 0.2e9, "drain": 0.4e9, "tail": -0.1e9}
-    lines = pnoise.inner_figures(tmp_path, pushes)
-    for name, value in lines.items():
-        report(name, value)
+def test_inner_figures_take_each_tail_resistor_on_its_own_gate(tmp_path):
+    write_noise(tmp_path / "noise_tail.raw", TAIL)
+    lines = pnoise.inner_figures(tmp_path, {"tail": -0.1e9})
+    report("pn_tail_r_dbc", lines["pn_tail_r_dbc"])
 
-    # 19 nV from cell ip's own resistor; cell in's share and the string are left out
-    assert lines["pn_gate_r_old_dbc"] == pytest.approx(dbc(4 * (0.2e9 ** 2 + 0.4e9 ** 2) * 361e-18))
-    assert lines["pn_tail_r_dbc"] == pytest.approx(dbc(4 * 0.1e9 ** 2 * 361e-18))
+    # 19 nV from cell ip's own resistor, four times; cell in's share and the bias are left out
+    assert lines == {"pn_tail_r_dbc": pytest.approx(dbc(4 * 0.1e9 ** 2 * 361e-18))}
+    assert lines["pn_tail_r_dbc"] == pytest.approx(-111.415, abs=1e-3)
 
 
 def test_inner_figures_reject_a_missing_resistor(tmp_path):
-    text = (CASES / "noise_inner_gate.txt").read_text()
-    copy_inner(tmp_path, text.replace("xcell_ip.xrg", "xcell_qp.xrg"))
+    write_noise(tmp_path / "noise_tail.raw", {name.replace("xcell_ip", "xcell_qp"): value for name, value in TAIL.items()})
     with pytest.raises(MeasureError, match="own resistor"):
-        pnoise.inner_figures(tmp_path, {"gate": 0.2e9, "drain": 0.4e9, "tail": 0.1e9})
-    copy_inner(tmp_path)
-    (tmp_path / "noise_tail.raw").write_text(text.splitlines()[0] + "\n")
+        pnoise.inner_figures(tmp_path, {"tail": 0.1e9})
+    (tmp_path / "noise_tail.raw").write_text("Title: noise case\n")
     with pytest.raises(MeasureError, match="garbled"):
-        pnoise.inner_figures(tmp_path, {"gate": 0.2e9, "drain": 0.4e9, "tail": 0.1e9})
+        pnoise.inner_figures(tmp_path, {"tail": 0.1e9})
 
 
 # Pushes and the preset
@@ -525,11 +665,16 @@ def write_impedance(folder, name, ohms):
 
 
 def test_push_currents_from_the_dc_resistance(tmp_path):
-    write_impedance(tmp_path, "vgb_push", 21.06e3)
     write_impedance(tmp_path, "nbias_push", 2.13e3)
     sized = pnoise.push_currents(tmp_path, pnoise.PUSHES)
-    assert sized["vgb_push"] == ("xdut.vgb", "0", pytest.approx(20e-3 / 21.06e3))
+    assert sized == {"nbias_push": ("xdut.nbias", "0", pytest.approx(20e-3 / 2.13e3))}
     assert sized["nbias_push"][2] == pytest.approx(9.390e-6, rel=1e-3)
+    for name in pnoise.EXTRACTED_PUSHES:
+        write_impedance(tmp_path, name, 63.46e3 * int(name[-1]))
+    assert pnoise.dc_resistances(tmp_path, pnoise.EXTRACTED_PUSHES) == pytest.approx(
+        {f"extracted_{side}{level}": 63.46e3 * level for level in (1, 2, 3) for side in ("gate", "drain")})
+    slices = pnoise.push_currents(tmp_path, pnoise.EXTRACTED_PUSHES)
+    assert slices["extracted_drain3"] == ("xdut.xcore.xcell_ip_drain_var3", "xdut.vgb3", pytest.approx(40e-3 / 190.38e3))
     for ohms in (-2.13e3, 0):
         write_impedance(tmp_path, "nbias_push", ohms)
         with pytest.raises(MeasureError, match="DC resistance"):
@@ -539,34 +684,142 @@ def test_push_currents_from_the_dc_resistance(tmp_path):
         pnoise.push_currents(tmp_path, pnoise.PUSHES)
 
 
-def test_start_move_reads_the_window(tmp_path):
+# String resistors in Mohm, vdd to vgb3, vgb3 to vgb2, vgb2 to vgb1 and vgb1 to vss
+STRING_OHMS = (0.74e6, 0.29e6, 0.29e6, 0.07e6)
+
+
+def string_conductance(top, upper, lower, bottom):
+    return np.array([[1 / lower + 1 / bottom, -1 / lower, 0], [-1 / lower, 1 / lower + 1 / upper, -1 / upper],
+                     [0, -1 / upper, 1 / upper + 1 / top]])
+
+
+def write_level_impedances(folder, matrix):
+    for level in (1, 2, 3):
+        header = "frequency " + " ".join(f"v(xdut.vgb{row}) v(xdut.vgb{row})" for row in (1, 2, 3))
+        values = " ".join(f"{matrix[row, level - 1]:.12g} -1" for row in range(3))
+        (folder / f"impedance_vgb{level}_push.txt").write_text(f"{header}\n 10 {values}\n 31.6 {values}\n")
+
+
+def test_level_push_currents_hold_the_other_levels(tmp_path):
+    conductance = string_conductance(*STRING_OHMS)
+    matrix = np.linalg.inv(conductance)
+    write_level_impedances(tmp_path, matrix)
+    sized = pnoise.level_push_currents(tmp_path)
+    assert pnoise.level_matrix(tmp_path) == pytest.approx(matrix)
+
+    # 20 mV on vgb1 alone takes 20 mV over the bottom and lower resistors, and draws the lower one's from vgb2
+    nodes = [node for node, _, _ in sized["vgb1_push"]]
+    assert nodes == ["xdut.vgb1", "xdut.vgb2", "xdut.vgb3"] and {back for _, back, _ in sized["vgb1_push"]} == {"0"}
+    assert [amps for _, _, amps in sized["vgb1_push"]] == pytest.approx(
+        [20e-3 / 0.29e6 + 20e-3 / 0.07e6, -20e-3 / 0.29e6, 0], abs=1e-12)
+    for level in (1, 2, 3):
+        currents = np.array([amps for _, _, amps in sized[f"vgb{level}_push"]])
+        assert matrix @ currents == pytest.approx(20e-3 * np.eye(3)[level - 1], abs=1e-9)
+    assert sized["vgb3_push"][2][2] == pytest.approx(20e-3 / 0.29e6 + 20e-3 / 0.74e6)
+
+
+def test_level_push_currents_reject_bad_impedances(tmp_path):
+    matrix = np.linalg.inv(string_conductance(*STRING_OHMS))
+    cases = {"singular": np.ones((3, 3)) * 1e5, "impedances": matrix * np.array([1, -1, 1])[None, :]}
+    for message, garbled in cases.items():
+        write_level_impedances(tmp_path, garbled)
+        with pytest.raises(MeasureError, match=message):
+            pnoise.level_push_currents(tmp_path)
+        print(f"{message}: rejected")
+    write_level_impedances(tmp_path, matrix)
+    path = tmp_path / "impedance_vgb2_push.txt"
+    path.write_text(path.read_text().replace("v(xdut.vgb3)", "v(xdut.vgb)"))
+    with pytest.raises(MeasureError, match="no vector v\\(xdut.vgb3\\)"):
+        pnoise.level_push_currents(tmp_path)
+    path.unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        pnoise.level_push_currents(tmp_path)
+
+
+def run(f0, levels=LEVEL_VOLTS, **others):
+    values = {f"v(xdut.vgb{level})": volts for level, volts in levels.items()}
+    values.update({f"v(xdut.{node})": volts for node, volts in others.items()})
+    return {"path": Path("case.txt"), "f0": f0, "levels": values}
+
+
+def test_level_pushes_solve_the_three_runs():
+    # Unequal pushes, and runs that still move the held levels a little
+    pushes = {1: 0.3e9, 2: 1.2e9, 3: -0.1e9}
+    moves = {1: (20e-3, 1e-3, -0.5e-3), 2: (2e-3, 20e-3, 3e-3), 3: (0, -2e-3, 20e-3)}
+    base = run(F0)
+    runs = {}
+    for level, move in moves.items():
+        volts = {number: LEVEL_VOLTS[number] + step for number, step in zip((1, 2, 3), move)}
+        runs[level] = run(F0 + sum(pushes[number] * step for number, step in zip((1, 2, 3), move)), volts)
+    found = pnoise.level_pushes(base, runs)
+    for level, value in found.items():
+        report(f"kvgb{level}_ghz_per_v", value / 1e9)
+    assert found == pytest.approx(pushes, rel=1e-9)
+
+    # Each level's own move alone would read vgb2's push 1.25 % high and vgb3's 2.2 times over
+    alone = {level: (runs[level]["f0"] - F0) / moves[level][level - 1] for level in (1, 2, 3)}
+    assert alone[2] / pushes[2] == pytest.approx(1.0125) and alone[3] / pushes[3] == pytest.approx(2.2)
+
+    # Take the levels' own moves out of a tune step
+    up = run(F0 + 50e6 + 0.3e9 * 1e-3 - 0.1e9 * 2e-3, {1: 0.061, 2: 0.31, 3: 0.562}, tune=0.625)
+    down = run(F0, tune=0.575)
+    assert pnoise.sensitivity(up, down, 0.05, found) == pytest.approx(1e9)
+    assert pnoise.sensitivity(down, up, -0.05, found) == pytest.approx(1e9)
+
+
+def test_level_pushes_reject_runs_that_move_the_held_levels():
+    base = run(F0)
+    good = {level: run(F0 + 10e6, {number: LEVEL_VOLTS[number] + (20e-3 if number == level else 1e-3)
+                                   for number in (1, 2, 3)}) for level in (1, 2, 3)}
+    pnoise.level_pushes(base, good)
+    for level in (1, 3):
+        runs = dict(good)
+        runs[level] = run(F0 + 10e6, {number: LEVEL_VOLTS[number] + 15e-3 for number in (1, 2, 3)})
+        with pytest.raises(MeasureError, match=f"pushes of vgb{level} moved"):
+            pnoise.level_pushes(base, runs)
+        print(f"vgb{level} push moving the others: rejected")
+    runs = dict(good)
+    del runs[2]["levels"]["v(xdut.vgb2)"]
+    with pytest.raises(MeasureError, match="no vector v\\(xdut.vgb2\\)"):
+        pnoise.level_pushes(base, runs)
+
+
+def test_start_move_reads_each_replica(tmp_path):
     t = np.arange(0, 8e-9, 2e-12)
     columns = cell_waves(t)
-    # A stiff vgb moves little while the gates follow the tank level
-    columns["v(xdut.vgb)"] = 0.18 + 0.003 * (1 - np.exp(-t / 1e-9))
-    columns["v(replica_gate)"] = 0.18 + 0.03 * (1 - np.exp(-t / 1e-9))
+    # A stiff level moves little while the gates follow the tank level
+    moves = {1: 0.038, 2: 0.03, 3: 0.021}
+    for level, move in moves.items():
+        columns[f"v(xdut.vgb{level})"] = LEVEL_VOLTS[level] + 0.003 * (1 - np.exp(-t / 1e-9))
+        columns[f"v(replica_gate{level})"] = LEVEL_VOLTS[level] + move * (1 - np.exp(-t / 1e-9))
     write_waves(tmp_path / "start.txt", columns)
-    move = pnoise.start_move(tmp_path / "start.txt")
-    report("move_mv", move * 1e3)
-    assert move == pytest.approx(0.03 * (1 - np.exp(-6.5)), rel=0.01)
-    del columns["v(replica_gate)"]
+    found = pnoise.start_move(tmp_path / "start.txt")
+    for level, move in found.items():
+        report(f"move{level}_mv", move * 1e3)
+    assert found == pytest.approx({level: move * (1 - np.exp(-6.5)) for level, move in moves.items()}, rel=0.01)
+    del columns["v(replica_gate2)"]
     write_waves(tmp_path / "start.txt", columns)
-    with pytest.raises(MeasureError, match="replica_gate"):
+    with pytest.raises(MeasureError, match="replica_gate2"):
         pnoise.start_move(tmp_path / "start.txt")
 
 
-# Gate resistors with sign
+# Slice resistors with sign
 
-RESISTORS = {"ip_gate": "x172", "ip_drain": "x522", "qp_gate": "x735", "qp_drain": "x471",
-             "in_gate": "x425", "in_drain": "x676", "qn_gate": "x151", "qn_drain": "x329"}
-SIDE_PUSHES = {"gate": 0.25e9, "drain": 0.5e9}
+CELL_RESISTORS = {"ip_gate": "x172", "ip_drain": "x522", "qp_gate": "x735", "qp_drain": "x471",
+                  "in_gate": "x425", "in_drain": "x676", "qn_gate": "x151", "qn_drain": "x329"}
+RESISTORS = {f"{name}{level}": f"{instance}_{level}" for name, instance in CELL_RESISTORS.items() for level in (1, 2, 3)}
+SLICE_PUSHES = {"gate1": 0.02e9, "drain1": 0.03e9, "gate2": 0.1e9, "drain2": 0.15e9, "gate3": 0.01e9, "drain3": 0.02e9}
+SLICE_OHMS = {name: 66e3 for name in SLICE_PUSHES}
 
 
 def test_gate_resistors_from_the_netlist(tmp_path):
-    assert pnoise.gate_resistors(CASES / "noise_core_netlist.txt") == RESISTORS
+    found = pnoise.gate_resistors(CASES / "noise_core_netlist.txt")
+    assert found == RESISTORS and len(found) == 24
     text = (CASES / "noise_core_netlist.txt").read_text()
-    line = re.search(r"^X172 .*$", text, flags=re.M)[0]
-    cases = {"missing": (text.replace(line, ""), "0 rhigh"), "twice": (text.replace(line, f"{line}\n{line}"), "2 rhigh"),
+    line = re.search(r"^X172_2 .*$", text, flags=re.M)[0]
+    cases = {"missing": (text.replace(line, ""), "0 rhigh between vgb2 and xdut.xcore.xcell_ip_gate_var2"),
+             "twice": (text.replace(line, f"{line}\n{line}"), "2 rhigh"),
+             "wrong level": (text.replace(line, line.replace(" vgb2 ", " vgb1 ")), "0 rhigh between vgb2"),
              "no core": (text.replace("subckt qvco_core", "subckt other_core"), "no qvco_core")}
     for name, (garbled, message) in cases.items():
         path = tmp_path / f"{name}.spice"
@@ -578,31 +831,34 @@ def test_gate_resistors_from_the_netlist(tmp_path):
         pnoise.gate_resistors(tmp_path / "none.spice")
 
 
-def test_gate_deck_drives_each_resistor_alone():
+def test_gate_deck_drives_each_of_cell_ip_slices_alone():
     text = pnoise.gate_small_signal(ENVIRONMENT, 0.6)
     assert ".include /cases/cells.spice" in text and "design/qvco_core.spice" not in text
     nodes = list(pnoise.TUNING_GATES.values())
-    assert len(set(nodes)) == 8 and all(re.fullmatch(r"xdut\.xcore\.xcell_(ip|in|qp|qn)_(gate|drain)_var", node)
-                                        for node in nodes)
-    assert re.findall(r"^noise (v\(.*?\)) ", text, flags=re.M) == [f"v({node})" for node in nodes]
-    assert re.findall(r"^write (\S+)", text, flags=re.M) == [f"noise_{name}.raw" for name in pnoise.TUNING_GATES]
-    assert "itransfer_qn_drain xdut.vgb xdut.xcore.xcell_qn_drain_var dc 0 ac 0" in text
-    assert "iprobe_extracted_gate xdut.vgb xdut.xcore.xcell_ip_gate_var dc 0 ac 0" in text
+    assert len(set(nodes)) == 24 and all(re.fullmatch(r"xdut\.xcore\.xcell_(ip|in|qp|qn)_(gate|drain)_var[123]", node)
+                                         for node in nodes)
+    assert "noise " not in text
+    assert re.findall(r"^itransfer_\w+ .*$", text, flags=re.M) == [
+        f"itransfer_{side}{level} xdut.vgb{level} xdut.xcore.xcell_ip_{side}_var{level} dc 0 ac 0"
+        for level in (1, 2, 3) for side in ("gate", "drain")]
+    assert "iprobe_extracted_drain2 xdut.vgb2 xdut.xcore.xcell_ip_drain_var2 dc 0 ac 0" in text
 
-    # Each transfer run drives one source and writes every gate, vgb and tune
+    # Each transfer run drives one source and writes every slice gate, the levels and tune
     control = text[text.index(".control"):].splitlines()
-    for name in pnoise.TUNING_GATES:
+    for name in pnoise.SLICES:
         on = control.index(f"alter @itransfer_{name}[acmag] = 1")
         assert control[on + 1].startswith("ac lin 3 990000 1.01e+06")
-        assert control[on + 2].startswith(f"wrdata transfer_{name}.txt ") and control[on + 2].endswith("v(xdut.tune)")
+        written = control[on + 2].split()
+        assert written[1] == f"transfer_{name}.txt" and len(written) == 2 + 24 + 3 + 1
+        assert written[-4:] == ["v(xdut.vgb1)", "v(xdut.vgb2)", "v(xdut.vgb3)", "v(xdut.tune)"]
         assert control[on + 3] == f"alter @itransfer_{name}[acmag] = 0"
-    print(f"{len(pnoise.TUNING_GATES)} transfer runs, one source each")
+    print(f"{len(pnoise.SLICES)} transfer runs, one source each")
 
 
 def write_transfers(folder, reach):
     frequencies = np.array([0.99e6, 1e6, 1.01e6])
-    nodes = [*pnoise.TUNING_GATES.values(), "xdut.vgb", "xdut.tune"]
-    for name in pnoise.TUNING_GATES:
+    nodes = [*pnoise.TUNING_GATES.values(), "xdut.vgb1", "xdut.vgb2", "xdut.vgb3", "xdut.tune"]
+    for name in pnoise.SLICES:
         header = ["frequency"] + [f"v({node})" for node in nodes for _ in "ri"]
         data = [frequencies]
         for node in nodes:
@@ -611,138 +867,155 @@ def write_transfers(folder, reach):
         np.savetxt(folder / f"transfer_{name}.txt", np.column_stack(data), header=" ".join(header), comments="")
 
 
-def alike(own=20e3, others=-1e3, across=None):
-    """Own gate, the other gates of the same side and those of the other side, in ohm."""
+def alike(own=60e3, others=-2e3, level=-1e3, tune=10.0):
+    """Own slice gate, the other gates on its level, its level and tune in ohm; nothing on the other levels."""
     def reach(name, node):
-        if node == pnoise.TUNING_GATES[name]:
+        number = name[-1]
+        if node == pnoise.TUNING_GATES[f"ip_{name}"]:
             return own
-        if node == "xdut.vgb":
-            return -1.1e3
         if node == "xdut.tune":
-            return 8j
-        same = node.endswith(f"_{name.split('_')[1]}_var")
-        return others if same or across is None else across(name)
+            return tune
+        if node.startswith("xdut.vgb"):
+            return level if node.endswith(number) else 0
+        return others if node.endswith(number) else 0
     return reach
 
 
-def copy_gate_noise(folder, resistors=RESISTORS):
-    text = (CASES / "noise_tuning_gate.txt").read_text()
-    for name, instance in resistors.items():
-        (folder / f"noise_{name}.raw").write_text(text.replace(".x172.", f".{instance}."))
+def slice_line(kvco, own=60e3, others=-2e3, tune=10.0, pushes=SLICE_PUSHES, kelvin=300.0):
+    """The line by hand: each slice's own gate, the seven others on its level and tune, four cells in power."""
+    total = 0.0
+    for name, push in pushes.items():
+        level = [k for other, k in pushes.items() if other[-1] == name[-1]]
+        shift = own * push + others * (4 * sum(level) - push) + tune * kvco
+        total += 4 * shift ** 2 * 4 * 1.380649e-23 * kelvin / 66e3
+    return 10 * math.log10(total / 2e12)
 
 
 def test_gate_figures_signed_sum(tmp_path):
-    # 20 nV of each resistor at its own gate through 20 kohm is 1e-24 A^2/Hz. 1 A moves the
-    # other seven gates by -1 kohm each: 5 - 0.75 - 2 = 2.25e12 Hz/A from a gate-side
-    # resistor and 10 - 1.5 - 1 = 7.5e12 from a drain-side one, four of each.
-    copy_gate_noise(tmp_path)
     write_transfers(tmp_path, alike())
-    line = pnoise.gate_figures(tmp_path, RESISTORS, SIDE_PUSHES)
+    line = pnoise.gate_figures(tmp_path, SLICE_OHMS, SLICE_PUSHES, -2.5e9, 300.0)
     report("pn_gate_r_dbc", line)
-    assert line == pytest.approx(10 * math.log10(4e-24 * (2.25e12 ** 2 + 7.5e12 ** 2) / 2e12), abs=1e-6)
-    assert line == pytest.approx(-99.1142, abs=1e-4)
+    assert line == pytest.approx(slice_line(-2.5e9), abs=1e-6)
+    # vgb2's drain side: 60e3 * 0.15e9 - 2e3 * 0.85e9 - 25e9 = 7.275e12 Hz/A, the largest of the six
+    assert line == pytest.approx(-104.2910, abs=1e-4)
 
-    # Each resistor on its own gate alone reads 3.1 dB higher
-    own_only = measure.coherent_fm_dbc([[(SIDE_PUSHES[name.split("_")[1]], 4e-16)] for name in RESISTORS], 1e6)
-    assert own_only - line == pytest.approx(3.0936, abs=1e-3)
+    # The level's own move carries no push
+    write_transfers(tmp_path, alike(level=-30e3))
+    assert pnoise.gate_figures(tmp_path, SLICE_OHMS, SLICE_PUSHES, -2.5e9, 300.0) == pytest.approx(line)
+
+    # Tune's path adds with the sign of Kvco
+    write_transfers(tmp_path, alike(tune=400.0))
+    lines = {kvco: pnoise.gate_figures(tmp_path, SLICE_OHMS, SLICE_PUSHES, kvco, 300.0) for kvco in (-2.5e9, 2.5e9)}
+    for kvco, value in lines.items():
+        assert value == pytest.approx(slice_line(kvco, tune=400.0), abs=1e-6)
+    assert lines[2.5e9] - lines[-2.5e9] == pytest.approx(3.4265, abs=1e-3)
 
     # The other gates moving with their own gate add instead
-    write_transfers(tmp_path, alike(others=1e3))
-    swapped = pnoise.gate_figures(tmp_path, RESISTORS, SIDE_PUSHES)
+    write_transfers(tmp_path, alike(others=2e3))
+    swapped = pnoise.gate_figures(tmp_path, SLICE_OHMS, SLICE_PUSHES, -2.5e9, 300.0)
     report("pn_gate_r_swapped_dbc", swapped)
-    assert swapped == pytest.approx(10 * math.log10(4e-24 * (7.75e12 ** 2 + 12.5e12 ** 2) / 2e12), abs=1e-6)
+    assert swapped == pytest.approx(slice_line(-2.5e9, others=2e3), abs=1e-6) and swapped > line + 1
 
-    # A drain side that pushes the other way: 5 - 0.75 + 2 and -10 + 1.5 - 1
-    write_transfers(tmp_path, alike())
-    flipped = pnoise.gate_figures(tmp_path, RESISTORS, {"gate": 0.25e9, "drain": -0.5e9})
-    assert flipped == pytest.approx(10 * math.log10(4e-24 * (6.25e12 ** 2 + 9.5e12 ** 2) / 2e12), abs=1e-6)
+    # Twice the resistance, half the noise current
+    doubled = pnoise.gate_figures(tmp_path, {name: 132e3 for name in SLICE_OHMS}, SLICE_PUSHES, -2.5e9, 300.0)
+    assert swapped - doubled == pytest.approx(3.0103, abs=1e-4)
 
 
 def test_gate_figures_cancel_a_balanced_resistor(tmp_path):
-    # -2.125 kohm on each drain-side gate cancels a gate-side resistor: 5 - 0.75 - 4 x 1.0625
-    copy_gate_noise(tmp_path)
-    write_transfers(tmp_path, alike(across=lambda name: -2.125e3 if name.endswith("gate") else -1e3))
-    line = pnoise.gate_figures(tmp_path, RESISTORS, SIDE_PUSHES)
-    assert line == pytest.approx(10 * math.log10(4e-24 * 7.5e12 ** 2 / 2e12), abs=1e-6)
-    print(f"gate-side resistors cancelled, drain side alone {line:.4f} dBc/Hz")
+    # -60 kohm / 7 on the other gates of level 1 cancels its gate side when all eight push alike
+    pushes = {**SLICE_PUSHES, "gate1": 0.02e9, "drain1": 0.02e9}
+    write_transfers(tmp_path, alike(others=-60e3 / 7, tune=0))
+    line = pnoise.gate_figures(tmp_path, SLICE_OHMS, pushes, -2.5e9, 300.0)
+    rest = {name: push for name, push in pushes.items() if not name.endswith("1")}
+    assert line == pytest.approx(slice_line(0, others=-60e3 / 7, tune=0, pushes=rest), abs=1e-6)
+    print(f"level 1 cancelled, levels 2 and 3 alone {line:.4f} dBc/Hz")
 
 
 def test_gate_figures_reject_bad_inputs(tmp_path):
-    copy_gate_noise(tmp_path, {**RESISTORS, "qn_gate": "x999"})
-    write_transfers(tmp_path, alike())
-    with pytest.raises(MeasureError, match="no noise"):
-        pnoise.gate_figures(tmp_path, RESISTORS, SIDE_PUSHES)
-
-    copy_gate_noise(tmp_path)
-    write_transfers(tmp_path, alike(own=-20e3))
+    write_transfers(tmp_path, alike(own=-60e3))
     with pytest.raises(MeasureError, match="moves it by"):
-        pnoise.gate_figures(tmp_path, RESISTORS, SIDE_PUSHES)
+        pnoise.gate_figures(tmp_path, SLICE_OHMS, SLICE_PUSHES, -2.5e9, 300.0)
+    write_transfers(tmp_path, alike())
+    for ohms in (0.0, -66e3, math.nan):
+        with pytest.raises(MeasureError, match="resistance"):
+            pnoise.gate_figures(tmp_path, {**SLICE_OHMS, "drain3": ohms}, SLICE_PUSHES, -2.5e9, 300.0)
+    with pytest.raises(KeyError):
+        pushes = {name: push for name, push in SLICE_PUSHES.items() if name != "gate2"}
+        pnoise.gate_figures(tmp_path, SLICE_OHMS, pushes, -2.5e9, 300.0)
 
     # A transfer file with a gate missing, one of a transient, one outside 1 MHz and none
-    write_transfers(tmp_path, alike())
-    path = tmp_path / "transfer_in_drain.txt"
+    path = tmp_path / "transfer_drain2.txt"
     text = path.read_text()
     header = text.splitlines()[0]
-    cases = {"no vector": text.replace("v(xdut.xcore.xcell_qp_gate_var)", "v(xdut.xcore.xcell_qp_other)"),
-             "not an .ac vector": "\n".join([header.replace(" v(xdut.vgb) v(xdut.vgb)", " v(xdut.vgb) v(xdut.vgb_)")]
+    cases = {"no vector": text.replace("v(xdut.xcore.xcell_qp_gate_var3)", "v(xdut.xcore.xcell_qp_other)"),
+             "not an .ac vector": "\n".join([header.replace(" v(xdut.tune) v(xdut.tune)", " v(xdut.tune) v(xdut.tune_)")]
                                             + text.splitlines()[1:]),
              "outside": text.replace("1.000000000000000000e+06", "1.005000000000000000e+06")
                             .replace("9.900000000000000000e+05", "1.002000000000000000e+06")}
     for message, garbled in cases.items():
         path.write_text(garbled)
         with pytest.raises(MeasureError, match=message):
-            pnoise.gate_figures(tmp_path, RESISTORS, SIDE_PUSHES)
+            pnoise.gate_figures(tmp_path, SLICE_OHMS, SLICE_PUSHES, -2.5e9, 300.0)
         print(f"{message}: rejected")
     path.unlink()
     with pytest.raises(MeasureError, match="no such file"):
-        pnoise.gate_figures(tmp_path, RESISTORS, SIDE_PUSHES)
+        pnoise.gate_figures(tmp_path, SLICE_OHMS, SLICE_PUSHES, -2.5e9, 300.0)
 
 
-def test_fm_figures_leave_the_gate_resistors_out_of_the_rest(tmp_path):
+def test_fm_figures_leave_the_slice_resistors_out_of_tune_and_rest(tmp_path):
     copy_noise(tmp_path)
-    both = pnoise.fm_figures(tmp_path, -3e9, 2.5e9, 1e9)
-    apart = pnoise.fm_figures(tmp_path, -3e9, 2.5e9, 1e9, ["x4"])
-    assert apart["pn_rest_dbc"] == pytest.approx(dbc((2.5e9 * 1.8e-9) ** 2))
-    assert apart["pn_rest_dbc"] < both["pn_rest_dbc"]
-    assert apart["pn_rest_old_dbc"] == pytest.approx(both["pn_rest_dbc"])
-    assert "pn_rest_old_dbc" not in both
-    assert {name: value for name, value in apart.items() if not name.startswith("pn_rest")} == pytest.approx(
-        {name: value for name, value in both.items() if name != "pn_rest_dbc"})
-    with pytest.raises(MeasureError, match="no noise from x44"):
-        pnoise.fm_figures(tmp_path, -3e9, 2.5e9, 1e9, ["x4", "x44"])
+    both = pnoise.fm_figures(tmp_path, KVCO, K_LEVELS, K_NBIAS)
+    apart = pnoise.fm_figures(tmp_path, KVCO, K_LEVELS, K_NBIAS, ["x172_1"])
+    x4 = 0.4e9 * 1.5e-9 + 1.5e9 * 1e-9 + 0.2e9 * 0.5e-9
+    assert apart["pn_rest_dbc"] == pytest.approx(dbc((0.4e9 * 2e-9) ** 2 + x4 ** 2))
+    assert apart["pn_tune_dbc"] == pytest.approx(dbc(9e18 * (4 + 0.01) * 1e-18))
+    assert apart["pn_rest_dbc"] < both["pn_rest_dbc"] and apart["pn_tune_dbc"] < both["pn_tune_dbc"]
+    kept = [name for name in both if name not in ("pn_rest_dbc", "pn_tune_dbc")]
+    assert {name: apart[name] for name in kept} == pytest.approx({name: both[name] for name in kept})
+    with pytest.raises(MeasureError, match="no noise from x172_4"):
+        pnoise.fm_figures(tmp_path, KVCO, K_LEVELS, K_NBIAS, ["x172_1", "x172_4"])
+
+
+def slice_runs(folder, shifts):
+    t = np.arange(0, 8e-9, 2e-12)
+    nodes = [node for node, _, _ in pnoise.EXTRACTED_PUSHES.values()]
+    runs = {"nominal": (F0, None), **{f"extracted_{name}_push": (F0 + shift, name) for name, shift in shifts.items()}}
+    for name, (frequency, pushed) in runs.items():
+        columns = cell_waves(t, frequency=frequency)
+        for node in nodes:
+            moved = 0.04 if pushed and node.endswith(f"{pnoise.SIDES[pushed[:-1]]}{pushed[-1]}") else 0.0
+            columns[f"v({node})"] = np.full_like(t, 0.2 + moved)
+        write_waves(folder / f"{name}.txt", columns)
+    return columns
 
 
 def test_inner_pushes_on_the_extracted_core(tmp_path):
-    t = np.arange(0, 8e-9, 2e-12)
-    gate, drain = (node for node, _, _ in pnoise.EXTRACTED_PUSHES.values())
-    runs = {"nominal": (F0, 0.0, 0.0), "extracted_gate_push": (F0 + 10e6, 0.04, 0.0),
-            "extracted_drain_push": (F0 + 20e6, 0.0, 0.04)}
-    for name, (frequency, gate_move, drain_move) in runs.items():
-        columns = cell_waves(t, frequency=frequency)
-        columns[f"v({gate})"] = np.full_like(t, 0.18 + gate_move)
-        columns[f"v({drain})"] = np.full_like(t, 0.18 + drain_move)
-        write_waves(tmp_path / f"{name}.txt", columns)
+    shifts = {"gate1": 0.8e6, "drain1": 1.2e6, "gate2": 4e6, "drain2": 6e6, "gate3": -0.4e6, "drain3": 0.2e6}
+    columns = slice_runs(tmp_path, shifts)
     pushes = pnoise.inner_pushes(tmp_path, pnoise.EXTRACTED_PUSHES, "nominal")
-    assert pushes["extracted_gate"] == pytest.approx(0.25e9, rel=0.01)
-    assert pushes["extracted_drain"] == pytest.approx(0.5e9, rel=0.01)
+    assert pushes == pytest.approx({f"extracted_{name}": shift / 0.04 for name, shift in shifts.items()}, rel=0.01)
 
-    del columns[f"v({drain})"]
-    write_waves(tmp_path / "extracted_drain_push.txt", columns)
+    del columns["v(xdut.xcore.xcell_ip_drain_var3)"]
+    write_waves(tmp_path / "extracted_drain3_push.txt", columns)
     with pytest.raises(MeasureError, match="no vector"):
         pnoise.inner_pushes(tmp_path, pnoise.EXTRACTED_PUSHES, "nominal")
 
 
-def test_side_pushes_must_add_up_to_vgb():
-    measured = {"extracted_gate": 0.2e9, "extracted_drain": 0.3e9}
-    assert pnoise.side_pushes(measured, 2.1e9) == {"gate": 0.2e9, "drain": 0.3e9}
-    assert pnoise.side_pushes(measured, 1.85e9) == {"gate": 0.2e9, "drain": 0.3e9}
+def test_slice_pushes_must_add_up_to_each_level():
+    measured = {f"extracted_{name}": push for name, push in SLICE_PUSHES.items()}
+    k_levels = {1: 0.2e9, 2: 1.0e9, 3: 0.12e9}
+    assert pnoise.slice_pushes(measured, k_levels) == SLICE_PUSHES
+    assert pnoise.slice_pushes(measured, {1: 0.185e9, 2: 1.09e9, 3: 0.125e9}) == SLICE_PUSHES
 
-    # Twice vgb's push, the opposite sign, no push and a NaN
-    for k_vgb in (1e9, 4e9, -2e9, 0.0, math.nan):
-        with pytest.raises(MeasureError, match="apart"):
-            pnoise.side_pushes(measured, k_vgb)
-        print(f"vgb push {k_vgb:.3g} Hz/V: rejected")
-    with pytest.raises(MeasureError, match="apart"):
-        pnoise.side_pushes({"extracted_gate": math.nan, "extracted_drain": 0.3e9}, 2e9)
+    # A level 20 % off, the first and then the last, the opposite sign, no push and a NaN
+    for level in (1, 3):
+        for scale in (0.8, 1.2, -1, 0.0, math.nan):
+            with pytest.raises(MeasureError, match=f"apart: vgb{level} "):
+                pnoise.slice_pushes(measured, {**k_levels, level: k_levels[level] * scale})
+        print(f"vgb{level} apart: rejected")
+    with pytest.raises(MeasureError, match="vgb1 .*, vgb2 "):
+        pnoise.slice_pushes(measured, {1: 0.1e9, 2: 2e9, 3: 0.12e9})
+    with pytest.raises(MeasureError, match="apart: vgb2 "):
+        pnoise.slice_pushes({**measured, "extracted_drain2": math.nan}, k_levels)
     with pytest.raises(KeyError):
-        pnoise.side_pushes({"extracted_gate": 0.2e9}, 2e9)
+        pnoise.slice_pushes({name: push for name, push in measured.items() if name != "extracted_gate3"}, k_levels)

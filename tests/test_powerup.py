@@ -36,7 +36,7 @@ def ramp_waves(settle_us):
     """Supply over 1 us to 1.2 V, and each node rising linearly to its level at its own time."""
     t = np.linspace(0, 100e-6, 20001)
     waves = {"time": t, "v(supply)": np.interp(t, [0, 1e-6], [0, 1.2])}
-    levels = {"nbias": 0.8, "nbuf": 0.5, "vbb": 0.9, "vgb": 0.17}
+    levels = {"nbias": 0.8, "nbuf": 0.5, "vbb": 0.9, "vgb1": 0.06, "vgb2": 0.36, "vgb3": 0.61}
     for node, level in levels.items():
         waves[f"v({node})"] = np.interp(t, [0, settle_us[node] * 1e-6], [0, level])
     for name in STARTUP_NAMES:
@@ -81,7 +81,10 @@ def test_known_case_file(tmp_path):
     assert found["t_vdd_min_us"] == pytest.approx(VDD_REACHED_US, rel=1e-3)
     assert found["t_settle_nbias_us"] == pytest.approx(9.8 - VDD_REACHED_US, rel=1e-3)
     assert found["t_settle_vbb_us"] == pytest.approx(24.5 - VDD_REACHED_US, rel=1e-3)
-    assert found["t_settle_vgb_us"] == pytest.approx(0.98 - VDD_REACHED_US, rel=1e-2)
+    for level in (1, 2, 3):
+        assert found[f"t_settle_vgb{level}_us"] == pytest.approx(0.98 - VDD_REACHED_US, rel=1e-2)
+    assert found["final_vgb1_v"] == pytest.approx(0.051, rel=1e-3)
+    assert found["final_vgb3_v"] == pytest.approx(0.595, rel=1e-3)
     assert found["t_settle_us"] == pytest.approx(24.5 - VDD_REACHED_US, rel=1e-3)
     assert found["final_vbb_v"] == pytest.approx(0.9, rel=1e-6)
     assert found["startup_branch_ua"] == pytest.approx(0.501, rel=1e-6)
@@ -94,7 +97,7 @@ def test_overshoot_is_timed_from_its_last_exit(tmp_path):
 
 
 def test_linear_settle_times():
-    waves = ramp_waves({"nbias": 10.0, "nbuf": 4.0, "vbb": 20.0, "vgb": 6.0})
+    waves = ramp_waves({"nbias": 10.0, "nbuf": 4.0, "vbb": 20.0, "vgb1": 6.0, "vgb2": 6.0, "vgb3": 6.0})
     t = waves["time"]
     final = powerup.final_value(t, waves["v(vbb)"], "v(vbb)")
     # A 2 % band on a linear rise is entered at 98 % of the rise time
@@ -103,9 +106,9 @@ def test_linear_settle_times():
 
 # Worst node
 
-@pytest.mark.parametrize("slowest", ["nbias", "nbuf", "vbb", "vgb"])
+@pytest.mark.parametrize("slowest", ["nbias", "nbuf", "vbb", "vgb1", "vgb2", "vgb3"])
 def test_worst_node_in_any_place(slowest, capsys):
-    times = {"nbias": 5.0, "nbuf": 7.0, "vbb": 9.0, "vgb": 11.0}
+    times = {"nbias": 5.0, "nbuf": 7.0, "vbb": 9.0, "vgb1": 11.0, "vgb2": 11.0, "vgb3": 11.0}
     times[slowest] = 40.0
     powerup.powerup(ramp_waves(times))
     found = printed(capsys.readouterr().out)
@@ -115,7 +118,7 @@ def test_worst_node_in_any_place(slowest, capsys):
 
 
 def test_worst_node_whatever_the_column_order(capsys):
-    waves = ramp_waves({"nbias": 30.0, "nbuf": 4.0, "vbb": 20.0, "vgb": 6.0})
+    waves = ramp_waves({"nbias": 30.0, "nbuf": 4.0, "vbb": 20.0, "vgb1": 6.0, "vgb2": 6.0, "vgb3": 6.0})
     reordered = {name: waves[name] for name in reversed(list(waves))}
     powerup.powerup(reordered)
     found = printed(capsys.readouterr().out)
@@ -125,7 +128,7 @@ def test_worst_node_whatever_the_column_order(capsys):
 # Nodes that never settle
 
 def test_node_still_rising_at_the_end_fails(capsys):
-    waves = ramp_waves({"nbias": 10.0, "nbuf": 4.0, "vbb": 300.0, "vgb": 6.0})
+    waves = ramp_waves({"nbias": 10.0, "nbuf": 4.0, "vbb": 300.0, "vgb1": 6.0, "vgb2": 6.0, "vgb3": 6.0})
     with pytest.raises(MeasureError, match="v\\(vbb\\) still moves"):
         powerup.powerup(waves)
     found = printed(capsys.readouterr().out)
@@ -134,22 +137,22 @@ def test_node_still_rising_at_the_end_fails(capsys):
 
 
 def test_dead_node_fails():
-    waves = ramp_waves({"nbias": 10.0, "nbuf": 4.0, "vbb": 20.0, "vgb": 6.0})
+    waves = ramp_waves({"nbias": 10.0, "nbuf": 4.0, "vbb": 20.0, "vgb1": 6.0, "vgb2": 6.0, "vgb3": 6.0})
     waves["v(nbuf)"] = np.full_like(waves["time"], 0.02)
     with pytest.raises(MeasureError, match="nbuf.*never came up"):
         powerup.powerup(waves)
 
 
 def test_ringing_node_fails():
-    waves = ramp_waves({"nbias": 10.0, "nbuf": 4.0, "vbb": 20.0, "vgb": 6.0})
+    waves = ramp_waves({"nbias": 10.0, "nbuf": 4.0, "vbb": 20.0, "vgb1": 6.0, "vgb2": 6.0, "vgb3": 6.0})
     t = waves["time"]
-    waves["v(vgb)"] = 0.17 + 0.01 * np.sin(2 * np.pi * 1e6 * t)
-    with pytest.raises(MeasureError, match="vgb"):
+    waves["v(vgb2)"] = 0.36 + 0.01 * np.sin(2 * np.pi * 1e6 * t)
+    with pytest.raises(MeasureError, match="vgb2"):
         powerup.powerup(waves)
 
 
 def test_unsettled_case_exits_non_zero(tmp_path):
-    waves = ramp_waves({"nbias": 10.0, "nbuf": 4.0, "vbb": 300.0, "vgb": 6.0})
+    waves = ramp_waves({"nbias": 10.0, "nbuf": 4.0, "vbb": 300.0, "vgb1": 6.0, "vgb2": 6.0, "vgb3": 6.0})
     names = list(waves)
     np.savetxt(tmp_path / "waves.txt", np.column_stack([waves[name] for name in names]), fmt="%.10e",
                header=" ".join(names), comments="")
@@ -181,11 +184,11 @@ def test_garbled_waves_fail(tmp_path):
 
 
 def test_missing_vector_fails():
-    waves = ramp_waves({"nbias": 10.0, "nbuf": 4.0, "vbb": 20.0, "vgb": 6.0})
+    waves = ramp_waves({"nbias": 10.0, "nbuf": 4.0, "vbb": 20.0, "vgb1": 6.0, "vgb2": 6.0, "vgb3": 6.0})
     del waves["v(nbias)"]
     with pytest.raises(MeasureError, match="nbias"):
         powerup.powerup(waves)
-    waves = ramp_waves({"nbias": 10.0, "nbuf": 4.0, "vbb": 20.0, "vgb": 6.0})
+    waves = ramp_waves({"nbias": 10.0, "nbuf": 4.0, "vbb": 20.0, "vgb1": 6.0, "vgb2": 6.0, "vgb3": 6.0})
     del waves[STARTUP_NAMES[0]]
     with pytest.raises(MeasureError, match="xstart_load"):
         powerup.powerup(waves)
@@ -194,3 +197,13 @@ def test_missing_vector_fails():
 def test_loaded_case_has_every_vector():
     waves = measure.load_waves(CASES / "powerup_known.txt")
     assert {f"v({node})" for node in powerup.NODES} <= set(waves)
+
+
+def test_lowest_gate_level_judged_at_its_own_dead_level():
+    t = np.linspace(0, 100e-6, 2001)
+    ramp = np.interp(t, [0, 5e-6], [0, 1.0])
+    assert powerup.final_value(t, 0.04 * ramp, "v(vgb1)") == pytest.approx(0.04)
+    with pytest.raises(MeasureError, match="vgb1"):
+        powerup.final_value(t, 0.01 * ramp, "v(vgb1)")
+    with pytest.raises(MeasureError, match="vgb2"):
+        powerup.final_value(t, 0.04 * ramp, "v(vgb2)")

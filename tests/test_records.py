@@ -19,7 +19,12 @@ CASES = HERE / "cases" / "records"
 
 # Fitted model cards
 
-def write_fit(folder, card=".model fitted mudqvco l=3.2e-09 g3=0.00017", vdd="1.08"):
+STEPS = ("c_step1=1.2e-14 v_step1=0.52 w_step1=0.07 c_step2=1.1e-14 v_step2=0.76 w_step2=0.07"
+         " c_step3=1.6e-14 v_step3=0.99 w_step3=0.1")
+CARD = f".model fitted mudqvco l=3.2e-09 g3=0.00017 {STEPS}"
+
+
+def write_fit(folder, card=CARD, vdd="1.08"):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "model_card.spice").write_text(card + "\n")
     (folder / "header.spice").write_text(f"* ss_hot\n.temp 85\n.param vdd={vdd}\n")
@@ -34,13 +39,23 @@ def test_fitted_reads_card_and_supply(tmp_path):
 
 @pytest.mark.parametrize("broken", ["no_card", "other_model", "no_vdd"])
 def test_fitted_fails_on_broken_run(broken, tmp_path):
-    write_fit(tmp_path, card=".model fitted bsim4 l=1" if broken == "other_model" else
-              ".model fitted mudqvco l=3.2e-09")
+    write_fit(tmp_path, card=f".model fitted bsim4 l=1 {STEPS}" if broken == "other_model" else CARD)
     if broken == "no_card":
         (tmp_path / "model_card.spice").unlink()
     if broken == "no_vdd":
         (tmp_path / "header.spice").write_text("* tt\n.temp 27\n")
     with pytest.raises(records.RecordError):
+        records.fitted(tmp_path)
+
+
+@pytest.mark.parametrize("card", [
+    ".model fitted mudqvco l=3.2e-09 c_step=2.9e-14 v_step=0.63 w_step=0.0875",
+    CARD.replace(" w_step3=0.1", ""),
+    CARD.replace("c_step2=", "c_stepx="),
+])
+def test_fitted_fails_on_a_card_without_the_three_steps(card, tmp_path):
+    write_fit(tmp_path, card=card)
+    with pytest.raises(records.RecordError, match="rerun the model bench"):
         records.fitted(tmp_path)
 
 

@@ -25,15 +25,16 @@ WHOLE = [
 ]
 
 # Single devices: bench, bench scope, bench instance, core scope, core instance
-SINGLE = [
-    (CV, TOP, "xcap", "qvco_cell", "xvg"),
-    (REPLICA, TOP, "xreplica_coupling_g", "qvco_cell", "xcg"),
-    (REPLICA, TOP, "xreplica_resistor_g", "qvco_cell", "xrg"),
-    (REPLICA, TOP, "xreplica_capacitor_g", "qvco_cell", "xvg"),
-    (REPLICA, TOP, "xreplica_coupling_d", "qvco_cell", "xcd"),
-    (REPLICA, TOP, "xreplica_resistor_d", "qvco_cell", "xrd"),
-    (REPLICA, TOP, "xreplica_capacitor_d", "qvco_cell", "xvd"),
-]
+SINGLE = [(CV, TOP, "xcap", "qvco_cell", "xvg1")]
+for level in (1, 2, 3):
+    SINGLE += [
+        (REPLICA, TOP, f"xreplica_coupling_g{level}", "qvco_cell", f"xcg{level}"),
+        (REPLICA, TOP, f"xreplica_resistor_g{level}", "qvco_cell", f"xrg{level}"),
+        (REPLICA, TOP, f"xreplica_capacitor_g{level}", "qvco_cell", f"xvg{level}"),
+        (REPLICA, TOP, f"xreplica_coupling_d{level}", "qvco_cell", f"xcd{level}"),
+        (REPLICA, TOP, f"xreplica_resistor_d{level}", "qvco_cell", f"xrd{level}"),
+        (REPLICA, TOP, f"xreplica_capacitor_d{level}", "qvco_cell", f"xvd{level}"),
+    ]
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -221,10 +222,10 @@ def test_every_core_device_is_copied_in_the_powerup_bench():
 # Planted changes in a copy
 
 @pytest.mark.parametrize("path, pattern, label", [
-    (POWERUP, r"^(xvd tune drain_var tune vdd sg13_lv_pmos) w=\S+", f"{POWERUP} cell_copy.xvd: w=18u"),
+    (POWERUP, r"^(xvd2 tune drain_var2 tune vdd sg13_lv_pmos) w=\S+", f"{POWERUP} cell_copy.xvd2: w=18u"),
     (POWERUP, r"^(xca middle drain_side middle vdd sg13_lv_pmos) w=\S+", f"{POWERUP} link_copy.xca: w=18u"),
     (CV, r"^(xcap .*?) w=\S+", f"{CV} top.xcap: w=18u"),
-    (REPLICA, r"^(xreplica_capacitor_d .*?) w=\S+", f"{REPLICA} top.xreplica_capacitor_d: w=18u"),
+    (REPLICA, r"^(xreplica_capacitor_d3 .*?) w=\S+", f"{REPLICA} top.xreplica_capacitor_d3: w=18u"),
 ])
 def test_changed_width_in_a_copy_fails(path, pattern, label):
     found = differences(edited(project_texts(), path, pattern, r"\1 w=18u"))
@@ -236,20 +237,20 @@ def test_changed_length_and_model_in_a_copy_fail():
     texts = project_texts()
     longer = edited(texts, POWERUP, r"^(xmn13 drain tail_gate vss vss sg13_lv_nmos w=\S+) l=\S+", r"\1 l=0.26u")
     assert [line.split(":")[0] for line in differences(longer)] == [f"{POWERUP} cell_copy.xmn13"]
-    other = edited(texts, REPLICA, r"^(xreplica_resistor_g \S+ \S+ \S+) rhigh", r"\1 rppd")
-    assert differences(other) == [f"{REPLICA} top.xreplica_resistor_g: model rppd against rhigh in qvco_cell.xrg"]
+    other = edited(texts, REPLICA, r"^(xreplica_resistor_g1 \S+ \S+ \S+) rhigh", r"\1 rppd")
+    assert differences(other) == [f"{REPLICA} top.xreplica_resistor_g1: model rppd against rhigh in qvco_cell.xrg1"]
 
 
 def test_extra_parameter_in_a_copy_fails():
     texts = project_texts()
     found = differences(edited(texts, CV, r"^(xcap .*? ng=\S+)", r"\1 m=2"))
-    assert found == [f"{CV} top.xcap: m=2 against m=None in qvco_cell.xvg"]
+    assert found == [f"{CV} top.xcap: m=2 against m=None in qvco_cell.xvg1"]
 
 
 def test_tank_load_on_vss_fails():
     # the fault that this bench once had: a coupling capacitor's tank side on vss
-    found = differences(edited(project_texts(), POWERUP, r"^xcg gate gate_var", "xcg vss gate_var"))
-    assert found == [f"{POWERUP} cell_copy.xcg: nodes vss gate_var against gate gate_var from qvco_cell.xcg"]
+    found = differences(edited(project_texts(), POWERUP, r"^xcg2 gate gate_var2", "xcg2 vss gate_var2"))
+    assert found == [f"{POWERUP} cell_copy.xcg2: nodes vss gate_var2 against gate gate_var2 from qvco_cell.xcg2"]
 
 
 def test_link_in_the_wrong_ring_place_fails():
@@ -262,7 +263,7 @@ def test_link_in_the_wrong_ring_place_fails():
     (POWERUP, r"^xrloss drain drain_side", f"{POWERUP} link_copy.xrloss: missing"),
     (POWERUP, r"^xcell_qn vdd", f"{POWERUP} top.xcell_qn: missing"),
     (CV, r"^xcap ", f"{CV} top.xcap: missing"),
-    (REPLICA, r"^xreplica_resistor_g ", f"{REPLICA} top.xreplica_resistor_g: missing"),
+    (REPLICA, r"^xreplica_resistor_g2 ", f"{REPLICA} top.xreplica_resistor_g2: missing"),
 ])
 def test_missing_copy_fails(path, pattern, label):
     found = differences(dropped(project_texts(), path, pattern))
@@ -279,10 +280,10 @@ def test_unlisted_copy_fails():
 # Planted changes in the core
 
 def test_changed_width_in_the_core_fails_every_copy():
-    found = differences(edited(project_texts(), CORE, r"^(xvg tune gate_var tune vdd sg13_lv_pmos) w=\S+", r"\1 w=18u"))
+    found = differences(edited(project_texts(), CORE, r"^(xvg1 tune gate_var1 tune vdd sg13_lv_pmos) w=\S+", r"\1 w=18u"))
     print("\n".join(found))
     assert sorted(line.split(":")[0] for line in found) == sorted(
-        [f"{POWERUP} cell_copy.xvg", f"{CV} top.xcap", f"{REPLICA} top.xreplica_capacitor_g"])
+        [f"{POWERUP} cell_copy.xvg1", f"{CV} top.xcap", f"{REPLICA} top.xreplica_capacitor_g1"])
 
 
 def test_changed_link_in_the_core_fails():
@@ -298,10 +299,10 @@ def test_device_added_to_the_core_fails():
 
 
 def test_device_removed_from_the_core_fails():
-    found = differences(dropped(project_texts(), CORE, r"^xrg vgb gate_var"))
+    found = differences(dropped(project_texts(), CORE, r"^xrg3 vgb3 gate_var3"))
     print("\n".join(found))
-    assert sorted(found) == sorted([f"{POWERUP} cell_copy.xrg: qvco_cell has no xrg",
-                                    f"{REPLICA} top.xreplica_resistor_g: qvco_cell.xrg is not in the core"])
+    assert sorted(found) == sorted([f"{POWERUP} cell_copy.xrg3: qvco_cell has no xrg3",
+                                    f"{REPLICA} top.xreplica_resistor_g3: qvco_cell.xrg3 is not in the core"])
 
 
 # Missing and garbled input

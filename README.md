@@ -11,18 +11,20 @@ of sg13_lv MOS capacitors and a series rppd, and the ring closes with one
 crossover, so the four tank nodes settle 90 deg apart. The series resistors make
 the reverse rotation lossy, so I leads Q from any start. The nMOS tails are
 capacitively cross-coupled and class-C biased from a mirror. Tuning is by eight
-AC-coupled MOS capacitors on the tank nodes.
+AC-coupled MOS capacitors on the tank nodes, each split into three slices whose
+gates sit on three bias levels, so that Kvco stays within 1.6 times its mean
+over the Vtune range at tt.
 
 ```
- iref --> tail_mirror --nbias---------------+       vtune --> varactor_bias --m1..m4, tune, vgb--+
-             | nbuf, vbb                    v                                                    v
-             |               +------------------------- qvco_core ---------------------------------+
-             |               | 4 pMOS Colpitts cells, nMOS tails capacitively cross-coupled      |
-             |               | 4 links: rppd + back-to-back pMOS capacitors, wells on vdd        |
-             |               | 8 tuning capacitors, cap_cmim coupled, gates biased at vgb        |
-             |               +---+--------+------------------+--------+----------------------------+
+ iref --> tail_mirror --nbias---------------+       vtune --> varactor_bias --m1..m4, tune, vgb1..3--+
+             | nbuf, vbb                    v                                                        v
+             |               +------------------------- qvco_core -------------------------------------+
+             |               | 4 pMOS Colpitts cells, nMOS tails capacitively cross-coupled          |
+             |               | 4 links: rppd + back-to-back pMOS capacitors, wells on vdd            |
+             |               | 8 tuning capacitors of 3 slices, cap_cmim coupled, gates on vgb1..3   |
+             |               +---+--------+------------------+--------+--------------------------------+
              |              g_ip,d_ip  g_in,d_in         g_qp,d_qp  g_qn,d_qn
-             |              [ transformer I ]            [ transformer Q ]    L = 1.004 nH, k = 0.6, Q = 12
+             |              [ transformer I ]            [ transformer Q ]    L = 0.922 nH, k = 0.6, Q = 12
              |                   d_ip, d_in                   d_qp, d_qn
              +------------> 2 x cml_buffer (I0, I1)      2 x cml_buffer (Q0, Q1) --> 50 fF per side
 ```
@@ -150,7 +152,8 @@ and the unit tests followed by every sign-off configuration with
 `make oxide` the oxide and junction stress rows of `signoff/stress.toml` at both
 Vtune ends on the schematic core, `make powerup` the bias power-up at every
 locked corner with iref arriving with vdd and 2 us later, `make pushing` the
-supply pushing at every locked corner, `make record-samples` the per-sample
+supply pushing at every locked corner, `make sweep` the tune bench with 25
+Vtune levels at every locked corner for the Kvco curve, `make record-samples` the per-sample
 record of the kick-3 sequence under mismatch from the last sign-off run,
 `make settle` a 400 ns run that compares the function bench's frequency with
 the settled one, `make iref` kick 3 at ss_hot and the reverse rotation and
@@ -161,9 +164,9 @@ ss_hot and ff_cold, writing `doc/records/views.csv`, `make mismatch` a 300-sampl
 the benches at the crossing corners, `make wiring` the extracted wiring of the
 tank nets, `make asymmetry` the link asymmetry record on the schematic core,
 `make layout-plot` the layout picture and `make plots` the
-datasheet's curves. `make plots` reads the last sign-off run and the last
-`make mismatch` run by default, and `make plots RUN=... MISMATCH=...` reads the
-`spec` folders of other runs.
+datasheet's curves. `make plots` reads the last sign-off run, the last
+`make sweep` and the last `make mismatch` run by default, and
+`make plots RUN=... SWEEP=... MISMATCH=...` reads the folders of other runs.
 
 `make model` compiles the behavioural model to `build/model/mudqvco.osdi`.
 `make fit` runs the model bench at every corner, `make cards` copies its
