@@ -190,9 +190,10 @@ Phase noise budget
 ------------------
 
 The pnoise bench gives each line of the estimate at 1 MHz at tt on the
-extracted core (``signoff sim signoff/mudqvco.toml pnoise --corner tt``, this
-design). The budget is revision 3's. The two lines marked schematic take the
-noise and push of resistors inside the drawn core from a schematic run at tt.
+extracted core (``signoff sim signoff/mudqvco.toml pnoise --corner tt``, the
+three-level tuning at commit 5caea0e). The budget is revision 3's. The tail
+resistor line takes the noise and push of resistors inside the drawn core from
+a schematic run at tt.
 
 .. list-table::
    :header-rows: 1
@@ -202,46 +203,51 @@ noise and push of resistors inside the drawn core from a schematic run at tt.
      - Budget
      - Source run
    * - tank (Leeson, referred to the port cut)
-     - -106.3 dBc/Hz
+     - -107.6 dBc/Hz
      - -105 dBc/Hz
-     - extracted, pnoise, tt
-   * - gate level string
-     - -107.8 dBc/Hz
+     - extracted
+   * - gate level string, vgb1 (vgb2 -121.1, vgb3 -150.5)
+     - -112.9 dBc/Hz
+     - in the line below
+     - extracted
+   * - gate level string, three levels in power
+     - -112.3 dBc/Hz
      - -112 dBc/Hz
-     - extracted, pnoise, tt
-   * - gate resistors on their own gates
-     - -97.4 dBc/Hz
+     - extracted
+   * - 24 slice gate resistors, signed over every gate
+     - -104.8 dBc/Hz
      - -112 dBc/Hz
-     - schematic noise and push, pnoise, tt
-   * - nbias, direct and on vgb
-     - -113.9 dBc/Hz
+     - extracted
+   * - nbias, direct and on the levels
+     - -114.5 dBc/Hz
      - -112 dBc/Hz
-     - extracted, pnoise, tt
+     - extracted
    * - tail resistors
-     - -115.8 dBc/Hz
+     - -109.9 dBc/Hz
      - -112 dBc/Hz
-     - schematic noise and push, pnoise, tt
+     - schematic noise and push
    * - tune on chip
-     - -109.5 dBc/Hz
+     - -114.0 dBc/Hz
      - -112 dBc/Hz
-     - extracted, pnoise, tt
+     - extracted
    * - device flicker
-     - -114.2 dBc/Hz
+     - -126.0 dBc/Hz
      - -112 dBc/Hz
-     - extracted, pnoise, tt
-   * - the core's own thermal share on vgb
-     - -105.8 dBc/Hz
+     - extracted
+   * - the core's own thermal share on the levels
+     - -119.6 dBc/Hz
      - no line
-     - extracted, pnoise, tt
+     - extracted
    * - total
-     - -95.7 dBc/Hz
+     - -101.23 dBc/Hz
      - -101 dBc/Hz
-     - extracted, pnoise, tt
+     - extracted
 
-The total misses the stretch limit of -100 dBc/Hz, mostly through the eight
-gate resistors of the tuning capacitors. A 1 kohm feed on your vtune adds
-about -103 dBc/Hz on its own, so drive vtune from a low impedance or filter
-it.
+The total meets the stretch limit of -100 dBc/Hz. The slice gate resistors and
+the tail resistors miss their lines, and both stay listed. At mid-tune the
+lowest slice is on its step, so vgb1 and its slices carry most of the FM noise.
+A 1 kohm feed on your vtune adds about -107 dBc/Hz on its own (-100.3 dBc/Hz
+in all with it), so drive vtune from a low impedance or filter it.
 
 Results
 -------
@@ -489,9 +495,11 @@ inversion branches are used and the C-V is monotonic.
 
 With the capacitor gates on the tank, whose DC level is vdd - Vsg, the C-V step
 sat at the top of the Vtune range. The eight tuning capacitors are therefore
-coupled to the tank through cap_cmim, and their gates are biased at vgb, so
-that the step falls mid-range. The link pairs keep their gates on the tank and
-their middles on vdd.
+coupled to the tank through cap_cmim, and their gates are biased from a
+string. With one gate level the step still filled only a fifth of the range,
+and Kvco peaked at 2.4 times its mean, so each capacitor is now three slices
+on three levels whose steps fall at about 0.5, 0.8 and 1.05 V. The link pairs
+keep their gates on the tank and their middles on vdd.
 
 The reference relies on the polarity asymmetry of its varactors to set the
 phase direction. Here the direction is set in small signal by the link
@@ -545,10 +553,11 @@ What was not run
 - The oxide and junction stress rows run on the schematic core at ff_cold,
   since their bench reads nets inside the core that the extracted core
   renames.
-- The crossing corners, the 300-sample mismatch run, the settle run on the
-  extracted core and the model's two long records were not rerun after the
-  bias, the tuning capacitors and the windings changed in revision 3; their
-  figures here are those of the signed-off design.
+- The 300-sample mismatch run and the settle run were not rerun on the
+  three-level core, since the mismatch run needs about 12 hours of CPU. The
+  mismatch histogram is that of an earlier design.
+- ``make pushing`` at the corners other than tt was not rerun on the
+  three-level core.
 - The kit's density rules and an antenna check did not run on the core.
 
 .. figure:: layout.png

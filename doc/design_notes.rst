@@ -1372,6 +1372,19 @@ before, moves it by more than 5 MHz. Every slice pushes the frequency the same
 way, so the largest offset times the whole slope bounds what the three do
 together.
 
+The phase-noise estimate now pushes each level on its own, driving all three
+through their measured DC impedance matrix so that only one moves, and takes
+each of the 24 slice resistors' noise current to every slice gate, the levels
+and tune with sign. On the drawn core at tt (``signoff sim
+signoff/mudqvco.toml pnoise --corner tt``) it read a total of -101.23 dBc/Hz.
+The tank line is -107.64, the levels -112.26 (vgb1 -112.86 with 20 pF, where
+10 pF had read -107.9 on a stand-in netlist), the slice resistors -104.8,
+nbias -114.47, the tail resistors -109.94, tune -113.99, flicker -125.98 and
+the rest -119.57 dBc/Hz. At mid-tune vgb1 pushes 0.944 GHz/V, vgb2 0.337 and
+vgb3 -0.013 GHz/V, so the lowest slice carries most of the FM noise. The
+slice resistors' line misses the -112 dBc/Hz budget, and a lower resistance
+would take the ss_hot start-up margin, so it stays listed with the tail line.
+
 The model's C(Vtune) is now three steps, one per level, each with its own
 size, centre and width, fitted from the core's admittance at 35 Vtune levels
 with each level held at its own gates' mean. On the merged netlist the steps
