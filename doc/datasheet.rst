@@ -4,7 +4,7 @@ mudqvco datasheet
 mudqvco is an 8 GHz quadrature LC VCO hard macro for IHP SG13G2. It is the
 local oscillator of a wearable breathing and heart-rate radar and gives I and Q
 over 7.8 to 8.2 GHz, with I leading Q by 90 deg, from a 1.08 to 1.32 V supply
-over -20 to 85 C. It draws 16.1 mW at tt.
+over -20 to 85 C. It draws 16.2 mW at tt.
 
 Operation
 ---------
@@ -22,12 +22,12 @@ Q = 12 at 8 GHz, and sit outside the drawn core.
 Eight MOS capacitors tune the frequency, each split into three slices. A slice
 is coupled to its tank net through a 15.1 um square cap_cmim and biased through
 44 kohm of rhigh at one of three gate levels, vgb1 to vgb3 at 0.05, 0.30 and
-0.51 vdd. The levels come from one 1.4 Mohm rhigh string with 20 pF on vgb1 and
-10 pF on each of the others, which puts their poles between about 45 and
-120 kHz.
+0.51 vdd. The levels come from one 0.7 Mohm rhigh string with 20 pF on vgb1 and
+10 pF on each of the others, which puts their poles between about 90 and
+240 kHz.
 Each slice's C-V step lies about 0.45 V above its level in Vtune, so the three
 steps spread over the range and the frequency falls evenly as vtune rises.
-Kvco peaks at 1.49 times its mean at tt and at most 1.67 times at the other
+Kvco peaks at 1.48 times its mean at tt and at most 1.67 times at the other
 corners, about -1.4 to -1.8 GHz/V, and falls to about -0.1 GHz/V near
 vtune = 0.1 V, where no slice has started its step. Mid-tune
 (vtune = vdd/2) is 8.15 GHz at tt.
@@ -38,18 +38,22 @@ Its nbias reaches the tails through 160 kohm with 10 pF to vss, a pole near
 start-up branch keeps its pMOS turnaround from resting with no current.
 Four CML buffers, two on each phase, each drive 50 fF per side, which stands
 for the next stage's mixer switches. The outputs sit near vdd - 0.13 V and
-swing 469 to 673 mVpp differential.
+swing 448 to 674 mVpp differential.
 
 .. figure:: tuning.png
 
    Frequency against Vtune at the four sign-off corners, extracted core, from
-   the tune bench of the CI run (``signoff run signoff/mudqvco.toml``, commit
-   5d07c75). Made by ``make plots``.
+   the tune bench of the CI run of commit 5caea0e, whose circuit differs from
+   this one only in the gate level string's resistance. Made by ``make plots``.
 
 .. figure:: kvco.png
 
-   Kvco against Vtune from the same runs, by difference between neighbouring
-   fixed-Vtune runs, plotted at their midpoints.
+   Kvco against Vtune from ``make sweep`` (the tune bench with 25 levels at
+   each locked corner, commit 5caea0e), by difference between neighbouring
+   fixed-Vtune runs, plotted at their midpoints. The finer steps read peaks up
+   to 1.55 at tt and 1.79 at ss_cold times the mean slope, against 1.48 and
+   1.67 from the nine levels that the rows judge, since each step also
+   carries a few MHz of gate offset.
 
 Ports
 -----
@@ -94,7 +98,7 @@ Start-up
 The oscillator starts from its operating point. The start-up bench kicks it in
 three ways: a charge into the I gate (kick 1), one into the Q gate (kick 2),
 and a 2.5 ns burst that drives the reverse rotation onto the drains (kick 3).
-At ss_hot the envelope reaches 90 % of its final value within 11.8 ns in the
+At ss_hot the envelope reaches 90 % of its final value within 15.7 ns in the
 worst case (kick 3, top of the Vtune range), and kick 3's forced Q-leading
 start always turns into I leading Q.
 
@@ -102,7 +106,7 @@ start always turns into I leading Q.
 
    Differential tank envelope at ss_hot under each kick, at Vtune steps 0, 2
    and 4, extracted core, from the start-up bench of the CI run of commit
-   5d07c75. The dot marks
+   5caea0e. The dot marks
    90 % of the final swing.
 
 Reference current
@@ -164,7 +168,9 @@ With Vtune held at its mid-tune level, the frequency rises with the supply.
 tt,ss_hot,ss_cold,ff_cold``, before the gate replicas took the wider
 capacitor and before the merged netlist, not rerun since) read, from
 vdd - 30 mV to vdd + 30 mV, and the CI run of commit 5d07c75 read +650 MHz/V
-at tt:
+at tt. With the three-level tuning the CI run of commit 5caea0e read
++402 MHz/V at tt, where the lowest level, at 0.05 vdd, carries most of the
+tuning, and ``make pushing`` was not rerun at the other corners. Before:
 
 .. list-table::
    :header-rows: 1
@@ -180,8 +186,8 @@ at tt:
    * - ff_cold
      - +651 MHz/V
 
-The gate level is 0.144 vdd, and the tuning capacitors' wells are on vdd, so
-both follow the supply. Keep the supply's noise at 1 MHz below about
+The gate levels are fractions of vdd, and the tuning capacitors' wells are on
+vdd, so both follow the supply. Keep the supply's noise at 1 MHz below about
 5 nV/rtHz if the pushing is not to add to the phase noise below: at
 650 MHz/V, 5 nV/rtHz gives about -113 dBc/Hz and 10 nV/rtHz about
 -107 dBc/Hz (by hand, narrowband FM).
@@ -243,6 +249,8 @@ a schematic run at tt.
      - -101 dBc/Hz
      - extracted
 
+The table is from commit 5caea0e. With the 0.7 Mohm string of commit 5a15012
+the CI run read the levels at -109.42 dBc/Hz and the total at -100.92 dBc/Hz.
 The total meets the stretch limit of -100 dBc/Hz. The slice gate resistors and
 the tail resistors miss their lines, and both stay listed. At mid-tune the
 lowest slice is on its step, so vgb1 and its slices carry most of the FM noise.
@@ -259,7 +267,9 @@ The source column says which netlist or model made the figure. "Extracted"
 means the merged netlist of the core as Magic extracted it from
 ``layout/qvco_core.py`` (``make merged``) with the bias blocks and buffers as
 schematics. The CI run is ``.ci/run`` on a clean clone of commit 5d07c75,
-which also runs the model bench. The 300-sample mismatch run is from the
+which also runs the model bench. That run is from before the three-level
+tuning, and the table below was not yet brought to it. The README's results
+table gives every row from the CI run of the three-level tuning. The 300-sample mismatch run is from the
 signed-off design before revision 3, on Magic's per-finger netlist, and was
 not rerun.
 

@@ -1407,6 +1407,15 @@ middle slice 1.236 V and the top slice 1.018 V.
 CPU time
 --------
 
+With the three-level tuning the CI run of commit 5caea0e took 41.0 min on
+8 cores and 295 min of CPU (293.2 min user, 2.0 min system). It stays within
+the 60 minutes that revision 3 allows but misses the 35 minutes and the
+200 minutes of CPU of revision 4, which stay listed. The slices add 16 MOS
+capacitors, 32 passives and 400 fF of wiring to every extracted run, and the
+tune bench reran one to five levels a corner. That run failed the powerup row
+(49.9 us at ss_cold), because the three levels' string of 1.4 Mohm charged
+40 pF. The string is now 0.7 Mohm.
+
 On the merged netlist (revision 4) the CI run of commit 4dcc3a8 (``.ci/run``
 on a clean clone) took 29.3 min on 8 cores and 203 min of CPU (201.7 min user,
 1.2 min system), 1.5 % over the 200-minute aim, which stays listed in

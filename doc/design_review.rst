@@ -249,7 +249,7 @@ which is not built, and become rows when it is.
        Three-level tuning).
      - Rows ``kvco_peak_ratio_typical`` and ``kvco_peak_ratio_corners`` on the
        tune bench in CI; ``make crossings``; ``make sweep`` for the Kvco curve.
-     - met, 1.49 at tt and at most 1.67 at the other locked corners, 1.54 at
+     - met, 1.48 at tt and at most 1.67 at the other locked corners, 1.54 at
        the crossings
    * - DR-21
      - No bench moved the supply, and pushing was about +0.5 GHz/V, unguarded.
@@ -279,8 +279,9 @@ which is not built, and become rows when it is.
      - Revision 3's budget: tank at most -105 dBc/Hz and each of six bias lines
        at most -112 dBc/Hz, in the design notes (Targets of revision 3).
      - pnoise bench prints every line and the total, at tt in CI.
-     - total met, -101.23 dBc/Hz at tt; the slice resistors (-104.8) and the
-       tail resistors (-109.9) miss their lines (``signoff/pending``)
+     - total met, -100.92 dBc/Hz at tt (CI run of commit 5a15012); the slice
+       resistors (-104.8), the levels (-109.4) and the tail resistors (-109.9)
+       miss their lines (``signoff/pending``)
    * - DR-24
      - Three slices at 22 kohm triple the gate loss, and with a stiff vgb the
        offset check no longer sees the gates.
@@ -309,12 +310,13 @@ which is not built, and become rows when it is.
      - A 15 kohm string carrying 80 uA has loud rhigh flicker, and 100 pF a
        level would be needed to filter it.
      - phase_noise, area, pushing
-     - A 1.4 Mohm rhigh string (0.8 uA, 66 to 350 kohm Thevenin at its three
+     - A 0.7 Mohm rhigh string (1.7 uA, 35 to 175 kohm Thevenin at its three
        taps) with cap_cmim to vss on each level, and 160 kohm with 10 pF on
        nbias; the benches keep their preset, one per level.
      - The estimate's ``pn_levels_dbc`` and ``pn_nbias_dbc``; row ``powerup``.
      - met, one string with 20 pF on vgb1 and 10 pF on vgb2 and vgb3;
-       ``pn_levels_dbc`` -112.3 dBc/Hz
+       ``pn_levels_dbc`` -109.4 dBc/Hz with the 0.7 Mohm string that power-up
+       needs, listed
    * - DR-27
      - A power-up row on the oscillating extracted core would cost 50 to
        77 hours a corner, and the plan's CPU line was below the measured CI.

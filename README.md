@@ -53,18 +53,17 @@ with the other blocks as schematics. The extracted core is the merged netlist
 one device of m fingers and its junction areas summed. Signoff's own netlist
 of the drawn core counts shared junctions twice, so the merged one stands in
 for it (a `tool:` row in `signoff/pending`). The extracted column is from the
-sign-off run of `.ci/run` on a clean clone of commit 5d07c75, after revision 4
-(merged netlist, 1.004 nH windings). The schematic column is from a
-`signoff run signoff/mudqvco.toml` of the schematic first cut at the same four
-corners, before the core was drawn and re-centred (1.22 nH windings, the
-former tail bias). A corner names where the worst value lies. Note that
+sign-off run of `.ci/run` on a clean clone of commit 5a15012, the three-level
+tuning (slices on three gate levels, 0.922 nH windings). The schematic column
+is from a `signoff run signoff/mudqvco.toml` of the schematic first cut at the
+same four corners, before the core was drawn and re-centred (1.22 nH windings,
+the former tail bias). A corner names where the worst value lies. Note that
 signoff's own table labels every row "met on the schematic", because the
 buffers and bias blocks stay schematic, while the core it simulates is the
 merged netlist (`build/merged/qvco_core.spice`).
 
-The figures are the same in the later CI run of commit 4dcc3a8, which took
-29.3 min on 8 cores and 203 min of CPU. The three configurations ended with
-these verdicts in both runs:
+That CI run took 45.6 min on 8 cores and 315 min of CPU. The three
+configurations ended with these verdicts:
 
 | Configuration | Last line |
 |---|---|
@@ -77,19 +76,19 @@ and `rotation_reverse_decays_mismatch`, both listed in `signoff/pending`.
 
 | Row | Bench | Limit | Schematic first cut | Extracted core |
 |---|---|---|---|---|
-| tuning_low | tune | at most 7.8 GHz | 7.39 GHz, ss_hot | 7.588 GHz, ss_hot (2.72 % below the band) |
-| tuning_high | tune | at least 8.2 GHz | 8.35 GHz, ff_cold | 8.431 GHz, ff_cold (2.82 % above the band) |
-| function_typical | function | 7.8 to 8.2 GHz | 8.06 GHz, tt | 8.051 GHz, tt |
-| function_corners | function | lead 0 to 180 deg | 89.97 to 89.99 deg | 89.87 to 89.89 deg |
-| sequence | sequence | lead 0 to 180 deg | 89.96 to 90.01 deg | 89.75 to 90.04 deg |
-| quadrature_typical | sequence | at most 3 deg | 0.013 deg, tt | 0.14 deg, tt |
-| quadrature_mismatch | function | at most 6 deg | 2.29 deg, worst of 20 samples | 2.96 deg, worst of 20 samples |
-| startup | startup | at most 20 ns | 18.4 ns, ss_hot, kick 3, top step | 11.75 ns, ss_hot, kick 3, top step |
-| swing | function | at least 300 mVpp | 358 mVpp, ss_hot | 469 mVpp, ss_hot |
-| power | function | at most 28 mW | 14.1 mW, tt | 16.12 mW, tt |
-| model_agreement | model | at most 2 % | not built | 0.57 %, ss_cold (model 8.204, extracted 8.251 GHz) |
-| phase_noise (stretch) | pnoise | at most -100 dBc/Hz | -89.3 dBc/Hz, missed | -99.66 dBc/Hz, an estimate, missed |
-| amplitude_mismatch (stretch) | function | at most 0.5 dB | 0.19 dB | 0.20 dB |
+| tuning_low | tune | at most 7.8 GHz | 7.39 GHz, ss_hot | 7.577 GHz, ss_hot (2.86 % below the band) |
+| tuning_high | tune | at least 8.2 GHz | 8.35 GHz, ff_cold | 8.439 GHz, ff_cold (2.91 % above the band) |
+| function_typical | function | 7.8 to 8.2 GHz | 8.06 GHz, tt | 8.149 GHz, tt |
+| function_corners | function | lead 0 to 180 deg | 89.97 to 89.99 deg | 89.88 to 89.93 deg |
+| sequence | sequence | lead 0 to 180 deg | 89.96 to 90.01 deg | 89.85 to 90.01 deg |
+| quadrature_typical | sequence | at most 3 deg | 0.013 deg, tt | 0.10 deg, tt |
+| quadrature_mismatch | function | at most 6 deg | 2.29 deg, worst of 20 samples | 2.99 deg, worst of 20 samples |
+| startup | startup | at most 20 ns | 18.4 ns, ss_hot, kick 3, top step | 15.7 ns, ss_hot, kick 3, top step |
+| swing | function | at least 300 mVpp | 358 mVpp, ss_hot | 448 mVpp, ss_hot |
+| power | function | at most 28 mW | 14.1 mW, tt | 16.15 mW, tt |
+| model_agreement | model | at most 2 % | not built | 0.49 %, ss_cold |
+| phase_noise (stretch) | pnoise | at most -100 dBc/Hz | -89.3 dBc/Hz, missed | -100.92 dBc/Hz, an estimate, met |
+| amplitude_mismatch (stretch) | function | at most 0.5 dB | 0.19 dB | 0.13 dB |
 
 The model row compares the Verilog-A model (`model/mudqvco.va`), fitted at
 each corner from block runs of the extracted core, with the whole circuit at
@@ -100,24 +99,26 @@ The project adds rows of its own, in the same run:
 | Row | Bench | Limit | Extracted core |
 |---|---|---|---|
 | cv_monotonic | cv | C-V against its main direction at most 5 % | 2.9 %, ff_cold (one kit device) |
-| rotation_forward_grows | rotation | at least 0.3 /ns, both Vtune ends | 0.73 /ns, ss_hot, top step |
-| rotation_reverse_decays | rotation | at most 0 /ns, both Vtune ends | -0.095 /ns, ff_cold, top step |
-| rotation_reverse_margin | rotation | at most -0.3 /ns | -0.095 /ns, ff_cold, top step, missed and listed |
-| rotation_reverse_decays_mismatch | rotation | at most 0 /ns, 20 samples, ff_cold, top step | +0.228 /ns, 5 of 20 samples grow, missed and listed |
-| sequence_mismatch | sequence | lead 0 to 180 deg, kick 3, 20 samples, ff_cold, top step | 87.22 to 91.83 deg |
-| pushing | pushing | at most 780 MHz/V at tt | 650 MHz/V |
-| powerup | powerup | at most 30 us, every corner, iref with vdd or 2 us later | 23.6 us, ss_cold, iref 2 us later |
-| oxide_stress (`signoff/stress.toml`) | oxide | at most 1.65 V, ff_cold, both Vtune ends | 1.46 V, schematic core |
-| link_junction (`signoff/stress.toml`) | oxide | at most 0.4 V, ff_cold, both Vtune ends | 0.28 V, schematic core |
+| kvco_peak_ratio_typical | tune | largest Kvco over the mean slope at most 1.6 at tt | 1.48 |
+| kvco_peak_ratio_corners | tune | the same at most 2 at the other locked corners | 1.67, ss_cold |
+| rotation_forward_grows | rotation | at least 0.3 /ns, both Vtune ends | 0.51 /ns, ss_hot, top step |
+| rotation_reverse_decays | rotation | at most 0 /ns, both Vtune ends | -0.084 /ns, ff_cold, top step |
+| rotation_reverse_margin | rotation | at most -0.3 /ns | -0.084 /ns, ff_cold, top step, missed and listed |
+| rotation_reverse_decays_mismatch | rotation | at most 0 /ns, 20 samples, ff_cold, top step | +0.082 /ns, 3 of 20 samples grow, missed and listed |
+| sequence_mismatch | sequence | lead 0 to 180 deg, kick 3, 20 samples, ff_cold, top step | 87.71 to 93.52 deg |
+| pushing | pushing | at most 780 MHz/V at tt | 402 MHz/V |
+| powerup | powerup | at most 30 us, every corner, iref with vdd or 2 us later | 26.4 us, ss_cold, iref 2 us later |
+| oxide_stress (`signoff/stress.toml`) | oxide | at most 1.65 V, ff_cold, both Vtune ends | 1.565 V, lowest slice, schematic core |
+| link_junction (`signoff/stress.toml`) | oxide | at most 0.4 V, ff_cold, both Vtune ends | 0.27 V, schematic core |
 
 `signoff/qvco_core.toml` signs off the drawn core on its own, with DRC, LVS and
 the forward rotation growth (`core_rotation_forward_grows`), and
 `signoff/stress.toml` holds the oxide and junction stress on the schematic
 core, whose inner nets the extracted core renames.
 
-The frequency benches read the tuning gates' bias on a kit replica of one
-tuning capacitor of each side and fail a run whose offset moves the frequency
-by more than 10 MHz. The design notes explain the preset that lets a short
+The frequency benches read the tuning gates' bias on kit replicas of one
+slice of each side on each gate level and fail a run whose offset moves the
+frequency by more than 10 MHz. The design notes explain the preset that lets a short
 run read a settled frequency.
 
 What is not built or not met yet stands in `signoff/pending`, which CI prints
