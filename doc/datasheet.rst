@@ -37,8 +37,11 @@ Its nbias reaches the tails through 160 kohm with 10 pF to vss, a pole near
 100 kHz that keeps the reference device's flicker off the tails, and a
 start-up branch keeps its pMOS turnaround from resting with no current.
 Four CML buffers, two on each phase, each drive 50 fF per side, which stands
-for the next stage's mixer switches. The outputs sit near vdd - 0.13 V and
-swing 448 to 674 mVpp differential.
+for the next stage's mixer switches. The outputs sit near vdd - 0.13 V. At
+mid-tune they swing 448 (ss_hot) to 674 mVpp (ff_cold) differential (function
+bench, CI run of commit e02fd43). They swing less toward the top of the Vtune
+range, where the tank's own swing at ss_hot falls from 864 to 728 mVpp
+(startup bench, same run).
 
 .. figure:: tuning.png
 
@@ -129,11 +132,9 @@ its corner value in 1 us from a zero state, on ``tail_mirror`` and
 ``varactor_bias`` with the four buffers and kit copies of the core's cells and
 links at their DC level (each winding shorts a cell's gate to its drain, so the
 tank nodes sit at vdd - Vsg as they do before the core starts). It reads the
-time from vdd reaching 1.08 V until nbias, nbuf, vbb and vgb stay within 2 % of
-their final values (row ``powerup``, at most 30 us). ``make powerup``
-(``signoff sim signoff/mudqvco.toml powerup --corner
-tt,ss_hot,ss_cold,ff_cold --at iref_delay_us=0,2``, on the bench of this
-design) read:
+time from vdd reaching 1.08 V until nbias, nbuf, vbb and vgb1 to vgb3 stay
+within 2 % of their final values (row ``powerup``, at most 30 us). The CI run
+of commit e02fd43 read:
 
 .. list-table::
    :header-rows: 1
@@ -142,23 +143,25 @@ design) read:
      - iref with vdd
      - iref 2 us later
    * - tt
-     - 12.8 us
-     - 15.7 us
+     - 16.34 us
+     - 17.21 us
    * - ss_hot
-     - 8.3 us
-     - 10.7 us
+     - 9.68 us
+     - 10.84 us
    * - ss_cold
-     - 21.3 us
-     - 23.6 us
+     - 25.61 us
+     - 26.40 us
    * - ff_cold
-     - 15.8 us
-     - 20.4 us
+     - 24.65 us
+     - 25.32 us
 
-vgb, behind its 10 pF, is the last to settle. As the tank nodes rise with the
-supply, the tuning capacitors' coupling pulls vgb up (+134 mV at 1.3 us at
-ss_cold, +235 mV at ff_cold), and it undershoots by about 30 mV before it
-settles through the string. Allow 25 us after the supply is up before you use
-the LO. The core itself then starts within the start-up time above.
+vgb1 is the last to settle, because it sits near 0.05 vdd and its 2 % band is
+only about 1 mV wide. As the tank nodes rise with the supply, the tuning
+capacitors' coupling pulls vgb1 up by 13 mV (ss_hot) to 44 mV (ff_cold) about
+1.1 us after the ramp starts, and it then falls 30 to 34 mV below its final
+level before it settles through the string (waveforms of the same run). Allow
+30 us after the supply is up before you use the LO. The core itself then
+starts within the start-up time above.
 
 Supply pushing
 --------------
@@ -266,18 +269,16 @@ passives; ss at 1.08 V and -20 C; ff at 1.32 V and -20 C with slow passives).
 The source column says which netlist or model made the figure. "Extracted"
 means the merged netlist of the core as Magic extracted it from
 ``layout/qvco_core.py`` (``make merged``) with the bias blocks and buffers as
-schematics. The CI run is ``.ci/run`` on a clean clone of commit 5d07c75,
-which also runs the model bench. That run is from before the three-level
-tuning, and the table below was not yet brought to it. The README's results
-table gives every row from the CI run of the three-level tuning. The 300-sample mismatch run is from the
-signed-off design before revision 3, on Magic's per-finger netlist, and was
-not rerun.
+schematics. "CI" is ``.ci/run`` on a clean clone of commit 5a15012, the run
+that the README gives, which also runs the model bench. The power-up and model
+tables give each corner from ``.ci/run`` on a clean clone of commit e02fd43,
+whose circuit and benches are those of commit 5a15012 and whose worst figures
+for those rows equal that run's.
 
 The extracted view has a model spread of its own. Written as one device with
 the schematic's ng instead of m copies of its finger, the same layout reads
-3.0 to 3.9 % higher in frequency, because the PDK divides a device's outer
-fringe capacitance by its ng. Both readings are given below, and the sign-off
-uses the m view, which agrees with Magic's per-finger netlist.
+higher in frequency, because the PDK divides a device's outer fringe
+capacitance by its ng. The sign-off uses the m view.
 
 .. list-table::
    :header-rows: 1
@@ -287,71 +288,75 @@ uses the m view, which agrees with Magic's per-finger netlist.
      - Limit
      - Source, run
    * - Lowest frequency, Vtune 0.1 V to vdd - 0.1 V
-     - 7.588 GHz (ss_hot), 2.72 % below the band
+     - 7.577 GHz (ss_hot), 2.86 % below the band
      - at most 7.8 GHz
      - extracted, tune bench, CI
    * - Highest frequency
-     - 8.431 GHz (ff_cold), 2.82 % above the band
+     - 8.439 GHz (ff_cold), 2.91 % above the band
      - at least 8.2 GHz
      - extracted, tune bench, CI
    * - Band edges with the ng view (D)
-     - 7.812 GHz (ss_hot) and 8.760 GHz (ff_cold)
+     - not run on this design
      - none, a model spread
      - ng view, tune bench, ``make views``
    * - Mid-tune frequency
-     - 8.051 GHz (tt)
+     - 8.149 GHz (tt)
      - 7.8 to 8.2 GHz at tt
      - extracted, function bench, CI
+   * - Largest Kvco over the mean slope
+     - 1.48 (tt), at most 1.67 (ss_cold)
+     - at most 1.6 at tt and 2 at the other corners (project rows)
+     - extracted, tune bench, CI
    * - I leads Q
-     - 89.75 to 90.04 deg, five Vtune steps, three kicks
+     - 89.85 to 90.01 deg, five Vtune steps, three kicks
      - 0 to 180 deg
      - extracted, sequence bench, CI
    * - Quadrature error
-     - 0.14 deg (tt)
+     - 0.10 deg (tt)
      - at most 3 deg
      - extracted, sequence bench, CI
    * - Quadrature error under mismatch
-     - 2.96 deg worst of 20 samples (mean 1.14 deg)
+     - 2.99 deg worst of 20 samples
      - at most 6 deg
      - extracted, function bench, CI
    * - Start-up to 90 %
-     - 11.75 ns (ss_hot, kick 3, top step)
+     - 15.7 ns (ss_hot, kick 3, top step)
      - at most 20 ns
      - extracted, startup bench, CI
-   * - Output swing
-     - 469 mVpp (ss_hot)
+   * - Output swing at mid-tune
+     - 448 mVpp (ss_hot)
      - at least 300 mVpp
      - extracted, function bench, CI
    * - Supply power
-     - 16.12 mW (tt)
+     - 16.15 mW (tt)
      - at most 28 mW at tt
      - extracted, function bench, CI
    * - Model against transistors, mid-tune frequency
-     - 0.57 % worst (ss_cold)
+     - 0.49 % worst (ss_cold)
      - at most 2 %
      - model and extracted, model bench, CI
    * - I/Q amplitude mismatch (stretch)
-     - 0.20 dB worst of 20 samples
+     - 0.13 dB worst of 20 samples
      - at most 0.5 dB
      - extracted, function bench, CI
    * - Phase noise at 1 MHz (stretch)
-     - -99.66 dBc/Hz, an estimate from .noise and Leeson, missed
+     - -100.92 dBc/Hz, an estimate from .noise and Leeson
      - at most -100 dBc/Hz
      - extracted, pnoise bench, tt, CI
    * - Supply pushing at mid-tune
-     - 650 MHz/V (tt)
+     - 402 MHz/V (tt)
      - at most 780 MHz/V at tt (project row)
      - extracted, pushing bench, CI
    * - Power-up of the bias
-     - 23.6 us worst (ss_cold, iref 2 us late)
+     - 26.4 us worst (ss_cold, iref 2 us late)
      - at most 30 us (project row)
      - bias blocks and core copies at DC, powerup bench, CI
    * - Oxide, gate to channel and gate to well
-     - 1.46 V peak (ff_cold)
+     - 1.565 V peak (ff_cold, lowest slice)
      - at most 1.65 V (project row)
      - schematic core, oxide bench, ``signoff/stress.toml``, CI
    * - Link middles' forward bias on their wells
-     - 0.28 V peak (ff_cold)
+     - 0.27 V peak (ff_cold)
      - at most 0.4 V (project row)
      - schematic core, oxide bench, ``signoff/stress.toml``, CI
    * - C-V move against its main direction
@@ -359,22 +364,28 @@ uses the m view, which agrees with Magic's per-finger netlist.
      - at most 5 %
      - one kit device, cv bench, CI
    * - Rotation growth, forward and reverse
-     - at least 0.73 /ns, at most -0.095 /ns
-     - above 0.3 /ns, below 0
+     - at least 0.51 /ns (ss_hot), at most -0.084 /ns (ff_cold), top step
+     - above 0.3 /ns, below 0 (project rows)
+     - extracted, rotation bench, CI
+   * - Reverse rotation margin
+     - -0.084 /ns (ff_cold, top step), missed and listed
+     - at most -0.3 /ns (project row)
      - extracted, rotation bench, CI
    * - Reverse rotation under 20 mismatch samples, ff_cold, top step
-     - up to +0.228 /ns, growing in 5 of 20 samples. I still leads Q after
-       kick 3 in every sample, by 87.22 to 91.83 deg
+     - up to +0.082 /ns, growing in 3 of 20 samples. I still leads Q after
+       kick 3 in every sample, by 87.71 to 93.52 deg
      - below 0 (project row, missed and listed)
      - extracted, rotation and sequence benches, CI
    * - Quadrature error, 300 samples
-     - mean 1.08 deg, sigma 0.58 deg, worst 2.96 deg, before revision 3
-     - 
-     - per-finger extracted core, ``make mismatch``, tt, not rerun
+     - not run on this design
+     -
+     - extracted core, ``make mismatch``, tt
    * - Quadrature error per % of Q tank L
-     - 4.3 deg/% (model, tt), 6.1 deg/% (transistors, tt)
-     - 
-     - model and extracted, ``make record-mismatch``
+     - 5.7 deg/% (model, tt), 6.2 deg/% (transistors, tt)
+     -
+     - model and extracted, ``make record-mismatch`` on commit 5caea0e, whose
+       circuit differs from this one only in the gate level string's
+       resistance
 
 .. figure:: mismatch.png
 
@@ -414,23 +425,27 @@ both frequencies.
      - Extracted transistors
      - Error
    * - tt
-     - 8.058 GHz
-     - 8.051 GHz
-     - 0.09 %
+     - 8.155 GHz
+     - 8.150 GHz
+     - 0.06 %
    * - ss_hot
-     - 8.216 GHz
-     - 8.232 GHz
-     - 0.19 %
+     - 8.274 GHz
+     - 8.267 GHz
+     - 0.09 %
    * - ss_cold
-     - 8.204 GHz
-     - 8.251 GHz
-     - 0.57 %
+     - 8.233 GHz
+     - 8.274 GHz
+     - 0.49 %
    * - ff_cold
-     - 7.890 GHz
-     - 7.846 GHz
-     - 0.56 %
+     - 8.045 GHz
+     - 8.007 GHz
+     - 0.47 %
 
-The table is the model bench of the CI run of commit 5d07c75.
+The table is the model bench of the CI run of commit e02fd43, which runs every
+transient at a 2 ps step. The model's frequency depends on the step, so use
+the same step in your bench. At mid-tune the card ``model/cards/tt.spice``
+reads 8.154 GHz at 2 ps, 8.160 GHz at 1 ps and 8.118 GHz at 5 ps (40 ns runs,
+from the zero crossings of ``out_i0``).
 
 You use the model in a PLL bench by compiling it and loading one corner's
 card. ``make model`` compiles it to ``build/model/mudqvco.osdi``, and
@@ -442,7 +457,7 @@ card. ``make model`` compiles it to ``build/model/mudqvco.osdi``, and
 
     .control
     pre_osdi build/model/mudqvco.osdi
-    tran 5p 2u
+    tran 2p 2u
     .endc
 
 ``model/cards/tt.spice`` wraps the instance in a subcircuit named
@@ -453,14 +468,15 @@ circuit. Note these limits:
 - The model's limit is set to the loop amplitude of the transistor run, and
   its gain at start is the core's at rest only in small signal, so it gives
   no start-up time.
-- The outputs swing 460 mVpp at tt against 599 mVpp for the transistors
-  (before revision 3).
+- The outputs swing 461 mVpp at tt against 597 mVpp for the transistors
+  (model and function benches of the CI run of commit e02fd43).
 - The model's I and Q are exactly symmetric, so it reads 0 deg of quadrature
-  error where the extracted core reads 0.14 deg.
+  error where the extracted core reads 0.10 deg at tt (sequence bench, CI).
 - It has no noise. Add the phase noise estimate as an excess phase if your
   loop needs it.
-- Away from mid-tune its frequency stayed within 1.4 % of the extracted tune
-  bench (ff_cold, 0.1 V) before revision 3; the long records were not rerun.
+- Away from mid-tune its frequency stays within 0.9 % of the extracted tune
+  bench at 0.1 V and vdd - 0.1 V (0.88 % at ff_cold, 0.1 V, ``make
+  record-sequence``).
 
 Model records
 -------------

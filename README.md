@@ -84,7 +84,7 @@ and `rotation_reverse_decays_mismatch`, both listed in `signoff/pending`.
 | quadrature_typical | sequence | at most 3 deg | 0.013 deg, tt | 0.10 deg, tt |
 | quadrature_mismatch | function | at most 6 deg | 2.29 deg, worst of 20 samples | 2.99 deg, worst of 20 samples |
 | startup | startup | at most 20 ns | 18.4 ns, ss_hot, kick 3, top step | 15.7 ns, ss_hot, kick 3, top step |
-| swing | function | at least 300 mVpp | 358 mVpp, ss_hot | 448 mVpp, ss_hot |
+| swing | function | at least 300 mVpp | 358 mVpp, ss_hot, mid-tune | 448 mVpp, ss_hot, mid-tune |
 | power | function | at most 28 mW | 14.1 mW, tt | 16.15 mW, tt |
 | model_agreement | model | at most 2 % | not built | 0.49 %, ss_cold |
 | phase_noise (stretch) | pnoise | at most -100 dBc/Hz | -89.3 dBc/Hz, missed | -100.92 dBc/Hz, an estimate, met |
