@@ -499,14 +499,15 @@ into the reverse rotation. I leads Q at every point from either start, by
    L, or of the link from Q into I, at every corner, with whole-circuit runs
    on the extracted core at tt (dots).
 
-The quadrature error grows by 3.2 to 5.5 deg for every percent of tank C or L
-mismatch, and by under 0.1 deg per percent of link mismatch, so it is the
-transformers' matching that your floor plan must protect. The model reads
-about 29 % less than the extracted circuit at 5 % of L. On the transistors the
-lead of the outputs' fundamentals is 57.81, 89.91 and 119.5 deg at -5, 0 and
-+5 % of Q tank L, against a quadrature error at the crossings of 32.21, 0.12
-and 29.41 deg, so the buffers add little of their own (merged netlist, tt,
-``make record-mismatch``). The records and their
+The quadrature error grows by 4.6 to 6.6 deg for every percent of tank C or L
+mismatch, and by 0.06 to 0.11 deg per percent of link mismatch, so it is the
+transformers' matching that your floor plan must protect: at ss_cold 6 deg
+allows about 0.9 % of tank L mismatch. The model reads 5 to 9 % less than the
+extracted circuit at 5 % of L. On the transistors the lead of the outputs'
+fundamentals is 57.41, 89.95 and 119.7 deg at -5, 0 and +5 % of Q tank L,
+against a quadrature error at the crossings of 32.71, 0.08 and 29.8 deg, so
+the buffers add little of their own (merged netlist, tt). These figures are
+the ``make record-mismatch`` records of commit e02fd43. The records and their
 comparisons are in the design notes.
 
 What changed and why

@@ -965,45 +965,48 @@ frequency is within 1.4 % of the tune bench (ff_cold, 0.1 V, 8.539 against
 
 ``make record-mismatch`` detunes the model's Q tank C or L, or its link from
 Q into I, by -5 to +5 % at mid-tune at each corner
-(``doc/records/mismatch_model.csv``). The quadrature error grows by 3.3 to
-5.5 deg per percent of tank C and 3.7 to 5.6 deg per percent of tank L, and by
-under 0.1 deg per percent of link. The same target runs the function bench on
-the extracted core at tt with the Q transformer at 0.95, 1.0 and 1.05 nH:
+(``doc/records/mismatch_model.csv``). The quadrature error grows by 4.6 to
+6.5 deg per percent of tank C and 4.8 to 6.6 deg per percent of tank L, the
+least at ss_hot and the most at ss_cold, and by 0.06 to 0.11 deg per percent of
+link (``doc/records/mismatch_slopes.csv``). The same target runs the function
+bench on the extracted core at tt with the Q windings at 0.876, 0.922 and
+0.968 nH (``doc/records/mismatch_transistors.csv``). The records are those of
+commit e02fd43:
 
 .. list-table::
    :header-rows: 1
 
-   * - Q transformer L
+   * - Q winding L
      - Model, error
      - Transistors, error
      - Model, f
      - Transistors, f
    * - -5 %
-     - 22.8 deg
-     - 32.4 deg
-     - 8.200 GHz
-     - 8.198 GHz
+     - 29.9 deg
+     - 32.7 deg
+     - 8.254 GHz
+     - 8.267 GHz
    * - 0
      - 0.0 deg
-     - 0.52 deg
-     - 8.084 GHz
-     - 8.085 GHz
+     - 0.08 deg
+     - 8.154 GHz
+     - 8.150 GHz
    * - +5 %
-     - 21.7 deg
-     - 28.6 deg
-     - 7.996 GHz
-     - 7.998 GHz
+     - 28.2 deg
+     - 29.8 deg
+     - 8.054 GHz
+     - 8.058 GHz
 
-The model reads about 27 % less quadrature error than the transistors at 5 %
-of L, while the frequencies agree. A likely cause is that the link's effect
-at the loop passes through the pMOS transconductance, which compresses in the
-limited oscillator while the model's link stays linear. Scaling the model's
-link by 0.7 gives 31.2 and 28.7 deg at -5 and +5 %, close to the transistors,
-but moves the detuned frequencies further from theirs (8.246 and 8.026 GHz),
-and no block run gives that factor, so the model keeps the small-signal link
-and the difference stands. Only the transformer's L can be detuned in the
-whole circuit, because the links and the tuning capacitors are inside the
-drawn core.
+The model reads 5 to 9 % less quadrature error than the transistors at 5 % of
+L, and the frequencies agree within 0.2 %. Only the windings' L can be
+detuned in the whole circuit, because the links and the tuning capacitors are
+inside the drawn core.
+
+The model keeps the small-signal link. On the circuit of commit 799d857
+(1.0 nH windings), where the model read about 27 % less than the transistors,
+scaling its link by 0.7 closed most of that gap but moved the detuned
+frequencies further from the transistors', and no block run gives such a
+factor.
 
 I and Q winding loops
 ---------------------
